@@ -1,0 +1,40 @@
+# gazlay: build every primitive case, test, sign off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD := build
+
+LIBRARY := $(wildcard gazlay/*.tcl)
+CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
+GDS := $(CASES:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all cases unit signoff test clean
+
+all: cases
+
+cases: $(GDS)
+
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/build_case.tcl
+	@mkdir -p $(BUILD)/log
+	@CASE=$< BUILD=$(BUILD) $(MAGIC) scripts/build_case.tcl </dev/null >$(BUILD)/log/$*.log 2>&1 \
+		|| { grep -h "build_case:" $(BUILD)/log/$*.log; exit 1; }
+	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/spice/$*.spice \
+		|| { echo "$*: no GDS or netlist written"; exit 1; }
+	@echo "built $*"
+
+unit:
+	@mkdir -p $(BUILD)/unit
+	@$(MAGIC) tests/all.tcl </dev/null >$(BUILD)/unit/tcltest.log 2>&1 || true
+	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
+	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
+
+signoff: cases
+	@status=0; signoff run signoff/gazlay.toml || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: cases unit signoff
+
+clean:
+	rm -rf $(BUILD)

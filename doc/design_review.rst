@@ -1,0 +1,191 @@
+Design review
+=============
+
+This page is the project's record of the findings of the design review of
+the plan and of the cases raised after it, each with the test or run that
+covers it. Only the Tcl generators for finger rows, the switch quad and guard
+rings exist so far, so most of the covering work is still to be built.
+
+Findings of the first review
+----------------------------
+
+The numbers come from "Design review of the first plan", which has one section
+per finding. The later work is named after the steps in the plan, section
+Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 1
+     - The source stack has no headroom under the two 1.8 V switch levels
+     - With 4 um MSB switches, node X is at 0.55 V at ss_hot, but a 4/4 um
+       unit needs 0.57 V and its cascode another 0.35 V. An MSB cell then
+       gives about 142 uA and full scale drops near 3.2 mA, under the 3.6 mA
+       limit.
+     - high
+     - MSB switches of 8 to 16 um, units at W/L of 3 to 4 with a wide source
+       cascode, a cascoded reference, and a margin rule on X
+     - Not built yet: cell study (headroom at five corners), then full_scale
+       at ss_hot on the extracted block.
+   * - 2
+     - The VC fault cannot fail switch_vds in steady running
+     - With VC tied to 3.3 V the worst LO-switch Vds in steady running is
+       only 1.34 to 1.65 V. With VDDA and IREF up and VDD at 0 every LO switch
+       holds 2.08 to 2.22 V, above the 1.98 V limit.
+     - high
+     - The tran testbench starts with VDD off and ramps it, and VC is kept
+       low enough to survive that interval
+     - Not built yet: cell study (switch stress with and without the VC
+       fault, supply sequencing included), then tran with and without the VC
+       fault at tt and ff_hot.
+   * - 3
+     - Operating points cannot set edge-triggered latches
+     - With CLK constant, one stage of each flip-flop is holding, so the
+       state ngspice finds is arbitrary and can change between codes and
+       mismatch seeds.
+     - high
+     - The data latch is transparent while CLK is high, and the dc testbench
+       holds CLK high and prints the data-switch gate voltages
+     - Not built yet: cell study of the latch, then the dc testbench gate
+       voltages at codes 0 and 255 compared with a clocked transient.
+   * - 4
+     - Sign-off time on 2 cores
+     - inl_yield needs 200 dc runs, and the wider-MSB fault repeats all 200
+       on a single core. Every run spends about 5.5 s loading the models, so
+       the 40 minute budget cannot hold.
+     - high
+     - A run-count budget with about 15 s per dc run and 5 min per tran run on
+       one core, extraction mode chosen to fit
+     - Not built yet: timed dc and tran runs on the first extracted block.
+   * - 5
+     - INL yield at ss_cold
+     - An 8/2 um unit has a 1.71 % spread at ss_cold. That gives about 93 %
+       yield per sample and only a 0.87 chance that 36 of 40 samples pass.
+     - medium
+     - Units sized for 1 % or less at ss_cold, about 64 um2 of gate (a 16/4 um
+       unit gave 0.88 %)
+     - Not built yet: cell study (mismatch at ss_cold), then inl_yield with
+       40 samples at ss_cold.
+   * - 6
+     - The opened quad switch is caught only narrowly in the edge cells
+     - With one switch open, the LO bin reaches -38.5 dBc in T[14] and
+       -37.8 dBc in T[0], just 1.5 to 2.2 dB above the -40 dBc limit. In T[7]
+       it reaches -29.2 dBc.
+     - medium
+     - The fault is planted in T[7] and its patch states the expected level
+     - Not built yet: the named faults, with the opened switch planted in
+       T[7] and a T[14] run kept as a recorded score.
+   * - 7
+     - IM3 bins are shared with second-order products at 32 samples
+     - Tones at bins 2 and 3 put IM3 on bins 1 and 4, which also carry
+       f2 - f1 and the second harmonic of the first tone. An ideal quantiser
+       already reads -55.4 dBc there.
+     - medium
+     - A 128-sample two-tone record at tt, tones at bins 10 and 11 and IM3 at
+       9 and 12, with an ideal floor of -68.5 dBc
+     - Not built yet: the block measurement scripts, with the spectrum script
+       fed ideal two-tone records with and without HD2.
+   * - 8
+     - The quantisation floor takes most of the SFDR margin
+     - A bin-2 tone in 32 samples has an ideal floor from -47.8 to -59 dBc
+       depending on phase. At phase 0 and full scale it is -52.8 dBc, which
+       leaves 7.8 dB for the circuit.
+     - medium
+     - Amplitude and phase fixed in the code table, ideal floor printed beside
+       the measured SFDR
+     - Not built yet: the block testbenches and measurement scripts, with the
+       spectrum script fed ideal records and sfdr_ideal_dbc printed by the
+       tran testbench.
+   * - 9
+     - The quad example call breaks the pattern rule
+     - ``-fingers 2 -pattern ABBA`` names two devices for a quad of four, and
+       four slots where eight fingers need eight.
+     - medium
+     - One letter per device and devices times fingers slots, and a bad
+       pattern stops with an error and draws nothing
+     - Covered now by tests/gazlay.test. The test quad-abba checks that the
+       ABBA call on a quad stops with a clear message and leaves no cell, and
+       quad-msb-netlist checks that ``-fingers 2 -pattern ABCDDCBA`` draws the
+       cell and writes the expected netlist. The case tests/cases/quad_msb.tcl
+       is built by CI and signed off in drc, lvs and pex.
+
+Cases from the second review
+----------------------------
+
+These cases come from a later reading of the plan. Nothing was simulated for
+them, and the numbers are worked from the plan's own figures. None of them is
+built yet, and each has a row in the sign-off's pending list under the key
+given below.
+
+1. VC at start-up
+~~~~~~~~~~~~~~~~~
+
+With VDDA up and IREF still at 0, a VC branch built as an NMOS mirror pulling
+VC down from VDDA is off, so VC rises to about 3.3 V. All switch gates are low
+and the bleeds are off as well, so each LO switch sees more than the 2.08 to
+2.22 V that the plan gives in section Headroom and the 1.8 V switches, against
+the 1.98 V limit. The tran testbench as planned always starts with IREF up, so
+switch_vds would pass without showing this.
+
+We carry a rule into the cell study. The VC branch must fall, not rise, when
+IREF is absent, and the tran testbench starts with VDDA up and both IREF and
+VDD at 0, then raises IREF, then VDD.
+
+Status: not built yet, pending under ``review:vc_startup``. It will be covered
+by the cell study of the VC branch with IREF at 0, then by switch_vds from the
+tran testbench with the new start-up sequence.
+
+2. Sign-off run time
+~~~~~~~~~~~~~~~~~~~~
+
+With the per-run times in the plan, section CI and budgets (15 s for a dc run
+and 5 minutes for a tran run, on 2 cores), the main runs take about 6075
+core-seconds, or 51 minutes. The fault runs add another 50 minutes, so
+sign-off takes about 100 minutes against a 40 minute budget and a 60 minute CI
+limit.
+
+The per-run targets are derived from that sum instead. They come to about 7 s
+per dc run, 90 s per tran run and 6 minutes for the two-tone run, and they are
+to be checked on the block schematic before layout starts.
+
+Status: not built yet, pending under ``review:runtime_budget``. It will be
+covered by timed runs on the block schematic against those targets, then by
+timed runs on the first extracted block.
+
+3. RC extraction
+~~~~~~~~~~~~~~~~
+
+The capacitance-only fallback in the plan, section CI and budgets, would sign
+off dc and tran without the wire resistance that sets part of the INL and the
+LO skew between cells. For example, 3 mV of source-line drop at a gm/I of
+about 8 per volt lowers an MSB cell by 2.4 %, which is 0.38 LSB.
+
+The dc and tran rows are therefore signed off on the RC netlist. If CI cannot
+hold that, the affected rows stay pending until RC runs at all corners and the
+mismatch samples meet the same limits.
+
+Status: not built yet, pending under ``review:rc_extraction``. It will be
+covered by the dc and tran rows run on the RC-extracted block at every corner.
+
+4. Latch timing
+~~~~~~~~~~~~~~~
+
+The plan, section Ports, says data is latched on the rising edge of CLK. The
+latch is in fact transparent for the whole time CLK is high, so any skew in
+the front end passes straight to the output. A front end that launches on the
+falling edge also races the closing edge of the latch.
+
+The block datasheet must state that data is stable throughout CLK high, with
+setup and hold times. The latch is designed for zero or negative hold at the
+falling edge, and tran is run with data changing at those limits.
+
+Status: not built yet, pending under ``review:latch_timing``. It will be
+covered by the latch design in the cell study, tran runs of the block at the
+setup and hold limits, and the timing stated in the datasheet.

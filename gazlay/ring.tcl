@@ -1,0 +1,118 @@
+# Guard rings: a closed tap loop with contacts, local interconnect and metal1 on every side
+
+proc gazlay::Grow {bbox amount} {
+    lassign $bbox x1 y1 x2 y2
+    return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
+}
+
+# Paint a four-sided loop of the given width just outside inner
+proc gazlay::Loop {layer inner width} {
+    lassign $inner x1 y1 x2 y2
+    lassign [Grow $inner $width] X1 Y1 X2 Y2
+    Paint $layer $X1 $Y1 $X2 $y1
+    Paint $layer $X1 $y2 $X2 $Y2
+    Paint $layer $X1 $y1 $x1 $y2
+    Paint $layer $x2 $y1 $X2 $y2
+}
+
+# Draw a ring of kind (substrate or nwell) around bbox; returns the outer box
+# of what was drawn and the port box of the ring's supply.
+proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
+    variable rule
+    variable ringkind
+    set info $ringkind($kind)
+    set tap [dict get $info [expr {$mv ? "mvtap" : "tap"}]]
+    set tapc [dict get $info [expr {$mv ? "mvtapc" : "tapc"}]]
+    if {$clearance eq ""} {
+        set clearance $rule(ring_clearance)
+    }
+
+    set inner [Grow $bbox $clearance]
+    set width $rule(tap_width)
+    set outer [Grow $inner $width]
+    lassign $outer X1 Y1 X2 Y2
+    set enclosure $rule(diff_contact_enclosure)
+    set cut $rule(contact)
+
+    Loop $tap $inner $width
+    Loop locali $inner $width
+
+    # contacts on every side, kept clear of each other at the corners
+    set end 0.2
+    set side [expr {$width + $cut + $end}]
+    set bottom [list [expr {$X1 + $end}] [expr {$Y1 + $enclosure}] [expr {$X2 - $end}] [expr {$Y1 + $enclosure + $cut}]]
+    set top [list [expr {$X1 + $end}] [expr {$Y2 - $enclosure - $cut}] [expr {$X2 - $end}] [expr {$Y2 - $enclosure}]]
+    set left [list [expr {$X1 + $enclosure}] [expr {$Y1 + $side}] [expr {$X1 + $enclosure + $cut}] [expr {$Y2 - $side}]]
+    set right [list [expr {$X2 - $enclosure - $cut}] [expr {$Y1 + $side}] [expr {$X2 - $enclosure}] [expr {$Y2 - $side}]]
+    foreach piece [list $bottom $top $left $right] {
+        Paint $tapc {*}$piece
+        Paint mcon {*}$piece
+    }
+    Loop metal1 [Grow $outer [expr {-$width}]] $width
+
+    set drawn $outer
+    if {$kind eq "nwell"} {
+        set drawn [Grow $outer [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]]
+        Paint nwell {*}$drawn
+    }
+    set portbox [list [expr {$X1 + $end}] $Y1 [expr {$X1 + $end + 0.5}] [expr {$Y1 + $width}]]
+    return [dict create outer $drawn port $portbox]
+}
+
+# Wrap an existing cell in a guard ring of its own
+proc gazlay::ring {name args} {
+    variable netlists
+    set options [Options ring {type \0required around \0required net ""} $args]
+    CellName ring $name
+    set kind [dict get $options type]
+    if {$kind ni {substrate nwell}} {
+        Fail ring "-type '$kind' must be substrate or nwell"
+    }
+    set inner [dict get $options around]
+    if {![CellExists $inner] || ![info exists netlists($inner)]} {
+        Fail ring "-around '$inner' is not a cell drawn by gazlay"
+    }
+    set innerports [dict get $netlists($inner) ports]
+    set mv [dict get $netlists($inner) mv]
+    set body [dict get $netlists($inner) body]
+    set needed [dict get $netlists($inner) ring]
+    if {$kind ne $needed} {
+        Fail ring "-type $kind does not fit $inner, whose body needs a $needed ring"
+    }
+    set net [dict get $options net]
+    if {$net eq ""} {
+        set net $body
+    }
+    if {$net ne $body} {
+        Fail ring "-net $net leaves the body port $body of $inner unconnected"
+    }
+
+    Drawing $name {
+        box values 0 0 0 0
+        getcell $inner child 0 0 parent 0 0
+        set bbox [lmap v [box values] {expr {$v * [Unit]}}]
+        set ring [RingPaint $kind $mv $bbox]
+        set ports {}
+        foreach label [dict get $netlists($inner) labels] {
+            lassign $label port layer x1 y1 x2 y2
+            if {$port ne $net} {
+                lappend ports $port
+                Paint $layer $x1 $y1 $x2 $y2
+                Port $port [llength $ports] $layer $x1 $y1 $x2 $y2
+            }
+        }
+        lappend ports $net
+        Port $net [llength $ports] metal1 {*}[dict get $ring port]
+    }
+    set lines [list "X$inner [join $innerports] $inner"]
+    WriteNetlist $name $ports $lines $mv $kind $net [list $inner]
+    return $name
+}
+
+# Size of one Magic internal unit in microns
+proc gazlay::Unit {} {
+    box values 0um 0um 1um 1um
+    set steps [lindex [box values] 2]
+    box values 0 0 0 0
+    return [expr {1.0 / $steps}]
+}

@@ -1,0 +1,178 @@
+# A row of fingers on shared diffusion, with metal buses for every net
+#
+# A slot is {letter drain gate source}. Neighbouring fingers share a
+# source/drain strip where they have a net in common; otherwise the
+# diffusion is broken and a new island starts.
+
+proc gazlay::Arrange {slots} {
+    set islands {}
+    set strips {}
+    set fingers {}
+    set previous ""
+    set count [llength $slots]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $slots $i] letter drain gate source
+        if {$previous ne "" && $previous eq $source} {
+            set right $drain
+        } elseif {$previous ne "" && $previous eq $drain} {
+            set right $source
+        } else {
+            if {[llength $fingers]} {
+                lappend islands [list $strips $fingers]
+            }
+            set strips {}
+            set fingers {}
+
+            # face the net that the next finger can share
+            set right $drain
+            if {$i + 1 < $count} {
+                lassign [lindex $slots [expr {$i + 1}]] - nextdrain - nextsource
+                if {$source in [list $nextdrain $nextsource] && $drain ni [list $nextdrain $nextsource]} {
+                    set right $source
+                }
+            }
+            lappend strips [expr {$right eq $drain ? $source : $drain}]
+        }
+        lappend strips $right
+        lappend fingers [list $letter $gate]
+        set previous $right
+    }
+    lappend islands [list $strips $fingers]
+    return $islands
+}
+
+proc gazlay::Order {names} {
+    set seen {}
+    foreach name $names {
+        if {$name ni $seen} {
+            lappend seen $name
+        }
+    }
+    return $seen
+}
+
+# Draw the row with its lower-left diffusion corner at the origin.
+# Returns a dict: bbox, strips {net x}, gates {net x}, buses {net y}, islands.
+proc gazlay::Row {info width length slots} {
+    variable rule
+    set mv [dict get $info mv]
+    set diff [dict get $info diff]
+    set contact [dict get $info contact]
+    set spacing [expr {$mv ? $rule(mv_diff_spacing) : $rule(diff_spacing)}]
+
+    set cut $rule(contact)
+    set half [expr {$cut / 2.0}]
+    set strip [expr {$cut + 2 * $rule(contact_to_gate)}]
+    set pitch [expr {$strip + $length}]
+    set enclosure $rule(diff_contact_enclosure)
+
+    # gate contact pads, staggered in two rows when neighbours would be too close
+    set padwidth [expr {max($length, $cut + 2 * $rule(poly_contact_enclosure))}]
+    set padheight [expr {$cut + 2 * $rule(poly_contact_end)}]
+    set stagger [expr {$pitch - $padwidth < $rule(poly_spacing) - 1e-9}]
+    set padcut(0) [expr {$width + $rule(poly_contact_to_diff)}]
+    set padcut(1) [expr {$padcut(0) + $padheight + $rule(poly_spacing)}]
+    set padtop [expr {($stagger ? $padcut(1) : $padcut(0)) + $cut + $rule(poly_contact_end)}]
+
+    set islands [Arrange $slots]
+    set strips {}
+    set gates {}
+    set x 0.0
+    set index 0
+    foreach island $islands {
+        lassign $island nets fingers
+        set left $x
+        set right [expr {$x + [llength $nets] * $strip + [llength $fingers] * $length}]
+        Paint $diff $left 0 $right $width
+
+        foreach net $nets {
+            set center [expr {$x + $strip / 2.0}]
+            lappend strips [list $net $center]
+            Paint $contact [expr {$center - $half}] $enclosure [expr {$center + $half}] [expr {$width - $enclosure}]
+            Paint locali [expr {$center - $half}] [expr {$enclosure - $rule(li_contact_end)}] \
+                [expr {$center + $half}] [expr {$width - $enclosure + $rule(li_contact_end)}]
+            Paint mcon [expr {$center - $half}] $enclosure [expr {$center + $half}] [expr {$width - $enclosure}]
+            set x [expr {$x + $pitch}]
+        }
+
+        set x $left
+        foreach finger $fingers {
+            lassign $finger letter net
+            set gateleft [expr {$x + $strip}]
+            set center [expr {$gateleft + $length / 2.0}]
+            set row [expr {$stagger ? $index % 2 : 0}]
+            set bottom $padcut($row)
+            Paint poly $gateleft [expr {-$rule(poly_endcap)}] [expr {$gateleft + $length}] $bottom
+            PaintAt poly $center [expr {$bottom + $half}] $padwidth $padheight
+            Paint pc [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
+            Paint locali [expr {$center - $half}] [expr {$bottom - $rule(li_contact_end)}] \
+                [expr {$center + $half}] [expr {$bottom + $cut + $rule(li_contact_end)}]
+            Paint mcon [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
+            lappend gates [list $net $center $bottom]
+            set x [expr {$x + $pitch}]
+            incr index
+        }
+        set x [expr {$right + $spacing}]
+    }
+    set rowright [expr {$x - $spacing}]
+
+    # buses: gate nets above, source/drain nets below
+    set bus $rule(m2_bus)
+    set buspitch [expr {$bus + $rule(m2_spacing)}]
+    set busleft [expr {-$rule(bus_overhang)}]
+    set busright [expr {$rowright + $rule(bus_overhang)}]
+    set via $rule(via1)
+    set m1half [expr {$rule(m1_strip) / 2.0}]
+    set buses {}
+
+    set y [expr {$padtop + $rule(bus_clearance)}]
+    foreach net [Order [lmap g $gates {lindex $g 0}]] {
+        set buscenter($net) [expr {$y + $bus / 2.0}]
+        Paint metal2 $busleft $y $busright [expr {$y + $bus}]
+        lappend buses [list $net $buscenter($net)]
+        set y [expr {$y + $buspitch}]
+    }
+    set top [expr {$y - $rule(m2_spacing)}]
+    foreach gate $gates {
+        lassign $gate net xc bottom
+        set stop [expr {$buscenter($net) + $via / 2.0 + $rule(via1_m1_end)}]
+        Paint metal1 [expr {$xc - $m1half}] [expr {$bottom - $rule(mcon_m1_end)}] [expr {$xc + $m1half}] $stop
+        PaintAt via1 $xc $buscenter($net) $via $via
+    }
+
+    set y [expr {-$rule(poly_endcap) - $rule(bus_clearance)}]
+    foreach net [Order [lmap s $strips {lindex $s 0}]] {
+        set buscenter($net) [expr {$y - $bus / 2.0}]
+        Paint metal2 $busleft [expr {$y - $bus}] $busright $y
+        lappend buses [list $net $buscenter($net)]
+        set y [expr {$y - $buspitch}]
+    }
+    set bottom [expr {$y + $rule(m2_spacing)}]
+    foreach item $strips {
+        lassign $item net xc
+        set stop [expr {$buscenter($net) - $via / 2.0 - $rule(via1_m1_end)}]
+        Paint metal1 [expr {$xc - $m1half}] $stop [expr {$xc + $m1half}] [expr {$width - $enclosure + $rule(mcon_m1_end)}]
+        PaintAt via1 $xc $buscenter($net) $via $via
+    }
+
+    return [dict create bbox [list $busleft $bottom $busright $top] \
+        strips $strips gates $gates buses $buses islands $islands]
+}
+
+# Label each bus at its left end, in the given port order
+proc gazlay::LabelBuses {row order {first 1}} {
+    variable rule
+    set index $first
+    set left [lindex [dict get $row bbox] 0]
+    set buses [dict create {*}[join [dict get $row buses]]]
+    foreach net $order {
+        if {![dict exists $buses $net]} {
+            error "no bus for port $net"
+        }
+        set y [dict get $buses $net]
+        set half [expr {$rule(m2_bus) / 2.0}]
+        Port $net $index metal2 $left [expr {$y - $half}] [expr {$left + 0.3}] [expr {$y + $half}]
+        incr index
+    }
+    return $index
+}

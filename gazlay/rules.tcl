@@ -1,0 +1,71 @@
+# SKY130 rule values used by the generators, in microns
+
+namespace eval gazlay {
+    variable rule
+    array set rule {
+        grid            0.005
+
+        contact         0.17
+        diff_contact_enclosure   0.06
+        contact_to_gate          0.06
+        diff_spacing             0.28
+        mv_diff_spacing          0.31
+        poly_endcap              0.13
+        poly_spacing             0.21
+        poly_contact_enclosure   0.05
+        poly_contact_end         0.08
+        poly_contact_to_diff     0.30
+
+        li_width                 0.17
+        li_spacing               0.17
+        li_contact_end           0.08
+
+        mcon_m1_side             0.045
+        mcon_m1_end              0.06
+        m1_strip                 0.26
+        m1_spacing               0.14
+
+        via1                     0.26
+        via1_m1_end              0.03
+        m2_bus                   0.30
+        m2_spacing               0.20
+        bus_overhang             0.20
+        bus_clearance            0.35
+
+        tap_width                0.29
+        ring_clearance           0.60
+        ring_m1                  0.29
+        nwell_enclosure          0.18
+        mv_nwell_enclosure       0.33
+    }
+
+    # Per-device table: model, Magic layer types, minimum sizes, bulk and ring
+    variable device
+    array set device {
+        nfet_01v8 {
+            model sky130_fd_pr__nfet_01v8
+            diff ndiff contact ndc
+            wmin 0.42 lmin 0.15 lmax 100 wmax 100
+            well {} ring substrate bulk VSS mv 0
+        }
+        pfet_01v8 {
+            model sky130_fd_pr__pfet_01v8
+            diff pdiff contact pdc
+            wmin 0.42 lmin 0.15 lmax 100 wmax 100
+            well nwell ring nwell bulk VDD mv 0
+        }
+        nfet_g5v0d10v5 {
+            model sky130_fd_pr__nfet_g5v0d10v5
+            diff mvndiff contact mvndc
+            wmin 0.42 lmin 0.5 lmax 100 wmax 100
+            well {} ring substrate bulk VSS mv 1
+        }
+    }
+
+    # Ring kinds: tap layers for thin and thick oxide neighbours, and the supply
+    variable ringkind
+    array set ringkind {
+        substrate {tap psd tapc psc mvtap mvpsd mvtapc mvpsc net VSS}
+        nwell     {tap nsd tapc nsc mvtap mvnsd mvtapc mvnsc net VDD}
+    }
+}

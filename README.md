@@ -1,0 +1,70 @@
+# gazlay
+
+gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
+
+So far the library has finger rows, the cross-coupled switch quad and guard rings. The cascode pair, the common-centroid source array, the guard ring check and the DAC itself are still to come, and every one of them is listed in `signoff/pending`.
+
+## Setting up
+
+The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+```sh
+make        # build every case in tests/cases: build/gds, build/mag, build/spice
+make test   # unit tests, then signoff run signoff/gazlay.toml, then print signoff/pending
+```
+
+CI runs `.ci/run`, which checks the tools, installs what is missing and calls `make test`.
+
+## Using the generators
+
+Load the package in Magic, started with the kit's `sky130A.magicrc`, and call a generator with a cell name and options:
+
+```tcl
+lappend auto_path /path/to/gazlay/gazlay
+package require gazlay
+gazlay::output build/spice
+gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCBA
+```
+
+| Proc | Cell | Devices |
+|---|---|---|
+| `gazlay::mos` | a row of fingers on one diffusion, devices interleaved by the pattern | nfet_01v8, pfet_01v8, nfet_g5v0d10v5 |
+| `gazlay::quad` | cross-coupled switch quad M4 to M7 | nfet_01v8 |
+| `gazlay::ring` | a substrate (p+) or n-well (n+) guard ring around a cell drawn by gazlay | taps only |
+| `gazlay::output` | sets the folder for the netlists | |
+
+| Option | Meaning | Default |
+|---|---|---|
+| `-device` | kit device name | required for `mos`, `nfet_01v8` for `quad` |
+| `-w` | width of one finger in um | required |
+| `-l` | gate length in um | required |
+| `-fingers` | fingers per device | 1 |
+| `-pattern` | one letter per finger, left to right | `A` repeated, `ABCD` repeated for the quad |
+| `-nets` | `mos` only: letter to `{drain gate source}` | `D G S` for one device, `D<letter> G<letter> S` for several |
+| `-ring` | `auto`, `substrate`, `nwell` or `none` | `auto`, the kind the device's body needs |
+
+Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.
+
+The quad's devices and ports:
+
+| Device | Letter | Drain | Gate | Source |
+|---|---|---|---|---|
+| M4 | A | P | LOP | A |
+| M5 | B | N | LON | A |
+| M6 | C | N | LOP | B |
+| M7 | D | P | LON | B |
+
+Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring.
+
+A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, netlist writer, one file per primitive |
+| tests/cases/ | one generator call per file, built by `make` and signed off |
+| tests/ | tcltest files, run in batch Magic by `make unit` |
+| scripts/ | the batch Magic driver that builds one case |
+| signoff/ | gazlay.toml, the locked limits copy and pending |
+| doc/ | design notes and the design review record |
