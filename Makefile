@@ -10,7 +10,7 @@ LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit signoff test clean
+.PHONY: all cases unit signoff test clean pictures
 
 all: cases
 
@@ -38,3 +38,12 @@ test: cases unit signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Pictures for doc/, committed; remade by hand after a layout change
+PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad
+
+pictures: $(PICTURES:%=$(BUILD)/gds/%.gds)
+	@mkdir -p doc/img
+	@for cell in $(PICTURES); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; \
+	done

@@ -1,0 +1,62 @@
+# Primitives
+
+## Finger rows
+
+Every primitive is built on one engine that draws a row of fingers on shared diffusion. The fingers are placed left to right in pattern order. Each finger is turned so that it shares the strip on its left with its neighbour whenever the two have a net in common, and where they have none the diffusion is broken and a new island starts. The quad's letters are chosen so that ABCD, ABCDDCBA and ABCDABCD all fold onto a single island (strips P A N B P ... in the MSB pattern).
+
+Every source/drain strip carries a column of diffusion contacts, local interconnect and mcon, and a metal1 strip that runs down to a metal2 bus for its net. Gate fingers run up to poly contact pads and then on metal1 to one metal2 bus per gate net. At L = 0.15 um the pads of neighbouring fingers would be closer than the poly spacing, so they are staggered in two rows. From L = 0.19 um on they stay in one row.
+
+| Quantity | Value | Where it comes from |
+|---|---|---|
+| Source/drain strip | 0.29 um | 0.17 um contact and 0.06 um to the gate on each side |
+| Finger pitch | L + 0.29 um | 0.44 um at L = 0.15 um |
+| Poly endcap | 0.13 um | |
+| Poly pad | 0.27 x 0.33 um | contact 0.17 um, enclosure 0.05 and 0.08 um |
+| Pad to diffusion | 0.30 um from the contact | keeps the gate metal1 and li clear of the strip metal |
+| Bus | 0.30 um metal2 at 0.50 um pitch | |
+| Ring | 0.29 um tap, 0.60 um inside clearance | |
+
+The rule values live in one table, gazlay/rules.tcl.
+
+## Guard rings
+
+The ring is a closed tap loop (p+ for the substrate, n+ inside an n-well for pfets) with a contact strip, local interconnect and mcon on each of its four sides and a metal1 loop on top. The contact strips stop 0.2 um short of the corners so that they keep clear of each other. The ring's supply port is labelled on the metal1 loop. Thick-oxide devices get the thick-oxide tap types.
+
+## Cases
+
+Each file in tests/cases holds one generator call. `make` builds them and `signoff run signoff/gazlay.toml` signs them off. In the run of signoff 1.6c on 2026-12-19 (`signoff run signoff/gazlay.toml`, on the commit that added this page) every case passed drc in both the kit's KLayout deck and Magic's full rules, lvs and pex, with these areas:
+
+| Case | Call | Area (um2) |
+|---|---|---|
+| quad_min | quad, W 0.42, L 0.15, 1 finger | 31.2 |
+| quad_msb | quad, W 8, L 0.15, 2 fingers, ABCDDCBA | 90.8 |
+| quad_f3 | quad, W 4, L 0.15, 3 fingers, ABCDDCBAABCD | 84.4 |
+| quad_l05 | quad, W 4, L 0.5, 2 fingers, ABCDDCBA | 90.5 |
+| quad_interdigit | quad, W 4, L 0.15, 2 fingers, ABCDABCD | 65.8 |
+| quad_lsb1 | quad, W 1, L 0.15, 1 finger (weight 1 of 16) | 33.8 |
+| quad_lsb8 | quad, W 4, L 0.15, 2 fingers (weight 8 of 16) | 65.8 |
+| row_nfet | nfet_01v8, W 2, L 0.15, 4 fingers | 31.6 |
+| row_pfet | pfet_01v8, W 2, L 0.15, 4 fingers, n-well ring | 32.9 |
+| row_pfet_pair | pfet_01v8 pair, W 1, L 0.15, ABAB (two islands) | 36.9 |
+| row_nfet5v_l05 | nfet_g5v0d10v5 pair, W 4, L 0.5, ABBA | 60.1 |
+| ring_quad | a ringless quad, W 2, wrapped by gazlay::ring | 38.4 |
+
+The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
+
+The pictures below are made by `make pictures` (scripts/layout_png.py in KLayout) from the built GDS and committed.
+
+![quad_msb](img/quad_msb.png)
+
+The MSB quad, W = 8 um, two fingers per device in ABCDDCBA. Gate buses LON and LOP are at the top, the source/drain buses P, A, N and B at the bottom.
+
+![quad_f3](img/quad_f3.png)
+
+Three fingers per device, staggered gate pads.
+
+![row_pfet_pair](img/row_pfet_pair.png)
+
+A pfet pair in ABAB inside its n-well ring. The two devices have separate drains, so ABAB breaks into two islands.
+
+![ring_quad](img/ring_quad.png)
+
+A quad drawn without a ring and wrapped by `gazlay::ring`.
