@@ -4,13 +4,14 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
 BUILD := build
 
 LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit signoff test clean pictures
+.PHONY: all cases unit tcltest pytest check-rings signoff test clean pictures
 
 all: cases
 
@@ -24,23 +25,31 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/
 		|| { echo "$*: no GDS or netlist written"; exit 1; }
 	@echo "built $*"
 
-unit:
+unit: tcltest pytest
+
+tcltest:
 	@mkdir -p $(BUILD)/unit
 	@$(MAGIC) tests/all.tcl </dev/null >$(BUILD)/unit/tcltest.log 2>&1 || true
 	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
+pytest: cases
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+check-rings: cases
+	$(PYTHON) checks/rings.py $(GDS)
+
 signoff: cases
 	@status=0; signoff run signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: cases unit signoff
+test: cases unit check-rings signoff
 
 clean:
 	rm -rf $(BUILD)
 
 # Pictures for doc/, committed; remade by hand after a layout change
-PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad
+PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring
 
 pictures: $(PICTURES:%=$(BUILD)/gds/%.gds)
 	@mkdir -p doc/img

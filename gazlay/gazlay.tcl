@@ -7,7 +7,7 @@ namespace eval gazlay {
     variable outdir .
     variable netlists
     array set netlists {}
-    namespace export mos quad ring output
+    namespace export mos quad cascode cmos ring output
 }
 
 source [file join $gazlay::home rules.tcl]
@@ -18,6 +18,8 @@ source [file join $gazlay::home netlist.tcl]
 source [file join $gazlay::home ring.tcl]
 source [file join $gazlay::home mos.tcl]
 source [file join $gazlay::home quad.tcl]
+source [file join $gazlay::home cascode.tcl]
+source [file join $gazlay::home cmos.tcl]
 
 # Folder that receives the SPICE subcircuits
 proc gazlay::output {{dir ""}} {

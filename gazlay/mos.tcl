@@ -8,8 +8,10 @@ proc gazlay::NetName {proc net} {
 }
 
 # Draw the row, its ring and labels, and write the netlist.
-# devices: dict letter -> {instance drain gate source}
-proc gazlay::Primitive {proc name info width length fingers pattern devices ring ports} {
+# devices: dict letter -> {instance drain gate source}. A terminal on the body
+# net has its bus carried out to the ring and dropped onto it.
+proc gazlay::Primitive {proc name info width length fingers pattern devices ring ports {reach 0}} {
+    variable rule
     set bulk [dict get $info bulk]
     set slots {}
     foreach letter [split $pattern ""] {
@@ -18,14 +20,30 @@ proc gazlay::Primitive {proc name info width length fingers pattern devices ring
     }
 
     Drawing $name {
-        set row [Row $info $width $length $slots]
+        set row [Row $info $width $length $slots $reach]
         set signals [lsearch -all -inline -not -exact $ports $bulk]
         set next [LabelBuses $row $signals]
+        set outer [dict get $row bbox]
         if {$ring ne "none"} {
-            set drawn [RingPaint $ring [dict get $info mv] [dict get $row bbox]]
+            set drawn [RingPaint $ring [dict get $info mv] $outer]
+            set outer [dict get $drawn outer]
             Port $bulk $next metal1 {*}[dict get $drawn port]
+
+            set ringleft [lindex [dict get $drawn loop] 0]
+            set busleft [lindex [dict get $row bbox] 0]
+            foreach bus [dict get $row buses] {
+                lassign $bus net y
+                if {$net eq $bulk} {
+                    set half [expr {$rule(m2_bus) / 2.0}]
+                    Paint metal2 [expr {$ringleft - 0.1}] [expr {$y - $half}] $busleft [expr {$y + $half}]
+                    PaintAt via1 [expr {$ringleft + $rule(tap_width) / 2.0}] $y $rule(via1) $rule(via1)
+                }
+            }
         }
     }
+    variable shapes
+    set shapes($name) [dict create outer $outer buses [dict get $row buses] \
+        busleft [lindex [dict get $row bbox] 0] busright [lindex [dict get $row bbox] 2]]
 
     set body {}
     foreach letter [lsort [dict keys $devices]] {
@@ -79,10 +97,10 @@ proc gazlay::mos {name args} {
         }
         foreach net $terminals {
             NetName mos $net
-            if {$net eq $bulk} {
-                Fail mos "net $bulk is the body net and cannot be a terminal of a row"
+            if {$net eq $bulk && $ring eq "none"} {
+                Fail mos "net $bulk is the body net, which only the ring can reach; -ring none leaves it open"
             }
-            if {$net ni $ports} {
+            if {$net ni $ports && $net ne $bulk} {
                 lappend ports $net
             }
         }

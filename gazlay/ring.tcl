@@ -56,7 +56,7 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
         Paint nwell {*}$drawn
     }
     set portbox [list [expr {$X1 + $end}] $Y1 [expr {$X1 + $end + 0.5}] [expr {$Y1 + $width}]]
-    return [dict create outer $drawn port $portbox]
+    return [dict create outer $drawn loop $outer port $portbox]
 }
 
 # Wrap an existing cell in a guard ring of its own
@@ -89,7 +89,7 @@ proc gazlay::ring {name args} {
 
     Drawing $name {
         box values 0 0 0 0
-        getcell $inner child 0 0 parent 0 0
+        getcell $inner child 0um 0um parent 0um 0um
         set bbox [lmap v [box values] {expr {$v * [Unit]}}]
         set ring [RingPaint $kind $mv $bbox]
         set ports {}

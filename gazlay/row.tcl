@@ -53,7 +53,7 @@ proc gazlay::Order {names} {
 
 # Draw the row with its lower-left diffusion corner at the origin.
 # Returns a dict: bbox, strips {net x}, gates {net x}, buses {net y}, islands.
-proc gazlay::Row {info width length slots} {
+proc gazlay::Row {info width length slots {reach 0}} {
     variable rule
     set mv [dict get $info mv]
     set diff [dict get $info diff]
@@ -120,7 +120,7 @@ proc gazlay::Row {info width length slots} {
     set bus $rule(m2_bus)
     set buspitch [expr {$bus + $rule(m2_spacing)}]
     set busleft [expr {-$rule(bus_overhang)}]
-    set busright [expr {$rowright + $rule(bus_overhang)}]
+    set busright [expr {max($rowright + $rule(bus_overhang), $reach)}]
     set via $rule(via1)
     set m1half [expr {$rule(m1_strip) / 2.0}]
     set buses {}

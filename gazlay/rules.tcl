@@ -26,6 +26,7 @@ namespace eval gazlay {
         m1_spacing               0.14
 
         via1                     0.26
+        via2                     0.28
         via1_m1_end              0.03
         m2_bus                   0.30
         m2_spacing               0.20

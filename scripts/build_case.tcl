@@ -19,16 +19,16 @@ if {[catch {
     }
     gazlay::output [file join $build spice]
 
-    set made [source $case]
-    if {$made ne $name} {
-        die "$case made cell '$made', but the file name asks for '$name'"
+    source $case
+    if {![gazlay::CellExists $name]} {
+        die "$case made no cell named '$name' after its file"
     }
     load $name -silent
     select top cell
     set here [pwd]
     set build [file normalize $build]
     cd [file join $build mag]
-    writeall force
+    writeall force [lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
     gds write [file join $build gds $name.gds]
     cd $here
 } message]} {

@@ -14,6 +14,7 @@ gazlay::output $scratch
 configure -verbose {body error}
 set passed 0
 set failed 0
+source [file join $root tests helpers.tcl]
 foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     source $file
 }

@@ -1,29 +1,5 @@
 # Generator calls: bad input stops cleanly, good input draws and writes its netlist
 
-proc leftover {name} {
-    return [list [gazlay::CellExists $name] [file exists [file join [gazlay::output] $name.spice]]]
-}
-
-# A bad call must fail with the message and leave neither cell nor netlist
-proc refused {name call pattern} {
-    set code [catch {uplevel #0 $call} message]
-    if {$code != 1} {
-        return "call succeeded"
-    }
-    if {![string match $pattern $message]} {
-        return "wrong message: $message"
-    }
-    if {[leftover $name] ne {0 0}} {
-        return "left behind: [leftover $name]"
-    }
-    return refused
-}
-
-proc drawn {name call} {
-    set made [uplevel #0 $call]
-    return [list $made {*}[leftover $name]]
-}
-
 # Devices
 
 test device-nokit {an unknown kit device is refused} -body {
@@ -139,10 +115,18 @@ test ring-wrong-kind {an n-well ring cannot hold an nfet row} -body {
         "*-ring nwell does not fit*"
 } -result refused
 
-test nets-body {a row terminal cannot be the body net} -body {
-    refused nets_body {gazlay::mos nets_body -device nfet_01v8 -w 1 -l 0.15 -nets {A {D G VSS}}} \
-        "*net VSS is the body net*"
+test nets-body-no-ring {a terminal on the body net needs the ring} -body {
+    refused nets_body {gazlay::mos nets_body -device nfet_01v8 -w 1 -l 0.15 -ring none -nets {A {D G VSS}}} \
+        "*net VSS is the body net, which only the ring can reach*"
 } -result refused
+
+test nets-body-tied {a source on the body net is tied to the ring, not made a second port} -body {
+    gazlay::mos body_tied -device nfet_01v8 -w 1 -l 0.15 -nets {A {D G VSS}}
+    set channel [open [file join [gazlay::output] body_tied.spice]]
+    set text [read $channel]
+    close $channel
+    lrange [split [string trim $text] \n] 1 end
+} -result [list ".subckt body_tied D G VSS" "XMA D G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1" ".ends body_tied"]
 
 test name-taken {a second call with the same name is refused and keeps the first cell} -body {
     gazlay::mos twice -device nfet_01v8 -w 1 -l 0.15

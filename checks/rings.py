@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Guard ring check for gazlay layouts."""
+
+import os
+import sys
+
+import klayout.db as db
+
+TAP = (65, 44)
+DIFF = (65, 20)
+NWELL = (64, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+
+# Conductor stack from the tap up to met3, bottom first
+STACK = [
+    ("tap", TAP),
+    ("licon", LICON),
+    ("li1", LI1),
+    ("mcon", (67, 44)),
+    ("met1", (68, 20)),
+    ("via", (68, 44)),
+    ("met2", (69, 20)),
+    ("via2", (69, 44)),
+    ("met3", (70, 20)),
+]
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+TAP_WIDTH = 0.29
+SUPPLY = {"substrate": "VSS", "nwell": "VDD"}
+DIFF_KIND = {"n-type": "substrate", "p-type": "nwell"}
+
+
+class Unreadable(Exception):
+    pass
+
+
+def number(value):
+    text = "%.3f" % value
+    text = text.rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def place(point):
+    return "(%s, %s)" % (number(point.x), number(point.y))
+
+
+def span(box):
+    return "%s-%s um" % (place(box.p1), place(box.p2))
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise Unreadable("no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise Unreadable("cannot read GDS: %s" % str(error).splitlines()[0])
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise Unreadable("expected exactly one top cell, found %d (%s)" % (len(tops), names))
+    top = tops[0]
+    layout.flatten(top.cell_index(), -1, True)
+    return layout, top
+
+
+class Cell:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.name = top.name
+        self.dbu = layout.dbu
+        self.problems = []
+
+        self.tap = self.region(TAP)
+        self.diff = self.region(DIFF)
+        self.nwell = self.region(NWELL)
+        self.nsdm = self.region(NSDM)
+        self.psdm = self.region(PSDM)
+        self.licon = self.region(LICON)
+        self.li1 = self.region(LI1)
+
+        self.extract()
+
+    def region(self, layer):
+        index = self.layout.layer(*layer)
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def to_um(self, box):
+        return box.to_dtype(self.dbu)
+
+    # Nets of the conductor stack and the labels that name them
+    def extract(self):
+        iterator = db.RecursiveShapeIterator(self.layout, self.top, [])
+        self.l2n = db.LayoutToNetlist(iterator)
+        self.conductor = {}
+        for name, layer in STACK:
+            self.conductor[name] = self.l2n.make_layer(self.layout.layer(*layer), name)
+        for name, _ in STACK:
+            self.l2n.connect(self.conductor[name])
+        for (lower, _), (upper, _) in zip(STACK, STACK[1:]):
+            self.l2n.connect(self.conductor[lower], self.conductor[upper])
+        self.l2n.extract_netlist()
+
+        self.labels = {}
+        for metal, layer in LABELS.items():
+            texts = db.Texts(self.top.begin_shapes_rec(self.layout.layer(*layer)))
+            for text in texts.each():
+                net = self.l2n.probe_net(self.conductor[metal], text.position())
+                if net is not None:
+                    self.labels.setdefault(net.cluster_id, set()).add(text.string)
+
+    def net_names(self, polygon):
+        trapezoid = polygon.decompose_trapezoids()[0]
+        points = list(trapezoid.each_point())
+        x = sum(point.x for point in points) // len(points)
+        y = sum(point.y for point in points) // len(points)
+        net = self.l2n.probe_net(self.conductor["tap"], db.Point(x, y))
+        if net is None:
+            return set()
+        return self.labels.get(net.cluster_id, set())
+
+    def covered(self, shape, cover):
+        return shape.not_(cover).is_empty()
+
+    def touched(self, shape, cover):
+        return not (shape & cover).is_empty()
+
+    def ring_kind(self, shape):
+        p_cover = self.covered(shape, self.psdm)
+        n_cover = self.covered(shape, self.nsdm)
+        if p_cover and not self.touched(shape, self.nsdm):
+            if self.touched(shape, self.nwell):
+                return None, "p+ tap lies in n-well"
+            return "substrate", None
+        if n_cover and not self.touched(shape, self.psdm):
+            if not self.covered(shape, self.nwell):
+                return None, "n+ tap is not inside n-well"
+            return "nwell", None
+        if self.touched(shape, self.psdm) and self.touched(shape, self.nsdm):
+            return None, "tap is covered by both psdm and nsdm"
+        if self.touched(shape, self.psdm) or self.touched(shape, self.nsdm):
+            return None, "tap is only partly covered by implant"
+        return None, "tap is covered by neither psdm nor nsdm"
+
+    def diff_kind(self, shape):
+        if self.covered(shape, self.nsdm) and not self.touched(shape, self.nwell):
+            return "n-type"
+        if self.covered(shape, self.psdm) and self.covered(shape, self.nwell):
+            return "p-type"
+        return None
+
+
+class Ring:
+    def __init__(self, cell, number, polygon):
+        self.cell = cell
+        self.number = number
+        self.polygon = polygon
+        self.shape = db.Region(polygon)
+        self.kind, self.unclassified = cell.ring_kind(self.shape)
+        self.names = cell.net_names(polygon)
+        self.hole = None
+        if polygon.holes() == 1:
+            self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        self.problems = []
+
+    @property
+    def closed(self):
+        return self.hole is not None
+
+    def check(self):
+        cell = self.cell
+        if self.kind is None:
+            self.problems.append("kind: a shape it cannot classify, %s" % self.unclassified)
+        holes = self.polygon.holes()
+        if holes == 0:
+            self.problems.append("open: tap is not a closed loop")
+        elif holes > 1:
+            self.problems.append("open: tap is not one loop, it has %d holes" % holes)
+
+        self.check_width()
+        if self.closed:
+            self.check_sides()
+        if self.kind is not None:
+            self.check_supply()
+        if self.closed and cell.diff.inside(self.hole).is_empty():
+            self.problems.append("diffusion: surrounds no device diffusion")
+
+    def check_width(self):
+        limit = int(round(TAP_WIDTH / self.cell.dbu))
+        narrow = self.shape.width_check(limit)
+        if not narrow.is_empty():
+            first = next(iter(narrow.each()))
+            spot = self.cell.to_um(first.bbox()).center()
+            self.problems.append("width: tap is narrower than %s um near %s um" % (number(TAP_WIDTH), place(spot)))
+
+    def check_sides(self):
+        cell = self.cell
+        outer = self.polygon.bbox()
+        inner = self.hole.bbox()
+        sides = [
+            ("bottom", db.Box(outer.left, outer.bottom, outer.right, inner.bottom)),
+            ("top", db.Box(outer.left, inner.top, outer.right, outer.top)),
+            ("left", db.Box(outer.left, inner.bottom, inner.left, inner.top)),
+            ("right", db.Box(inner.right, inner.bottom, outer.right, inner.top)),
+        ]
+        for side, box in sides:
+            part = self.shape & db.Region(box)
+            contacts = cell.licon.overlapping(part)
+            if contacts.inside(self.shape).is_empty():
+                self.problems.append("contacts: no licon on the %s side" % side)
+                continue
+            bare = contacts.not_(cell.li1)
+            if not bare.is_empty():
+                count = contacts.interacting(bare).count()
+                self.problems.append("li1: %d licon on the %s side not covered by li1" % (count, side))
+
+    def check_supply(self):
+        need = SUPPLY[self.kind]
+        if not self.names:
+            self.problems.append("supply: not joined to a labelled supply port")
+        elif self.names != {need}:
+            self.problems.append("supply: joined to %s, needs %s" % (" and ".join(sorted(self.names)), need))
+
+    def line(self):
+        words = ["ring %d" % self.number, self.kind or "unclassified"]
+        if self.names:
+            words.append(",".join(sorted(self.names)))
+        where = "%s: %s at %s" % (self.cell.name, " ".join(words), span(self.cell.to_um(self.polygon.bbox())))
+        if self.problems:
+            return "%s: FAIL %s" % (where, "; ".join(self.problems))
+        return "%s: pass" % where
+
+
+def check_diffusion(cell, rings):
+    for shape in cell.diff.each():
+        region = db.Region(shape)
+        where = place(cell.to_um(shape.bbox()).center())
+        kind = cell.diff_kind(region)
+        if kind is None:
+            cell.problems.append("diffusion: diffusion at %s um is a shape it cannot classify" % where)
+            continue
+        ring_kind = DIFF_KIND[kind]
+        holes = [ring.hole for ring in rings if ring.closed and ring.kind == ring_kind]
+        if not any(not region.inside(hole).is_empty() for hole in holes):
+            cell.problems.append("diffusion: diffusion at %s um is outside any %s ring" % (where, ring_kind))
+
+
+def check_file(path):
+    """Print the lines for one file and return the number of rings, or None on failure."""
+    try:
+        layout, top = load(path)
+    except Unreadable as error:
+        print("%s: FAIL %s" % (path, error))
+        return None
+
+    cell = Cell(layout, top)
+    polygons = sorted(cell.tap.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    rings = [Ring(cell, index + 1, polygon) for index, polygon in enumerate(polygons)]
+    if not rings:
+        cell.problems.append("no guard ring: the cell has no tap")
+    for ring in rings:
+        ring.check()
+    check_diffusion(cell, rings)
+
+    for ring in rings:
+        print(ring.line())
+    for problem in cell.problems:
+        print("%s: FAIL %s" % (cell.name, problem))
+    if cell.problems or any(ring.problems for ring in rings):
+        return None
+    return len(rings)
+
+
+def main(paths):
+    if not paths:
+        print("usage: rings.py FILE.gds [FILE.gds ...]")
+        print("rings: FAIL")
+        return 1
+
+    failed = False
+    for path in paths:
+        # Any fault inside the check fails the file, never passes it
+        try:
+            count = check_file(path)
+        except Exception as error:
+            print("%s: FAIL check stopped: %s: %s" % (path, type(error).__name__, error))
+            count = None
+        if count is None:
+            failed = True
+            print("rings: %s: FAIL" % path)
+        else:
+            print("rings: %s: pass (%d ring%s)" % (path, count, "" if count == 1 else "s"))
+
+    if failed:
+        print("rings: FAIL")
+        return 1
+    print("rings: pass (%d file%s)" % (len(paths), "" if len(paths) == 1 else "s"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,367 @@
+# Guard ring check, run as a command on layouts drawn here with klayout.db
+
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "checks" / "rings.py"
+BUILT = ROOT / "build" / "gds"
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+SIDES = ("bottom", "top", "left", "right")
+DEVICE = (0.0, 0.0, 2.0, 1.0)
+CLEARANCE = 0.6
+CUT = 0.17
+CUT_PITCH = 0.34
+CUT_ENCLOSURE = 0.06
+IMPLANT_ENCLOSURE = 0.125
+NWELL_ENCLOSURE = 0.18
+
+
+def grow(box, amount):
+    x1, y1, x2, y2 = box
+    return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
+
+
+def loop(inner, width):
+    x1, y1, x2, y2 = inner
+    X1, Y1, X2, Y2 = grow(inner, width)
+    return {
+        "bottom": [db.DBox(X1, Y1, X2, y1)],
+        "top": [db.DBox(X1, y2, X2, Y2)],
+        "left": [db.DBox(X1, y1, x1, y2)],
+        "right": [db.DBox(x2, y1, X2, y2)],
+    }
+
+
+def cuts(inner, width):
+    """Contact squares along the middle of each side, clear of the corners."""
+    x1, y1, x2, y2 = inner
+    X1, Y1, X2, Y2 = grow(inner, width)
+    end = 0.2
+
+    def row(start, stop):
+        places = []
+        while start + CUT <= stop + 1e-9:
+            places.append(start)
+            start += CUT_PITCH
+        return places
+
+    return {
+        "bottom": [db.DBox(x, Y1 + CUT_ENCLOSURE, x + CUT, Y1 + CUT_ENCLOSURE + CUT) for x in row(X1 + end, X2 - end)],
+        "top": [db.DBox(x, Y2 - CUT_ENCLOSURE - CUT, x + CUT, Y2 - CUT_ENCLOSURE) for x in row(X1 + end, X2 - end)],
+        "left": [db.DBox(X1 + CUT_ENCLOSURE, y, X1 + CUT_ENCLOSURE + CUT, y + CUT) for y in row(y1 + end, y2 - end)],
+        "right": [db.DBox(X2 - CUT_ENCLOSURE - CUT, y, X2 - CUT_ENCLOSURE, y + CUT) for y in row(y1 + end, y2 - end)],
+    }
+
+
+def guard_ring(kind, device=DEVICE, width=0.29, supply=None):
+    """A complete, correct ring around one device diffusion, as layer -> part -> shapes."""
+    inner = grow(device, CLEARANCE)
+    outer = grow(inner, width)
+    ring_implant, device_implant = (PSDM, NSDM) if kind == "substrate" else (NSDM, PSDM)
+    if supply is None:
+        supply = "VSS" if kind == "substrate" else "VDD"
+
+    shapes = {
+        TAP: loop(inner, width),
+        ring_implant: loop(grow(inner, -IMPLANT_ENCLOSURE), width + 2 * IMPLANT_ENCLOSURE),
+        LICON: cuts(inner, width),
+        LI1: loop(inner, width),
+        MCON: cuts(inner, width),
+        MET1: loop(inner, width),
+        DIFF: {"device": [db.DBox(*device)]},
+        device_implant: {"device": [db.DBox(*grow(device, IMPLANT_ENCLOSURE))]},
+    }
+    if supply:
+        x = (outer[0] + outer[2]) / 2
+        y = outer[1] + width / 2
+        shapes[MET1_LABEL] = {"supply": [db.DText(supply, x, y)]}
+    if kind == "nwell":
+        shapes[NWELL] = {"well": [db.DBox(*grow(outer, NWELL_ENCLOSURE))]}
+    return shapes
+
+
+def write_gds(path, *drawings, name="cell"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for drawing in drawings:
+        for layer, parts in drawing.items():
+            shapes = cell.shapes(layout.layer(*layer))
+            for items in parts.values():
+                for item in items:
+                    shapes.insert(item)
+    layout.write(str(path))
+    return path
+
+
+def run(*paths):
+    result = subprocess.run(
+        [sys.executable, str(CHECK), *(str(path) for path in paths)],
+        cwd=ROOT, capture_output=True, text=True, timeout=300,
+    )
+    lines = result.stdout.splitlines()
+    assert lines, "no output, stderr:\n" + result.stderr
+    return result.returncode, lines
+
+
+def assert_pass(result, files=1):
+    status, lines = result
+    report = "\n".join(lines)
+    assert lines[-1] == "rings: pass (%d file%s)" % (files, "" if files == 1 else "s"), report
+    assert status == 0, report
+
+
+def assert_fail(result, *reasons):
+    status, lines = result
+    report = "\n".join(lines)
+    assert lines[-1] == "rings: FAIL", report
+    assert status == 1, report
+    for reason in reasons:
+        assert reason in report, "missing '%s' in:\n%s" % (reason, report)
+    return lines
+
+
+def ring_line(lines, number):
+    found = [line for line in lines if line.startswith("cell: ring %d " % number)]
+    assert len(found) == 1, "\n".join(lines)
+    return found[0]
+
+
+# Correct rings
+
+def test_substrate_ring_passes(tmp_path):
+    path = write_gds(tmp_path / "substrate.gds", guard_ring("substrate"))
+    result = run(path)
+    assert_pass(result)
+    assert "cell: ring 1 substrate VSS at (-0.89, -0.89)-(2.89, 1.89) um: pass" in result[1]
+    assert "rings: %s: pass (1 ring)" % path in result[1]
+
+
+def test_nwell_ring_passes(tmp_path):
+    path = write_gds(tmp_path / "nwell.gds", guard_ring("nwell"))
+    result = run(path)
+    assert_pass(result)
+    assert "cell: ring 1 nwell VDD at (-0.89, -0.89)-(2.89, 1.89) um: pass" in result[1]
+
+
+def test_two_files_pass(tmp_path):
+    substrate = write_gds(tmp_path / "substrate.gds", guard_ring("substrate"))
+    nwell = write_gds(tmp_path / "nwell.gds", guard_ring("nwell"))
+    assert_pass(run(substrate, nwell), files=2)
+
+
+# Loop and width
+
+def test_deleted_segment_fails_open(tmp_path):
+    ring = guard_ring("substrate")
+    del ring[TAP]["bottom"]
+    assert_fail(run(write_gds(tmp_path / "open.gds", ring)), "FAIL open: tap is not a closed loop")
+
+
+def test_width_at_limit_passes(tmp_path):
+    assert_pass(run(write_gds(tmp_path / "wide.gds", guard_ring("substrate", width=0.29))))
+
+
+def test_width_under_limit_fails(tmp_path):
+    path = write_gds(tmp_path / "narrow.gds", guard_ring("substrate", width=0.285))
+    assert_fail(run(path), "FAIL width: tap is narrower than 0.29 um")
+
+
+# Contacts and local interconnect
+
+@pytest.mark.parametrize("side", SIDES)
+def test_side_without_contacts_fails(tmp_path, side):
+    ring = guard_ring("substrate")
+    ring[LICON][side] = []
+    assert_fail(run(write_gds(tmp_path / "bare.gds", ring)), "contacts: no licon on the %s side" % side)
+
+
+@pytest.mark.parametrize("side", ["top", "left"])
+def test_contacts_without_li1_fail(tmp_path, side):
+    ring = guard_ring("nwell")
+    ring[LI1][side] = []
+    count = len(ring[LICON][side])
+    lines = assert_fail(run(write_gds(tmp_path / "noli.gds", ring)), "li1: %d licon on the %s side not covered by li1" % (count, side))
+    assert "contacts:" not in "\n".join(lines)
+
+
+# Supply
+
+def test_ring_without_label_fails(tmp_path):
+    ring = guard_ring("substrate", supply="")
+    path = write_gds(tmp_path / "floating.gds", ring)
+    assert_fail(run(path), "cell: ring 1 substrate at", "FAIL supply: not joined to a labelled supply port")
+
+
+def test_substrate_ring_on_vdd_fails(tmp_path):
+    path = write_gds(tmp_path / "wrong.gds", guard_ring("substrate", supply="VDD"))
+    assert_fail(run(path), "ring 1 substrate VDD at", "FAIL supply: joined to VDD, needs VSS")
+
+
+def test_label_on_met2_through_via_passes(tmp_path):
+    ring = guard_ring("substrate")
+    del ring[MET1_LABEL]
+    ring[VIA] = {"supply": [db.DBox(0.0, -0.82, 0.15, -0.67)]}
+    ring[MET2] = {"supply": [db.DBox(-0.1, -2.0, 0.25, -0.6)]}
+    ring[MET2_LABEL] = {"supply": [db.DText("VSS", 0.075, -1.5)]}
+    assert_pass(run(write_gds(tmp_path / "met2.gds", ring)))
+
+
+def test_nwell_ring_on_vss_fails(tmp_path):
+    path = write_gds(tmp_path / "wrong.gds", guard_ring("nwell", supply="VSS"))
+    assert_fail(run(path), "ring 1 nwell VSS at", "FAIL supply: joined to VSS, needs VDD")
+
+
+# Diffusion
+
+def test_diffusion_outside_ring_fails(tmp_path):
+    stray = {
+        DIFF: {"stray": [db.DBox(5, 0, 6, 1)]},
+        NSDM: {"stray": [db.DBox(*grow((5, 0, 6, 1), IMPLANT_ENCLOSURE))]},
+    }
+    path = write_gds(tmp_path / "stray.gds", guard_ring("substrate"), stray)
+    lines = assert_fail(run(path), "cell: FAIL diffusion: diffusion at (5.5, 0.5) um is outside any substrate ring")
+    assert ring_line(lines, 1).endswith(": pass")
+
+
+def test_empty_ring_fails(tmp_path):
+    ring = guard_ring("nwell")
+    del ring[DIFF]
+    del ring[PSDM]
+    assert_fail(run(write_gds(tmp_path / "empty.gds", ring)), "FAIL diffusion: surrounds no device diffusion")
+
+
+# Classification
+
+def test_tap_without_implant_fails(tmp_path):
+    ring = guard_ring("substrate")
+    del ring[PSDM]
+    path = write_gds(tmp_path / "plain.gds", ring)
+    assert_fail(run(path), "ring 1 unclassified VSS at", "a shape it cannot classify, tap is covered by neither psdm nor nsdm")
+
+
+def test_tap_under_both_implants_fails(tmp_path):
+    ring = guard_ring("substrate")
+    ring[NSDM]["ring"] = ring[PSDM]["bottom"]
+    assert_fail(run(write_gds(tmp_path / "both.gds", ring)), "a shape it cannot classify")
+
+
+# Unusable files
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(65).randbytes(4096))
+    assert_fail(run(path), "%s: FAIL cannot read GDS" % path, "rings: %s: FAIL" % path)
+
+
+def test_truncated_file_fails(tmp_path):
+    whole = write_gds(tmp_path / "whole.gds", guard_ring("substrate"))
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole.read_bytes()[:300])
+    assert_fail(run(path), "%s: FAIL cannot read GDS" % path)
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "absent.gds"
+    assert_fail(run(path), "%s: FAIL no such file" % path)
+
+
+def test_cell_without_tap_fails(tmp_path):
+    device = {
+        DIFF: {"device": [db.DBox(*DEVICE)]},
+        NSDM: {"device": [db.DBox(*grow(DEVICE, IMPLANT_ENCLOSURE))]},
+    }
+    assert_fail(run(write_gds(tmp_path / "bare.gds", device)), "cell: FAIL no guard ring")
+
+
+def test_two_top_cells_fail(tmp_path):
+    path = tmp_path / "two.gds"
+    layout = db.Layout()
+    for name in ("first", "second"):
+        cell = layout.create_cell(name)
+        for layer, parts in guard_ring("substrate").items():
+            for items in parts.values():
+                for item in items:
+                    cell.shapes(layout.layer(*layer)).insert(item)
+    layout.write(str(path))
+    assert_fail(run(path), "expected exactly one top cell, found 2")
+
+
+def test_one_bad_file_fails_the_run(tmp_path):
+    good = write_gds(tmp_path / "good.gds", guard_ring("substrate"))
+    lines = assert_fail(run(good, tmp_path / "absent.gds"))
+    assert "rings: %s: pass (1 ring)" % good in lines
+
+
+# Two rings side by side, only one of them open
+
+@pytest.mark.parametrize("open_ring", [1, 2])
+def test_one_open_ring_of_two_fails(tmp_path, open_ring):
+    rings = [guard_ring("substrate"), guard_ring("substrate", device=(8.0, 0.0, 10.0, 1.0))]
+    del rings[open_ring - 1][TAP]["top"]
+    lines = assert_fail(run(write_gds(tmp_path / "pair.gds", *rings)))
+
+    places = {1: "(-0.89, -0.89)-(2.89, 1.89)", 2: "(7.11, -0.89)-(10.89, 1.89)"}
+    open_places = {1: "(-0.89, -0.89)-(2.89, 1.6)", 2: "(7.11, -0.89)-(10.89, 1.6)"}
+    good_ring = 3 - open_ring
+    assert ring_line(lines, open_ring).startswith(
+        "cell: ring %d substrate VSS at %s um: FAIL open: tap is not a closed loop" % (open_ring, open_places[open_ring]))
+    assert ring_line(lines, good_ring) == "cell: ring %d substrate VSS at %s um: pass" % (good_ring, places[good_ring])
+
+
+# Layouts built by make
+
+def built(name):
+    path = BUILT / (name + ".gds")
+    if not path.is_file():
+        pytest.fail("%s is missing, run make first" % path.relative_to(ROOT))
+    return path.relative_to(ROOT)
+
+
+def test_built_layouts_pass():
+    result = run(built("quad_msb"), built("row_pfet"))
+    assert_pass(result, files=2)
+    assert any(line.startswith("quad_msb: ring 1 substrate VSS at") for line in result[1])
+    assert any(line.startswith("row_pfet: ring 1 nwell VDD at") for line in result[1])
+
+
+@pytest.mark.parametrize("name", ["quad_msb", "row_pfet"])
+def test_built_layout_with_cut_ring_fails(tmp_path, name):
+    layout = db.Layout()
+    layout.read(str(ROOT / built(name)))
+    top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
+
+    # Cut a 0.5 um gap through the bottom of the tap loop
+    tap = layout.layer(*TAP)
+    region = db.Region(top.begin_shapes_rec(tap))
+    bottom = region.bbox().to_dtype(layout.dbu)
+    middle = bottom.center().x
+    gap = db.DBox(middle - 0.25, bottom.bottom - 0.1, middle + 0.25, bottom.bottom + 0.4)
+    region -= db.Region(gap.to_itype(layout.dbu))
+    top.shapes(tap).clear()
+    top.shapes(tap).insert(region)
+
+    path = tmp_path / (name + ".gds")
+    layout.write(str(path))
+    assert_fail(run(path), "%s: ring 1" % name, "FAIL open: tap is not a closed loop")

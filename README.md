@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-So far the library has finger rows, the cross-coupled switch quad and guard rings. The cascode pair, the common-centroid source array, the guard ring check and the DAC itself are still to come, and every one of them is listed in `signoff/pending`.
+So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, guard rings and a guard ring check. The common-centroid source array and the DAC itself are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -13,7 +13,7 @@ make        # build every case in tests/cases: build/gds, build/mag, build/spice
 make test   # unit tests, then signoff run signoff/gazlay.toml, then print signoff/pending
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing and calls `make test`.
+CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout` and `pytest` among them) and calls `make test`.
 
 ## Using the generators
 
@@ -30,17 +30,20 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 |---|---|---|
 | `gazlay::mos` | a row of fingers on one diffusion, devices interleaved by the pattern | nfet_01v8, pfet_01v8, nfet_g5v0d10v5 |
 | `gazlay::quad` | cross-coupled switch quad M4 to M7 | nfet_01v8 |
+| `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
+| `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
 | `gazlay::ring` | a substrate (p+) or n-well (n+) guard ring around a cell drawn by gazlay | taps only |
 | `gazlay::output` | sets the folder for the netlists | |
 
 | Option | Meaning | Default |
 |---|---|---|
-| `-device` | kit device name | required for `mos`, `nfet_01v8` for `quad` |
+| `-device` | kit device name | required for `mos`, `nfet_01v8` for `quad`, `nfet_g5v0d10v5` for `cascode` |
 | `-w` | width of one finger in um | required |
 | `-l` | gate length in um | required |
 | `-fingers` | fingers per device | 1 |
 | `-pattern` | one letter per finger, left to right | `A` repeated, `ABCD` repeated for the quad |
-| `-nets` | `mos` only: letter to `{drain gate source}` | `D G S` for one device, `D<letter> G<letter> S` for several |
+| `-nets` | `mos`: letter to `{drain gate source}`; `cmos`: `p` and `n` to `{drain gate source}` | `D G S` for one device, `D<letter> G<letter> S` for several; `{p {OUT IN VDD} n {OUT IN VSS}}` |
+| `-wp`, `-wn` | `cmos` only: finger widths of the pfet and the nfet | required |
 | `-ring` | `auto`, `substrate`, `nwell` or `none` | `auto`, the kind the device's body needs |
 
 Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.
@@ -54,7 +57,13 @@ The quad's devices and ports:
 | M6 | C | N | LOP | B |
 | M7 | D | P | LON | B |
 
-Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring.
+The cascode pair has M8 (A) from SP to OUTP and M9 (B) from SN to OUTN, both gated by VC. The two devices share no source or drain, so each run of one letter gets its own island of diffusion.
+
+Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
+
+## Guard ring check
+
+The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python) does, on the GDS that Magic writes. A ring passes when its tap is one closed loop at least 0.29 um wide, carries contacts covered by local interconnect on all four sides, is joined through the metals to a port labelled VSS (p+ ring) or VDD (n+ ring in n-well), and surrounds device diffusion, and when every device diffusion of the cell lies inside a ring of its kind. It prints one line per ring and ends with `rings: pass (N files)` or `rings: FAIL`, exiting non-zero on any failure, including a missing or unreadable file and a shape it cannot classify. `make check-rings` runs it on every case. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
 
 A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
 
@@ -64,7 +73,9 @@ A bad call stops with a message that starts with the proc's name and leaves neit
 |---|---|
 | gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, netlist writer, one file per primitive |
 | tests/cases/ | one generator call per file, built by `make` and signed off |
-| tests/ | tcltest files, run in batch Magic by `make unit` |
+| tests/ | tcltest files, run in batch Magic, and pytest files, both run by `make unit` |
+| tests/faults/ | deliberate test-bug patches for the sign-off's faults check |
+| checks/ | the guard ring check |
 | scripts/ | the batch Magic driver that builds one case |
 | signoff/ | gazlay.toml, the locked limits copy and pending |
 | doc/ | design notes and the design review record |

@@ -22,9 +22,17 @@ The rule values live in one table, gazlay/rules.tcl.
 
 The ring is a closed tap loop (p+ for the substrate, n+ inside an n-well for pfets) with a contact strip, local interconnect and mcon on each of its four sides and a metal1 loop on top. The contact strips stop 0.2 um short of the corners so that they keep clear of each other. The ring's supply port is labelled on the metal1 loop. Thick-oxide devices get the thick-oxide tap types.
 
+A row terminal on the body net, such as the grounded source of a tail device or the VDD source of a driver pfet, has its bus run out over the ring and dropped onto the metal1 loop with a via. It is then one net with the ring and is not labelled again.
+
+The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet row above it in an n-well ring, 1 um apart, so each device sits in the ring of its kind. Nets that both rows use are carried between their buses on metal3 straps, which also hold the labels. The default nets make an inverter, which is the size of the LO and data drivers.
+
+## Guard ring check
+
+`checks/rings.py` reads the GDS that Magic writes and judges every tap loop in the top cell. The rule values it applies are the tap width of 0.29 um, contacts covered by li1 on all four sides, a join to VSS (p+) or VDD (n+ in n-well) through the metal stack, and every device diffusion inside a ring of its kind. Its tests in tests/test_rings.py draw rings with klayout.db and change one thing at a time. The fault patch tests/faults/ring_segment.patch cuts the left side of quad_min's tap after the cell is drawn, and the check then reports `open: tap is not a closed loop`.
+
 ## Cases
 
-Each file in tests/cases holds one generator call. `make` builds them and `signoff run signoff/gazlay.toml` signs them off. In the run of signoff 1.6c on 2026-12-19 (`signoff run signoff/gazlay.toml`, on the commit that added this page) every case passed drc in both the kit's KLayout deck and Magic's full rules, lvs and pex, with these areas:
+Each file in tests/cases holds one generator call. `make` builds them and `signoff run signoff/gazlay.toml` signs them off. In the run of signoff 1.6c on 2026-12-19 (`make test`, which calls `signoff run signoff/gazlay.toml`, on the commit that added the cascode and CMOS cases) every case passed drc in both the kit's KLayout deck and Magic's full rules, lvs, pex and the guard ring check, with these areas:
 
 | Case | Call | Area (um2) |
 |---|---|---|
@@ -38,8 +46,14 @@ Each file in tests/cases holds one generator call. `make` builds them and `signo
 | row_nfet | nfet_01v8, W 2, L 0.15, 4 fingers | 31.6 |
 | row_pfet | pfet_01v8, W 2, L 0.15, 4 fingers, n-well ring | 32.9 |
 | row_pfet_pair | pfet_01v8 pair, W 1, L 0.15, ABAB (two islands) | 36.9 |
+| row_nfet_tied | nfet_01v8, W 2, L 0.15, 2 fingers, source on VSS | 25.4 |
+| row_pfet_driver | pfet_01v8 pair, W 4, L 0.15, ABBAABBA | 64.5 |
 | row_nfet5v_l05 | nfet_g5v0d10v5 pair, W 4, L 0.5, ABBA | 60.1 |
 | ring_quad | a ringless quad, W 2, wrapped by gazlay::ring | 38.4 |
+| inv_ring | cmos inverter, pfet W 2, nfet W 1, L 0.15 | 55.5 |
+| casc_msb | cascode, W 10, L 0.5, 2 fingers, ABBA | 116.0 |
+| casc_msb_abab | cascode, W 10, L 0.5, 2 fingers, ABAB | 125.5 |
+| casc_lsb | cascode, W 1.25, L 0.5, 1 finger (weight 1 of 16) | 36.2 |
 
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
@@ -60,3 +74,11 @@ A pfet pair in ABAB inside its n-well ring. The two devices have separate drains
 ![ring_quad](img/ring_quad.png)
 
 A quad drawn without a ring and wrapped by `gazlay::ring`.
+
+![casc_msb](img/casc_msb.png)
+
+The MSB output cascode pair, 20 um per device in ABBA. M8 and M9 share no source or drain, so the row has three islands (A, BB, A). ABAB needs four, which is why casc_msb_abab is wider.
+
+![inv_ring](img/inv_ring.png)
+
+The inverter case. IN and OUT run between the rows on metal3, and the sources are dropped onto their rings.
