@@ -49,10 +49,13 @@ clean:
 	rm -rf $(BUILD)
 
 # Pictures for doc/, committed; remade by hand after a layout change
-PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring
+PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac
 
 pictures: $(PICTURES:%=$(BUILD)/gds/%.gds)
 	@mkdir -p doc/img
 	@for cell in $(PICTURES); do \
 		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; \
 	done
+
+doc/dacmap.md: scripts/dacmap_report.tcl gazlay/csarray.tcl
+	tclsh scripts/dacmap_report.tcl > $@

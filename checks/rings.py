@@ -166,6 +166,7 @@ class Ring:
         self.hole = None
         if polygon.holes() == 1:
             self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        self.host = None
         self.problems = []
 
     @property
@@ -176,6 +177,16 @@ class Ring:
         cell = self.cell
         if self.kind is None:
             self.problems.append("kind: a shape it cannot classify, %s" % self.unclassified)
+
+        # a tap strip inside a closed ring, such as the row taps of a large array
+        if self.host is not None:
+            if self.kind is not None and self.kind != self.host.kind:
+                self.problems.append("kind: %s tap inside %s ring %d" % (self.kind, self.host.kind, self.host.number))
+            self.check_width()
+            if self.kind is not None:
+                self.check_supply()
+            return
+
         holes = self.polygon.holes()
         if holes == 0:
             self.problems.append("open: tap is not a closed loop")
@@ -228,8 +239,12 @@ class Ring:
 
     def line(self):
         words = ["ring %d" % self.number, self.kind or "unclassified"]
+        if self.host is not None:
+            words[0] = "tap %d" % self.number
         if self.names:
             words.append(",".join(sorted(self.names)))
+        if self.host is not None:
+            words.append("inside ring %d" % self.host.number)
         where = "%s: %s at %s" % (self.cell.name, " ".join(words), span(self.cell.to_um(self.polygon.bbox())))
         if self.problems:
             return "%s: FAIL %s" % (where, "; ".join(self.problems))
@@ -251,7 +266,7 @@ def check_diffusion(cell, rings):
 
 
 def check_file(path):
-    """Print the lines for one file and return the number of rings, or None on failure."""
+    """Print the lines for one file and return its counts of rings and inner taps, or None on failure."""
     try:
         layout, top = load(path)
     except Unreadable as error:
@@ -263,6 +278,14 @@ def check_file(path):
     rings = [Ring(cell, index + 1, polygon) for index, polygon in enumerate(polygons)]
     if not rings:
         cell.problems.append("no guard ring: the cell has no tap")
+    closed = [ring for ring in rings if ring.closed]
+    for ring in rings:
+        if ring.polygon.holes() == 0:
+            hosts = [outer for outer in closed if not ring.shape.inside(outer.hole).is_empty()]
+            if hosts:
+                ring.host = hosts[0]
+    if not closed and rings:
+        cell.problems.append("no guard ring: no tap of the cell is a closed loop")
     for ring in rings:
         ring.check()
     check_diffusion(cell, rings)
@@ -273,7 +296,8 @@ def check_file(path):
         print("%s: FAIL %s" % (cell.name, problem))
     if cell.problems or any(ring.problems for ring in rings):
         return None
-    return len(rings)
+    taps = sum(1 for ring in rings if ring.host is not None)
+    return len(rings) - taps, taps
 
 
 def main(paths):
@@ -286,15 +310,17 @@ def main(paths):
     for path in paths:
         # Any fault inside the check fails the file, never passes it
         try:
-            count = check_file(path)
+            counts = check_file(path)
         except Exception as error:
             print("%s: FAIL check stopped: %s: %s" % (path, type(error).__name__, error))
-            count = None
-        if count is None:
+            counts = None
+        if counts is None:
             failed = True
             print("rings: %s: FAIL" % path)
         else:
-            print("rings: %s: pass (%d ring%s)" % (path, count, "" if count == 1 else "s"))
+            count, taps = counts
+            extra = ", %d inner tap%s" % (taps, "" if taps == 1 else "s") if taps else ""
+            print("rings: %s: pass (%d ring%s%s)" % (path, count, "" if count == 1 else "s", extra))
 
     if failed:
         print("rings: FAIL")

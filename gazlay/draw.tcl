@@ -1,5 +1,9 @@
 # Thin layer over Magic's commands
 
+namespace eval gazlay {
+    variable origin {0 0}
+}
+
 proc gazlay::CellExists {name} {
     return [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
 }
@@ -9,7 +13,19 @@ proc gazlay::Um {value} {
 }
 
 proc gazlay::Box {x1 y1 x2 y2} {
-    box values [Um $x1] [Um $y1] [Um $x2] [Um $y2]
+    variable origin
+    lassign $origin dx dy
+    box values [Um [expr {$x1 + $dx}]] [Um [expr {$y1 + $dy}]] [Um [expr {$x2 + $dx}]] [Um [expr {$y2 + $dy}]]
+}
+
+# Draw body with every coordinate moved by (dx, dy)
+proc gazlay::Moved {dx dy body} {
+    variable origin
+    set saved $origin
+    set origin [list $dx $dy]
+    set code [catch {uplevel 1 $body} result options]
+    set origin $saved
+    return -options $options $result
 }
 
 proc gazlay::Paint {layer x1 y1 x2 y2} {

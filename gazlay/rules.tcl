@@ -33,6 +33,12 @@ namespace eval gazlay {
         bus_overhang             0.20
         bus_clearance            0.35
 
+        track_pitch              0.70
+        array_unit_gap           0.60
+        array_row_gap            0.30
+        array_tap_gap            0.45
+        array_rail_over          0.03
+
         tap_width                0.29
         ring_clearance           0.60
         ring_m1                  0.29

@@ -187,6 +187,50 @@ def test_width_under_limit_fails(tmp_path):
     assert_fail(run(path), "FAIL width: tap is narrower than 0.29 um")
 
 
+# Tap strips inside a ring, as in the source array
+
+def tap_strip(x1, y1, x2, y2, label="VSS"):
+    """A p+ tap strip with contacts, li1, mcon and met1, labelled on met1."""
+    strip = {
+        TAP: {"strip": [db.DBox(x1, y1, x2, y2)]},
+        PSDM: {"strip": [db.DBox(x1 - IMPLANT_ENCLOSURE, y1 - IMPLANT_ENCLOSURE, x2 + IMPLANT_ENCLOSURE, y2 + IMPLANT_ENCLOSURE)]},
+        LICON: {"strip": [db.DBox(x1 + 0.2, y1 + CUT_ENCLOSURE, x1 + 0.2 + CUT, y1 + CUT_ENCLOSURE + CUT)]},
+        LI1: {"strip": [db.DBox(x1 + 0.1, y1, x2 - 0.1, y2)]},
+        MCON: {"strip": [db.DBox(x1 + 0.2, y1 + CUT_ENCLOSURE, x1 + 0.2 + CUT, y1 + CUT_ENCLOSURE + CUT)]},
+        MET1: {"strip": [db.DBox(x1, y1, x2, y2)]},
+    }
+    if label:
+        strip[MET1_LABEL] = {"supply": [db.DText(label, (x1 + x2) / 2, (y1 + y2) / 2)]}
+    return strip
+
+
+def test_tap_strip_inside_ring_passes(tmp_path):
+    path = write_gds(tmp_path / "strip.gds", guard_ring("substrate"), tap_strip(-0.3, -0.5, 2.3, -0.21))
+    result = run(path)
+    assert_pass(result)
+    assert "cell: tap 2 substrate VSS inside ring 1 at (-0.3, -0.5)-(2.3, -0.21) um: pass" in result[1]
+    assert "rings: %s: pass (1 ring, 1 inner tap)" % path in result[1]
+
+
+def test_tap_strip_without_supply_fails(tmp_path):
+    path = write_gds(tmp_path / "strip.gds", guard_ring("substrate"), tap_strip(-0.3, -0.5, 2.3, -0.21, label=None))
+    lines = assert_fail(run(path), "supply: not joined to a labelled supply port")
+    assert any(line.startswith("cell: tap 2 ") and "FAIL" in line for line in lines), "\n".join(lines)
+
+
+def test_tap_strip_outside_ring_fails_open(tmp_path):
+    path = write_gds(tmp_path / "strip.gds", guard_ring("substrate"), tap_strip(-0.3, 3.0, 2.3, 3.29))
+    assert_fail(run(path), "FAIL open: tap is not a closed loop")
+
+
+def test_tap_strip_in_open_ring_fails(tmp_path):
+    ring = guard_ring("substrate")
+    del ring[TAP]["bottom"]
+    path = write_gds(tmp_path / "strip.gds", ring, tap_strip(-0.3, -0.5, 2.3, -0.21))
+    lines = assert_fail(run(path), "no guard ring: no tap of the cell is a closed loop")
+    assert sum("FAIL open: tap is not a closed loop" in line for line in lines) == 2, "\n".join(lines)
+
+
 # Contacts and local interconnect
 
 @pytest.mark.parametrize("side", SIDES)

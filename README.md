@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, guard rings and a guard ring check. The common-centroid source array and the DAC itself are still to come, and every part not built yet is listed in `signoff/pending`.
+So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The DAC itself is still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -32,6 +32,9 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `gazlay::quad` | cross-coupled switch quad M4 to M7 | nfet_01v8 |
 | `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
 | `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
+| `gazlay::csarray` | common-centroid current-source array from a 2-D map, with rings of dummy units, row taps, and one drain bus per source | nfet_g5v0d10v5 |
+| `gazlay::centroid` | the centroid offset and second moments of every source of a map, and the worst source | none, a report |
+| `gazlay::dacmap`, `gazlay::daccounts` | the DAC's 16 x 17 source map and its unit counts | none |
 | `gazlay::ring` | a substrate (p+) or n-well (n+) guard ring around a cell drawn by gazlay | taps only |
 | `gazlay::output` | sets the folder for the netlists | |
 
@@ -42,6 +45,8 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `-l` | gate length in um | required |
 | `-fingers` | fingers per device | 1 |
 | `-pattern` | one letter per finger, left to right | `A` repeated, `ABCD` repeated for the quad |
+| `-counts` | `csarray` and `centroid`: letter to unit count; a map that differs is refused | none |
+| `-dummies` | `csarray` only: rings of dummy units around the core | 1 |
 | `-nets` | `mos`: letter to `{drain gate source}`; `cmos`: `p` and `n` to `{drain gate source}` | `D G S` for one device, `D<letter> G<letter> S` for several; `{p {OUT IN VDD} n {OUT IN VSS}}` |
 | `-wp`, `-wn` | `cmos` only: finger widths of the pfet and the nfet | required |
 | `-ring` | `auto`, `substrate`, `nwell` or `none` | `auto`, the kind the device's body needs |
@@ -56,6 +61,8 @@ The quad's devices and ports:
 | M5 | B | N | LON | A |
 | M6 | C | N | LOP | B |
 | M7 | D | P | LON | B |
+
+An array map is a list of rows, top row first, with one character per unit: a letter A to Z for a source and `.` for a dummy. A map with an empty row, rows of unequal length or another character is refused, and so is one whose unit counts differ from `-counts`. The array's ports are G, one drain port D<letter> per source on a metal2 bus along the bottom edge, and VSS. doc/source_array.md describes the DAC's array.
 
 The cascode pair has M8 (A) from SP to OUTP and M9 (B) from SN to OUTN, both gated by VC. The two devices share no source or drain, so each run of one letter gets its own island of diffusion.
 
