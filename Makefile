@@ -11,9 +11,9 @@ LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit tcltest pytest check-rings signoff test clean pictures
+.PHONY: all cases unit tcltest pytest check-rings signoff test clean pictures schematics study study-smoke
 
-all: cases
+all: cases schematics
 
 cases: $(GDS)
 
@@ -33,7 +33,7 @@ tcltest:
 	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
-pytest: cases
+pytest: cases schematics
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 check-rings: cases
@@ -43,7 +43,7 @@ signoff: cases
 	@status=0; signoff run signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: cases unit check-rings signoff
+test: cases unit check-rings study-smoke signoff
 
 clean:
 	rm -rf $(BUILD)
@@ -59,3 +59,29 @@ pictures: $(PICTURES:%=$(BUILD)/gds/%.gds)
 
 doc/dacmap.md: scripts/dacmap_report.tcl gazlay/csarray.tcl
 	tclsh scripts/dacmap_report.tcl > $@
+
+# Cell study: xschem testbenches exported to ngspice decks, run at every corner
+BENCHES := cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_power unit_mm
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym benches/*.sch)
+STUDY := $(foreach bench,$(BENCHES),$(foreach corner,$(CORNERS),$(BUILD)/study/$(bench)/$(corner)/figures.txt))
+
+schematics: $(BUILD)/xschem/.exported
+
+$(BUILD)/xschem/.exported: $(SCHEMATICS) scripts/export_schematics.sh
+	scripts/export_schematics.sh $(BUILD)/xschem
+	@touch $@
+
+$(BUILD)/study/unit_mm/%/figures.txt: $(BUILD)/xschem/.exported scripts/run_bench.sh
+	@scripts/run_bench.sh $(BUILD)/xschem/unit_mm.spice $* $(@D) mismatch > /dev/null
+	@echo "ran unit_mm at $* with mismatch"
+
+$(BUILD)/study/%/figures.txt: $(BUILD)/xschem/.exported scripts/run_bench.sh
+	@scripts/run_bench.sh $(BUILD)/xschem/$(word 1,$(subst /, ,$*)).spice $(word 2,$(subst /, ,$*)) $(@D) > /dev/null
+	@echo "ran $*"
+
+study: $(STUDY)
+	tclsh scripts/study_report.tcl $(BUILD)/study > doc/cell_study_results.md
+
+# one operating point in CI, so that the exported netlists are simulated on every run
+study-smoke: $(BUILD)/study/cell_op/tt/figures.txt

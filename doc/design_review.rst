@@ -3,8 +3,8 @@ Design review
 
 This page is the project's record of the findings of the design review of
 the plan and of the cases raised after it, each with the test or run that
-covers it. Only the Tcl generators for finger rows, the switch quad and guard
-rings exist so far, so most of the covering work is still to be built.
+covers it. The layout generators and the cell study on the schematic exist so
+far, and the block and its testbenches are still to be built.
 
 Findings of the first review
 ----------------------------
@@ -32,8 +32,10 @@ Order of work.
      - high
      - MSB switches of 8 to 16 um, units at W/L of 3 to 4 with a wide source
        cascode, a cascoded reference, and a margin rule on X
-     - Not built yet: cell study (headroom at five corners), then full_scale
-       at ss_hot on the extracted block.
+     - Cell study: bench cell_op at five corners (``make study``,
+       doc/cell_study.md, Headroom), margin of 0.189 V or more and MSB current
+       within 0.43 %. Not built yet: full_scale at ss_hot on the extracted
+       block.
    * - 2
      - The VC fault cannot fail switch_vds in steady running
      - With VC tied to 3.3 V the worst LO-switch Vds in steady running is
@@ -42,9 +44,10 @@ Order of work.
      - high
      - The tran testbench starts with VDD off and ramps it, and VC is kept
        low enough to survive that interval
-     - Not built yet: cell study (switch stress with and without the VC
-       fault, supply sequencing included), then tran with and without the VC
-       fault at tt and ff_hot.
+     - Cell study: benches cell_stress and cell_stress_vchigh at five corners
+       (doc/cell_study.md, Switch stress), 1.649 V at worst with the chosen VC
+       and 2.52 to 2.80 V with VC at VDDA. Not built yet: the block's tran
+       bench with and without the VC fault.
    * - 3
      - Operating points cannot set edge-triggered latches
      - With CLK constant, one stage of each flip-flop is holding, so the
@@ -53,8 +56,10 @@ Order of work.
      - high
      - The data latch is transparent while CLK is high, and the dc testbench
        holds CLK high and prints the data-switch gate voltages
-     - Not built yet: cell study of the latch, then the dc testbench gate
-       voltages at codes 0 and 255 compared with a clocked transient.
+     - Cell study: bench cell_latch at five corners (doc/cell_study.md, The
+       latch), gates at the rails for both data values and a clocked
+       transient within 31 uV. Not built yet: the gate voltages at codes 0
+       and 255 in the block's dc testbench.
    * - 4
      - Sign-off time on 2 cores
      - inl_yield needs 200 dc runs, and the wider-MSB fault repeats all 200
@@ -71,8 +76,10 @@ Order of work.
      - medium
      - Units sized for 1 % or less at ss_cold, about 64 um2 of gate (a 16/4 um
        unit gave 0.88 %)
-     - Not built yet: cell study (mismatch at ss_cold), then inl_yield with
-       40 samples at ss_cold.
+     - Cell study: bench unit_mm (doc/cell_study.md, Matching), 0.76 %
+       spread at ss_cold and 0.62 % at tt from 40 samples with two 8/4 um
+       fingers per unit. Not built yet: inl_yield with 40 samples at
+       ss_cold on the block.
    * - 6
      - The opened quad switch is caught only narrowly in the edge cells
      - With one switch open, the LO bin reaches -38.5 dBc in T[14] and
@@ -138,9 +145,13 @@ We carry a rule into the cell study. The VC branch must fall, not rise, when
 IREF is absent, and the tran testbench starts with VDDA up and both IREF and
 VDD at 0, then raises IREF, then VDD.
 
-Status: not built yet, pending under ``review:vc_startup``. It will be covered
-by the cell study of the VC branch with IREF at 0, then by switch_vds from the
-tran testbench with the new start-up sequence.
+Status: held for the cell, still pending for the block under
+``review:vc_startup``. The bias branch makes VC from pfet mirrors fed by a copy
+of IREF, so VC falls when IREF is absent. Bench cell_stress starts with IREF
+and VDD at 0, then raises IREF, then VDD; while IREF is off VC stays at 0.16 to
+1.06 V and the LO switches see at most 0.62 V at every corner
+(doc/cell_study.md, Switch stress). The block's tran testbench must use the
+same sequence before the row can be closed.
 
 2. Sign-off run time
 ~~~~~~~~~~~~~~~~~~~~

@@ -1,0 +1,197 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cell_latch: data-switch gates with CLK held high, then clocked at tt} -400 -720 0 0 0.5 0.5 {}
+T {The .control block switches Vd and Vclk to pulses for the clocked run.} -400 -680 0 0 0.3 0.3 {}
+N -360 -470 -360 -450 {lab=vdda}
+N -220 -470 -220 -450 {lab=vdd}
+N -80 -470 -80 -450 {lab=vdda}
+N -80 -390 -80 -370 {lab=vbs}
+N -300 -80 -280 -80 {lab=vbs}
+N -120 -90 -100 -90 {lab=vbc}
+N -120 -70 -100 -70 {lab=vc}
+N -200 -150 -200 -130 {lab=vdda}
+N -200 -30 -200 -10 {lab=0}
+N 560 -470 560 -450 {lab=vdda}
+N 560 -390 560 -370 {lab=outp}
+N 700 -470 700 -450 {lab=vdda}
+N 700 -390 700 -370 {lab=outn}
+N -360 270 -360 290 {lab=d}
+N -220 270 -220 290 {lab=clk}
+N -80 270 -80 290 {lab=lop}
+N 60 270 60 290 {lab=lon}
+N 400 -90 420 -90 {lab=outp}
+N 400 -70 420 -70 {lab=outn}
+N 180 -140 200 -140 {lab=d}
+N 180 -120 200 -120 {lab=clk}
+N 180 -100 200 -100 {lab=lop}
+N 180 -80 200 -80 {lab=lon}
+N 180 -60 200 -60 {lab=vbs}
+N 180 -40 200 -40 {lab=vbc}
+N 180 -20 200 -20 {lab=vc}
+N 300 -200 300 -180 {lab=vdd}
+N 300 20 300 40 {lab=0}
+C {vsource.sym} -360 -420 0 0 {name=Vdda
+value=\{vdda\}}
+C {lab_pin.sym} -360 -470 0 0 {name=l1
+sig_type=std_logic
+lab=vdda}
+C {gnd.sym} -360 -390 0 0 {name=l2
+lab=0}
+C {vsource.sym} -220 -420 0 0 {name=Vdd
+value=\{vdd\}}
+C {lab_pin.sym} -220 -470 0 0 {name=l3
+sig_type=std_logic
+lab=vdd}
+C {gnd.sym} -220 -390 0 0 {name=l4
+lab=0}
+C {isource.sym} -80 -420 0 0 {name=Iref
+value=125u}
+C {lab_pin.sym} -80 -470 0 0 {name=l5
+sig_type=std_logic
+lab=vdda}
+C {lab_pin.sym} -80 -370 0 0 {name=l6
+sig_type=std_logic
+lab=vbs}
+C {bias.sym} -200 -80 0 0 {name=Xb}
+C {lab_pin.sym} -300 -80 0 0 {name=l7
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} -100 -90 0 1 {name=l8
+sig_type=std_logic
+lab=vbc}
+C {lab_pin.sym} -100 -70 0 1 {name=l9
+sig_type=std_logic
+lab=vc}
+C {lab_pin.sym} -200 -150 0 0 {name=l10
+sig_type=std_logic
+lab=vdda}
+C {gnd.sym} -200 -10 0 0 {name=l11
+lab=0}
+C {res.sym} 560 -420 0 0 {name=Rp
+value=50
+footprint=1206
+device=resistor
+m=1}
+C {lab_pin.sym} 560 -470 0 0 {name=l12
+sig_type=std_logic
+lab=vdda}
+C {lab_pin.sym} 560 -370 0 0 {name=l13
+sig_type=std_logic
+lab=outp}
+C {res.sym} 700 -420 0 0 {name=Rn
+value=50
+footprint=1206
+device=resistor
+m=1}
+C {lab_pin.sym} 700 -470 0 0 {name=l14
+sig_type=std_logic
+lab=vdda}
+C {lab_pin.sym} 700 -370 0 0 {name=l15
+sig_type=std_logic
+lab=outn}
+C {vsource.sym} -360 320 0 0 {name=Vd
+value=\{vdd\}}
+C {lab_pin.sym} -360 270 0 0 {name=l16
+sig_type=std_logic
+lab=d}
+C {gnd.sym} -360 350 0 0 {name=l17
+lab=0}
+C {vsource.sym} -220 320 0 0 {name=Vclk
+value=\{vdd\}}
+C {lab_pin.sym} -220 270 0 0 {name=l18
+sig_type=std_logic
+lab=clk}
+C {gnd.sym} -220 350 0 0 {name=l19
+lab=0}
+C {vsource.sym} -80 320 0 0 {name=Vlop
+value=\{vdd\}}
+C {lab_pin.sym} -80 270 0 0 {name=l20
+sig_type=std_logic
+lab=lop}
+C {gnd.sym} -80 350 0 0 {name=l21
+lab=0}
+C {vsource.sym} 60 320 0 0 {name=Vlon
+value=0}
+C {lab_pin.sym} 60 270 0 0 {name=l22
+sig_type=std_logic
+lab=lon}
+C {gnd.sym} 60 350 0 0 {name=l23
+lab=0}
+C {cell.sym} 300 -80 0 0 {name=Xc
+units=16
+wsw=16
+wlo=16
+wcas=20}
+C {lab_pin.sym} 420 -90 0 1 {name=l24
+sig_type=std_logic
+lab=outp}
+C {lab_pin.sym} 420 -70 0 1 {name=l25
+sig_type=std_logic
+lab=outn}
+C {lab_pin.sym} 180 -140 0 0 {name=l26
+sig_type=std_logic
+lab=d}
+C {lab_pin.sym} 180 -120 0 0 {name=l27
+sig_type=std_logic
+lab=clk}
+C {lab_pin.sym} 180 -100 0 0 {name=l28
+sig_type=std_logic
+lab=lop}
+C {lab_pin.sym} 180 -80 0 0 {name=l29
+sig_type=std_logic
+lab=lon}
+C {lab_pin.sym} 180 -60 0 0 {name=l30
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} 180 -40 0 0 {name=l31
+sig_type=std_logic
+lab=vbc}
+C {lab_pin.sym} 180 -20 0 0 {name=l32
+sig_type=std_logic
+lab=vc}
+C {lab_pin.sym} 300 -200 0 0 {name=l33
+sig_type=std_logic
+lab=vdd}
+C {gnd.sym} 300 40 0 0 {name=l34
+lab=0}
+C {code_shown.sym} -400 520 0 0 {name=CONTROL
+only_toplevel=true
+value=".control
+op
+let dp_d1 = v(xc.dp)
+let dn_d1 = v(xc.dn)
+echo \\"dp_d1 = $&dp_d1\\"
+echo \\"dn_d1 = $&dn_d1\\"
+alter vd dc = 0
+op
+let dp_d0 = v(xc.dp)
+let dn_d0 = v(xc.dn)
+echo \\"dp_d0 = $&dp_d0\\"
+echo \\"dn_d0 = $&dn_d0\\"
+* clocked: data launched 0.5 ns after each falling edge of a 196 MHz clock
+alter @vclk[pulse] = [ 0 1.8 0 100p 100p 2.451n 5.102n ]
+alter @vd[pulse] = [ 0 1.8 3.051n 100p 100p 10.104n 20.408n ]
+tran 5p 30n
+meas tran dp_t1 FIND v(xc.dp) AT=9.0n
+meas tran dn_t1 FIND v(xc.dn) AT=9.0n
+meas tran dp_t0 FIND v(xc.dp) AT=19.2n
+meas tran dn_t0 FIND v(xc.dn) AT=19.2n
+let agree_v = abs(dp_t1 - op1.dp_d1)
+let error = abs(dn_t1 - op1.dn_d1)
+if error > agree_v
+  let agree_v = error
+end
+let error = abs(dp_t0 - op2.dp_d0)
+if error > agree_v
+  let agree_v = error
+end
+let error = abs(dn_t0 - op2.dn_d0)
+if error > agree_v
+  let agree_v = error
+end
+echo \\"agree_v = $&agree_v\\"
+.endc"}

@@ -1,0 +1,9 @@
+* stand-in cell for cell_lo: LO gates crossing at 1.35 V, node A dipping from 0.9 V to 0.6 V for 1 ns
+.subckt cell OUTP OUTN D CLK LOP LON VBS VBC VC VDD VSS units=16 wsw=16 wlo=16 wcas=20
+Vlopi lopi VSS PWL(0 0 15.3n 0 15.5n 1.8)
+Vloni loni VSS PWL(0 1.8 15.4n 1.8 15.6n 0)
+Va a VSS PWL(0 0.9 19.5n 0.9 20n 0.6 20.5n 0.9)
+Vx x VSS 0.8
+Rp OUTP VSS 1meg
+Rn OUTN VSS 1meg
+.ends cell

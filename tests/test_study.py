@@ -1,0 +1,170 @@
+# The testbench runner and the study's own measurements, on decks with known answers
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNNER = ROOT / "scripts" / "run_bench.sh"
+CASES = ROOT / "tests" / "cases" / "benches"
+EXPORTED = ROOT / "build" / "xschem"
+
+
+def run(deck, corner, folder, *extra):
+    result = subprocess.run(["bash", str(RUNNER), str(deck), corner, str(folder), *extra],
+                            cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    return result.returncode, result.stdout, result.stderr
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in (line.split() for line in stdout.splitlines())}
+
+
+# Runner
+
+def test_divider_gives_half_supply(tmp_path):
+    status, stdout, stderr = run(CASES / "divider.spice", "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    assert values["half_v"] == pytest.approx(0.9, rel=1e-6)
+    assert values["current_ma"] == pytest.approx(0.9, rel=1e-6)
+    assert (tmp_path / "run" / "figures.txt").read_text().startswith("half_v ")
+
+
+def test_corner_header(tmp_path):
+    status, _, stderr = run(CASES / "divider.spice", "ss_hot", tmp_path / "run")
+    assert status == 0, stderr
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert re.search(r"^\.lib .*sky130\.lib\.spice ss$", deck, re.M)
+    assert re.search(r"^\.temp 125$", deck, re.M)
+
+
+def test_mismatch_section(tmp_path):
+    status, _, stderr = run(CASES / "divider.spice", "ff_cold", tmp_path / "run", "mismatch")
+    assert status == 0, stderr
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert re.search(r"^\.lib .*sky130\.lib\.spice ff_mm$", deck, re.M)
+    assert re.search(r"^\.temp -40$", deck, re.M)
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("missing.spice", "no deck at"),
+    ("no_control.spice", "has no .control block"),
+    ("garbled_figure.spice", "figure broken_v has no number"),
+    ("unknown_subckt.spice", "ngspice"),
+    ("silent.spice", "no figure was printed"),
+])
+def test_bad_decks_fail(tmp_path, deck, message):
+    status, _, stderr = run(CASES / deck, "tt", tmp_path / "run")
+    assert status != 0
+    assert message in stderr, stderr
+
+
+def test_unknown_corner_fails(tmp_path):
+    status, _, stderr = run(CASES / "divider.spice", "nokit", tmp_path / "run")
+    assert status != 0
+    assert "unknown corner 'nokit'" in stderr
+
+
+def test_bad_mismatch_word_fails(tmp_path):
+    status, _, stderr = run(CASES / "divider.spice", "tt", tmp_path / "run", "montecarlo")
+    assert status != 0
+    assert "must be 'mismatch'" in stderr
+
+
+# The benches' own arithmetic, on stand-in cells with hand-calculated answers
+
+def standin(bench, replacement, tmp_path):
+    """The exported bench with its cell subcircuit replaced by a stand-in."""
+    deck = EXPORTED / (bench + ".spice")
+    assert deck.exists(), "no exported %s; run make schematics first" % deck
+    text = deck.read_text()
+    start = re.search(r"^\.subckt cell .*$", text, re.M)
+    assert start, "no .subckt cell in %s" % deck
+    end = text.index("\n.ends", start.end())
+    body = (CASES / replacement).read_text()
+    path = tmp_path / (bench + ".spice")
+    path.write_text(text[:start.start()] + body.rstrip("\n").replace("\n.ends cell", "") + text[end:])
+    return path
+
+
+def test_stress_worst_switch_last(tmp_path):
+    status, stdout, stderr = run(standin("cell_stress", "standin_stress.spice", tmp_path), "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    expected = {"vds_m2_v": 0.3, "vds_m3_v": 0.1, "vds_m4_v": 1.4, "vds_m5_v": 1.5, "vds_m6_v": 1.7, "vds_m7_v": 1.6}
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=1e-3), name
+    assert values["vds_max_v"] == pytest.approx(1.7, abs=1e-3)
+    assert values["vds_noiref_v"] == pytest.approx(1.7, abs=1e-3)
+    assert values["vds_vddoff_v"] == pytest.approx(1.6, abs=1e-3)
+    assert values["vds_run_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_stress_worst_switch_first(tmp_path):
+    status, stdout, stderr = run(standin("cell_stress", "standin_stress_first.spice", tmp_path), "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    assert values["vds_m2_v"] == pytest.approx(2.0, abs=1e-3)
+    assert values["vds_m3_v"] == pytest.approx(1.8, abs=1e-3)
+    assert values["vds_max_v"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_data_crossing_and_settling(tmp_path):
+    status, stdout, stderr = run(standin("cell_data", "standin_data.spice", tmp_path), "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    assert values["data_cross_rise_v"] == pytest.approx(1.35, abs=2e-3)
+    assert values["data_cross_fall_v"] == pytest.approx(0.9, abs=2e-3)
+    assert values["sp_start_v"] == pytest.approx(1.5, abs=1e-3)
+    assert values["sp_final_v"] == pytest.approx(1.3, abs=1e-3)
+    assert values["sp_settle_ns"] == pytest.approx(0.495, abs=5e-3)
+    assert values["x_min_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_lo_crossing_and_dip(tmp_path):
+    status, stdout, stderr = run(standin("cell_lo", "standin_lo.spice", tmp_path), "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    assert values["lo_cross_v"] == pytest.approx(1.35, abs=2e-3)
+    assert values["a_min_v"] == pytest.approx(0.6, abs=1e-3)
+    assert values["a_avg_v"] == pytest.approx(0.885, abs=1e-3)
+    assert values["a_dip_v"] == pytest.approx(0.285, abs=1e-3)
+
+
+def test_unit_spread_of_known_currents(tmp_path):
+    """40 resistors at 0.4 V carrying 10 uA plus and minus 1 %: mean 10 uA, spread 1 %."""
+    deck = EXPORTED / "unit_mm.spice"
+    assert deck.exists(), "no exported %s; run make schematics first" % deck
+    count = 0
+
+    def resistor(match):
+        nonlocal count
+        count += 1
+        current = 10e-6 * (1.01 if int(match.group(1)) % 2 else 0.99)
+        return "R%s %s 0 %.9g" % (match.group(1), match.group(2), 0.4 / current)
+
+    text = re.sub(r"^XU(\d+) (\S+) \S+ \S+ unit$", resistor, deck.read_text(), flags=re.M)
+    assert count == 40
+    path = tmp_path / "unit_mm.spice"
+    path.write_text(text)
+    status, stdout, stderr = run(path, "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    assert values["unit_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert values["spread_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_power_split_adds_up(tmp_path):
+    """The power bench's parts add up to the VDDA total, and each is current times voltage."""
+    status, stdout, stderr = run(EXPORTED / "cell_power.spice", "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    parts = values["p_bias_mw"] + values["p_msb_vdda_mw"] + values["p_lsb_vdda_mw"]
+    assert parts == pytest.approx(values["p_vdda_mw"], rel=1e-5)
+    assert values["p_vdda_mw"] == pytest.approx(-values["idda_a"] * 3.3e3, rel=1e-5)
+    assert values["p_msb_vdd_mw"] == pytest.approx(-values["msb_vdd_a"] * 1.8e3, rel=1e-5)
+    assert values["iref_a"] == pytest.approx(125e-6, rel=1e-6)

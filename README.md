@@ -2,15 +2,16 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The DAC itself is still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The DAC itself is still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
-The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, xschem, ngspice, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```sh
-make        # build every case in tests/cases: build/gds, build/mag, build/spice
-make test   # unit tests, then signoff run signoff/gazlay.toml, then print signoff/pending
+make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
+make test   # unit tests, the ring check, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
+make study  # the cell study: eight testbenches at five corners, then doc/cell_study_results.md
 ```
 
 CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout` and `pytest` among them) and calls `make test`.
@@ -74,6 +75,10 @@ The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python)
 
 A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
 
+## Cell study
+
+The current cell, its latch and buffers, and the bias branch are in xschem/ (see xschem/README.md), and the eight testbenches of the study in benches/. `scripts/export_schematics.sh` netlists the testbenches with the kit's xschemrc, and `scripts/run_bench.sh` runs one deck at one corner of the specification in its own folder under build/study, with one ngspice thread. It fails on any ngspice error, a figure that is not a number, or a deck that prints none. `make study` runs all of them (about 70 s on 8 cores) and writes doc/cell_study_results.md.
+
 ## Repository
 
 | Path | Contents |
@@ -83,6 +88,8 @@ A bad call stops with a message that starts with the proc's name and leaves neit
 | tests/ | tcltest files, run in batch Magic, and pytest files, both run by `make unit` |
 | tests/faults/ | deliberate test-bug patches for the sign-off's faults check |
 | checks/ | the guard ring check |
-| scripts/ | the batch Magic driver that builds one case |
+| scripts/ | the batch Magic driver that builds one case, the schematic export, the bench runner and the study report |
+| xschem/ | schematics and symbols of the cell, latch, inverter, bias branch and mismatch unit |
+| benches/ | xschem testbenches of the cell study |
 | signoff/ | gazlay.toml, the locked limits copy and pending |
 | doc/ | design notes and the design review record |
