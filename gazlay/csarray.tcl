@@ -223,11 +223,8 @@ proc gazlay::daccounts {} {
 proc gazlay::UnitPaint {info width length fingers isdummy} {
     variable rule
     set railtop [expr {-$rule(array_tap_gap) + $rule(array_rail_over)}]
-    set cut $rule(contact)
-    set half [expr {$cut / 2.0}]
-    set strip [expr {$cut + 2 * $rule(contact_to_gate)}]
+    set strip [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
     set pitch [expr {$strip + $length}]
-    set enclosure $rule(diff_contact_enclosure)
     set m1half [expr {$rule(m1_strip) / 2.0}]
     set right [expr {($fingers + 1) * $strip + $fingers * $length}]
 
@@ -235,10 +232,7 @@ proc gazlay::UnitPaint {info width length fingers isdummy} {
     set drains {}
     for {set k 0} {$k <= $fingers} {incr k} {
         set xc [expr {$k * $pitch + $strip / 2.0}]
-        Paint [dict get $info contact] [expr {$xc - $half}] $enclosure [expr {$xc + $half}] [expr {$width - $enclosure}]
-        Paint locali [expr {$xc - $half}] [expr {$enclosure - $rule(li_contact_end)}] \
-            [expr {$xc + $half}] [expr {$width - $enclosure + $rule(li_contact_end)}]
-        Paint mcon [expr {$xc - $half}] $enclosure [expr {$xc + $half}] [expr {$width - $enclosure}]
+        DiffStrip [dict get $info contact] $xc $width
         if {$k % 2 == 1 && !$isdummy} {
             Paint metal1 [expr {$xc - $m1half}] 0 [expr {$xc + $m1half}] $width
             lappend drains $xc
@@ -248,17 +242,8 @@ proc gazlay::UnitPaint {info width length fingers isdummy} {
     }
 
     set padcut [expr {$width + $rule(poly_contact_to_diff)}]
-    set padwidth [expr {max($length, $cut + 2 * $rule(poly_contact_enclosure))}]
-    set padheight [expr {$cut + 2 * $rule(poly_contact_end)}]
     for {set k 0} {$k < $fingers} {incr k} {
-        set left [expr {$k * $pitch + $strip}]
-        set xc [expr {$left + $length / 2.0}]
-        Paint poly $left [expr {-$rule(poly_endcap)}] [expr {$left + $length}] $padcut
-        PaintAt poly $xc [expr {$padcut + $half}] $padwidth $padheight
-        Paint pc [expr {$xc - $half}] $padcut [expr {$xc + $half}] [expr {$padcut + $cut}]
-        Paint locali [expr {$xc - $half}] [expr {$padcut - $rule(li_contact_end)}] \
-            [expr {$xc + $half}] [expr {$padcut + $cut + $rule(li_contact_end)}]
-        Paint mcon [expr {$xc - $half}] $padcut [expr {$xc + $half}] [expr {$padcut + $cut}]
+        GateFinger [expr {$k * $pitch + $strip}] $length $padcut
     }
     return $drains
 }

@@ -54,6 +54,24 @@ proc gazlay::Primitive {proc name info width length fingers pattern devices ring
     return $name
 }
 
+# Options of a primitive with fixed devices: returns info, width, length,
+# fingers, ring and pattern, the pattern defaulting to the letters repeated
+proc gazlay::FixedOptions {proc name arguments device letters} {
+    set options [Options $proc [list device $device w \0required l \0required fingers 1 pattern "" ring auto] $arguments]
+    CellName $proc $name
+    set info [Device $proc [dict get $options device] [list $device]]
+    set width [Size $proc w [dict get $options w] [dict get $info wmin] [dict get $info wmax]]
+    set length [Size $proc l [dict get $options l] [dict get $info lmin] [dict get $info lmax]]
+    set fingers [Fingers $proc [dict get $options fingers]]
+    set ring [RingType $proc [dict get $options ring] $info]
+    set pattern [dict get $options pattern]
+    if {$pattern eq ""} {
+        set pattern [string repeat $letters $fingers]
+    }
+    Pattern $proc $pattern [string length $letters] $fingers
+    return [list $info $width $length $fingers $ring $pattern]
+}
+
 proc gazlay::mos {name args} {
     set options [Options mos {device \0required w \0required l \0required fingers 1 pattern "" nets "" ring auto} $args]
     CellName mos $name

@@ -41,6 +41,34 @@ proc gazlay::Arrange {slots} {
     return $islands
 }
 
+# Contact column of one source/drain strip: diffusion contact, li and mcon
+proc gazlay::DiffStrip {contact center width} {
+    variable rule
+    set half [expr {$rule(contact) / 2.0}]
+    set enclosure $rule(diff_contact_enclosure)
+    Paint $contact [expr {$center - $half}] $enclosure [expr {$center + $half}] [expr {$width - $enclosure}]
+    Paint locali [expr {$center - $half}] [expr {$enclosure - $rule(li_contact_end)}] \
+        [expr {$center + $half}] [expr {$width - $enclosure + $rule(li_contact_end)}]
+    Paint mcon [expr {$center - $half}] $enclosure [expr {$center + $half}] [expr {$width - $enclosure}]
+}
+
+# One poly finger from its endcap up to a contacted pad whose cut starts at bottom
+proc gazlay::GateFinger {left length bottom} {
+    variable rule
+    set cut $rule(contact)
+    set half [expr {$cut / 2.0}]
+    set center [expr {$left + $length / 2.0}]
+    set padwidth [expr {max($length, $cut + 2 * $rule(poly_contact_enclosure))}]
+    set padheight [expr {$cut + 2 * $rule(poly_contact_end)}]
+    Paint poly $left [expr {-$rule(poly_endcap)}] [expr {$left + $length}] $bottom
+    PaintAt poly $center [expr {$bottom + $half}] $padwidth $padheight
+    Paint pc [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
+    Paint locali [expr {$center - $half}] [expr {$bottom - $rule(li_contact_end)}] \
+        [expr {$center + $half}] [expr {$bottom + $cut + $rule(li_contact_end)}]
+    Paint mcon [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
+    return $center
+}
+
 proc gazlay::Order {names} {
     set seen {}
     foreach name $names {
@@ -61,10 +89,8 @@ proc gazlay::Row {info width length slots {reach 0}} {
     set spacing [expr {$mv ? $rule(mv_diff_spacing) : $rule(diff_spacing)}]
 
     set cut $rule(contact)
-    set half [expr {$cut / 2.0}]
     set strip [expr {$cut + 2 * $rule(contact_to_gate)}]
     set pitch [expr {$strip + $length}]
-    set enclosure $rule(diff_contact_enclosure)
 
     # gate contact pads, staggered in two rows when neighbours would be too close
     set padwidth [expr {max($length, $cut + 2 * $rule(poly_contact_enclosure))}]
@@ -88,26 +114,16 @@ proc gazlay::Row {info width length slots {reach 0}} {
         foreach net $nets {
             set center [expr {$x + $strip / 2.0}]
             lappend strips [list $net $center]
-            Paint $contact [expr {$center - $half}] $enclosure [expr {$center + $half}] [expr {$width - $enclosure}]
-            Paint locali [expr {$center - $half}] [expr {$enclosure - $rule(li_contact_end)}] \
-                [expr {$center + $half}] [expr {$width - $enclosure + $rule(li_contact_end)}]
-            Paint mcon [expr {$center - $half}] $enclosure [expr {$center + $half}] [expr {$width - $enclosure}]
+            DiffStrip $contact $center $width
             set x [expr {$x + $pitch}]
         }
 
         set x $left
         foreach finger $fingers {
             lassign $finger letter net
-            set gateleft [expr {$x + $strip}]
-            set center [expr {$gateleft + $length / 2.0}]
             set row [expr {$stagger ? $index % 2 : 0}]
             set bottom $padcut($row)
-            Paint poly $gateleft [expr {-$rule(poly_endcap)}] [expr {$gateleft + $length}] $bottom
-            PaintAt poly $center [expr {$bottom + $half}] $padwidth $padheight
-            Paint pc [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
-            Paint locali [expr {$center - $half}] [expr {$bottom - $rule(li_contact_end)}] \
-                [expr {$center + $half}] [expr {$bottom + $cut + $rule(li_contact_end)}]
-            Paint mcon [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
+            set center [GateFinger [expr {$x + $strip}] $length $bottom]
             lappend gates [list $net $center $bottom]
             set x [expr {$x + $pitch}]
             incr index
@@ -151,7 +167,7 @@ proc gazlay::Row {info width length slots {reach 0}} {
     foreach item $strips {
         lassign $item net xc
         set stop [expr {$buscenter($net) - $via / 2.0 - $rule(via1_m1_end)}]
-        Paint metal1 [expr {$xc - $m1half}] $stop [expr {$xc + $m1half}] [expr {$width - $enclosure + $rule(mcon_m1_end)}]
+        Paint metal1 [expr {$xc - $m1half}] $stop [expr {$xc + $m1half}] [expr {$width - $rule(diff_contact_enclosure) + $rule(mcon_m1_end)}]
         PaintAt via1 $xc $buscenter($net) $via $via
     }
 
