@@ -6,15 +6,6 @@ proc gazlay::Place {cell x y} {
     getcell $cell child 0um 0um parent [Um [Snap $x]] [Um [Snap $y]]
 }
 
-# Repeat a child's label in the top cell, moved by dy
-proc gazlay::Relabel {label index dy} {
-    lassign $label net layer x1 y1 x2 y2
-    set y1 [expr {$y1 + $dy}]
-    set y2 [expr {$y2 + $dy}]
-    Paint $layer $x1 $y1 $x2 $y2
-    Port $net $index $layer $x1 $y1 $x2 $y2
-}
-
 proc gazlay::cmos {name args} {
     variable rule
     variable device

@@ -316,13 +316,24 @@ proc gazlay::csarray {name args} {
     set pitchy [Snap [expr {$railtop + $railheight + $rule(array_row_gap) - $sourcebottom + 0.0025}]]
     set sources [dict keys $counts]
 
+    # x of each source's metal3 track in each column
+    set strap 0.33
+    for {set c 0} {$c < $columns} {incr c} {
+        set k 0
+        foreach letter [lindex $tracks $c] {
+            set trackx($c,$letter) [expr {$c * $pitchx + 0.2 + $strap / 2.0 + $k * $trackpitch}]
+            incr k
+        }
+    }
+
     Drawing $name {
         set via $rule(via1)
         set via2 $rule(via2)
-        set strap 0.33
         set busheight $rule(m2_bus)
         set arrayright [expr {($columns - 1) * $pitchx + $unitwidth}]
         set strapx -1.2
+        set cut $rule(contact)
+        set enclosure $rule(diff_contact_enclosure)
 
         # units, drain bars and the per-row gate and source rails
         for {set r 0} {$r < $rows} {incr r} {
@@ -338,7 +349,7 @@ proc gazlay::csarray {name args} {
                 if {$isdummy} {
                     continue
                 }
-                set track [expr {$x0 + 0.2 + $strap / 2.0 + [lsearch [lindex $tracks $c] $letter] * $trackpitch}]
+                set track $trackx($c,$letter)
                 set bary [expr {$y0 + $width / 2.0}]
                 set left [expr {min([tcl::mathfunc::min {*}$drains], $track) - 0.25}]
                 set right [expr {max([tcl::mathfunc::max {*}$drains], $track) + 0.25}]
@@ -354,8 +365,6 @@ proc gazlay::csarray {name args} {
             # substrate tap under the source rail keeps every unit within the latch-up distance
             set tapleft -0.4
             set tapright [expr {$arrayright + 0.4}]
-            set cut $rule(contact)
-            set enclosure $rule(diff_contact_enclosure)
             Paint mvpsd $tapleft [expr {$y0 + $tapbottom}] $tapright [expr {$y0 + $taptop}]
             set contact [list [expr {$tapleft + 0.2}] [expr {$y0 + $tapbottom + $enclosure}] \
                 [expr {$tapright - 0.2}] [expr {$y0 + $tapbottom + $enclosure + $cut}]]
@@ -390,14 +399,11 @@ proc gazlay::csarray {name args} {
         }
         set trackbottom [expr {$busy([lindex $sources end]) - $via2 / 2.0 - 0.1}]
         set tracktop [expr {($rows - 1) * $pitchy + $width / 2.0 + $via2 / 2.0 + 0.1}]
-        for {set c 0} {$c < $columns} {incr c} {
-            set k 0
-            foreach letter [lindex $tracks $c] {
-                set x [expr {$c * $pitchx + 0.2 + $strap / 2.0 + $k * $trackpitch}]
-                Paint metal3 [expr {$x - $strap / 2.0}] $trackbottom [expr {$x + $strap / 2.0}] $tracktop
-                PaintAt via2 $x $busy($letter) $via2 $via2
-                incr k
-            }
+        foreach place [array names trackx] {
+            set letter [lindex [split $place ,] 1]
+            set x $trackx($place)
+            Paint metal3 [expr {$x - $strap / 2.0}] $trackbottom [expr {$x + $strap / 2.0}] $tracktop
+            PaintAt via2 $x $busy($letter) $via2 $via2
         }
 
         # substrate ring, then every source rail run out onto it

@@ -49,6 +49,15 @@ proc gazlay::Port {name index layer x1 y1 x2 y2 {use signal}} {
     port class inout
 }
 
+# Repeat a child's label in the top cell, moved by dy
+proc gazlay::Relabel {label index dy} {
+    lassign $label net layer x1 y1 x2 y2
+    set y1 [expr {$y1 + $dy}]
+    set y2 [expr {$y2 + $dy}]
+    Paint $layer $x1 $y1 $x2 $y2
+    Port $net $index $layer $x1 $y1 $x2 $y2
+}
+
 # Start an empty cell for drawing, never reusing one from disk
 proc gazlay::Open {name} {
     if {[CellExists $name]} {

@@ -94,11 +94,10 @@ proc gazlay::ring {name args} {
         set ring [RingPaint $kind $mv $bbox]
         set ports {}
         foreach label [dict get $netlists($inner) labels] {
-            lassign $label port layer x1 y1 x2 y2
+            set port [lindex $label 0]
             if {$port ne $net} {
                 lappend ports $port
-                Paint $layer $x1 $y1 $x2 $y2
-                Port $port [llength $ports] $layer $x1 $y1 $x2 $y2
+                Relabel $label [llength $ports] 0
             }
         }
         lappend ports $net

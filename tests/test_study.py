@@ -91,48 +91,43 @@ def standin(bench, replacement, tmp_path):
     return path
 
 
-def test_stress_worst_switch_last(tmp_path):
-    status, stdout, stderr = run(standin("cell_stress", "standin_stress.spice", tmp_path), "tt", tmp_path / "run")
+def run_standin(bench, replacement, tmp_path, expected):
+    """Run a bench on a stand-in cell and compare figures: name -> (value, absolute tolerance)."""
+    status, stdout, stderr = run(standin(bench, replacement, tmp_path), "tt", tmp_path / "run")
     assert status == 0, stderr
     values = figures(stdout)
-    expected = {"vds_m2_v": 0.3, "vds_m3_v": 0.1, "vds_m4_v": 1.4, "vds_m5_v": 1.5, "vds_m6_v": 1.7, "vds_m7_v": 1.6}
-    for name, value in expected.items():
-        assert values[name] == pytest.approx(value, abs=1e-3), name
-    assert values["vds_max_v"] == pytest.approx(1.7, abs=1e-3)
-    assert values["vds_noiref_v"] == pytest.approx(1.7, abs=1e-3)
-    assert values["vds_vddoff_v"] == pytest.approx(1.6, abs=1e-3)
-    assert values["vds_run_v"] == pytest.approx(0.3, abs=1e-3)
+    for name, (value, tolerance) in expected.items():
+        assert values[name] == pytest.approx(value, abs=tolerance), name
+
+
+def test_stress_worst_switch_last(tmp_path):
+    run_standin("cell_stress", "standin_stress.spice", tmp_path, {
+        "vds_m2_v": (0.3, 1e-3), "vds_m3_v": (0.1, 1e-3), "vds_m4_v": (1.4, 1e-3),
+        "vds_m5_v": (1.5, 1e-3), "vds_m6_v": (1.7, 1e-3), "vds_m7_v": (1.6, 1e-3),
+        "vds_max_v": (1.7, 1e-3), "vds_noiref_v": (1.7, 1e-3),
+        "vds_vddoff_v": (1.6, 1e-3), "vds_run_v": (0.3, 1e-3),
+    })
 
 
 def test_stress_worst_switch_first(tmp_path):
-    status, stdout, stderr = run(standin("cell_stress", "standin_stress_first.spice", tmp_path), "tt", tmp_path / "run")
-    assert status == 0, stderr
-    values = figures(stdout)
-    assert values["vds_m2_v"] == pytest.approx(2.0, abs=1e-3)
-    assert values["vds_m3_v"] == pytest.approx(1.8, abs=1e-3)
-    assert values["vds_max_v"] == pytest.approx(2.0, abs=1e-3)
+    run_standin("cell_stress", "standin_stress_first.spice", tmp_path, {
+        "vds_m2_v": (2.0, 1e-3), "vds_m3_v": (1.8, 1e-3), "vds_max_v": (2.0, 1e-3),
+    })
 
 
 def test_data_crossing_and_settling(tmp_path):
-    status, stdout, stderr = run(standin("cell_data", "standin_data.spice", tmp_path), "tt", tmp_path / "run")
-    assert status == 0, stderr
-    values = figures(stdout)
-    assert values["data_cross_rise_v"] == pytest.approx(1.35, abs=2e-3)
-    assert values["data_cross_fall_v"] == pytest.approx(0.9, abs=2e-3)
-    assert values["sp_start_v"] == pytest.approx(1.5, abs=1e-3)
-    assert values["sp_final_v"] == pytest.approx(1.3, abs=1e-3)
-    assert values["sp_settle_ns"] == pytest.approx(0.495, abs=5e-3)
-    assert values["x_min_v"] == pytest.approx(0.5, abs=1e-3)
+    run_standin("cell_data", "standin_data.spice", tmp_path, {
+        "data_cross_rise_v": (1.35, 2e-3), "data_cross_fall_v": (0.9, 2e-3),
+        "sp_start_v": (1.5, 1e-3), "sp_final_v": (1.3, 1e-3),
+        "sp_settle_ns": (0.495, 5e-3), "x_min_v": (0.5, 1e-3),
+    })
 
 
 def test_lo_crossing_and_dip(tmp_path):
-    status, stdout, stderr = run(standin("cell_lo", "standin_lo.spice", tmp_path), "tt", tmp_path / "run")
-    assert status == 0, stderr
-    values = figures(stdout)
-    assert values["lo_cross_v"] == pytest.approx(1.35, abs=2e-3)
-    assert values["a_min_v"] == pytest.approx(0.6, abs=1e-3)
-    assert values["a_avg_v"] == pytest.approx(0.885, abs=1e-3)
-    assert values["a_dip_v"] == pytest.approx(0.285, abs=1e-3)
+    run_standin("cell_lo", "standin_lo.spice", tmp_path, {
+        "lo_cross_v": (1.35, 2e-3), "a_min_v": (0.6, 1e-3),
+        "a_avg_v": (0.885, 1e-3), "a_dip_v": (0.285, 1e-3),
+    })
 
 
 def test_unit_spread_of_known_currents(tmp_path):
