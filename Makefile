@@ -11,7 +11,7 @@ LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit tcltest pytest check-rings signoff test clean pictures schematics study study-smoke
+.PHONY: all cases unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke
 
 all: cases schematics
 
@@ -39,11 +39,26 @@ pytest: cases schematics
 check-rings: cases
 	$(PYTHON) checks/rings.py $(GDS)
 
+# Text views of every case layout, committed and compared, so that a change to
+# the generators shows up as a diff; remade by hand after an intended change
+VIEWS := tests/views
+
+views: cases
+	@mkdir -p $(VIEWS)
+	@rm -f $(VIEWS)/*.txt
+	@for cell in $(CASES); do \
+		$(PYTHON) scripts/layout_view.py $(BUILD)/gds/$$cell.gds > $(VIEWS)/$$cell.txt || exit 1; \
+	done
+	@echo "wrote $(words $(CASES)) views in $(VIEWS)"
+
+check-views: cases
+	$(PYTHON) scripts/layout_view.py --check $(VIEWS) $(GDS)
+
 signoff: cases
 	@status=0; signoff run signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: cases unit check-rings study-smoke signoff
+test: cases unit check-rings check-views study-smoke signoff
 
 clean:
 	rm -rf $(BUILD)
