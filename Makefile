@@ -36,8 +36,12 @@ tcltest:
 pytest: cases schematics
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# row_pfet_bare is drawn with -ring none on purpose, and the ring check's own
+# tests show that it refuses it
+RINGLESS := row_pfet_bare
+
 check-rings: cases
-	$(PYTHON) checks/rings.py $(GDS)
+	$(PYTHON) checks/rings.py $(filter-out $(RINGLESS:%=$(BUILD)/gds/%.gds),$(GDS))
 
 # Text views of every case layout, committed and compared, so that a change to
 # the generators shows up as a diff; remade by hand after an intended change

@@ -1,11 +1,6 @@
 # Matched output cascode pair M8 and M9 on a common gate
 
-proc gazlay::cascode {name args} {
-    lassign [FixedOptions cascode $name $args nfet_g5v0d10v5 AB] info width length fingers ring pattern
-
-    set devices {
-        A {M8 OUTP VC SP}
-        B {M9 OUTN VC SN}
-    }
-    return [Primitive cascode $name $info $width $length $fingers $pattern $devices $ring {OUTP OUTN SP SN VC VSS}]
+gazlay::Fixed cascode -device nfet_g5v0d10v5 -ports {OUTP OUTN SP SN VC VSS} -devices {
+    A {M8 OUTP VC SP}
+    B {M9 OUTN VC SN}
 }

@@ -1,5 +1,4 @@
-# A pfet row in its n-well ring above an nfet row in its substrate ring.
-# Nets that both rows use are joined by metal3 straps; the default is an inverter.
+# A pfet row in its n-well ring above an nfet row in its substrate ring
 
 proc gazlay::Place {cell x y} {
     box values 0 0 0 0
@@ -73,8 +72,9 @@ proc gazlay::cmos {name args} {
             lassign [dict get $nets $side] drain gate source
             set childports [Order [list $drain $gate $source [dict get $info bulk]]]
             set devices [dict create A [list M$side $drain $gate $source]]
-            Primitive cmos ${name}_$side $info $width $length $fingers [string repeat A $fingers] \
-                $devices [dict get $info ring] $childports $reach
+            Primitive cmos ${name}_$side -info $info -w $width -l $length -fingers $fingers \
+                -pattern [string repeat A $fingers] -devices $devices -ring [dict get $info ring] \
+                -ports $childports -reach $reach
             lappend made ${name}_$side
         }
 
@@ -88,6 +88,7 @@ proc gazlay::cmos {name args} {
             set x [expr {-$rule(bus_overhang) + 0.2 + $strap / 2.0}]
             set nbuses [dict create {*}[join [dict get $shapes(${name}_n) buses]]]
             set pbuses [dict create {*}[join [dict get $shapes(${name}_p) buses]]]
+            # nets of both rows joined on metal3 straps, which carry the labels
             foreach net $shared {
                 set bottom [dict get $nbuses $net]
                 set top [expr {[dict get $pbuses $net] + $dy}]
@@ -95,7 +96,7 @@ proc gazlay::cmos {name args} {
                     [expr {$x + $strap / 2.0}] [expr {$top + $strap / 2.0 + 0.05}]
                 PaintAt via2 $x $bottom $rule(via2) $rule(via2)
                 PaintAt via2 $x $top $rule(via2) $rule(via2)
-                set middle [expr {($bottom + $top) / 2.0}]
+                set middle [Snap [expr {($bottom + $top) / 2.0}]]
                 Port $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$middle - 0.2}] \
                     [expr {$x + $strap / 2.0}] [expr {$middle + 0.2}]
                 incr index

@@ -1,9 +1,4 @@
-# Common-centroid current-source array: units on a 2-D map inside a ring of dummies
-#
-# The map is a list of rows, top row first, one character per unit: a letter
-# names the source the unit belongs to and "." marks a dummy. Every unit has
-# its sources on VSS and its gate on G. Each source's drains leave on metal3
-# tracks of one length to metal2 buses along the bottom edge.
+# Common-centroid current-source array inside rings of dummy units
 
 namespace eval gazlay {
     variable dummy .
@@ -306,14 +301,14 @@ proc gazlay::csarray {name args} {
     set strip [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
     set unitwidth [expr {($fingers + 1) * $strip + $fingers * $length}]
     set trackpitch $rule(track_pitch)
-    set pitchx [Snap [expr {max($unitwidth + $rule(array_unit_gap), $most * $trackpitch + 0.4) + 0.0025}]]
+    set pitchx [SnapUp [expr {max($unitwidth + $rule(array_unit_gap), $most * $trackpitch + 0.4)}]]
     set railtop [expr {$width + $rule(poly_contact_to_diff) - $rule(mcon_m1_end)}]
     set railheight [expr {$rule(contact) + 2 * $rule(mcon_m1_end)}]
     set taptop [expr {-$rule(array_tap_gap)}]
     set tapbottom [expr {$taptop - $rule(tap_width)}]
     set sourcebottom [expr {$tapbottom - $rule(array_rail_over)}]
     set sourcetop [expr {$taptop + $rule(array_rail_over)}]
-    set pitchy [Snap [expr {$railtop + $railheight + $rule(array_row_gap) - $sourcebottom + 0.0025}]]
+    set pitchy [SnapUp [expr {$railtop + $railheight + $rule(array_row_gap) - $sourcebottom}]]
     set sources [dict keys $counts]
 
     # x of each source's metal3 track in each column
@@ -350,7 +345,7 @@ proc gazlay::csarray {name args} {
                     continue
                 }
                 set track $trackx($c,$letter)
-                set bary [expr {$y0 + $width / 2.0}]
+                set bary [expr {$y0 + [Half $width]}]
                 set left [expr {min([tcl::mathfunc::min {*}$drains], $track) - 0.25}]
                 set right [expr {max([tcl::mathfunc::max {*}$drains], $track) + 0.25}]
                 Paint metal2 $left [expr {$bary - $busheight / 2.0}] $right [expr {$bary + $busheight / 2.0}]
@@ -398,7 +393,7 @@ proc gazlay::csarray {name args} {
             incr index
         }
         set trackbottom [expr {$busy([lindex $sources end]) - $via2 / 2.0 - 0.1}]
-        set tracktop [expr {($rows - 1) * $pitchy + $width / 2.0 + $via2 / 2.0 + 0.1}]
+        set tracktop [expr {($rows - 1) * $pitchy + [Half $width] + $via2 / 2.0 + 0.1}]
         foreach place [array names trackx] {
             set letter [lindex [split $place ,] 1]
             set x $trackx($place)

@@ -12,10 +12,18 @@ proc gazlay::Um {value} {
     return [format %.3fum $value]
 }
 
+# Every edge must be on the grid: Magic would move an edge that is not, and a
+# shrunk contact or via is dropped from the GDS without a word
 proc gazlay::Box {x1 y1 x2 y2} {
     variable origin
     lassign $origin dx dy
-    box values [Um [expr {$x1 + $dx}]] [Um [expr {$y1 + $dy}]] [Um [expr {$x2 + $dx}]] [Um [expr {$y2 + $dy}]]
+    set edges [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    foreach edge $edges {
+        if {![OnGrid $edge]} {
+            error "gazlay: box edge at $edge um is off the grid in \[[join $edges {, }]\]"
+        }
+    }
+    box values {*}[lmap edge $edges {Um $edge}]
 }
 
 # Draw body with every coordinate moved by (dx, dy)
@@ -90,4 +98,15 @@ proc gazlay::Drawing {name body} {
 proc gazlay::Snap {value} {
     variable rule
     return [expr {round($value / $rule(grid)) * $rule(grid)}]
+}
+
+# Half of a length on the grid, rounded down where the exact half is off it
+proc gazlay::Half {value} {
+    variable rule
+    return [expr {(round($value / $rule(grid)) / 2) * $rule(grid)}]
+}
+
+proc gazlay::SnapUp {value} {
+    variable rule
+    return [expr {ceil($value / $rule(grid) - 1e-6) * $rule(grid)}]
 }

@@ -1,9 +1,7 @@
 # A row of fingers on shared diffusion, with metal buses for every net
-#
-# A slot is {letter drain gate source}. Neighbouring fingers share a
-# source/drain strip where they have a net in common; otherwise the
-# diffusion is broken and a new island starts.
 
+# Islands of diffusion for slots {letter drain gate source}. A finger shares
+# the strip on its left with its neighbour where the two have a net in common.
 proc gazlay::Arrange {slots} {
     set islands {}
     set strips {}
@@ -57,11 +55,13 @@ proc gazlay::GateFinger {left length bottom} {
     variable rule
     set cut $rule(contact)
     set half [expr {$cut / 2.0}]
-    set center [expr {$left + $length / 2.0}]
-    set padwidth [expr {max($length, $cut + 2 * $rule(poly_contact_enclosure))}]
-    set padheight [expr {$cut + 2 * $rule(poly_contact_end)}]
+    set enclosure $rule(poly_contact_enclosure)
+    # the cut sits on the grid, half a step left of centre for an odd length
+    set cutleft [expr {$left + [Half [expr {$length - $cut}]]}]
+    set center [expr {$cutleft + $half}]
     Paint poly $left [expr {-$rule(poly_endcap)}] [expr {$left + $length}] $bottom
-    PaintAt poly $center [expr {$bottom + $half}] $padwidth $padheight
+    Paint poly [expr {min($left, $cutleft - $enclosure)}] [expr {$bottom - $rule(poly_contact_end)}] \
+        [expr {max($left + $length, $cutleft + $cut + $enclosure)}] [expr {$bottom + $cut + $rule(poly_contact_end)}]
     Paint pc [expr {$center - $half}] $bottom [expr {$center + $half}] [expr {$bottom + $cut}]
     Paint locali [expr {$center - $half}] [expr {$bottom - $rule(li_contact_end)}] \
         [expr {$center + $half}] [expr {$bottom + $cut + $rule(li_contact_end)}]
@@ -80,7 +80,7 @@ proc gazlay::Order {names} {
 }
 
 # Draw the row with its lower-left diffusion corner at the origin.
-# Returns a dict: bbox, strips {net x}, gates {net x}, buses {net y}, islands.
+# Returns a dict: bbox, strips {net x}, gates {net x}, buses {net y}, islands, well.
 proc gazlay::Row {info width length slots {reach 0}} {
     variable rule
     set mv [dict get $info mv]
@@ -132,6 +132,15 @@ proc gazlay::Row {info width length slots {reach 0}} {
     }
     set rowright [expr {$x - $spacing}]
 
+    # the device's own well, so that a row drawn without a ring still has one
+    set well {}
+    if {[dict get $info well] ne ""} {
+        set enclosure [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]
+        set grow [expr {max($enclosure, [SnapUp [expr {($rule(nwell_width) - $width) / 2.0}]])}]
+        set well [list [expr {-$enclosure}] [expr {-$grow}] [expr {$rowright + $enclosure}] [expr {$width + $grow}]]
+        Paint [dict get $info well] {*}$well
+    }
+
     # buses: gate nets above, source/drain nets below
     set bus $rule(m2_bus)
     set buspitch [expr {$bus + $rule(m2_spacing)}]
@@ -172,7 +181,7 @@ proc gazlay::Row {info width length slots {reach 0}} {
     }
 
     return [dict create bbox [list $busleft $bottom $busright $top] \
-        strips $strips gates $gates buses $buses islands $islands]
+        strips $strips gates $gates buses $buses islands $islands well $well]
 }
 
 # Label each bus at its left end, in the given port order

@@ -34,7 +34,7 @@ namespace eval gazlay {
         bus_clearance            0.35
 
         track_pitch              0.70
-        array_unit_gap           0.60
+        array_unit_gap           0.605
         array_row_gap            0.30
         array_tap_gap            0.45
         array_rail_over          0.03
@@ -43,6 +43,7 @@ namespace eval gazlay {
         ring_clearance           0.60
         ring_m1                  0.29
         nwell_enclosure          0.18
+        nwell_width              0.84
         mv_nwell_enclosure       0.33
     }
 

@@ -10,7 +10,8 @@ The project needs these tools on the PATH, as on the team's `chip` machines: Mag
 
 ```sh
 make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
-make test   # unit tests, the ring check, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
+make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
+make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: eight testbenches at five corners, then doc/cell_study_results.md
 ```
 
@@ -67,13 +68,30 @@ An array map is a list of rows, top row first, with one character per unit: a le
 
 The cascode pair has M8 (A) from SP to OUTP and M9 (B) from SN to OUTN, both gated by VC. The two devices share no source or drain, so each run of one letter gets its own island of diffusion.
 
+Every shape is placed on the 5 nm grid. A gate contact is centred on its finger, or half a grid step left of centre where the length is an odd number of steps, and the array's drain vias sit the same way on odd widths. The drawing layer refuses any box with an edge off the grid, so an error in a generator stops the call instead of leaving Magic to move the edge and drop a contact from the GDS.
+
+A pfet row always carries its own n-well, 0.18 um round its diffusion and at least 0.84 um wide. Drawn with `-ring none`, its VDD port is labelled on that well. Such a row has no tap, so on its own it breaks Magic's nwell.4 and LU.3 rules, and it is meant to go inside an n-well ring (`gazlay::ring -type nwell`) or another tapped well.
+
 Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
+
+A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
 
 ## Guard ring check
 
-The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python) does, on the GDS that Magic writes. A ring passes when its tap is one closed loop at least 0.29 um wide, carries contacts covered by local interconnect on all four sides, is joined through the metals to a port labelled VSS (p+ ring) or VDD (n+ ring in n-well), and surrounds device diffusion, and when every device diffusion of the cell lies inside a ring of its kind. It prints one line per ring and ends with `rings: pass (N files)` or `rings: FAIL`, exiting non-zero on any failure, including a missing or unreadable file and a shape it cannot classify. `make check-rings` runs it on every case. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
+The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python) does, on the GDS that Magic writes. A ring passes when its tap is one closed loop at least 0.29 um wide with contacts covered by local interconnect on the band along each side of its hole, is joined through the metals to a port labelled VSS (p+ ring) or VDD (n+ ring in n-well), and surrounds device diffusion. The cell passes when every device diffusion lies inside a ring of its kind and every p+ device shares its n-well with its ring's tap. Inside a closed ring only a plain rectangle of tap counts as a tap strip, as in the source array, and any other open tap fails as a cut ring.
 
-A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
+The check prints one line per ring and ends with `rings: pass (N files)` or `rings: FAIL`, exiting non-zero on any failure. That includes a missing or unreadable file, a cell that is referenced but not defined in the file, tap or diffusion under both implants or neither, and a shape on a layer outside this list:
+
+| Layers | Use |
+|---|---|
+| nwell 64/20, diff 65/20, tap 65/44, licon 66/44, li1 67/20, mcon 67/44, met1 68/20, via 68/44, met2 69/20, via2 69/44, met3 70/20, nsdm 93/44, psdm 94/20, labels 67/5, 68/5, 69/5, 70/5 | judged |
+| poly 66/20, hvi 75/20, npc 95/20, hvntm 125/20, nwell label 64/5, pins 64/16, 68/16, 69/16, 70/16 | known, not judged |
+
+`make check-rings` runs it on every case but row_pfet_bare, which is drawn without a ring on purpose and which the check's tests show it refuses. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
+
+## Layout views
+
+For every case, `tests/views/NAME.txt` holds a small text view of the layout: per GDS layer the number of merged polygons, their area and bounding box, and the labels. `scripts/layout_view.py` writes them from the built GDS, and `make test` compares them with fresh ones (`make check-views`), so a change to the generators shows up as a diff. After an intended change, `make views` rewrites them and the diff is committed with the change.
 
 ## Cell study
 
@@ -83,12 +101,13 @@ The current cell, its latch and buffers, and the bias branch are in xschem/ (see
 
 | Path | Contents |
 |---|---|
-| gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, netlist writer, one file per primitive |
+| gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, the row primitive engine, netlist writer, one file per primitive |
 | tests/cases/ | one generator call per file, built by `make` and signed off |
 | tests/ | tcltest files, run in batch Magic, and pytest files, both run by `make unit` |
+| tests/views/ | committed text views of the case layouts, written by scripts/layout_view.py |
 | tests/faults/ | deliberate test-bug patches for the sign-off's faults check |
 | checks/ | the guard ring check |
-| scripts/ | the batch Magic driver that builds one case, the schematic export, the bench runner and the study report |
+| scripts/ | the batch Magic driver that builds one case, the layout view writer, the schematic export, the bench runner and the study report |
 | xschem/ | schematics and symbols of the cell, latch, inverter, bias branch and mismatch unit |
 | benches/ | xschem testbenches of the cell study |
 | signoff/ | gazlay.toml, the locked limits copy and pending |

@@ -18,6 +18,23 @@ Every source/drain strip carries a column of diffusion contacts, local interconn
 
 The rule values live in one table, gazlay/rules.tcl.
 
+Every edge is drawn on the 5 nm grid. Where a gate length is an odd number of grid steps, the poly contact cannot sit exactly on the finger's centre line, so it is placed half a step to the left, and the pad still encloses it by 0.05 um on both sides. The array's drain vias sit half a step low on an odd unit width in the same way. The drawing layer refuses any box with an edge off the grid, because Magic would otherwise move the edge quietly and drop the shrunk cut from the GDS.
+
+A pfet row paints its own n-well, 0.18 um round the diffusion and at least 0.84 um wide, whether or not a ring goes round it. Without a ring the row's VDD port is labelled on that well.
+
+The engine lives in gazlay/primitive.tcl. A primitive with fixed devices is a short declaration of its device type, its port order and one line per device. The quad reads
+
+```tcl
+gazlay::Fixed quad -device nfet_01v8 -ports {P N A B LOP LON VSS} -devices {
+    A {M4 P LOP A}
+    B {M5 N LON A}
+    C {M6 N LOP B}
+    D {M7 P LON B}
+}
+```
+
+and `gazlay::Fixed` makes the proc `gazlay::quad`, which checks its options, draws the row with its ring and labels, and writes the netlist.
+
 ## Guard rings
 
 The ring is a closed tap loop (p+ for the substrate, n+ inside an n-well for pfets) with a contact strip, local interconnect and mcon on each of its four sides and a metal1 loop on top. The contact strips stop 0.2 um short of the corners so that they keep clear of each other. The ring's supply port is labelled on the metal1 loop. Thick-oxide devices get the thick-oxide tap types.
@@ -54,6 +71,21 @@ Each file in tests/cases holds one generator call. `make` builds them and `signo
 | casc_msb | cascode, W 10, L 0.5, 2 fingers, ABBA | 116.0 |
 | casc_msb_abab | cascode, W 10, L 0.5, 2 fingers, ABAB | 125.5 |
 | casc_lsb | cascode, W 1.25, L 0.5, 1 finger (weight 1 of 16) | 36.2 |
+
+The cases below came from random legal calls whose gate length or array width is an odd number of 5 nm steps, and the last one is a pfet row drawn without a ring. Before the grid repair all nine of the odd-size cases failed lvs and seven failed drc (`signoff run signoff/gazlay.toml --only drc,lvs` on the generators before the change). In the `make test` run on the commit that repaired them (signoff 1.6c, 2026-12-19), all nine passed drc in both decks, lvs and pex, and row_pfet_bare passed lvs and pex and the KLayout deck. Magic's full rules flag row_pfet_bare for nwell.4 and LU.3, because its well has no tap until a ring goes round it, and signoff/pending lists it. The same run gave src_dac 34696 um2, 15 um2 less than before, because its row pitch came out 5 nm smaller once the pitches were rounded up exactly.
+
+| Case | Call | Area (um2) |
+|---|---|---|
+| ring_pfet_l235 | pfet_01v8 pair, W 2.005, L 0.235, BAABBA, drawn bare and wrapped by gazlay::ring | 45.7 |
+| src_w6005 | array, W 6.005, L 1.56, 3 fingers, 9 units of A | 1643.2 |
+| cmos_l775 | cmos pair, pfet W 3.85, nfet W 17.75, L 0.775, 4 fingers | 224.1 |
+| quad_l1155 | quad, W 1.235, L 1.155, 6 fingers | 308.1 |
+| row_nfet5v_l1095 | nfet_g5v0d10v5, three devices, W 0.42, L 1.095, CBACBA | 89.5 |
+| quad_l2935 | quad, W 0.42, L 2.935, 4 fingers | 374.9 |
+| src_l2805 | array, W 0.42, L 2.805, 2 fingers, 2 dummy rings | 803.3 |
+| quad_l655 | quad, W 5.58, L 0.655, 1 finger, BCDA | 75.3 |
+| src_l575 | array, W 2.01, L 0.575, 6 fingers, two sources on a 5 x 6 map | 1511.0 |
+| row_pfet_bare | pfet_01v8, W 2, L 0.15, 2 fingers, no ring | 7.9 |
 
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
