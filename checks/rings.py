@@ -6,27 +6,52 @@ import sys
 
 import klayout.db as db
 
-TAP = (65, 44)
-DIFF = (65, 20)
-NWELL = (64, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LICON = (66, 44)
-LI1 = (67, 20)
+# Every layer the check knows. Judged layers feed a decision and the others
+# are passed over. A shape on a layer missing here fails the file, since we
+# cannot tell what it would change.
+LAYERS = [
+    # name, layer, judged
+    ("nwell", (64, 20), True),
+    ("nwell label", (64, 5), False),
+    ("nwell pin", (64, 16), False),
+    ("diff", (65, 20), True),
+    ("tap", (65, 44), True),
+    ("poly", (66, 20), False),
+    ("licon", (66, 44), True),
+    ("li1", (67, 20), True),
+    ("li1 label", (67, 5), True),
+    ("mcon", (67, 44), True),
+    ("met1", (68, 20), True),
+    ("met1 label", (68, 5), True),
+    ("met1 pin", (68, 16), False),
+    ("via", (68, 44), True),
+    ("met2", (69, 20), True),
+    ("met2 label", (69, 5), True),
+    ("met2 pin", (69, 16), False),
+    ("via2", (69, 44), True),
+    ("met3", (70, 20), True),
+    ("met3 label", (70, 5), True),
+    ("met3 pin", (70, 16), False),
+    ("hvi", (75, 20), False),
+    ("nsdm", (93, 44), True),
+    ("psdm", (94, 20), True),
+    ("npc", (95, 20), False),
+    ("hvntm", (125, 20), False),
+]
+KNOWN = {layer for _, layer, _ in LAYERS}
+LAYER = {name: layer for name, layer, judged in LAYERS if judged}
+
+TAP = LAYER["tap"]
+DIFF = LAYER["diff"]
+NWELL = LAYER["nwell"]
+NSDM = LAYER["nsdm"]
+PSDM = LAYER["psdm"]
+LICON = LAYER["licon"]
+LI1 = LAYER["li1"]
 
 # Conductor stack from the tap up to met3, bottom first
-STACK = [
-    ("tap", TAP),
-    ("licon", LICON),
-    ("li1", LI1),
-    ("mcon", (67, 44)),
-    ("met1", (68, 20)),
-    ("via", (68, 44)),
-    ("met2", (69, 20)),
-    ("via2", (69, 44)),
-    ("met3", (70, 20)),
-]
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")]
+LABELS = {metal: LAYER[metal + " label"] for metal in ("li1", "met1", "met2", "met3")}
 
 TAP_WIDTH = 0.29
 SUPPLY = {"substrate": "VSS", "nwell": "VDD"}
@@ -59,6 +84,14 @@ def load(path):
         layout.read(path)
     except Exception as error:
         raise Unreadable("cannot read GDS: %s" % str(error).splitlines()[0])
+
+    # KLayout reads a reference to a missing structure as an empty ghost cell
+    ghosts = sorted(cell.name for cell in layout.each_cell() if cell.is_ghost_cell())
+    if len(ghosts) == 1:
+        raise Unreadable("cell %s is referenced but not defined in the file" % ghosts[0])
+    if ghosts:
+        raise Unreadable("cells %s are referenced but not defined in the file" % ", ".join(ghosts))
+
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(cell.name for cell in tops) or "none"
@@ -75,6 +108,7 @@ class Cell:
         self.name = top.name
         self.dbu = layout.dbu
         self.problems = []
+        self.check_layers()
 
         self.tap = self.region(TAP)
         self.diff = self.region(DIFF)
@@ -85,6 +119,16 @@ class Cell:
         self.li1 = self.region(LI1)
 
         self.extract()
+
+    def check_layers(self):
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) in KNOWN:
+                continue
+            count = sum(1 for _ in self.top.begin_shapes_rec(index))
+            if count:
+                self.problems.append("layer %d/%d: %d shape%s it cannot classify, on a layer it does not know"
+                                     % (info.layer, info.datatype, count, "" if count == 1 else "s"))
 
     def region(self, layer):
         index = self.layout.layer(*layer)
@@ -148,11 +192,21 @@ class Cell:
         return None, "tap is covered by neither psdm nor nsdm"
 
     def diff_kind(self, shape):
-        if self.covered(shape, self.nsdm) and not self.touched(shape, self.nwell):
-            return "n-type"
-        if self.covered(shape, self.psdm) and self.covered(shape, self.nwell):
-            return "p-type"
-        return None
+        n_touch = self.touched(shape, self.nsdm)
+        p_touch = self.touched(shape, self.psdm)
+        if n_touch and p_touch:
+            return None, "diffusion is touched by both nsdm and psdm"
+        if self.covered(shape, self.nsdm):
+            if self.touched(shape, self.nwell):
+                return None, "n+ diffusion lies in n-well"
+            return "n-type", None
+        if self.covered(shape, self.psdm):
+            if not self.covered(shape, self.nwell):
+                return None, "p+ diffusion is not inside n-well"
+            return "p-type", None
+        if n_touch or p_touch:
+            return None, "diffusion is only partly covered by implant"
+        return None, "diffusion is covered by neither nsdm nor psdm"
 
 
 class Ring:
@@ -209,6 +263,45 @@ class Ring:
             spot = self.cell.to_um(first.bbox()).center()
             self.problems.append("width: tap is narrower than %s um near %s um" % (number(TAP_WIDTH), place(spot)))
 
+    # Rectangle of the given depth along the full length of one side of the hole
+    def band(self, side, depth):
+        inner = self.hole.bbox()
+        if side == "bottom":
+            return db.Box(inner.left, inner.bottom - depth, inner.right, inner.bottom)
+        if side == "top":
+            return db.Box(inner.left, inner.top, inner.right, inner.top + depth)
+        if side == "left":
+            return db.Box(inner.left - depth, inner.bottom, inner.left, inner.top)
+        return db.Box(inner.right, inner.bottom, inner.right + depth, inner.top)
+
+    def distance(self, side, point):
+        inner = self.hole.bbox()
+        return {
+            "bottom": inner.bottom - point.y,
+            "top": point.y - inner.top,
+            "left": inner.left - point.x,
+            "right": point.x - inner.right,
+        }[side]
+
+    # Deepest band that lies wholly on the tap. It can only end at a depth
+    # where the tap has a vertex, so those are the depths we try.
+    def band_depth(self, side):
+        outer = self.polygon.bbox()
+        reach = max(self.distance(side, outer.p1), self.distance(side, outer.p2))
+        part = self.shape & db.Region(self.band(side, reach))
+        depths = sorted({self.distance(side, edge.p1) for polygon in part.each() for edge in polygon.each_edge()})
+        best = 0
+        for depth in depths:
+            if depth <= 0:
+                continue
+            if not db.Region(self.band(side, depth)).not_(self.shape).is_empty():
+                break
+            best = depth
+        return best
+
+    # A side counts only the contacts on the band hugging it, so a contact on
+    # a spur or in a corner gives no side its contacts. The li1 cover is still
+    # asked of every contact near the side.
     def check_sides(self):
         cell = self.cell
         outer = self.polygon.bbox()
@@ -220,11 +313,12 @@ class Ring:
             ("right", db.Box(inner.right, inner.bottom, outer.right, inner.top)),
         ]
         for side, box in sides:
-            part = self.shape & db.Region(box)
-            contacts = cell.licon.overlapping(part)
-            if contacts.inside(self.shape).is_empty():
+            depth = self.band_depth(side)
+            if depth == 0 or cell.licon.inside(db.Region(self.band(side, depth))).is_empty():
                 self.problems.append("contacts: no licon on the %s side" % side)
                 continue
+            part = self.shape & db.Region(box)
+            contacts = cell.licon.overlapping(part)
             bare = contacts.not_(cell.li1)
             if not bare.is_empty():
                 count = contacts.interacting(bare).count()
@@ -255,14 +349,24 @@ def check_diffusion(cell, rings):
     for shape in cell.diff.each():
         region = db.Region(shape)
         where = place(cell.to_um(shape.bbox()).center())
-        kind = cell.diff_kind(region)
+        kind, unclassified = cell.diff_kind(region)
         if kind is None:
-            cell.problems.append("diffusion: diffusion at %s um is a shape it cannot classify" % where)
+            cell.problems.append("diffusion: diffusion at %s um is a shape it cannot classify, %s" % (where, unclassified))
             continue
         ring_kind = DIFF_KIND[kind]
-        holes = [ring.hole for ring in rings if ring.closed and ring.kind == ring_kind]
-        if not any(not region.inside(hole).is_empty() for hole in holes):
+        around = [ring for ring in rings
+                  if ring.closed and ring.kind == ring_kind and not region.inside(ring.hole).is_empty()]
+        if not around:
             cell.problems.append("diffusion: diffusion at %s um is outside any %s ring" % (where, ring_kind))
+            continue
+
+        # A well of its own, even one spaced legally from the ring's well, is not tied by the ring
+        if kind == "p-type":
+            well = cell.nwell.interacting(region)
+            if not any(cell.covered(ring.shape, well) for ring in around):
+                nearest = min(around, key=lambda ring: ring.hole.area())
+                cell.problems.append("diffusion: diffusion at %s um lies in an n-well apart from the n-well of ring %d"
+                                     % (where, nearest.number))
 
 
 def check_file(path):
@@ -280,7 +384,8 @@ def check_file(path):
         cell.problems.append("no guard ring: the cell has no tap")
     closed = [ring for ring in rings if ring.closed]
     for ring in rings:
-        if ring.polygon.holes() == 0:
+        # Only a plain rectangle counts as a tap strip, any other open tap is a cut ring
+        if ring.polygon.holes() == 0 and ring.polygon.is_box():
             hosts = [outer for outer in closed if not ring.shape.inside(outer.hole).is_empty()]
             if hosts:
                 ring.host = hosts[0]

@@ -200,3 +200,60 @@ falling edge, and tran is run with data changing at those limits.
 Status: not built yet, pending under ``review:latch_timing``. It will be
 covered by the latch design in the cell study, tran runs of the block at the
 setup and hold limits, and the timing stated in the datasheet.
+
+Cases from the generator probes
+-------------------------------
+
+These come from 36 random legal generator calls drawn with a fixed seed, a set
+of broken layouts fed to the guard ring check, and a reading of the code. Each
+failing call and probe was written as a case or a test before the fix. The
+nine calls below failed lvs (seven of them drc as well) in a run of
+``signoff run signoff/gazlay.toml --only drc,lvs`` on the generators as they
+were, and all nine pass drc, lvs and pex after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Group
+     - Failing case
+     - Fix in the design
+     - Test or run that covers it
+   * - Grid centres
+     - Nine legal calls with a gate length or array width that is an odd
+       number of 5 nm steps. The gate pad centred at L/2 or the drain via row
+       at W/2 fell on 2.5 nm, Magic shrank the cut and dropped it, and the
+       cells broke li.1, li.6 and lvs (floating gates, an open drain, a lost
+       via1).
+     - Gate contacts and drain vias are placed from a grid edge, half a step
+       left of or below centre for odd sizes, and the drawing layer refuses
+       any box edge off the grid.
+     - Cases ring_pfet_l235, src_w6005, cmos_l775, quad_l1155,
+       row_nfet5v_l1095, quad_l2935, src_l2805, quad_l655 and src_l575,
+       signed off in CI. tests/grid.test draws odd sizes with every generator
+       and asks Magic's full DRC for zero errors, and its box-off-grid test
+       shows the refusal.
+   * - pfet well
+     - A pfet row drawn with ``-ring none`` had pdiff and p+ implant but no
+       n-well, because only the ring painted one.
+     - The row paints the device's own well, 0.18 um round the diffusion and
+       at least 0.84 um wide, and labels VDD on it when there is no ring.
+     - Case row_pfet_bare passes lvs and the KLayout deck. On its own it
+       breaks Magic's nwell.4 and LU.3 (no tap in the well), which is listed
+       under ``gazlay:drc:row_pfet_bare/*``. The tcltest pfet-bare-well shows
+       that those two rules are the only ones it breaks, and
+       grid-ring_odd_p that the same row in an n-well ring is clean.
+   * - Ring check
+     - Five broken layouts passed: a cut ring nested inside a closed ring, a
+       pfet in an n-well apart from its ring's well, device diffusion under
+       both implants, a GDS that references an undefined structure, and a
+       shape on an unknown layer. A contact on a tap spur also counted for
+       the side it stood beside.
+     - Only a plain rectangle of tap counts as a strip inside a closed ring.
+       A p+ device must share its merged n-well with its ring's tap.
+       Diffusion under both implants is unclassified. A ghost cell or a
+       shape on a layer outside the check's table fails the file. A side
+       counts only contacts on the band of tap hugging its edge of the hole.
+     - tests/test_rings.py, one test per probe (the nested cut ring both
+       drawn in klayout.db and built in batch Magic from the ring_segment
+       cut), and a spur test.

@@ -1,5 +1,6 @@
 # Guard ring check, run as a command on layouts drawn here with klayout.db
 
+import os
 import random
 import subprocess
 import sys
@@ -7,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from gds_records import drop_structure
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "rings.py"
@@ -25,6 +28,7 @@ MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 NSDM = (93, 44)
 PSDM = (94, 20)
+NPC = (95, 20)
 
 SIDES = ("bottom", "top", "left", "right")
 DEVICE = (0.0, 0.0, 2.0, 1.0)
@@ -223,6 +227,27 @@ def test_tap_strip_outside_ring_fails_open(tmp_path):
     assert_fail(run(path), "FAIL open: tap is not a closed loop")
 
 
+def test_bent_tap_strip_inside_ring_fails(tmp_path):
+    strip = tap_strip(-0.5, -0.5, 2.3, -0.21)
+    arm = (-0.5, -0.21, -0.21, 0.5)
+    strip[TAP]["arm"] = [db.DBox(*arm)]
+    strip[PSDM]["arm"] = [db.DBox(*grow(arm, IMPLANT_ENCLOSURE))]
+    path = write_gds(tmp_path / "bent.gds", guard_ring("substrate"), strip)
+    lines = assert_fail(run(path), "cell: ring 2 substrate VSS at (-0.5, -0.5)-(2.3, 0.5) um: FAIL open: tap is not a closed loop")
+    assert ring_line(lines, 1).endswith(": pass")
+
+
+def test_open_ring_inside_closed_ring_fails(tmp_path):
+    inner = guard_ring("substrate")
+    del inner[TAP]["bottom"]
+    outer = guard_ring("substrate", device=grow(DEVICE, 2.0))
+    del outer[DIFF]
+    del outer[NSDM]
+    lines = assert_fail(run(write_gds(tmp_path / "nested.gds", outer, inner)),
+                        "cell: ring 2 substrate VSS at (-0.89, -0.6)-(2.89, 1.89) um: FAIL open: tap is not a closed loop")
+    assert ring_line(lines, 1) == "cell: ring 1 substrate VSS at (-2.89, -2.89)-(4.89, 3.89) um: pass"
+
+
 def test_tap_strip_in_open_ring_fails(tmp_path):
     ring = guard_ring("substrate")
     del ring[TAP]["bottom"]
@@ -238,6 +263,38 @@ def test_side_without_contacts_fails(tmp_path, side):
     ring = guard_ring("substrate")
     ring[LICON][side] = []
     assert_fail(run(write_gds(tmp_path / "bare.gds", ring)), "contacts: no licon on the %s side" % side)
+
+
+def tap_spur(ring):
+    """A p+ tap spur below the bottom side, with its own contact and li1."""
+    spur = (0.5, -1.6, 1.0, -0.8)
+    contact = db.DBox(0.665, -1.5, 0.835, -1.33)
+    ring[TAP]["spur"] = [db.DBox(*spur)]
+    ring[PSDM]["spur"] = [db.DBox(*grow(spur, IMPLANT_ENCLOSURE))]
+    ring[LICON]["spur"] = [contact]
+    ring[LI1]["spur"] = [db.DBox(*spur)]
+    return ring
+
+
+def test_contact_on_spur_does_not_count_for_side(tmp_path):
+    ring = tap_spur(guard_ring("substrate"))
+    ring[LICON]["bottom"] = []
+    assert_fail(run(write_gds(tmp_path / "spur.gds", ring)), "contacts: no licon on the bottom side")
+
+
+@pytest.mark.parametrize("left, verdict", [(-0.83, "fail"), (-0.6, "pass")], ids=["corner", "band"])
+def test_single_contact_at_end_of_side(tmp_path, left, verdict):
+    ring = guard_ring("substrate")
+    ring[LICON]["bottom"] = [db.DBox(left, -0.83, left + CUT, -0.66)]
+    result = run(write_gds(tmp_path / "end.gds", ring))
+    if verdict == "pass":
+        assert_pass(result)
+    else:
+        assert_fail(result, "contacts: no licon on the bottom side")
+
+
+def test_ring_with_spur_passes(tmp_path):
+    assert_pass(run(write_gds(tmp_path / "spur.gds", tap_spur(guard_ring("substrate")))))
 
 
 @pytest.mark.parametrize("side", ["top", "left"])
@@ -295,6 +352,40 @@ def test_empty_ring_fails(tmp_path):
     assert_fail(run(write_gds(tmp_path / "empty.gds", ring)), "FAIL diffusion: surrounds no device diffusion")
 
 
+def apart_wells(ring, bridge=False):
+    """An n-well ring whose own well is a loop over the tap, and a second well under the device."""
+    hole = grow(DEVICE, 1.7)
+    well = loop(grow(hole, -NWELL_ENCLOSURE), 0.29 + 2 * NWELL_ENCLOSURE)
+    ring[NWELL] = {"well": [box for boxes in well.values() for box in boxes]}
+    ring[NWELL]["device"] = [db.DBox(*grow(DEVICE, NWELL_ENCLOSURE))]
+    if bridge:
+        ring[NWELL]["bridge"] = [db.DBox(0.5, -1.6, 1.5, 0.0)]
+    return ring
+
+
+def test_device_in_other_well_fails(tmp_path):
+    ring = apart_wells(guard_ring("nwell", device=grow(DEVICE, 1.1)))
+    ring[DIFF]["device"] = [db.DBox(*DEVICE)]
+    ring[PSDM]["device"] = [db.DBox(*grow(DEVICE, IMPLANT_ENCLOSURE))]
+    lines = assert_fail(run(write_gds(tmp_path / "moat.gds", ring)), "diffusion at (1, 0.5) um", "n-well of ring 1")
+    assert ring_line(lines, 1).endswith(": pass")
+
+
+def test_device_in_joined_well_passes(tmp_path):
+    ring = apart_wells(guard_ring("nwell", device=grow(DEVICE, 1.1)), bridge=True)
+    ring[DIFF]["device"] = [db.DBox(*DEVICE)]
+    ring[PSDM]["device"] = [db.DBox(*grow(DEVICE, IMPLANT_ENCLOSURE))]
+    assert_pass(run(write_gds(tmp_path / "joined.gds", ring)))
+
+
+@pytest.mark.parametrize("kind, other", [("substrate", PSDM), ("nwell", NSDM)])
+def test_device_under_both_implants_fails(tmp_path, kind, other):
+    ring = guard_ring(kind)
+    ring[other]["device"] = [db.DBox(1.0, -0.125, 2.125, 1.125)]
+    assert_fail(run(write_gds(tmp_path / "both.gds", ring)),
+                "diffusion at (1, 0.5) um is a shape it cannot classify, diffusion is touched by both nsdm and psdm")
+
+
 # Classification
 
 def test_tap_without_implant_fails(tmp_path):
@@ -308,6 +399,19 @@ def test_tap_under_both_implants_fails(tmp_path):
     ring = guard_ring("substrate")
     ring[NSDM]["ring"] = ring[PSDM]["bottom"]
     assert_fail(run(write_gds(tmp_path / "both.gds", ring)), "a shape it cannot classify")
+
+
+@pytest.mark.parametrize("item", [db.DBox(0.5, 0.2, 1.5, 0.8), db.DText("X", 1.0, 0.5)], ids=["box", "text"])
+def test_shape_on_unknown_layer_fails(tmp_path, item):
+    stray = {(1, 0): {"stray": [item]}}
+    lines = assert_fail(run(write_gds(tmp_path / "stray.gds", guard_ring("substrate"), stray)),
+                        "cell: FAIL layer 1/0: 1 shape it cannot classify, on a layer it does not know")
+    assert ring_line(lines, 1).endswith(": pass")
+
+
+def test_shape_on_known_layer_passes(tmp_path):
+    npc = {NPC: {"gate": [db.DBox(0.5, -0.1, 1.5, 1.1)]}}
+    assert_pass(run(write_gds(tmp_path / "npc.gds", guard_ring("substrate"), npc)))
 
 
 # Unusable files
@@ -389,6 +493,11 @@ def test_built_layouts_pass():
     assert any(line.startswith("row_pfet: ring 1 nwell VDD at") for line in result[1])
 
 
+def test_built_layout_without_ring_fails():
+    path = built("row_pfet_bare")
+    assert_fail(run(path), "row_pfet_bare: FAIL no guard ring: the cell has no tap", "rings: %s: FAIL" % path)
+
+
 @pytest.mark.parametrize("name", ["quad_msb", "row_pfet"])
 def test_built_layout_with_cut_ring_fails(tmp_path, name):
     layout = db.Layout()
@@ -409,3 +518,67 @@ def test_built_layout_with_cut_ring_fails(tmp_path, name):
     path = tmp_path / (name + ".gds")
     layout.write(str(path))
     assert_fail(run(path), "%s: ring 1" % name, "FAIL open: tap is not a closed loop")
+
+
+def test_built_layout_with_missing_cell_fails(tmp_path):
+    data = drop_structure((ROOT / built("inv_ring")).read_bytes(), "inv_ring_n")
+    path = tmp_path / "inv_ring.gds"
+    path.write_bytes(data)
+
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.each_cell() if cell.is_ghost_cell()] == ["inv_ring_n"]
+    assert_fail(run(path), "%s: FAIL cell inv_ring_n is referenced but not defined in the file" % path)
+
+
+# Layouts drawn here by batch Magic
+
+# A quad whose own ring is cut, wrapped in a closed ring by gazlay::ring
+CUT_QUAD = """
+lappend auto_path {%(gazlay)s}
+package require gazlay
+gazlay::output {%(folder)s}
+gazlay::quad cut_quad -device nfet_01v8 -w 0.42 -l 0.15 -fingers 1 -pattern ABCD
+
+load cut_quad
+select top cell
+lassign [box values] left bottom right top
+set middle [expr {($bottom + $top) / 2}]
+box values ${left}i [expr {$middle - 20}]i [expr {$left + 58}]i [expr {$middle + 20}]i
+erase psd
+erase psc
+
+gazlay::ring cut_ring -type substrate -around cut_quad
+load cut_ring
+select top cell
+gds write {%(gds)s}
+quit -noprompt
+"""
+
+
+def test_cut_quad_inside_wrapper_ring_fails(tmp_path):
+    gds = tmp_path / "cut_ring.gds"
+    script = tmp_path / "cut_ring.tcl"
+    script.write_text(CUT_QUAD % {"gazlay": ROOT / "gazlay", "folder": tmp_path, "gds": gds})
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    try:
+        magic = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+        )
+    except FileNotFoundError:
+        pytest.fail("magic is not installed")
+    assert gds.is_file(), "magic wrote no GDS:\n" + magic.stdout + magic.stderr
+
+    # The quad's loop is cut, the wrapper's loop is closed
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    tap = db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged()
+    loops = sorted(tap.each(), key=lambda polygon: polygon.bbox().width())
+    assert [polygon.holes() for polygon in loops] == [0, 1]
+    assert not loops[0].is_box()
+    assert loops[0].bbox().inside(loops[1].bbox())
+
+    lines = assert_fail(run(gds), "cut_ring: ring 2 substrate VSS at", "FAIL open: tap is not a closed loop")
+    assert any(line.startswith("cut_ring: ring 1 substrate VSS at") and line.endswith(": pass") for line in lines), "\n".join(lines)

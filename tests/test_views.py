@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_records import drop_structure
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "layout_view.py"
 
@@ -105,31 +107,6 @@ def test_garbled_layout_fails(tmp_path):
     status, _, stderr = run(path)
     assert status == 1
     assert "cannot read GDS" in stderr
-
-
-def drop_structure(data, name):
-    """GDS bytes without the structure called name; references to it stay."""
-    out = bytearray()
-    position = 0
-    skipping = False
-    start = None
-    while position < len(data):
-        length = int.from_bytes(data[position:position + 2], "big")
-        record = data[position:position + length]
-        kind = record[2]
-        if kind == 0x05:
-            start = len(out)
-        if kind == 0x06 and record[4:].rstrip(b"\0").decode() == name:
-            skipping = True
-            del out[start:]
-        if not skipping:
-            out += record
-        if kind == 0x07:
-            skipping = False
-        position += length
-        if length == 0:
-            raise ValueError("zero-length GDS record")
-    return bytes(out)
 
 
 def test_undefined_structure_fails(tmp_path):
