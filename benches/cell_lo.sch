@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cell_lo: LO running at 392 MHz with data held high; LO crossing and node A dip} -400 -720 0 0 0.5 0.5 {}
+T {cell_lo: LO running at 392 MHz with 50 ps edges and data held high; LO crossings and node A dip} -400 -720 0 0 0.5 0.5 {}
 N -360 -470 -360 -450 {lab=vdda}
 N -220 -470 -220 -450 {lab=vdd}
 N -80 -470 -80 -450 {lab=vdda}
@@ -160,16 +160,87 @@ lab=0}
 C {code_shown.sym} -400 520 0 0 {name=PARAMETERS
 only_toplevel=true
 place=header
-value=".param tlo=2.551n tr=100p"}
+value=".param tlo=2.551n tr=50p"}
 C {code_shown.sym} 500 520 0 0 {name=CONTROL
 only_toplevel=true
 value=".control
 tran 2p 25n 10n
-meas tran t_cross WHEN v(xc.lopi)=v(xc.loni) TD=15n CROSS=1
-meas tran lo_cross_v FIND v(xc.lopi) AT=t_cross
+let lo_diff = v(xc.lopi) - v(xc.loni)
+meas tran t_rise WHEN lo_diff=0 RISE=1 TD=15n
+meas tran lo_cross_rise_v FIND v(xc.lopi) AT=t_rise
+meas tran a_rise_v FIND v(xc.a) AT=t_rise
+let lo_over_rise_v = lo_cross_rise_v - a_rise_v
+echo \\"lo_over_rise_v = $&lo_over_rise_v\\"
+meas tran t_fall WHEN lo_diff=0 FALL=1 TD=15n
+meas tran lo_cross_fall_v FIND v(xc.lopi) AT=t_fall
+meas tran a_fall_v FIND v(xc.a) AT=t_fall
+let lo_over_fall_v = lo_cross_fall_v - a_fall_v
+echo \\"lo_over_fall_v = $&lo_over_fall_v\\"
 meas tran a_avg_v AVG v(xc.a) from=15n to=25n
 meas tran a_min_v MIN v(xc.a) from=15n to=25n
 let a_dip_v = a_avg_v - a_min_v
 echo \\"a_dip_v = $&a_dip_v\\"
 meas tran x_min_v MIN v(xc.x) from=15n to=25n
+meas tran lopi_rise_s TRIG v(xc.lopi) VAL=0.18 RISE=1 TD=15n TARG v(xc.lopi) VAL=1.62 RISE=1 TD=15n
+meas tran lopi_fall_s TRIG v(xc.lopi) VAL=1.62 FALL=1 TD=15n TARG v(xc.lopi) VAL=0.18 FALL=1 TD=15n
+let lopi_rise_ps = 1e12 * lopi_rise_s
+let lopi_fall_ps = 1e12 * lopi_fall_s
+echo \\"lopi_rise_ps = $&lopi_rise_ps\\"
+echo \\"lopi_fall_ps = $&lopi_fall_ps\\"
 .endc"}
+N -240 -30 -240 10 {lab=nr}
+N -240 160 -220 160 {lab=vbs}
+N -180 130 -140 130 {lab=nr}
+N -180 190 -140 190 {lab=0}
+N -180 160 -100 160 {lab=0}
+N 260 20 260 60 {lab=cs}
+N 540 60 560 60 {lab=vbs}
+N 600 30 640 30 {lab=cs}
+N 600 90 640 90 {lab=0}
+N 600 60 680 60 {lab=0}
+T {reference units, in the source array} -320 80 0 0 0.3 0.3 {}
+C {lab_pin.sym} -240 10 0 0 {name=l101
+sig_type=std_logic
+lab=nr}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 160 0 0 {name=MR
+L=4
+W=8
+nf=1
+mult=16
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -240 160 0 0 {name=l102
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} -140 130 0 1 {name=l103
+sig_type=std_logic
+lab=nr}
+C {lab_pin.sym} -140 190 0 1 {name=l104
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} -100 160 0 1 {name=l105
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 260 60 0 0 {name=l106
+sig_type=std_logic
+lab=cs}
+T {Xc units, in the source array} 520 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 60 0 0 {name=MS
+L=4
+W=8
+nf=1
+mult=32
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 540 60 0 0 {name=l107
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} 640 30 0 1 {name=l108
+sig_type=std_logic
+lab=cs}
+C {lab_pin.sym} 640 90 0 1 {name=l109
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 680 60 0 1 {name=l110
+sig_type=std_logic
+lab=0}

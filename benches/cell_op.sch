@@ -161,18 +161,18 @@ C {code_shown.sym} -400 520 0 0 {name=CONTROL
 only_toplevel=true
 value=".control
 op
-let unit_vdsat = @m.xc.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let unit_vdsat = @m.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let casc_vdsat = @m.xc.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let line_drop = 0
 let x_v = v(xc.x)
 let x_need = unit_vdsat + casc_vdsat + line_drop + 0.1
 let x_margin = x_v - x_need
-let msb_ua = 1e6 * (@m.xc.xmsa.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xc.xmsb.msky130_fd_pr__nfet_g5v0d10v5[id])
+let msb_ua = 1e6 * @m.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 let msb_error_pct = 100 * (msb_ua - 250) / 250
-let unit_margin = v(xc.cs) - unit_vdsat
-let casc_margin = v(xc.x) - v(xc.cs) - casc_vdsat
+let unit_margin = v(cs) - unit_vdsat
+let casc_margin = v(xc.x) - v(cs) - casc_vdsat
 echo \\"x_v = $&x_v\\"
-echo \\"cs_v = $&v(xc.cs)\\"
+echo \\"cs_v = $&v(cs)\\"
 echo \\"a_v = $&v(xc.a)\\"
 echo \\"sp_v = $&v(xc.sp)\\"
 echo \\"unit_vdsat = $&unit_vdsat\\"
@@ -187,3 +187,59 @@ echo \\"vbs_v = $&v(vbs)\\"
 echo \\"vbc_v = $&v(vbc)\\"
 echo \\"vc_v = $&v(vc)\\"
 .endc"}
+N -240 -30 -240 10 {lab=nr}
+N -240 160 -220 160 {lab=vbs}
+N -180 130 -140 130 {lab=nr}
+N -180 190 -140 190 {lab=0}
+N -180 160 -100 160 {lab=0}
+N 260 20 260 60 {lab=cs}
+N 540 60 560 60 {lab=vbs}
+N 600 30 640 30 {lab=cs}
+N 600 90 640 90 {lab=0}
+N 600 60 680 60 {lab=0}
+T {reference units, in the source array} -320 80 0 0 0.3 0.3 {}
+C {lab_pin.sym} -240 10 0 0 {name=l101
+sig_type=std_logic
+lab=nr}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 160 0 0 {name=MR
+L=4
+W=8
+nf=1
+mult=16
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -240 160 0 0 {name=l102
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} -140 130 0 1 {name=l103
+sig_type=std_logic
+lab=nr}
+C {lab_pin.sym} -140 190 0 1 {name=l104
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} -100 160 0 1 {name=l105
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 260 60 0 0 {name=l106
+sig_type=std_logic
+lab=cs}
+T {Xc units, in the source array} 520 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 60 0 0 {name=MS
+L=4
+W=8
+nf=1
+mult=32
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 540 60 0 0 {name=l107
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} 640 30 0 1 {name=l108
+sig_type=std_logic
+lab=cs}
+C {lab_pin.sym} 640 90 0 1 {name=l109
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 680 60 0 1 {name=l110
+sig_type=std_logic
+lab=0}

@@ -286,6 +286,7 @@ meas tran msb_vdd_a AVG i(vdd) from=10n to=30n
 meas tran lsb_vdd_a AVG i(vddl) from=10n to=30n
 meas tran vdda_v AVG v(vdda) from=10n to=30n
 meas tran vdd_v AVG v(vdd) from=10n to=30n
+meas tran lop_q INTEG i(vlop) from=12.75n to=13.25n
 let bias_a = -idda_a - msb_out_a - lsb_out_a
 let p_vdda_mw = -1e3 * idda_a * vdda_v
 let p_bias_mw = 1e3 * bias_a * vdda_v
@@ -299,4 +300,90 @@ echo \\"p_msb_vdda_mw = $&p_msb_vdda_mw\\"
 echo \\"p_lsb_vdda_mw = $&p_lsb_vdda_mw\\"
 echo \\"p_msb_vdd_mw = $&p_msb_vdd_mw\\"
 echo \\"p_lsb_vdd_mw = $&p_lsb_vdd_mw\\"
+let lop_cin_ff = -1e15 * lop_q / vdd_v
+echo \\"lop_cin_ff = $&lop_cin_ff\\"
 .endc"}
+N -240 -30 -240 10 {lab=nr}
+N -240 160 -220 160 {lab=vbs}
+N -180 130 -140 130 {lab=nr}
+N -180 190 -140 190 {lab=0}
+N -180 160 -100 160 {lab=0}
+N 260 20 260 60 {lab=cs}
+N 540 60 560 60 {lab=vbs}
+N 600 30 640 30 {lab=cs}
+N 600 90 640 90 {lab=0}
+N 600 60 680 60 {lab=0}
+N 260 360 260 400 {lab=csl}
+N 540 400 560 400 {lab=vbs}
+N 600 370 640 370 {lab=csl}
+N 600 430 640 430 {lab=0}
+N 600 400 680 400 {lab=0}
+T {reference units, in the source array} -320 80 0 0 0.3 0.3 {}
+C {lab_pin.sym} -240 10 0 0 {name=l101
+sig_type=std_logic
+lab=nr}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 160 0 0 {name=MR
+L=4
+W=8
+nf=1
+mult=16
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -240 160 0 0 {name=l102
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} -140 130 0 1 {name=l103
+sig_type=std_logic
+lab=nr}
+C {lab_pin.sym} -140 190 0 1 {name=l104
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} -100 160 0 1 {name=l105
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 260 60 0 0 {name=l106
+sig_type=std_logic
+lab=cs}
+T {Xc units, in the source array} 520 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 60 0 0 {name=MS
+L=4
+W=8
+nf=1
+mult=32
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 540 60 0 0 {name=l107
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} 640 30 0 1 {name=l108
+sig_type=std_logic
+lab=cs}
+C {lab_pin.sym} 640 90 0 1 {name=l109
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 680 60 0 1 {name=l110
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 260 400 0 0 {name=l111
+sig_type=std_logic
+lab=csl}
+T {Xl units, in the source array} 520 320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 400 0 0 {name=MSL
+L=4
+W=8
+nf=1
+mult=2
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 540 400 0 0 {name=l112
+sig_type=std_logic
+lab=vbs}
+C {lab_pin.sym} 640 370 0 1 {name=l113
+sig_type=std_logic
+lab=csl}
+C {lab_pin.sym} 640 430 0 1 {name=l114
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 680 400 0 1 {name=l115
+sig_type=std_logic
+lab=0}

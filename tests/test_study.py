@@ -124,10 +124,96 @@ def test_data_crossing_and_settling(tmp_path):
 
 
 def test_lo_crossing_and_dip(tmp_path):
+    """lopi rising crosses loni at 1.35 V and falling at 0.45 V, both with node A at 0.9 V."""
     run_standin("cell_lo", "standin_lo.spice", tmp_path, {
-        "lo_cross_v": (1.35, 2e-3), "a_min_v": (0.6, 1e-3),
-        "a_avg_v": (0.885, 1e-3), "a_dip_v": (0.285, 1e-3),
+        "lo_cross_rise_v": (1.35, 2e-3), "a_rise_v": (0.9, 1e-3), "lo_over_rise_v": (0.45, 2e-3),
+        "lo_cross_fall_v": (0.45, 2e-3), "a_fall_v": (0.9, 1e-3), "lo_over_fall_v": (-0.45, 2e-3),
+        "a_min_v": (0.6, 1e-3), "a_avg_v": (0.885, 1e-3), "a_dip_v": (0.285, 1e-3),
     })
+
+
+# Headroom and edges, on a stand-in with X at 0.8 V and CS at 0.35 V. Within 0.3 ns of each LOP
+# rising edge, an LO gap lowers X by half of (1.8 V - LOP - LON), elsewhere by a quarter. With
+# 50 ps edges and LOP 15 ps late, the gap falls in that window and LOP + LON sits at
+# 1.8 - 1.8 * 15 / 50 = 1.26 V, so X drops to 0.8 - 0.27 = 0.53 V; with LON late the gap falls
+# half a period later and X drops to 0.665 V. A data edge lowers X by 0.2 V while D is within
+# 0.225 V of mid-rail, to 0.6 V.
+
+def reference(tmp_path, vbs, mult, width):
+    """Vdsat and current of a source unit and a source cascode at the stand-in's bias."""
+    text = (CASES / "vdsat_reference.spice").read_text()
+    line = ".param vbs=1 mult=1 width=1"
+    assert line in text
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    path = tmp_path / "vdsat_reference.spice"
+    path.write_text(text.replace(line, ".param vbs=%r mult=%d width=%r" % (vbs, mult, width)))
+    status, stdout, stderr = run(path, "tt", tmp_path / "reference")
+    assert status == 0, stderr
+    return figures(stdout)
+
+
+def test_headroom_need_and_margin(tmp_path):
+    status, stdout, stderr = run(standin("cell_op", "standin_edges.spice", tmp_path), "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    device = reference(tmp_path, values["vbs_v"], 32, 40)
+    unit, cascode = device["unit_vdsat"], device["casc_vdsat"]
+    expected = {
+        "x_v": 0.8, "cs_v": 0.35, "a_v": 0.9, "sp_v": 1.35,
+        "unit_vdsat": unit, "casc_vdsat": cascode,
+        "x_need": unit + cascode + 0.1, "x_margin": 0.8 - (unit + cascode + 0.1),
+        "unit_margin": 0.35 - unit, "casc_margin": 0.8 - 0.35 - cascode,
+    }
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=2e-4), name
+    # VBS is printed to six digits, which moves 32 units by about 10 nA
+    assert values["msb_ua"] == pytest.approx(device["unit_ua"], rel=1e-4)
+
+
+def test_edges_skew_and_margins(tmp_path):
+    status, stdout, stderr = run(standin("cell_edges", "standin_edges.spice", tmp_path), "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    msb = reference(tmp_path / "msb", values["vbs_v"], 32, 40)
+    lsb = reference(tmp_path / "lsb", values["vbs_v"], 2, 2.5)
+    lowest = {"loplate": 0.53, "lonlate": 0.665, "data": 0.6}
+    expected = {
+        "x_op_v": 0.8, "cs_op_v": 0.35,
+        "unit_vdsat_v": msb["unit_vdsat"], "casc_vdsat_v": msb["casc_vdsat"],
+        "x_need_v": msb["unit_vdsat"] + msb["casc_vdsat"],
+        "lsb_x_need_v": lsb["unit_vdsat"] + lsb["casc_vdsat"],
+        "x_margin_v": 0.53 - msb["unit_vdsat"] - msb["casc_vdsat"],
+        "casc_margin_v": 0.53 - 0.35 - msb["casc_vdsat"],
+        "lsb_x_margin_v": 0.53 - lsb["unit_vdsat"] - lsb["casc_vdsat"],
+        "lsb_casc_margin_v": 0.53 - 0.35 - lsb["casc_vdsat"],
+    }
+    for run_name, x in lowest.items():
+        expected.update({
+            "x_min_%s_v" % run_name: x, "vds_min_%s_v" % run_name: x - 0.35,
+            "x_at_%s_v" % run_name: x, "cs_at_%s_v" % run_name: 0.35,
+            "casc_%s_v" % run_name: x - 0.35 - msb["casc_vdsat"],
+            "lsb_x_min_%s_v" % run_name: x, "lsb_casc_%s_v" % run_name: x - 0.35 - lsb["casc_vdsat"],
+        })
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=2e-4), name
+
+
+def test_edges_real_figures_add_up(tmp_path):
+    """At tt, each cascode figure is X less CS less the cascode's Vdsat at its worst moment."""
+    status, stdout, stderr = run(EXPORTED / "cell_edges.spice", "tt", tmp_path / "run")
+    assert status == 0, stderr
+    values = figures(stdout)
+    runs = ("loplate", "lonlate", "data")
+    assert values["x_need_v"] == pytest.approx(values["unit_vdsat_v"] + values["casc_vdsat_v"], abs=2e-6)
+    for run_name in runs:
+        vds = values["x_at_%s_v" % run_name] - values["cs_at_%s_v" % run_name]
+        assert vds == pytest.approx(values["vds_min_%s_v" % run_name], abs=2e-6), run_name
+        assert values["casc_%s_v" % run_name] == pytest.approx(vds - values["casc_vdsat_v"], abs=2e-6), run_name
+        assert values["x_min_%s_v" % run_name] >= values["x_at_%s_v" % run_name] - 2e-6, run_name
+    lowest_x = min(values["x_min_%s_v" % run_name] for run_name in runs)
+    assert values["x_margin_v"] == pytest.approx(lowest_x - values["x_need_v"], abs=2e-6)
+    lowest_casc = min(values["casc_%s_v" % run_name] for run_name in runs)
+    assert values["casc_margin_v"] == pytest.approx(lowest_casc, abs=2e-6)
 
 
 def test_unit_spread_of_known_currents(tmp_path):

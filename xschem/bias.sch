@@ -6,17 +6,13 @@ S {}
 E {}
 T {Bias branch: IREF sets the source gate voltage VBS} -560 -520 0 0 0.4 0.4 {}
 T {VBC biases the source cascodes, VC the output cascodes.} -560 -490 0 0 0.3 0.3 {}
-T {reference and its cascode} -300 -300 0 0 0.3 0.3 {}
+T {reference cascode, over the reference units of the source array} -300 -300 0 0 0.3 0.3 {}
 T {mirror into the pmos diode MP0} 100 -300 0 0 0.3 0.3 {}
 T {VBC branch} 500 -300 0 0 0.3 0.3 {}
 T {VC branch} 900 -300 0 0 0.3 0.3 {}
-N -240 0 -220 0 {lab=IREF}
-N -180 -30 -140 -30 {lab=nr}
-N -180 30 -140 30 {lab=VSS}
-N -180 0 -100 0 {lab=VSS}
 N -240 -200 -220 -200 {lab=VBC}
 N -180 -230 -140 -230 {lab=IREF}
-N -180 -170 -140 -170 {lab=nr}
+N -180 -170 -140 -170 {lab=NR}
 N -180 -200 -100 -200 {lab=VSS}
 N 160 0 180 0 {lab=IREF}
 N 220 -30 260 -30 {lab=pd}
@@ -56,25 +52,8 @@ C {iopin.sym} -540 -360 0 0 {name=p4
 lab=VDDA}
 C {iopin.sym} -540 -340 0 0 {name=p5
 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 0 0 0 {name=MR
-L=4
-W=8
-nf=1
-mult=16
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {lab_pin.sym} -240 0 0 0 {name=l6
-sig_type=std_logic
-lab=IREF}
-C {lab_pin.sym} -140 -30 0 1 {name=l7
-sig_type=std_logic
-lab=nr}
-C {lab_pin.sym} -140 30 0 1 {name=l8
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} -100 0 0 1 {name=l9
-sig_type=std_logic
-lab=VSS}
+C {iopin.sym} -540 -320 0 0 {name=p6
+lab=NR}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -200 0 0 {name=MRC
 L=0.5
 W=10
@@ -90,7 +69,7 @@ sig_type=std_logic
 lab=IREF}
 C {lab_pin.sym} -140 -170 0 1 {name=l12
 sig_type=std_logic
-lab=nr}
+lab=NR}
 C {lab_pin.sym} -100 -200 0 1 {name=l13
 sig_type=std_logic
 lab=VSS}

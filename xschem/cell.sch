@@ -5,26 +5,20 @@ V {}
 S {}
 E {}
 T {Mixing DAC current cell} -700 -1000 0 0 0.4 0.4 {}
-T {units sets the source size, wsw the data switch width, wlo the LO quad width} -700 -970 0 0 0.3 0.3 {}
+T {units sets the source cascode size, wsw the data switch width, wlo the LO quad width} -700 -970 0 0 0.3 0.3 {}
 T {and wcas the output cascode width (um).} -700 -945 0 0 0.3 0.3 {}
 T {MSB 16 16 16 20, binary cells 8 8 8 10, 4 4 4 5, 2 2 2 2.5 and 1 1 1 1.25} -700 -920 0 0 0.3 0.3 {}
 T {output cascodes} 100 -880 0 0 0.3 0.3 {}
 T {LO switch quad} 100 -680 0 0 0.3 0.3 {}
 T {data switches} 100 -480 0 0 0.3 0.3 {}
-T {source and its cascode} 100 -280 0 0 0.3 0.3 {}
+T {source cascode, over the units of the source array} 100 -280 0 0 0.3 0.3 {}
 T {unit sources on a, b, sp and sn} 760 -280 0 0 0.3 0.3 {}
 T {data latch and LO buffers} -420 -880 0 0 0.3 0.3 {}
-N 160 0 180 0 {lab=VBS}
-N 220 -30 260 -30 {lab=cs}
-N 220 30 260 30 {lab=VSS}
-N 220 0 300 0 {lab=VSS}
-N 440 0 460 0 {lab=VBS}
-N 500 -30 540 -30 {lab=cs}
-N 500 30 540 30 {lab=VSS}
-N 500 0 580 0 {lab=VSS}
+T {The LO buffers are cross-coupled NANDs: lopi and loni each fall only} -420 -220 0 0 0.3 0.3 {}
+T {after the other has risen, so the quad makes before it breaks.} -420 -195 0 0 0.3 0.3 {}
 N 160 -180 180 -180 {lab=VBC}
 N 220 -210 260 -210 {lab=x}
-N 220 -150 260 -150 {lab=cs}
+N 220 -150 260 -150 {lab=CS}
 N 220 -180 300 -180 {lab=VSS}
 N 160 -380 180 -380 {lab=dp}
 N 220 -410 260 -410 {lab=a}
@@ -80,11 +74,13 @@ N -220 -730 -200 -730 {lab=dp}
 N -220 -710 -200 -710 {lab=dn}
 N -300 -790 -300 -770 {lab=VDD}
 N -300 -670 -300 -650 {lab=VSS}
-N -360 -480 -340 -480 {lab=LON}
+N -360 -490 -340 -490 {lab=LON}
+N -360 -470 -340 -470 {lab=loni}
 N -260 -480 -240 -480 {lab=lopi}
 N -300 -540 -300 -520 {lab=VDD}
 N -300 -440 -300 -420 {lab=VSS}
-N -360 -300 -340 -300 {lab=LOP}
+N -360 -310 -340 -310 {lab=LOP}
+N -360 -290 -340 -290 {lab=lopi}
 N -260 -300 -240 -300 {lab=loni}
 N -300 -360 -300 -340 {lab=VDD}
 N -300 -260 -300 -240 {lab=VSS}
@@ -110,44 +106,8 @@ C {iopin.sym} -680 -700 0 0 {name=p10
 lab=VDD}
 C {iopin.sym} -680 -680 0 0 {name=p11
 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MSA
-L=4
-W=8
-nf=1
-mult=\{units\}
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {lab_pin.sym} 160 0 0 0 {name=l12
-sig_type=std_logic
-lab=VBS}
-C {lab_pin.sym} 260 -30 0 1 {name=l13
-sig_type=std_logic
-lab=cs}
-C {lab_pin.sym} 260 30 0 1 {name=l14
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 300 0 0 1 {name=l15
-sig_type=std_logic
-lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MSB
-L=4
-W=8
-nf=1
-mult=\{units\}
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {lab_pin.sym} 440 0 0 0 {name=l16
-sig_type=std_logic
-lab=VBS}
-C {lab_pin.sym} 540 -30 0 1 {name=l17
-sig_type=std_logic
-lab=cs}
-C {lab_pin.sym} 540 30 0 1 {name=l18
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 580 0 0 1 {name=l19
-sig_type=std_logic
-lab=VSS}
+C {iopin.sym} -680 -660 0 0 {name=p12
+lab=CS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -180 0 0 {name=MSC
 L=0.5
 W=\{2.5*units\}
@@ -163,7 +123,7 @@ sig_type=std_logic
 lab=x}
 C {lab_pin.sym} 260 -150 0 1 {name=l22
 sig_type=std_logic
-lab=cs}
+lab=CS}
 C {lab_pin.sym} 300 -180 0 1 {name=l23
 sig_type=std_logic
 lab=VSS}
@@ -396,8 +356,8 @@ C {lab_pin.sym} 1240 0 0 1 {name=l71
 sig_type=std_logic
 lab=VSS}
 C {latch.sym} -300 -720 0 0 {name=Xlatch
-wdp=\{max(wsw/2,0.42)\}
-wdn=\{max(wsw/16,0.42)\}}
+wdp=\{max(wsw/2,1)\}
+wdn=\{max(wsw/8,0.42)\}}
 C {lab_pin.sym} -400 -730 0 0 {name=l72
 sig_type=std_logic
 lab=D}
@@ -416,10 +376,10 @@ lab=VDD}
 C {lab_pin.sym} -300 -650 0 0 {name=l77
 sig_type=std_logic
 lab=VSS}
-C {inv.sym} -300 -480 0 0 {name=Xlop
-wp=\{max(wlo/2,0.42)\}
-wn=\{max(wlo/8,0.42)\}}
-C {lab_pin.sym} -360 -480 0 0 {name=l78
+C {nand.sym} -300 -480 0 0 {name=Xlop
+wp=\{max(3*wlo/4,0.42)\}
+wn=\{max(wlo/4,0.42)\}}
+C {lab_pin.sym} -360 -490 0 0 {name=l78
 sig_type=std_logic
 lab=LON}
 C {lab_pin.sym} -240 -480 0 1 {name=l79
@@ -431,10 +391,10 @@ lab=VDD}
 C {lab_pin.sym} -300 -420 0 0 {name=l81
 sig_type=std_logic
 lab=VSS}
-C {inv.sym} -300 -300 0 0 {name=Xlon
-wp=\{max(wlo/2,0.42)\}
-wn=\{max(wlo/8,0.42)\}}
-C {lab_pin.sym} -360 -300 0 0 {name=l82
+C {nand.sym} -300 -300 0 0 {name=Xlon
+wp=\{max(3*wlo/4,0.42)\}
+wn=\{max(wlo/4,0.42)\}}
+C {lab_pin.sym} -360 -310 0 0 {name=l82
 sig_type=std_logic
 lab=LOP}
 C {lab_pin.sym} -240 -300 0 1 {name=l83
@@ -446,3 +406,9 @@ lab=VDD}
 C {lab_pin.sym} -300 -240 0 0 {name=l85
 sig_type=std_logic
 lab=VSS}
+C {lab_pin.sym} -360 -470 0 0 {name=l86
+sig_type=std_logic
+lab=loni}
+C {lab_pin.sym} -360 -290 0 0 {name=l87
+sig_type=std_logic
+lab=lopi}

@@ -22,12 +22,14 @@ L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
+L 4 -40 80 -40 100 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=OUTP dir=out}
 B 5 97.5 7.5 102.5 12.5 {name=OUTN dir=out}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=D dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=CLK dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=LOP dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=LON dir=in}
+B 5 -42.5 97.5 -37.5 102.5 {name=CS dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=VBS dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=VBC dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=VC dir=in}
@@ -44,7 +46,8 @@ T {VBC} -75 34 0 0 0.2 0.2 {}
 T {VC} -75 54 0 0 0.2 0.2 {}
 T {VDD} 4 -76 0 0 0.2 0.2 {}
 T {VSS} 4 64 0 0 0.2 0.2 {}
+T {CS} -36 64 0 0 0.2 0.2 {}
 T {@symname} -80 -96 0 0 0.25 0.25 {}
 T {@name} 80 -96 0 1 0.25 0.25 {}
-T {units=@units wsw=@wsw} -80 86 0 0 0.18 0.18 {layer=13}
-T {wlo=@wlo wcas=@wcas} -80 100 0 0 0.18 0.18 {layer=13}
+T {units=@units wsw=@wsw} 10 86 0 0 0.18 0.18 {layer=13}
+T {wlo=@wlo wcas=@wcas} 10 100 0 0 0.18 0.18 {layer=13}

@@ -10,7 +10,8 @@ T {equal transmission gates into a weak cross-coupled pair.} -480 -505 0 0 0.3 0
 T {clock and data inverters} -200 -460 0 0 0.3 0.3 {}
 T {transmission gates} 200 -460 0 0 0.3 0.3 {}
 T {weak cross-coupled pair} 600 -460 0 0 0.3 0.3 {}
-T {output drivers} 1000 -460 0 0 0.3 0.3 {}
+T {output drivers, cross-coupled NANDs} 1000 -460 0 0 0.3 0.3 {}
+T {DP and DN each fall only after the other has risen.} 1000 -435 0 0 0.3 0.3 {}
 N -160 -360 -140 -360 {lab=CLK}
 N -60 -360 -40 -360 {lab=clkb}
 N -100 -420 -100 -400 {lab=VDD}
@@ -51,11 +52,13 @@ N 660 140 680 140 {lab=qb}
 N 720 110 760 110 {lab=q}
 N 720 170 760 170 {lab=VSS}
 N 720 140 800 140 {lab=VSS}
-N 1040 -360 1060 -360 {lab=qb}
+N 1040 -370 1060 -370 {lab=qb}
+N 1040 -350 1060 -350 {lab=DN}
 N 1140 -360 1160 -360 {lab=DP}
 N 1100 -420 1100 -400 {lab=VDD}
 N 1100 -320 1100 -300 {lab=VSS}
-N 1040 -180 1060 -180 {lab=q}
+N 1040 -190 1060 -190 {lab=q}
+N 1040 -170 1060 -170 {lab=DP}
 N 1140 -180 1160 -180 {lab=DN}
 N 1100 -240 1100 -220 {lab=VDD}
 N 1100 -140 1100 -120 {lab=VSS}
@@ -253,10 +256,10 @@ lab=VSS}
 C {lab_pin.sym} 800 140 0 1 {name=l46
 sig_type=std_logic
 lab=VSS}
-C {inv.sym} 1100 -360 0 0 {name=Xdp
+C {nand.sym} 1100 -360 0 0 {name=Xdp
 wp=\{wdp\}
 wn=\{wdn\}}
-C {lab_pin.sym} 1040 -360 0 0 {name=l47
+C {lab_pin.sym} 1040 -370 0 0 {name=l47
 sig_type=std_logic
 lab=qb}
 C {lab_pin.sym} 1160 -360 0 1 {name=l48
@@ -268,10 +271,10 @@ lab=VDD}
 C {lab_pin.sym} 1100 -300 0 0 {name=l50
 sig_type=std_logic
 lab=VSS}
-C {inv.sym} 1100 -180 0 0 {name=Xdn
+C {nand.sym} 1100 -180 0 0 {name=Xdn
 wp=\{wdp\}
 wn=\{wdn\}}
-C {lab_pin.sym} 1040 -180 0 0 {name=l51
+C {lab_pin.sym} 1040 -190 0 0 {name=l51
 sig_type=std_logic
 lab=q}
 C {lab_pin.sym} 1160 -180 0 1 {name=l52
@@ -283,3 +286,9 @@ lab=VDD}
 C {lab_pin.sym} 1100 -120 0 0 {name=l54
 sig_type=std_logic
 lab=VSS}
+C {lab_pin.sym} 1040 -350 0 0 {name=l55
+sig_type=std_logic
+lab=DN}
+C {lab_pin.sym} 1040 -170 0 0 {name=l56
+sig_type=std_logic
+lab=DP}

@@ -1,5 +1,5 @@
 * stand-in cell for cell_stress: worst switch M2 (a to x), first in the list
-.subckt cell OUTP OUTN D CLK LOP LON VBS VBC VC VDD VSS units=16 wsw=16 wlo=16 wcas=20
+.subckt cell OUTP OUTN D CLK LOP LON CS VBS VBC VC VDD VSS units=16 wsw=16 wlo=16 wcas=20
 Vx x VSS -1.5
 Va a VSS 0.5
 Vb b VSS 0.3

@@ -1,30 +1,30 @@
 # Cell study
 
-These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below comes from `make study` on 2026-12-19, which runs the eight testbenches in benches/ at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and doc/cell_study_results.md holds every printed figure of that run. The schematics are described in xschem/README.md.
+These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below comes from `make study` on 2026-12-19, which runs the nine testbenches in benches/ at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and doc/cell_study_results.md holds every printed figure of that run. The schematics are described in xschem/README.md.
 
 The cell study benches have no kit resistors or capacitors, so the corners' res and cap settings do not apply here. The extracted block will bring them in.
 
 ## The cell
 
-One schematic serves all nineteen cells through its parameters. The MSB cell has units=16, wsw=wlo=16 um and wcas=20 um, and the binary cells scale all four with their weight (units 8, 4, 2, 1).
+One schematic serves all nineteen cells through its parameters. The MSB cell has units=16, wsw=wlo=16 um and wcas=20 um, and the binary cells scale all four with their weight (units 8, 4, 2, 1). The unit sources are not in the cell. They sit in the shared common-centroid source array, and each cell's units drain its port CS, so every testbench draws them on CS as one device of 2 × units fingers.
 
 | Level | Devices | Size (MSB) | Job |
 |---|---|---|---|
-| Source | MSA, MSB, nfet_g5v0d10v5 | 16 units of two 8/4 um fingers | 250 uA from VBS |
+| Source (in the source array) | nfet_g5v0d10v5 | 16 units of two 8/4 um fingers | 250 uA from VBS, into CS |
 | Source cascode | MSC, nfet_g5v0d10v5 | 40/0.5 um (2.5 um per unit) | isolates node X from the source line |
 | Data switches | M2, M3, nfet_01v8 | 16/0.15 um | steer to A or B |
 | LO quad | M4 to M7, nfet_01v8 | 16/0.15 um | commutes A and B onto SP and SN |
 | Output cascode | M8, M9, nfet_g5v0d10v5 | 20/0.5 um | holds SP and SN, gate VC |
 | Bleeds | MBA, MBB, MBP, MBN | one 8/4 um finger each, gate VBS | about 8 uA on A, B, SP and SN |
 | Data latch | transmission gates into a weak cross-coupled pair | 0.84 to 1.68 um | transparent while CLK is high |
-| Data drivers | two inverters on the latch's q and qb | P 8 um, N 1 um | DP and DN, rising edge strong |
-| LO buffers | two inverters, LON to lopi, LOP to loni | P 8 um, N 2 um | quad gates, rising edge strong |
+| Data drivers | cross-coupled NAND pair on the latch's qb and q | P 8 um, N 2 um in series | DP and DN, each falls only after the other has risen |
+| LO buffers | cross-coupled NAND pair, LON to lopi, LOP to loni | P 12 um, N 4 um in series | quad gates, each falls only after the other has risen |
 
-The latch passes D and its complement through equal transmission gates into the pair, so DP and DN switch at the same moment. In the sizing runs a first version, a clocked inverter with one output taken an inverter later, let both data gates fall together on one edge and pulled node X far down, which is why the latch is symmetric now.
+The latch passes D and its complement through equal transmission gates into the pair, so q and qb switch at the same moment, and the NAND pair then holds the falling one of DP and DN until the other has risen. In the sizing runs a first version, a clocked inverter with one output taken an inverter later, let both data gates fall together on one edge and pulled node X far down, which is why the latch is symmetric now.
 
 ## The bias branch
 
-IREF (125 uA) flows into the reference: eight units (MR) under a cascode (MRC) at half the MSB cascode's width. The input node is VBS, about 1.07 V at tt, so the tile's reference source needs little headroom. MRC's gate is VBC, so the reference units see the same drain voltage as the array units.
+IREF (125 uA) flows through a cascode (MRC, half the MSB cascode's width) into eight reference units (MR). The reference units sit in the source array with the cell units, and the branch reaches them through its port NR. The input node is VBS, about 1.07 V at tt, so the tile's reference source needs little headroom. MRC's gate is VBC, so the reference units see the same drain voltage as the array units.
 
 VBS also drives a two-unit copy (MN1, 31 uA) into a 5 V pfet diode MP0 at VDDA. Two pfet mirrors from it feed a diode MQ (2.5/1.5 um), which makes VBC and so places the unit drains (node CS) 0.09 to 0.17 V above the unit's Vdsat, and a stack of two diodes (4/1 um each), which makes VC. There is no ideal element in the branch. When IREF is absent, nothing turns on the pfets, so VBC and VC fall rather than float up to VDDA.
 
@@ -78,13 +78,13 @@ Bench cell_stress starts with VDDA up and both IREF and VDD at 0. IREF rises at 
 
 | Corner | Worst, chosen VC (V) | IREF off | VDD off | Running | Worst, VC at VDDA (V) | VDD off | Running |
 |---|---|---|---|---|---|---|---|
-| tt | 1.589 | 0.407 | 1.589 | 0.833 | 2.682 | 2.159 | 1.349 |
-| ss_cold | 1.565 | 0.625 | 1.565 | 0.883 | 2.517 | 2.033 | 1.310 |
-| ss_hot | 1.649 | 0.224 | 1.649 | 0.890 | 2.674 | 2.197 | 1.389 |
-| ff_cold | 1.541 | 0.590 | 1.541 | 0.780 | 2.629 | 2.152 | 1.337 |
-| ff_hot | 1.626 | 0.220 | 1.626 | 0.821 | 2.799 | 2.316 | 1.429 |
+| tt | 1.589 | 0.407 | 1.589 | 0.705 | 2.686 | 2.159 | 1.222 |
+| ss_cold | 1.565 | 0.625 | 1.565 | 0.726 | 2.521 | 2.033 | 1.170 |
+| ss_hot | 1.649 | 0.223 | 1.649 | 0.752 | 2.677 | 2.197 | 1.258 |
+| ff_cold | 1.541 | 0.590 | 1.541 | 0.651 | 2.635 | 2.152 | 1.197 |
+| ff_hot | 1.626 | 0.220 | 1.626 | 0.720 | 2.804 | 2.316 | 1.324 |
 
-With the chosen VC the worst switch stays at or below 1.649 V, so the margin to 1.98 V is at least 0.33 V at every corner. The worst moment is the interval with IREF up and VDD at 0, when every switch gate is low, the bleeds pull A and B to ground, and the LO switches hold the whole cascode source voltage. With VC tied to VDDA the same interval reaches 2.03 to 2.32 V, and the IREF-off interval 2.46 to 2.75 V, both over the limit. In steady running the fault shows only 1.31 to 1.43 V, which is why the bench must start from the sequencing.
+With the chosen VC the worst switch stays at or below 1.649 V, so the margin to 1.98 V is at least 0.33 V at every corner. The worst moment is the interval with IREF up and VDD at 0, when every switch gate is low, the bleeds pull A and B to ground, and the LO switches hold the whole cascode source voltage. With VC tied to VDDA the same interval reaches 2.03 to 2.32 V, and the IREF-off interval 2.46 to 2.75 V, both over the limit. In steady running the fault shows only 1.17 to 1.32 V, which is why the bench must start from the sequencing. The NAND drivers described below pull every switch gate to 0 while VDD is off, as the inverters did, so the VDD-off figures are unchanged.
 
 While IREF is off, VC stays at 0.16 to 1.06 V and the switches see at most 0.62 V, so the VC branch does what the second review's case 1 asks.
 
@@ -94,33 +94,87 @@ Bench cell_latch holds CLK high and takes an operating point with D high and one
 
 | Corner | DP, D high (V) | DN, D high (V) | DP, D low (V) | DN, D low (V) | Largest difference, clocked (V) |
 |---|---|---|---|---|---|
-| tt | 1.800 | 0.000 | 0.000 | 1.800 | 5.4e-6 |
-| ss_cold | 1.800 | 0.000 | 0.000 | 1.800 | 4.8e-6 |
-| ss_hot | 1.800 | 0.000 | 0.000 | 1.800 | 1.8e-5 |
-| ff_cold | 1.800 | 0.000 | 0.000 | 1.800 | 1.9e-6 |
-| ff_hot | 1.800 | 0.001 | 0.001 | 1.800 | 3.1e-5 |
+| tt | 1.800 | 0.000 | 0.000 | 1.800 | 6.8e-6 |
+| ss_cold | 1.800 | 0.000 | 0.000 | 1.800 | 5.6e-6 |
+| ss_hot | 1.800 | 0.000 | 0.000 | 1.800 | 2.0e-5 |
+| ff_cold | 1.800 | 0.000 | 0.000 | 1.800 | 2.7e-6 |
+| ff_hot | 1.800 | 0.001 | 0.001 | 1.800 | 4.0e-5 |
 
-The data-switch gates are at the rails for both data values at every corner, and the clocked transient agrees with the operating points to within 31 uV. The issue asked for the clocked run at tt, and it was run at all five corners.
+The data-switch gates are at the rails for both data values at every corner, and the clocked transient agrees with the operating points to within 40 uV. The issue asked for the clocked run at tt, and it was run at all five corners.
 
 ## LO crossing, node A and settling
 
-Bench cell_lo runs the LO at 392 MHz with data held high. Bench cell_data toggles data at 196 MHz with the LO held.
+A switch of the quad conducts only while its gate is about a threshold above its source, node A, which sits near 0.9 V. A crossing above mid-rail is therefore not enough for make before break. In the first drawing the LO buffers were inverters with a pull-up four times wider than the pull-down, and lopi and loni crossed at 0.94 to 1.23 V with 100 ps LO edges, only 0.1 to 0.3 V above node A. Both switches were nearly off at every LO edge, and the current through M4 and M5 fell to about 2e-10 A at tt. The data drivers, inverters skewed 8:1, behaved the same way at the rising data edge, where DP and DN crossed at 0.96 to 1.27 V.
 
-| Corner | LO crossing (V) | Node A mean (V) | Node A dip (V) | Data crossing, rising D (V) | Data crossing, falling D (V) | Lowest X at a data edge (V) | SP settling to 1 % (ns) |
+The LO buffers and the data drivers are now cross-coupled NAND pairs. The LO pair makes lopi = NAND(LON, loni) and loni = NAND(LOP, lopi), and the data pair makes DP and DN from the latch's qb and q in the same way. Each output falls only after the other has risen past the NAND's threshold, whatever the skew between the two inputs. The output rises through the wide pull-up on the signal input (12 um in the MSB LO pair, 3/4 of wlo). The pull-up on the cross-coupled input is minimum width, since it only holds the output while both inputs are high, so the feedback adds little load to the switch gates. The pull-downs are two in series, 4 um each in the MSB LO pair (wlo/4) and 2 um in the data pair (wsw/8). The data pair's pull-up is wsw/2 but at least 1 um, because at the minimum width the one-unit cell's DP rose too slowly behind the NAND input it also drives.
+
+Bench cell_lo runs the LO at 392 MHz with 50 ps edges and data held high. It prints the crossing of lopi and loni at each LO edge, node A at that moment, and the 10 to 90 % times of lopi. Bench cell_data toggles data at 196 MHz with 100 ps edges on D and CLK and the LO held.
+
+| Corner | LO crossing (V) | Node A at the crossing (V) | Gate above node A (V) | lopi rise (ps) | lopi fall (ps) | Node A mean (V) | Node A dip (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.083 | 0.879 | 0.125 | 1.077 | 1.787 | 0.620 | 0.121 |
-| ss_cold | 0.940 | 0.814 | 0.136 | 0.958 | 1.791 | 0.534 | 0.108 |
-| ss_hot | 1.225 | 0.875 | 0.105 | 1.086 | 1.785 | 0.606 | 0.152 |
-| ff_cold | 0.991 | 0.907 | 0.144 | 1.109 | 1.787 | 0.668 | 0.098 |
-| ff_hot | 1.221 | 0.946 | 0.110 | 1.272 | 1.781 | 0.730 | 0.145 |
+| tt | 1.648 | 1.001 | 0.647 | 50 | 64 | 0.895 | 0.044 |
+| ss_cold | 1.646 | 0.938 | 0.708 | 55 | 62 | 0.832 | 0.047 |
+| ss_hot | 1.674 | 0.991 | 0.683 | 54 | 84 | 0.891 | 0.037 |
+| ff_cold | 1.602 | 1.027 | 0.575 | 46 | 48 | 0.922 | 0.056 |
+| ff_hot | 1.646 | 1.051 | 0.595 | 49 | 68 | 0.960 | 0.037 |
 
-The LO buffers have a pull-up four times wider than the pull-down, so the rising gate leads and lopi and loni cross above mid-rail (make before break) at every corner. At ss_cold the margin is only 0.04 V above 0.9 V. Node A then dips by at most 0.144 V at an LO transition. The data drivers are skewed the same way (8:1), and both data edges cross above mid-rail too. Node X still dips to 0.53 V at ss_cold while the data switches hand over, which is a transient and recovers within the sample.
+Both LO edges cross at the same voltage to within 0.3 mV, and at the crossing each gate is 0.58 to 0.71 V above node A, so both switches conduct through the hand-over. The rising gate lifts node A to 0.94 to 1.05 V at the crossing, which is why node A there sits above its mean. The gate edges stay at 46 to 84 ps for 50 ps LO edges at the input.
 
-Each bleed is one finger of the unit device on VBS, about 8 uA. It keeps the idle side of the data switches (A or B) and the idle cascode source biased instead of floating, so the next data edge starts from a defined voltage. With the bleed, SP settles to within 1 % of its step 0.10 to 0.15 ns after the data gate crosses mid-rail. The bleed also fixes the idle output cascode's Vgs, which sets the LO switch stress above. Four bleeds of 8 uA cost 19 × 32 uA × 3.3 V = 2.0 mW in the block.
+| Corner | Data crossing, rising D (V) | Data crossing, falling D (V) | Lowest X at a data edge (V) | SP settling to 1 % (ns) |
+|---|---|---|---|---|
+| tt | 1.617 | 1.780 | 0.768 | 0.150 |
+| ss_cold | 1.622 | 1.784 | 0.705 | 0.141 |
+| ss_hot | 1.623 | 1.777 | 0.771 | 0.192 |
+| ff_cold | 1.605 | 1.781 | 0.789 | 0.118 |
+| ff_hot | 1.600 | 1.770 | 0.834 | 0.166 |
+
+The rising data edge now crosses at 1.60 V or more, against 0.96 to 1.27 V with the inverters, and X no longer falls below 0.70 V at a data edge (0.53 V at ss_cold before). SP settles 0.12 to 0.19 ns after DP crosses mid-rail, 0.02 to 0.04 ns later than with the inverters, because DN now starts to fall only once DP is high.
+
+Each bleed is one finger of the unit device on VBS, about 8 uA. It keeps the idle side of the data switches (A or B) and the idle cascode source biased instead of floating, so the next data edge starts from a defined voltage. The bleed also fixes the idle output cascode's Vgs, which sets the LO switch stress above. Four bleeds of 8 uA cost 19 × 32 uA × 3.3 V = 2.0 mW in the block.
+
+## Headroom over edges
+
+The rule over edges is that node X stays at or above Vdsat(unit) + Vdsat(cascode), and that the source cascode's Vds (X − CS) stays at or above its own Vdsat, through every LO edge and every data edge. Both Vdsat are the BSIM values at the operating point. Bench cell_edges checks it on the MSB cell and on a one-unit cell side by side. It runs the LO at 392 MHz with 50 ps edges and data held high, first with LOP 15 ps late and then with LON 15 ps late, and then toggles data every sample at 196 MHz with 100 ps edges on D and CLK while the LO is held. It prints the lowest X and the lowest X − CS of each run, X and CS at that moment, and the margins. Cascode margin below means the lowest X − CS less the cascode's Vdsat.
+
+MSB cell:
+
+| Corner | Need (V) | Lowest X, LOP late (V) | Lowest X, LON late (V) | Lowest X, data (V) | X margin (V) | Cascode Vdsat (V) | Cascode margin, LOP late (V) | Cascode margin, LON late (V) | Cascode margin, data (V) | Worst cascode margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.389 | 0.794 | 0.794 | 0.768 | 0.379 | 0.155 | 0.281 | 0.281 | 0.254 | 0.254 |
+| ss_cold | 0.316 | 0.735 | 0.735 | 0.705 | 0.390 | 0.124 | 0.330 | 0.330 | 0.300 | 0.300 |
+| ss_hot | 0.511 | 0.784 | 0.784 | 0.771 | 0.260 | 0.214 | 0.140 | 0.140 | 0.126 | 0.126 |
+| ff_cold | 0.304 | 0.824 | 0.824 | 0.789 | 0.485 | 0.115 | 0.395 | 0.395 | 0.359 | 0.359 |
+| ff_hot | 0.495 | 0.852 | 0.852 | 0.834 | 0.340 | 0.202 | 0.190 | 0.190 | 0.170 | 0.170 |
+
+One-unit cell:
+
+| Corner | Need (V) | Lowest X, LOP late (V) | Lowest X, LON late (V) | Lowest X, data (V) | X margin (V) | Cascode Vdsat (V) | Cascode margin, LOP late (V) | Cascode margin, LON late (V) | Cascode margin, data (V) | Worst cascode margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.397 | 0.710 | 0.710 | 0.682 | 0.286 | 0.162 | 0.199 | 0.199 | 0.169 | 0.169 |
+| ss_cold | 0.321 | 0.650 | 0.650 | 0.627 | 0.306 | 0.129 | 0.252 | 0.252 | 0.228 | 0.228 |
+| ss_hot | 0.524 | 0.686 | 0.686 | 0.689 | 0.162 | 0.227 | 0.050 | 0.050 | 0.051 | 0.050 |
+| ff_cold | 0.310 | 0.743 | 0.743 | 0.683 | 0.372 | 0.120 | 0.310 | 0.310 | 0.247 | 0.247 |
+| ff_hot | 0.505 | 0.765 | 0.765 | 0.734 | 0.229 | 0.212 | 0.098 | 0.098 | 0.065 | 0.065 |
+
+The rule holds for both cells at every corner and in both skew directions. The two directions agree to within 2 uV, because the cross-coupled pair hands over on its own outputs, not on the timing of LOP and LON. The tightest point is the one-unit cell at ss_hot, 0.050 V, where its cascode has only 0.072 V above Vdsat even at the operating point. Its 1 um switches have a higher threshold than the MSB cell's 16 um ones, which puts its X 0.09 V lower.
+
+The first drawing failed the same bench. Run by hand on its netlist with the same stimulus, the MSB cell's cascode margin over data edges was -0.026 V at ss_hot, and the one-unit cell's was -0.128 V at ss_hot and -0.077 V at ff_hot. Its LO edges left the MSB cascode 0.077 V at ss_hot and the one-unit cascode -0.022 V.
+
+| Corner | MSB lowest X, LO (V) | MSB lowest X, data (V) | MSB cascode margin, LO (V) | MSB cascode margin, data (V) | One-unit cascode margin, LO (V) | One-unit cascode margin, data (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.715 | 0.622 | 0.206 | 0.115 | 0.121 | 0.001 |
+| ss_cold | 0.647 | 0.537 | 0.246 | 0.139 | 0.163 | 0.034 |
+| ss_hot | 0.717 | 0.608 | 0.077 | -0.026 | -0.022 | -0.128 |
+| ff_cold | 0.740 | 0.670 | 0.315 | 0.246 | 0.232 | 0.106 |
+| ff_hot | 0.780 | 0.732 | 0.123 | 0.076 | 0.029 | -0.077 |
+
+We also considered a MOS or MIM capacitor on X and a lower VBC. The NAND pairs fixed both edge types without them, so neither was added. A lower VBC would take its margin from the unit, which has only 0.088 V above its Vdsat at ss_cold.
+
+As a check by hand at tt, the lowest X − CS over data edges comes at X = 0.7685 V and CS = 0.3592 V, so X − CS = 0.4093 V. Less the cascode's Vdsat of 0.1550 V this leaves 0.2543 V, which is the printed cascode margin.
 
 ## Power estimate
 
-Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together, each cell with its own VDD and load supply, with the LO at 392 MHz and data toggling every sample. At tt it gives 0.723 mW for the bias branch, 0.929 mW from VDDA and 0.111 mW from VDD for the MSB cell, and 0.158 mW and 0.013 mW for the one-unit cell. The block estimate below is worked by hand from those figures.
+Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together, each cell with its own VDD and load supply, with the LO at 392 MHz and data toggling every sample. At tt it gives 0.723 mW for the bias branch, 0.929 mW from VDDA and 0.166 mW from VDD for the MSB cell, and 0.158 mW and 0.021 mW for the one-unit cell. The NAND pairs raised the cells' VDD power from 0.111 and 0.013 mW with the inverters. The bench also prints the charge that LOP draws at a rising edge, as an input capacitance of both cells together, 20.4 fF at tt. The same measurement on the first drawing's netlist, run by hand, gave 13.2 fF. The block estimate below is worked by hand from those figures.
 
 | Item | Working | Estimate | Plan's figure |
 |---|---|---|---|
@@ -128,20 +182,24 @@ Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together,
 | MSB cells, VDDA (output current and bleeds, loads included) | 15 × 0.929 mW | 13.94 mW | |
 | Binary cells, VDDA | (15 units × 15.6 uA + 4 cells × 32.1 uA) × 3.3 V | 1.20 mW | |
 | Output current and bleeds together | | 15.14 mW | 13.2 + 2.5 = 15.7 mW |
-| Cells, VDD (latches, drivers, LO buffers) | 15 × 0.111 mW, and at most 3 × 0.111 + 0.013 mW for the binary cells | 2.02 mW at most | 0.5 mW, drivers only |
+| Cells, VDD (latches, NAND drivers and LO buffers) | 15 × 0.166 mW, and at most 3 × 0.166 + 0.021 mW for the binary cells | 3.01 mW at most | 0.5 mW, drivers only |
 | LO distribution | not designed yet; 4 pF × (1.8 V)² × 392 MHz | 5.08 mW | 5 mW |
-| Total | | 22.96 mW | 21.7 mW |
+| Added LO input load of the NAND buffers | at most 18 × (20.4 − 13.2) fF × 2 phases × (1.8 V)² × 392 MHz | 0.33 mW at most | |
+| Total | | 24.28 mW | 21.7 mW |
 
-The binary cells of 8, 4 and 2 units were not simulated, so their VDD power is bounded by the MSB cell's. The estimate stays 2.0 mW under the 25 mW limit. It is 1.3 mW over the plan's total, mostly because the per-cell LO buffers and data drivers draw 1.7 mW at 1.8 V, which the plan's 0.5 mW did not include.
+The binary cells of 8, 4 and 2 units were not simulated, so their VDD power and LO input load are bounded by the MSB cell's. The added LO load counts the 15 MSB cells and the 8, 4 and 2 unit cells at the MSB cell's increase, and the one-unit cell is inside the measured pair. The estimate stays 0.72 mW under the 25 mW limit. It is 2.6 mW over the plan's total, mostly because the latches, data drivers and LO buffers draw 3.0 mW at 1.8 V against the plan's 0.5 mW.
 
 ## Targets missed
 
-None of the six results misses its target at any corner. Three are close enough to watch in layout:
+None of the results misses its target at any corner. Four are close enough to watch in layout:
 
 - the headroom margin of 0.189 V at ss_hot must cover the source-line drop of the array,
-- the LO crossing at ss_cold is 0.04 V above mid-rail,
-- the power estimate leaves 2.0 mW, with the LO distribution not yet designed.
+- the one-unit cell keeps only 0.050 V of cascode margin over edges at ss_hot, and the 8, 4 and 2 unit cells were not run over edges,
+- the power estimate leaves 0.72 mW, with the LO distribution not yet designed,
+- the extracted layout will add wiring capacitance on the switch gates and on X, which the schematic figures above do not include.
 
 ## Own measurements and their tests
 
-The benches compute a few figures beyond ngspice's own measures: the headroom need and margin, the worst switch voltage over six switches, the node A dip, the data and LO crossings, the settling time, the spread of 40 currents and the power split. tests/test_study.py runs the real bench decks with the cell replaced by stand-ins whose waveforms give known answers: the worst switch in both orders (M2 first, M6 last), crossings at 1.35 V and 0.9 V, a 0.495 ns settling, a 0.285 V dip, and 40 resistors whose currents have a 1.000 % spread. It also checks that the power parts add up to the VDDA total. The headroom margin is plain subtraction of printed figures and can be checked from the table above (tt: 0.814 − (0.234 + 0.155 + 0.1) = 0.325 V).
+The benches compute a few figures beyond ngspice's own measures: the headroom need and margin, the worst switch voltage over six switches, the node A dip, the data and LO crossings with node A at the LO crossing, the edge times, the settling time, the lowest X and cascode margin over edges, the spread of 40 currents and the power split. tests/test_study.py runs the real bench decks with the cell replaced by stand-ins whose waveforms give known answers. For the switch voltage these are the worst switch in both orders (M2 first, M6 last). For cell_lo and cell_data they are crossings at 1.35 V as lopi rises and 0.45 V as it falls with node A at 0.9 V, data crossings at 1.35 V and 0.9 V, a 0.495 ns settling and a 0.285 V dip. For unit_mm they are 40 resistors whose currents have a 1.000 % spread.
+
+The headroom and edge stand-in holds X at 0.8 V and CS at 0.35 V and keeps a real source cascode on its own gate voltage. X drops to 0.53 V when LOP is late, to 0.665 V when LON is late and to 0.6 V at a data edge, and the expected Vdsat come from a separate deck with the two devices at the same bias. These tests fail when the need doubles, when a margin changes sign, when LOP and LON change places in the skew or lopi and loni in the crossing, when the skew doubles, or when CS is added instead of subtracted, each tried on the exported decks. A further test runs cell_edges at tt on the real cell and checks that each printed cascode margin is X less CS less the cascode's Vdsat at the worst moment, as worked by hand above. Another test checks that the power parts add up to the VDDA total.
