@@ -58,7 +58,7 @@ views: cases
 check-views: cases
 	$(PYTHON) scripts/layout_view.py --check $(VIEWS) $(GDS)
 
-signoff: cases
+signoff: cases schematics
 	@status=0; signoff run signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -80,14 +80,14 @@ doc/dacmap.md: scripts/dacmap_report.tcl gazlay/csarray.tcl
 	tclsh scripts/dacmap_report.tcl > $@
 
 # Cell study: xschem testbenches exported to ngspice decks, run at every corner
-BENCHES := cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_power unit_mm
+BENCHES := cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_edges cell_power unit_mm
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym benches/*.sch)
 STUDY := $(foreach bench,$(BENCHES),$(foreach corner,$(CORNERS),$(BUILD)/study/$(bench)/$(corner)/figures.txt))
 
 schematics: $(BUILD)/xschem/.exported
 
-$(BUILD)/xschem/.exported: $(SCHEMATICS) scripts/export_schematics.sh
+$(BUILD)/xschem/.exported: $(SCHEMATICS) scripts/export_schematics.sh scripts/flatten_netlist.py
 	scripts/export_schematics.sh $(BUILD)/xschem
 	@touch $@
 

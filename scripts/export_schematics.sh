@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Netlist every testbench schematic in benches/ with xschem: export_schematics.sh [OUTDIR]
+# Netlist every testbench in benches/ and the block with xschem: export_schematics.sh [OUTDIR]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-$root/build/xschem}
@@ -49,10 +49,10 @@ for sch in "${benches[@]}"; do
 
     # every project symbol placed on the bench needs its .subckt in the deck
     problems=()
-    symbols=$(sed -n 's/^C {\(cell\|bias\|latch\|inv\|unit\)\.sym}.*/\1/p' "$sch" | sort -u)
+    symbols=$(sed -n 's/^C {\(cell\|bias\|latch\|inv\|nand\|unit\|mixdac\|walk\)\.sym}.*/\1/p' "$sch" | sort -u)
     case " $(echo $symbols) " in
-        *" cell "* | *" unit "*) ;;
-        *) problems+=("places neither cell.sym nor unit.sym") ;;
+        *" cell "* | *" unit "* | *" mixdac "*) ;;
+        *) problems+=("places none of cell.sym, unit.sym and mixdac.sym") ;;
     esac
     for symbol in $symbols; do
         grep -qi "^\.subckt $symbol " "$netlist" || problems+=("no .subckt $symbol in $netlist")
@@ -60,6 +60,23 @@ for sch in "${benches[@]}"; do
     if grep -q 'IS MISSING' "$netlist"; then
         problems+=("a symbol is missing in $netlist")
     fi
+
+    # The unit sources live in the source array, so a bench must draw them on
+    # the CS pin of each cell and the NR pin of the bias. A bench without them
+    # still simulates, with no current in the cell.
+    while read -r instance net; do
+        problems+=("$instance has no source device with its drain on $net")
+    done < <(awk '
+        /^\.subckt / { exit }
+        /^X/ {
+            symbol = ""
+            for (i = 2; i <= NF && $i !~ /=/; i++) symbol = $i
+            if (symbol == "cell") need[$1] = $8
+            if (symbol == "bias") need[$1] = $3
+            if (symbol == "sky130_fd_pr__nfet_g5v0d10v5" && $4 == "0") drain[$2] = 1
+        }
+        END { for (instance in need) if (!(need[instance] in drain)) print instance, need[instance] }
+    ' "$netlist")
 
     if ((${#problems[@]})); then
         for problem in "${problems[@]}"; do
@@ -70,5 +87,23 @@ for sch in "${benches[@]}"; do
         echo "exported $name"
     fi
 done
+
+# The block, with mixdac itself as a subcircuit, then flattened: ngspice
+# expands a flat netlist several times faster than the parameterised hierarchy
+rm -f "$out/mixdac_hier.spice" "$out/mixdac.spice"
+if ! xschem -q -x -s --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+        -o "$out" -N mixdac_hier.spice --command "$netlist_command" xschem/mixdac.sch \
+        </dev/null >"$out/mixdac_hier.log" 2>&1; then
+    echo "export_schematics: mixdac: xschem failed, see $out/mixdac_hier.log" >&2
+    failed=1
+elif [ ! -s "$out/mixdac_hier.spice" ] || grep -q 'IS MISSING' "$out/mixdac_hier.spice"; then
+    echo "export_schematics: mixdac: no netlist, or a symbol is missing in it" >&2
+    failed=1
+elif python3 scripts/flatten_netlist.py "$out/mixdac_hier.spice" mixdac > "$out/mixdac.spice.part"; then
+    mv "$out/mixdac.spice.part" "$out/mixdac.spice"
+    echo "exported mixdac"
+else
+    failed=1
+fi
 
 exit $failed

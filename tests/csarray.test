@@ -126,3 +126,19 @@ test dacmap-doc {doc/dacmap.md is what its generator writes now} -body {
     set fresh [exec tclsh [file join $root scripts dacmap_report.tcl]]
     expr {[string trim $committed] eq [string trim $fresh]}
 } -result 1
+
+test block-schematics {the committed array and block schematics are what their generator writes now} -body {
+    set folder [file join $root build unit schematics]
+    file delete -force $folder
+    file mkdir $folder
+    exec tclsh [file join $root scripts block_schematics.tcl] $folder
+    lmap name {src_dac.sch src_dac.sym mixdac.sch mixdac.sym} {
+        set channel [open [file join $root xschem $name]]
+        set committed [read $channel]
+        close $channel
+        set channel [open [file join $folder $name]]
+        set fresh [read $channel]
+        close $channel
+        expr {$committed eq $fresh}
+    }
+} -result {1 1 1 1}
