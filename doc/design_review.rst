@@ -201,6 +201,53 @@ Status: not built yet, pending under ``review:latch_timing``. It will be
 covered by the latch design in the cell study, tran runs of the block at the
 setup and hold limits, and the timing stated in the datasheet.
 
+Findings of the review after the cell study
+-------------------------------------------
+
+The numbers come from "Design review after the cell study", which has one
+section per finding. Only the findings that the cell and the block schematic
+can answer are listed here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 10
+     - The LO quad does not make before it breaks
+     - The LO buffers crossed at 0.94 to 1.23 V, only 0.1 to 0.3 V above
+       node A, so the current through M4 and M5 fell to about 2e-10 A at
+       every LO edge. Run by hand on the first drawing, bench cell_edges
+       left the source cascode below its Vdsat at data edges (MSB at ss_hot,
+       -0.026 V) and at LO edges (one-unit cell at ss_hot, -0.022 V).
+     - high
+     - The LO buffers and the data drivers became cross-coupled NAND pairs,
+       so each gate falls only after the other has risen, whatever the skew.
+       The LO edges are 50 ps.
+     - Bench cell_edges in ``make study`` at five corners, with LOP and LON
+       each 15 ps late, on the MSB and the one-unit cell: the lowest
+       cascode margin is 0.126 V (MSB) and 0.050 V (one-unit cell), both at
+       ss_hot (doc/cell_study.md, Headroom over edges). Its stand-in tests
+       are in tests/test_study.py.
+   * - 12
+     - The dc and tran benches cost too much per run
+     - A dc run of 25 states by ``alter`` and ``op`` took 13 s on the block
+       schematic, and the faults run last on one core each.
+     - The dc testbench walks the block through 21 states in one ``dc``
+       sweep, with the hs behaviour cleared after parsing, KLU, a flattened
+       netlist and nodesets. At -40 C on the fast corner the kit's 1.8 V
+       nfets stall Newton between points, so there the states are carried
+       down from 27 C.
+     - Not met. ``signoff sim signoff/gazlay.toml dc --schematic`` on one
+       core gave 13.6 s at tt, 11.2 s at ss_hot, 22 s at ss_cold and 61 s
+       at ff_cold, against a target of 4 s (doc/mixdac.md, Run times).
+       Pending under ``review:runtime_budget``.
+
 Cases from the generator probes
 -------------------------------
 

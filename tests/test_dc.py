@@ -1,0 +1,182 @@
+# The dc testbench's INL, DNL, full-scale and carry arithmetic, on a stand-in
+# block whose cell currents are chosen here and worked out by hand
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "build" / "xschem" / "dc.spice"
+UNIT = 15.625e-6
+WEIGHTS = [1, 2, 4, 8] + [16] * 15
+PORTS = ["B[%d]" % bit for bit in range(4)] + ["T[%d]" % index for index in range(15)]
+
+
+def standin(units, extra=""):
+    """A mixdac of ideal cells: cell k steers units[k] unit currents to OUTP when its input is high."""
+    lines = [".subckt mixdac OUTP OUTN B[3] B[2] B[1] B[0] " + " ".join("T[%d]" % k for k in range(14, -1, -1))
+             + " CLK LOP LON IREF VDDA VDD VSS"]
+    for index, (port, weight) in enumerate(zip(PORTS, units)):
+        gain = weight * UNIT / 1.8
+        lines.append("Gp%d OUTP VSS %s VSS %.12g" % (index, port, gain))
+        lines.append("Gn%d OUTN VSS VDD %s %.12g" % (index, port, gain))
+    lines += ["Edp xt7.dp VSS T[7] VSS 1", "Edn xt7.dn VSS VDD T[7] 1",
+              "Riref IREF VSS 8k", "Rvbc vbc VSS 1meg", "Rvc vc VSS 1meg", extra, ".ends mixdac"]
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, block, temp=27, monitor=0.9):
+    """Run the exported bench with the stand-in in place of mixdac; returns the printed figures.
+
+    The process monitor becomes a resistor that sits at the given voltage, so
+    that both sweeps of the bench can be chosen without the kit's models."""
+    assert DECK.exists(), "no exported %s; run make schematics first" % DECK
+    text = DECK.read_text()
+    text, count = re.subn(r"^XMmon monitor .*(\n\+.*)*$", "Rmon monitor 0 %g" % (monitor / 100e-6), text, flags=re.M)
+    assert count == 1, "no process monitor in %s" % DECK
+    start = re.search(r"^\.subckt mixdac .*$", text, re.M)
+    assert start, "no .subckt mixdac in %s" % DECK
+    end = re.search(r"^\.ends\b.*$", text[start.end():], re.M)
+    title, rest = text[:start.start()].split("\n", 1)
+    # The stand-in's B-source converges loosely at the first point under the
+    # default tolerance, so the arithmetic is tested at a tight one.
+    deck = title + "\n.param vdd=1.8 vdda=3.3\n.temp %g\n.option reltol=1e-6\n" % temp + rest + block + text[start.end() + end.end():]
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    errors = [line for line in log.splitlines() if re.search(r"(^|[^a-z_])error", line, re.I)]
+    values = {}
+    for name, value in re.findall(r"^([a-z][a-z0-9_]*) = (\S+)", log, re.M):
+        values[name] = value
+    return result.returncode, errors, values
+
+
+def numbers(values):
+    return {name: float(value) for name, value in values.items()}
+
+
+def expected_inl(units):
+    """Worst INL against the line through codes 0 and 255, and its code, from the unit counts."""
+    total = sum(units)
+    worst, where = 0.0, 0
+    for code in range(256):
+        level = sum(units[bit] for bit in range(4) if code >> bit & 1) + sum(units[4:4 + code // 16])
+        inl = level * 255 / total - code
+        if abs(inl) > abs(worst):
+            worst, where = inl, code
+    return worst, where
+
+
+# The plain sweep, and the one carried down from 27 C that the fast cold corner gets
+@pytest.mark.parametrize("temp, monitor", [(27, 0.9), (-40, 0.85), (-40, 0.75), (125, 0.7)])
+def test_ideal_cells(tmp_path, temp, monitor):
+    status, errors, values = run(tmp_path, standin(WEIGHTS), temp, monitor)
+    assert status == 0 and not errors, errors
+    figures = numbers(values)
+    assert figures["ifs_ma"] == pytest.approx(255 * UNIT * 1e3, rel=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["inl_pass"] == 1
+    assert figures["carry_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["op_check_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["dp_code0"] == pytest.approx(0, abs=1e-9)
+    assert figures["dn_code0"] == pytest.approx(1.8, abs=1e-9)
+    assert figures["dp_code255"] == pytest.approx(1.8, abs=1e-9)
+    assert figures["cold_sweep"] == (1 if (temp, monitor) == (-40, 0.75) else 0)
+
+
+# T[0] carries 16 + e units. By hand, codes 16 to 255 then sit e (255 - c) / (255 + e)
+# LSB high, worst at code 16: e = 0.54 gives 0.5050 LSB (fails), e = 0.53 gives 0.4957.
+# The step from code 15 to 16 is 1 + e units, a DNL of 254 e / (255 + e).
+@pytest.mark.parametrize("excess, inl, passed", [(0.54, 0.54 * 239 / 255.54, 0), (0.53, 0.53 * 239 / 255.53, 1)])
+@pytest.mark.parametrize("temp, monitor", [(27, 0.9), (-40, 0.75)])
+def test_inl_just_past_and_under_the_limit(tmp_path, excess, inl, passed, temp, monitor):
+    units = list(WEIGHTS)
+    units[4] += excess
+    status, errors, values = run(tmp_path, standin(units), temp, monitor)
+    assert status == 0 and not errors, errors
+    figures = numbers(values)
+    assert figures["inl_lsb"] == pytest.approx(inl, abs=1e-6)
+    assert figures["inl_worst"] == pytest.approx(inl, abs=1e-6)
+    assert figures["inl_code"] == 16
+    assert figures["inl_pass"] == passed
+    assert figures["dnl_lsb"] == pytest.approx(254 * excess / (255 + excess), abs=1e-6)
+    assert figures["dnl_code"] == 16
+    assert figures["ifs_ma"] == pytest.approx((255 + excess) * UNIT * 1e3, rel=1e-6)
+
+
+# A positive and a negative excursion of different size, in both orders
+@pytest.mark.parametrize("first, seventh", [(0.6, -0.3), (-0.6, 0.3), (0.3, -0.6), (-0.3, 0.6)])
+def test_worst_code_in_both_orders(tmp_path, first, seventh):
+    units = list(WEIGHTS)
+    units[4] += first
+    units[11] += seventh
+    worst, where = expected_inl(units)
+    status, errors, values = run(tmp_path, standin(units))
+    assert status == 0 and not errors, errors
+    figures = numbers(values)
+    assert figures["inl_worst"] == pytest.approx(worst, abs=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(abs(worst), abs=1e-6)
+    assert figures["inl_code"] == where
+
+
+# 3.2 uA that flows only with T[7] on and B[3] off reaches code 128 alone, so the
+# loop misses it: 3.2 / 31.25 = 0.1024 LSB, just past the 0.1 LSB limit
+def test_carry_catches_an_interaction(tmp_path):
+    extra = "\n".join(["Et7 t7 VSS T[7] VSS 1", "Eb3 b3 VSS B[3] VSS 1",
+                       "Bx OUTP VSS I = 3.2u * v(t7) / 1.8 * (1 - v(b3) / 1.8)"])
+    status, errors, values = run(tmp_path, standin(WEIGHTS, extra))
+    assert status == 0 and not errors, errors
+    assert float(values["carry_error_lsb"]) == pytest.approx(0.1024, abs=1e-5)
+
+
+@pytest.mark.parametrize("units", [[0] * 19, [-weight for weight in WEIGHTS]], ids=["no current", "outputs swapped"])
+def test_broken_walk_prints_no_figure(tmp_path, units):
+    status, errors, values = run(tmp_path, standin(units))
+    for name in ("ifs_ma", "inl_lsb", "inl_pass", "dnl_lsb", "carry_error_lsb"):
+        assert values[name] == "invalid", name
+
+
+def test_missing_probe_fails(tmp_path):
+    block = standin(WEIGHTS).replace("Edp xt7.dp VSS T[7] VSS 1\n", "")
+    status, errors, values = run(tmp_path, block)
+    # an ngspice error voids the whole run in the sign-off
+    assert any("xdut.xt7.dp" in line for line in errors), errors
+
+
+# The wider-MSB fault on the real block at tt. As a sign-off fault it would
+# rerun all 205 dc runs on one core, more than CI can hold, so this run of
+# one operating corner stands in for it.
+def test_wider_msb_fault_fails_inl(tmp_path):
+    import shutil
+    from kit import header
+
+    copy = tmp_path / "copy"
+    for folder in ("xschem", "scripts", "benches"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "msb_wider.patch")],
+                           cwd=copy, capture_output=True, text=True, timeout=60)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    export = subprocess.run(["bash", str(copy / "scripts" / "export_schematics.sh"), str(tmp_path / "out")],
+                            capture_output=True, text=True, timeout=300)
+    assert export.returncode == 0, export.stderr
+    block = (tmp_path / "out" / "mixdac.spice").read_text()
+    assert "xsrc.XMH[0] " in block and "W=9.6" in block
+
+    text = DECK.read_text()
+    start = re.search(r"^\.subckt mixdac .*$", text, re.M)
+    end = re.search(r"^\.ends\b.*$", text[start.end():], re.M)
+    title, rest = text[:start.start()].split("\n", 1)
+    deck = "\n".join([title, header("tt"), ".temp 27", ".param vdd=1.8 vdda=3.3", ".option klu", rest]) \
+        + block + text[start.end() + end.end():]
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    figures = dict(re.findall(r"^([a-z][a-z0-9_]*) = (\S+)", result.stdout, re.M))
+    # by hand: 3.2 extra units in T[7] give 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128
+    assert float(figures["inl_lsb"]) == pytest.approx(1.57, abs=0.1), result.stdout[-3000:]
+    assert int(float(figures["inl_code"])) in (127, 128)
+    assert float(figures["inl_pass"]) == 0

@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The DAC itself is still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's layout, its transient testbenches and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -12,7 +12,7 @@ The project needs these tools on the PATH, as on the team's `chip` machines: Mag
 make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
-make study  # the cell study: eight testbenches at five corners, then doc/cell_study_results.md
+make study  # the cell study: nine testbenches at five corners, then doc/cell_study_results.md
 ```
 
 CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout` and `pytest` among them) and calls `make test`.
@@ -95,7 +95,11 @@ For every case, `tests/views/NAME.txt` holds a small text view of the layout: pe
 
 ## Cell study
 
-The current cell, its latch and buffers, and the bias branch are in xschem/ (see xschem/README.md), and the eight testbenches of the study in benches/. `scripts/export_schematics.sh` netlists the testbenches with the kit's xschemrc, and `scripts/run_bench.sh` runs one deck at one corner of the specification in its own folder under build/study, with one ngspice thread. It fails on any ngspice error, a figure that is not a number, or a deck that prints none. `make study` runs all of them (about 70 s on 8 cores) and writes doc/cell_study_results.md.
+The current cell, its latch and buffers, and the bias branch are in xschem/ (see xschem/README.md), and the nine testbenches of the study in benches/. `scripts/export_schematics.sh` netlists the testbenches with the kit's xschemrc, and `scripts/run_bench.sh` runs one deck at one corner of the specification in its own folder under build/study, with one ngspice thread. It fails on any ngspice error, a figure that is not a number, or a deck that prints none. `make study` runs all of them and writes doc/cell_study_results.md.
+
+## The block schematic and its dc testbench
+
+xschem/mixdac.sch holds the nineteen cells, the bias branch and the source array (xschem/src_dac.sch), and scripts/block_schematics.tcl writes both from the DAC's unit counts. `scripts/export_schematics.sh` netlists the block after the testbenches and flattens it with `scripts/flatten_netlist.py` into build/xschem/mixdac.spice, the netlist the sign-off simulates until the layout exists. The dc testbench, benches/dc.sch, walks the block through 21 states with one `dc` sweep and computes full scale, INL, DNL and the carry from code 127 to 128. doc/mixdac.md explains the bench, its run times and its results.
 
 ## Repository
 
@@ -107,8 +111,8 @@ The current cell, its latch and buffers, and the bias branch are in xschem/ (see
 | tests/views/ | committed text views of the case layouts, written by scripts/layout_view.py |
 | tests/faults/ | deliberate test-bug patches for the sign-off's faults check |
 | checks/ | the guard ring check |
-| scripts/ | the batch Magic driver that builds one case, the layout view writer, the schematic export, the bench runner and the study report |
-| xschem/ | schematics and symbols of the cell, latch, inverter, bias branch and mismatch unit |
-| benches/ | xschem testbenches of the cell study |
+| scripts/ | the batch Magic driver that builds one case, the layout view writer, the block schematic generator, the schematic export and netlist flattener, the bench runner and the study report |
+| xschem/ | schematics and symbols of the block, the source array, the cell, latch, inverter, NAND, bias branch and mismatch unit, and the walk block of the dc testbench |
+| benches/ | xschem testbenches of the cell study and the block's dc testbench |
 | signoff/ | gazlay.toml, the locked limits copy and pending |
 | doc/ | design notes and the design review record |

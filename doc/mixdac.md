@@ -1,0 +1,91 @@
+# The mixing DAC on the schematic
+
+The block schematic, xschem/mixdac.sch, holds the nineteen current cells, the bias branch and the source array, with the ports of the specification. The four binary cells (1, 2, 4 and 8 units) and the fifteen unary cells (16 units) are instances of the one cell schematic with their own parameters (xschem/README.md, Cell parameters). Nothing ideal sits inside mixdac.
+
+| Port | Direction | Description |
+|---|---|---|
+| OUTP, OUTN | output | differential current outputs, 50 ohm to VDDA each in the testbenches |
+| B[3:0] | input | binary LSB data |
+| T[14:0] | input | thermometer MSB data |
+| CLK | input | sample clock, the latch is transparent while it is high |
+| LOP, LON | input | complementary LO |
+| IREF | inout | 125 uA reference current into the block, and the unit gate voltage VBS |
+| VDDA, VDD, VSS | supply | 3.3 V, 1.8 V and ground |
+
+## The split between cells and array
+
+The unit sources do not sit in the cells. They sit in one common-centroid array, src_dac, as they will in the layout, and each cell's source cascode takes its current from the array on the cell port CS. The reference units of the bias branch are in the array too (source R), and the bias branch takes them on its port NR. The array schematic, xschem/src_dac.sch, has the same ports and devices as the src_dac layout netlist that gazlay writes (G, DA to DO, DR, DW to DZ, VSS), with every unit finger as an instance of its own (W 8 um, L 4 um), so that every finger draws its own mismatch. Only the 158 dummy fingers, which carry no current, are one instance.
+
+| Cell | Data input | Array source | Units |
+|---|---|---|---|
+| B[0], B[1], B[2], B[3] | B[0] to B[3] | Z, Y, X, W | 1, 2, 4, 8 |
+| T[0] to T[14] | T[0] to T[14] | A to O | 16 each |
+| bias branch (reference) | | R | 8 |
+
+The array and block schematics and their symbols are written by scripts/block_schematics.tcl from gazlay::daccounts, and a unit test checks that the committed files are what the script writes. The cells sit in a row, each drain wire runs straight down to its array source, and the outputs are combined on two wires above the row.
+
+## The dc testbench
+
+benches/dc.sch holds CLK and LOP high and LON low, so the latch is transparent and every code has exactly one state. A walk block (xschem/walk.sch) drives the nineteen data inputs from one swept selector source through ideal switches, and a single `dc` sweep of the selector takes the block through 21 states. State s turns on the first s cells in the order B[0], B[1], B[2], B[3], T[0] to T[14], so states 0, 11 and 19 are codes 0, 127 and 255, and state 20 is code 128. Every input is held by a closed switch in both states, because the latch's transmission gates would otherwise hold a weakly driven input at its old level. The walk block belongs to the testbench only.
+
+Each step of the walk adds one cell to OUTP, so its change of (I(OUTP) - I(OUTN)) is twice that cell's current. A loop in the control block sums the 19 steps for all 256 codes and measures INL against the line through codes 0 and 255 and DNL between neighbouring codes. Code 128 is also simulated whole, and carry_error_lsb is the difference between its step from code 127 and the step the loop predicts.
+
+| Figure | Meaning |
+|---|---|
+| ifs_ma | I(OUTP) - I(OUTN) at code 255, in mA |
+| inl_lsb, inl_worst, inl_code | largest INL magnitude, its signed value and its code |
+| inl_pass | 1 when inl_lsb is 0.5 LSB or less |
+| dnl_lsb, dnl_worst, dnl_code | the same for DNL |
+| carry_error_lsb | code 128 simulated whole against the loop |
+| dp_code0, dn_code0, dp_code255, dn_code255 | data-switch gates of T[7] at codes 0 and 255, which show that the latch took the code |
+| op_check_lsb | the states of codes 0 and 255 as plain operating points against the sweep, in LSB |
+
+If the walk gives no positive full scale, the bench prints `invalid` for its figures instead of a number, so no row can pass on it.
+
+### Making a run fast
+
+A run of the bench must be short, because the sign-off runs it 205 times for the rows and 200 more times, on one core, for the wider-MSB fault. Four things make it so.
+
+- The block is simulated from a flat netlist. ngspice spent 30 s expanding the parameterised hierarchy that xschem writes, and 5 s on the same circuit flattened. scripts/export_schematics.sh netlists xschem/mixdac.sch after the testbenches, and scripts/flatten_netlist.py flattens it, evaluating every parameter. Inner nets and devices keep their hierarchical names (xt7.dp), so probes read the same. A test simulates one cell both ways and gets the same operating point.
+- The kit is read with hs behaviour, which makes a `dc` sweep start every point from scratch, at about 230 Newton iterations each. The control block reads a throwaway circuit under plain behaviour and returns to the bench (`set ngbehavior=a`, `circbyline`, `setcirc 2`), after which each point continues from the last one.
+- The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). Bypass saves another fifth, but at ff_cold it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples), so it is off.
+- Nodesets on IREF, VBC, VC, OUTP and OUTN let the first point converge without gmin stepping.
+
+One corner needs more. At ff and -40 C the kit's nfet_01v8 at L = 0.15 um and W of 1 um or more does not converge from one point to the next when its gate swings through the full supply (a lone inverter shows it), so every point of the walk falls back to gmin stepping, about 500 Newton iterations each, and a run took 2 minutes. Finer input steps and a larger gmin did not help. There the bench reaches each state at 27 C and carries it down to the corner's temperature in eight steps of a second sweep variable (`dc temp 27 $temp ... vsel 0 20 1`), which converges. The bench tells the corners apart by a process monitor, an nfet_01v8 of 10/0.15 um on 100 uA, which sits at 0.78 V at ff_cold, 0.87 V at ss_cold and 0.82 V at tt and -40 C. Below 0.8 V at a negative temperature the carried sweep is used, and the figure cold_sweep says which one ran. Both sweeps give the same figures on the stand-in block of the bench's tests.
+
+Only the outputs and a few probes are saved, because the control loop slows down badly on a plot that holds every node.
+
+## Results
+
+All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from `signoff run signoff/gazlay.toml --only spec` (signoff 1.6c, 2026-12-20), which ran the dc bench on build/xschem/mixdac.spice at the five corners of the specification, nominal and with 40 mismatch samples each.
+
+| Corner | Full scale (mA) | INL, nominal (LSB) | DNL, nominal (LSB) | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Samples with INL of 0.5 LSB or less | Worst carry error (LSB) | Worst op check (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.973 | 0.0055 | 0.0059 | 0.146 | 0.126 | 40 of 40 | 2.7e-04 | 1.7e-03 |
+| ss_cold | 3.967 | 0.0114 | 0.0125 | 0.184 | 0.158 | 40 of 40 | 1.8e-02 | 1.1e-06 |
+| ss_hot | 3.974 | 0.0126 | 0.0134 | 0.121 | 0.110 | 40 of 40 | 5.0e-04 | 1.3e-03 |
+| ff_cold | 3.974 | 0.0021 | 0.0029 | 0.180 | 0.148 | 40 of 40 | 2.4e-06 | 2.0e-06 |
+| ff_hot | 3.978 | 0.0039 | 0.0040 | 0.121 | 0.101 | 40 of 40 | 6.9e-05 | 4.2e-03 |
+
+Full scale stays within 3.947 to 3.999 mA over all samples, against 3.6 to 4.4 mA. The worst INL of any sample is 0.184 LSB, so inl_yield is 1 at every corner against 0.9, and DNL stays under the 0.25 LSB stretch limit. The carry error is largest at ss_cold (0.018 LSB against 0.1). Code 128 puts 11.7 mV less on OUTP than state 12 of the walk, and we take the error to be the cells' finite output resistance, though that was not simulated apart. The plain operating points agree with the sweep within 0.005 LSB.
+
+The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV of ground at code 0 (the most at ff_hot, from leakage) and within 1 mV of 1.8 V at code 255, and DN the other way, at every corner.
+
+## Run times
+
+The targets come from the plan's run-time budget. The dc times are single runs through `signoff sim signoff/gazlay.toml dc --schematic --samples 0` on an otherwise idle core of this machine. The whole spec check is the run above, on 8 cores.
+
+| Run | Measured | Target |
+|---|---|---|
+| dc, tt | 13.6 s | 4 s |
+| dc, ss_hot | 11.2 s | 4 s |
+| dc, ff_hot | 10.3 s | 4 s |
+| dc, ss_cold | 22.0 s | 4 s |
+| dc, ff_cold (carried sweep) | 61.1 s | 4 s |
+| spec check, 205 dc runs on 8 cores | 838 s wall, 107 min of CPU | |
+
+A run spends about 4 s reading the 1300 kit devices of the flat block, 1 to 2 s on each of the two plain operating points and 2 to 4 s on the sweep, and the rest in the sign-off around it. The 4 s target cannot hold with this many devices, and signoff/pending says so under review:runtime_budget.
+
+## The wider-MSB fault
+
+tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um. Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. As a fault of the sign-off it would rerun all 205 dc runs of inl_yield on one core, about 100 minutes at the times above, which CI cannot hold, so it is not in signoff/gazlay.toml yet and signoff/pending lists it.
