@@ -11,6 +11,10 @@ import sys
 
 import klayout.db as db
 
+# the guard ring check's reader: one top cell, no undefined structure, flattened
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "checks"))
+from rings import Unreadable, load  # noqa: E402
+
 NAMES = {
     (64, 20): "nwell", (64, 5): "nwell.label", (64, 16): "nwell.pin",
     (65, 20): "diff", (65, 44): "tap", (66, 20): "poly", (66, 44): "licon",
@@ -21,10 +25,6 @@ NAMES = {
     (75, 20): "hvi", (93, 44): "nsdm", (94, 20): "psdm", (95, 20): "npc",
     (78, 44): "hvtp", (125, 20): "hvntm", (81, 4): "areaid.sc", (235, 4): "prbndry",
 }
-
-
-class Unreadable(Exception):
-    pass
 
 
 def number(value):
@@ -38,22 +38,7 @@ def box_text(box):
 
 
 def view(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Unreadable("cannot read GDS: %s" % str(error).splitlines()[0])
-    ghosts = [cell.name for cell in layout.each_cell() if cell.is_ghost_cell()]
-    if ghosts:
-        raise Unreadable("references undefined structures: %s" % ", ".join(sorted(ghosts)))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unreadable("expected exactly one top cell, found %d" % len(tops))
-    top = tops[0]
-    layout.flatten(top.cell_index(), -1, True)
-
+    layout, top = load(path)
     lines = ["cell %s" % top.name]
     layers = sorted((info.layer, info.datatype, index) for index, info in
                     ((index, layout.get_info(index)) for index in layout.layer_indexes()))

@@ -122,7 +122,7 @@ def test_undefined_structure_fails(tmp_path):
     assert b"child" in path.read_bytes()
     status, _, stderr = run(path)
     assert status == 1
-    assert "references undefined structures: child" in stderr
+    assert "cell child is referenced but not defined in the file" in stderr
 
 
 def test_no_layouts_fail(tmp_path):
