@@ -128,7 +128,7 @@ def parse(text):
             if len(items) < 2:
                 raise NetlistError("line %d: .subckt without a name" % number)
             ports, defaults = split_parameters(number, items[2:])
-            current = {"name": items[1], "ports": ports, "defaults": defaults, "body": []}
+            current = {"name": items[1], "line": number, "ports": ports, "defaults": defaults, "body": []}
             subcircuits[items[1].lower()] = current
         elif head == ".ends":
             if current is None:
@@ -150,7 +150,7 @@ def number_text(value):
 
 def expand(subcircuits, name, nets, parameters, prefix, out):
     circuit = subcircuits[name.lower()]
-    scope = dict(resolve(0, circuit["defaults"], {}))
+    scope = dict(resolve(circuit["line"], circuit["defaults"], {}))
     scope.update(parameters)
     mapping = dict(zip(circuit["ports"], nets))
 

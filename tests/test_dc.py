@@ -2,10 +2,13 @@
 # block whose cell currents are chosen here and worked out by hand
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from kit import header
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "xschem" / "dc.spice"
@@ -151,9 +154,6 @@ def test_missing_probe_fails(tmp_path):
 # rerun all 205 dc runs on one core, more than CI can hold, so this run of
 # one operating corner stands in for it.
 def test_wider_msb_fault_fails_inl(tmp_path):
-    import shutil
-    from kit import header
-
     copy = tmp_path / "copy"
     for folder in ("xschem", "scripts", "benches"):
         shutil.copytree(ROOT / folder, copy / folder)
