@@ -166,10 +166,15 @@ circbyline R0 n0 0 1
 circbyline .end
 setcirc 2
 
+* Bypass skips devices whose terminals did not move, which saves about a
+* third of the sweep away from ff_cold; the carried sweep and both plain
+* operating points run without it.
 if $cold
   dc temp 27 $temp $&tstep vsel 0 20 1
 else
+  option bypass=1
   dc vsel 0 20 1
+  option bypass=0
 end
 let stride = 1
 let offset = 0

@@ -244,9 +244,12 @@ can answer are listed here so far.
        nfets stall Newton between points, so there the states are carried
        down from 27 C.
      - Not met. ``signoff sim signoff/gazlay.toml dc --schematic`` on one
-       core gave 13.6 s at tt, 11.2 s at ss_hot, 22 s at ss_cold and 61 s
-       at ff_cold, against a target of 4 s (doc/mixdac.md, Run times).
-       Pending under ``review:runtime_budget``.
+       core gave 10.7 s at tt with the machine idle after ``bypass=1`` was
+       added to the sweep, and 13.5 to 18.9 s at the other corners and
+       73.9 s at ff_cold with the machine shared, against a target of 4 s.
+       Reading the 1314 kit devices alone takes 5.2 s, so the target is out
+       of reach for this netlist (doc/mixdac.md, Run times, with the three
+       attempts). Pending under ``review:runtime_budget``.
 
 Cases from the generator probes
 -------------------------------

@@ -44,7 +44,7 @@ If the walk gives no positive full scale, the bench prints `invalid` for its fig
 
 ### Making a run fast
 
-A run of the bench must be short, because the sign-off runs it 205 times for the rows and 200 more times, on one core, for the wider-MSB fault. Four things make it so.
+A run of the bench must be short, because the sign-off runs it 205 times for the rows and 200 more times for the wider-MSB fault, which signoff runs last on a share of the cores. Four things make it so.
 
 - The block is simulated from a flat netlist. ngspice spent 30 s expanding the parameterised hierarchy that xschem writes, and 5 s on the same circuit flattened. scripts/export_schematics.sh netlists xschem/mixdac.sch after the testbenches, and scripts/flatten_netlist.py flattens it, evaluating every parameter. Inner nets and devices keep their hierarchical names (xt7.dp), so probes read the same. A test simulates one cell both ways and gets the same operating point.
 - The kit is read with hs behaviour, which makes a `dc` sweep start every point from scratch, at about 230 Newton iterations each. The control block reads a throwaway circuit under plain behaviour and returns to the bench (`set ngbehavior=a`, `circbyline`, `setcirc 2`), after which each point continues from the last one.
@@ -73,19 +73,41 @@ The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV 
 
 ## Run times
 
-The targets come from the plan's run-time budget. The dc times are single runs through `signoff sim signoff/gazlay.toml dc --schematic --samples 0` on an otherwise idle core of this machine. The whole spec check is the run above, on 8 cores.
+The targets come from the plan's run-time budget. The dc times below are single runs of `signoff sim signoff/gazlay.toml dc --schematic --corner C --samples 0`, timed with `/usr/bin/time`. The first column was taken while a transient of the block and a helper's cell benches shared the machine's 8 cores, and the tt run was repeated once with the machine otherwise idle.
 
-| Run | Measured | Target |
-|---|---|---|
-| dc, tt | 13.6 s | 4 s |
-| dc, ss_hot | 11.2 s | 4 s |
-| dc, ff_hot | 10.3 s | 4 s |
-| dc, ss_cold | 22.0 s | 4 s |
-| dc, ff_cold (carried sweep) | 61.1 s | 4 s |
-| spec check, 205 dc runs on 8 cores | 838 s wall, 107 min of CPU | |
+| Run | Measured, shared machine | Measured, idle | Target |
+|---|---|---|---|
+| dc, tt | 16.0 s | 10.7 s | 4 s |
+| dc, ss_hot | 14.2 s | | 4 s |
+| dc, ff_hot | 13.5 s | | 4 s |
+| dc, ss_cold | 18.9 s | | 4 s |
+| dc, ff_cold (carried sweep) | 73.9 s | | 4 s |
+| `signoff run signoff/gazlay.toml`, whole, 8 cores | 50 min 45 s (spec 1257 s, faults 1787 s) | | 40 min for sign-off |
 
-A run spends about 4 s reading the 1300 kit devices of the flat block, 1 to 2 s on each of the two plain operating points and 2 to 4 s on the sweep, and the rest in the sign-off around it. The 4 s target cannot hold with this many devices, and signoff/pending says so under review:runtime_budget.
+The whole run was taken with the same sharing. Its fault check holds the wider-MSB fault, which reruns the 205 dc runs of inl_yield on half the machine's cores.
+
+### Where a dc run spends its time
+
+We profiled the tt run in ngspice with `rusage` and `perf`.
+
+| Part | Measured at tt |
+|---|---|
+| Reading the deck (1314 kit device instances of the flat block) | 5.2 s, about 3 ms per instance, mostly in the kit's per-instance parameter and model set-up |
+| First plain operating point (code 0) | 67 Newton iterations, 0.5 s |
+| Sweep, first point from scratch | 67 iterations |
+| Sweep, each further state | about 28 iterations, at 6 to 8 ms each |
+| Last plain operating point (code 255) | 42 iterations |
+
+The parse alone is over the 4 s target, so the target cannot hold for this netlist on this machine. The block has more devices than the speed study's netlist, because the LO buffers and data drivers became cross-coupled NAND pairs (about 780 devices in the cells against 526 in the array).
+
+### Attempts at the dc target
+
+1. One `dc` sweep of the walk selector, hs behaviour cleared after parsing, KLU, nodesets (the bench as first built): 13.6 s at tt, 22 s at ss_cold and 61 s at ff_cold with the machine idle.
+2. `bypass=1` for the sweep only, with both plain operating points and the carried sweep at ff_cold left without it: 10.7 s at tt with the machine idle, INL moved by 8e-7 LSB. This is the bench as it stands.
+3. A study of the sweep itself. Each state costs about 28 Newton iterations whatever the code. With the latch and drivers replaced by linear controlled sources, in a scratch deck only, a state still took 16 to 26 iterations, so the analog nodes of the switched cell set most of it. A state repeated between two sweep points costs 25 iterations too, because ngspice predicts each point from the last two, so the previous cell's flip is extrapolated. At ff_cold every full-swing edge of a 1.8 V nfet into a high-ohmic load (even a single W=2 um device with 30 kOhm) stalls Newton at -40 C on the fast and typical models, and each state falls back to gmin stepping. We tried a plain sweep (134 s), the carried sweep from 27 C in 1, 2 and 4 steps (132 s, 136 s and 54 s, the first two falling back anyway), starting the carry at 0 C or -10 C (284 s and 185 s, the scratch point fails there) and `itl2`, `noopiter` and `gminsteps` settings (104 s to 235 s). The 8-step carry stays, at 61 s idle.
+
+The best figures stand in signoff/pending under review:runtime_budget.
 
 ## The wider-MSB fault
 
-tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um. Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. As a fault of the sign-off it would rerun all 205 dc runs of inl_yield on one core, about 100 minutes at the times above, which CI cannot hold, so it is not in signoff/gazlay.toml yet and signoff/pending lists it.
+tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um. Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. It is the [[fault]] msb_wider of signoff/gazlay.toml, with the build `make schematics`. In the whole run above inl_yield caught it with a yield of 0 at all five corners.
