@@ -80,7 +80,7 @@ doc/dacmap.md: scripts/dacmap_report.tcl gazlay/csarray.tcl
 	tclsh scripts/dacmap_report.tcl > $@
 
 # Cell study: xschem testbenches exported to ngspice decks, run at every corner
-BENCHES := cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_edges cell_power unit_mm
+BENCHES := cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_edges cell_power cell_timing unit_mm
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym benches/*.sch)
 STUDY := $(foreach bench,$(BENCHES),$(foreach corner,$(CORNERS),$(BUILD)/study/$(bench)/$(corner)/figures.txt))

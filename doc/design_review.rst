@@ -145,13 +145,14 @@ We carry a rule into the cell study. The VC branch must fall, not rise, when
 IREF is absent, and the tran testbench starts with VDDA up and both IREF and
 VDD at 0, then raises IREF, then VDD.
 
-Status: held for the cell, still pending for the block under
-``review:vc_startup``. The bias branch makes VC from pfet mirrors fed by a copy
-of IREF, so VC falls when IREF is absent. Bench cell_stress starts with IREF
-and VDD at 0, then raises IREF, then VDD; while IREF is off VC stays at 0.16 to
-1.06 V and the LO switches see at most 0.62 V at every corner
-(doc/cell_study.md, Switch stress). The block's tran testbench must use the
-same sequence before the row can be closed.
+Status: held for the cell and for the block. The bias branch makes VC from
+pfet mirrors fed by a copy of IREF, so VC falls when IREF is absent. Bench
+cell_stress starts with IREF and VDD at 0, then raises IREF, then VDD; while
+IREF is off VC stays at 0.16 to 1.06 V and the LO switches see at most 0.62 V
+at every corner (doc/cell_study.md, Switch stress). The block's tran testbench
+uses the same sequence (VDDA, then IREF, then VDD) and its vds_max_v covers
+the whole run. ``signoff sim signoff/gazlay.toml tran --schematic --corner tt``
+gave 1.588 V, against 1.98 V (doc/mixdac.md, Transient results).
 
 2. Sign-off run time
 ~~~~~~~~~~~~~~~~~~~~
@@ -166,9 +167,9 @@ The per-run targets are derived from that sum instead. They come to about 7 s
 per dc run, 90 s per tran run and 6 minutes for the two-tone run, and they are
 to be checked on the block schematic before layout starts.
 
-Status: not built yet, pending under ``review:runtime_budget``. It will be
-covered by timed runs on the block schematic against those targets, then by
-timed runs on the first extracted block.
+Status: measured on the block schematic and not met, pending under
+``review:runtime_budget`` (finding 12 below). Timed runs on the first
+extracted block are still to come.
 
 3. RC extraction
 ~~~~~~~~~~~~~~~~
@@ -197,9 +198,15 @@ The block datasheet must state that data is stable throughout CLK high, with
 setup and hold times. The latch is designed for zero or negative hold at the
 falling edge, and tran is run with data changing at those limits.
 
-Status: not built yet, pending under ``review:latch_timing``. It will be
-covered by the latch design in the cell study, tran runs of the block at the
-setup and hold limits, and the timing stated in the datasheet.
+Status: held. Bench cell_timing (``make study``) finds setup and hold for
+the cells of 1, 2, 4, 8 and 16 units at the five corners. Setup is at most
+74 ps (ss_hot, one- and two-unit cells) and hold at most -13 ps (ff_hot,
+four-unit cell), and a run with
+the data edges exactly at those limits takes the right code in every cell size
+and corner. The README's port table states setup 100 ps and hold 0 ps, with
+data launched on the falling edge. The block's tran testbench launches data
+150 ps after the falling edge. A block run with data at the limits was not
+made.
 
 Findings of the review after the cell study
 -------------------------------------------
@@ -249,7 +256,35 @@ can answer are listed here so far.
        73.9 s at ff_cold with the machine shared, against a target of 4 s.
        Reading the 1314 kit devices alone takes 5.2 s, so the target is out
        of reach for this netlist (doc/mixdac.md, Run times, with the three
-       attempts). Pending under ``review:runtime_budget``.
+       attempts). The tran bench took 490 s and twotone 1064 s at tt on a
+       shared machine with a 200 ps largest step, against 90 s and 360 s.
+       Pending under ``review:runtime_budget``.
+   * - 13
+     - VBS is lifted when VDD comes up
+     - When VDD rises the units leave triode and their channel charge lifts
+       VBS by about 150 mV, which relaxes with a time constant of about
+       44 ns, and code-dependent kicks on VBS during the record turn into
+       distortion.
+     - medium
+     - The tran testbench holds everything static for 430 ns after the VDD
+       ramp before the clocks start. The bias branch has decoupling
+       capacitors on VBS (about 9 pF), VBC and VC.
+     - ``signoff sim signoff/gazlay.toml tran --schematic --corner tt``:
+       VBS moves by 1.7 mV between the VDD ramp and the record, the output
+       current drifts by 3.1 uA over the record, and the VBS ripple fell from
+       1.06 mV to 0.71 mV with the decoupling (doc/mixdac.md, Transient
+       results).
+   * - 14
+     - An LO low level present at power-up would hide the cascode-gate fault
+     - An LO gate held near 0.8 V while VDD is off lowers the LO-switch stress
+       below 1.98 V even with VC tied to 3.3 V.
+     - medium
+     - The LO buffers are NAND pairs on VDD with no reduced low level, so the
+       LO gates sit at 0 V while VDD is off.
+     - The tran testbench with tests/faults/cascode_gate_high.patch applied to
+       a copy, run through ``signoff sim`` at tt, gives vds_max_v = 2.50 V,
+       against 1.588 V without the fault. The fault is not yet a [[fault]]
+       of the sign-off, because of CI time (signoff/pending).
 
 Cases from the generator probes
 -------------------------------

@@ -50,7 +50,7 @@ printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.
     tail -n +2 "$deck"
 } > "$folder/deck.sp"
 
-( cd "$folder" && timeout 1800 ngspice -b deck.sp > run.log 2>&1 )
+( cd "$folder" && timeout "${BENCH_TIMEOUT:-1800}" ngspice -b deck.sp > run.log 2>&1 )
 status=$?
 [ $status -eq 0 ] || fail "ngspice exited with $status in $folder (see run.log)"
 

@@ -206,3 +206,73 @@ lab=VSS}
 C {lab_pin.sym} 1100 180 0 1 {name=l41
 sig_type=std_logic
 lab=VSS}
+T {Decoupling on VBS (IREF), VBC and VC against code-dependent kicks} -240 330 0 0 0.3 0.3 {}
+N -240 420 -220 420 {lab=IREF}
+N -180 390 -140 390 {lab=VSS}
+N -180 450 -140 450 {lab=VSS}
+N -180 420 -100 420 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 420 0 0 {name=MCS
+L=4
+W=20
+nf=1
+mult=40
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} -240 420 0 0 {name=l42
+sig_type=std_logic
+lab=IREF}
+C {lab_pin.sym} -140 390 0 1 {name=l43
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} -140 450 0 1 {name=l44
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} -100 420 0 1 {name=l45
+sig_type=std_logic
+lab=VSS}
+N 560 420 580 420 {lab=VBC}
+N 620 390 660 390 {lab=VSS}
+N 620 450 660 450 {lab=VSS}
+N 620 420 700 420 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 420 0 0 {name=MCB
+L=4
+W=20
+nf=1
+mult=20
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 560 420 0 0 {name=l46
+sig_type=std_logic
+lab=VBC}
+C {lab_pin.sym} 660 390 0 1 {name=l47
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 660 450 0 1 {name=l48
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 700 420 0 1 {name=l49
+sig_type=std_logic
+lab=VSS}
+N 960 420 980 420 {lab=VC}
+N 1020 390 1060 390 {lab=VSS}
+N 1020 450 1060 450 {lab=VSS}
+N 1020 420 1100 420 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 420 0 0 {name=MCC
+L=4
+W=20
+nf=1
+mult=20
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 960 420 0 0 {name=l50
+sig_type=std_logic
+lab=VC}
+C {lab_pin.sym} 1060 390 0 1 {name=l51
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 1060 450 0 1 {name=l52
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 1100 420 0 1 {name=l53
+sig_type=std_logic
+lab=VSS}

@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's layout, its transient testbenches and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. Its layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -12,7 +12,7 @@ The project needs these tools on the PATH, as on the team's `chip` machines: Mag
 make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
-make study  # the cell study: nine testbenches at five corners, then doc/cell_study_results.md
+make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md (cell_timing is not in that report yet)
 ```
 
 CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout` and `pytest` among them) and calls `make test`.
@@ -95,11 +95,31 @@ For every case, `tests/views/NAME.txt` holds a small text view of the layout: pe
 
 ## Cell study
 
-The current cell, its latch and buffers, and the bias branch are in xschem/ (see xschem/README.md), and the nine testbenches of the study in benches/. `scripts/export_schematics.sh` netlists the testbenches with the kit's xschemrc, and `scripts/run_bench.sh` runs one deck at one corner of the specification in its own folder under build/study, with one ngspice thread. It fails on any ngspice error, a figure that is not a number, or a deck that prints none. `make study` runs all of them and writes doc/cell_study_results.md.
+The current cell, its latch and buffers, and the bias branch are in xschem/ (see xschem/README.md), and the ten testbenches of the study in benches/. `scripts/export_schematics.sh` netlists the testbenches with the kit's xschemrc, and `scripts/run_bench.sh` runs one deck at one corner of the specification in its own folder under build/study, with one ngspice thread. It fails on any ngspice error, a figure that is not a number, or a deck that prints none. `make study` runs all of them and writes doc/cell_study_results.md.
 
 ## The block schematic and its dc testbench
 
 xschem/mixdac.sch holds the nineteen cells, the bias branch and the source array (xschem/src_dac.sch), and scripts/block_schematics.tcl writes both from the DAC's unit counts. `scripts/export_schematics.sh` netlists the block after the testbenches and flattens it with `scripts/flatten_netlist.py` into build/xschem/mixdac.spice, the netlist the sign-off simulates until the layout exists. The dc testbench, benches/dc.sch, walks the block through 21 states with one `dc` sweep and computes full scale, INL, DNL and the carry from code 127 to 128. doc/mixdac.md explains the bench, its run times and its results.
+
+## The block's ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| OUTP, OUTN | output | 3.3 V | differential current outputs, 50 ohm to VDDA each |
+| B[3:0] | input | 1.8 V | binary LSB data |
+| T[14:0] | input | 1.8 V | thermometer MSB data, T[k] high for an MSB code above k |
+| CLK | input | 1.8 V | sample clock. The data latch is transparent while CLK is high, so every data input must be stable from 100 ps before the rising edge until the falling edge (setup 100 ps, hold 0 ps). Launch data on the falling edge. |
+| LOP, LON | input | 1.8 V | complementary LO at twice the sample rate |
+| IREF | input | 3.3 V | 125 uA reference current into the block |
+| VDDA | supply | 3.3 V | output and bias supply |
+| VDD | supply | 1.8 V | driver supply |
+| VSS | ground | | common ground and substrate |
+
+The setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 74 ps at ss_hot for the one- and two-unit cells, hold -13 ps at ff_hot for the four-unit cell), which doc/cell_study.md lists. The outputs change about 130 to 280 ps after the rising edge of CLK, depending on corner and cell size.
+
+## The transient testbenches
+
+benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each run. `scripts/tran_steps.sh` runs the step study of the tran bench. doc/mixdac.md describes the benches and their results.
 
 ## Repository
 

@@ -1,6 +1,6 @@
 # Cell study
 
-These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below comes from `make study` on 2026-12-19, which runs the nine testbenches in benches/ at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and doc/cell_study_results.md holds every printed figure of that run. The schematics are described in xschem/README.md.
+These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below, apart from the latch timing at the end, comes from `make study` on 2026-12-19, which ran the nine testbenches of the study then in benches/ at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and doc/cell_study_results.md holds every printed figure of that run. The schematics are described in xschem/README.md. The bias branch has since gained decoupling capacitors on VBS, VBC and VC (doc/mixdac.md), which change no operating point, and the study has not been rerun with them.
 
 The cell study benches have no kit resistors or capacitors, so the corners' res and cap settings do not apply here. The extracted block will bring them in.
 
@@ -203,3 +203,38 @@ None of the results misses its target at any corner. Four are close enough to wa
 The benches compute a few figures beyond ngspice's own measures: the headroom need and margin, the worst switch voltage over six switches, the node A dip, the data and LO crossings with node A at the LO crossing, the edge times, the settling time, the lowest X and cascode margin over edges, the spread of 40 currents and the power split. tests/test_study.py runs the real bench decks with the cell replaced by stand-ins whose waveforms give known answers. For the switch voltage these are the worst switch in both orders (M2 first, M6 last). For cell_lo and cell_data they are crossings at 1.35 V as lopi rises and 0.45 V as it falls with node A at 0.9 V, data crossings at 1.35 V and 0.9 V, a 0.495 ns settling and a 0.285 V dip. For unit_mm they are 40 resistors whose currents have a 1.000 % spread.
 
 The headroom and edge stand-in holds X at 0.8 V and CS at 0.35 V and keeps a real source cascode on its own gate voltage. X drops to 0.53 V when LOP is late, to 0.665 V when LON is late and to 0.6 V at a data edge, and the expected Vdsat come from a separate deck with the two devices at the same bias. These tests fail when the need doubles, when a margin changes sign, when LOP and LON change places in the skew or lopi and loni in the crossing, when the skew doubles, or when CS is added instead of subtracted, each tried on the exported decks. A further test runs cell_edges at tt on the real cell and checks that each printed cascode margin is X less CS less the cascode's Vdsat at the worst moment, as worked by hand above. Another test checks that the power parts add up to the VDDA total.
+
+## Latch timing
+
+The latch is transparent while CLK is high and holds while CLK is low. The digital front end launches each code on the falling edge of CLK, so the code reaches DP and DN at the next rising edge and stays there through the low half that follows. Data must therefore be stable from a setup time before the rising edge of CLK until a hold time after the falling edge. A negative hold time means that the data may already change before the falling edge.
+
+Bench cell_timing places the cells of 1, 2, 4, 8 and 16 units side by side on one bias branch, each with its own unit sources, 50 ohm loads and data source, so that DP and DN drive the real data switches. LOP is held high and LON low. CLK runs at 196 MHz with 50 % duty, and CLK and data have 100 ps edges as in the block benches. Times are taken between 50 % points. For every cell, and for a rising and a falling data bit, the control block finds each limit by bisection over a 512 ps range to 1 ps and prints the worse of the two bits.
+
+| Figure | Data edge | The cell passes when |
+|---|---|---|
+| hold_ps_uN | t_h after CLK falls | DP and DN stay within 10 % of VDD (0.18 V) of the old code until CLK starts to rise, and DP carries the new bit 0.6 ns after that rising edge |
+| setup_ps_uN | t_s before CLK rises | DP and DN cross within 2 ps of their crossing with data a half period (2.551 ns) earlier |
+| code_ok_uN | new bit from exactly setup before a rising edge until exactly hold after the next falling edge | for both bits, DP and DN cross within 2 ps of that reference, keep the new code within 0.18 V from 1 ns after the rising edge until the next one, and return to the old code after it |
+| clk_out_ps_uN | data a half period early | time from the rising edge to the DP and DN crossing, the later of the two bits |
+
+Hold is the smallest t_h that passes and setup the smallest t_s that passes. A corner takes 40 transients and about 2.5 minutes.
+
+Setup and hold in ps, as setup / hold, from bench cell_timing at each corner (`scripts/run_bench.sh build/xschem/cell_timing.spice CORNER build/study/cell_timing/CORNER`, as `make study` runs it):
+
+| Corner | 1 unit | 2 units | 4 units | 8 units | 16 units |
+|---|---|---|---|---|---|
+| tt | 51 / -36 | 51 / -36 | 51 / -39 | 50 / -48 | 49 / -67 |
+| ss_cold | 57 / -41 | 56 / -41 | 59 / -45 | 63 / -54 | 67 / -74 |
+| ss_hot | 74 / -39 | 74 / -40 | 73 / -43 | 72 / -54 | 71 / -67 |
+| ff_cold | 42 / -35 | 42 / -35 | 43 / -39 | 45 / -48 | 47 / -66 |
+| ff_hot | 47 / -25 | 47 / -30 | 46 / -13 | 46 / -26 | 47 / -41 |
+
+The worst setup time is 74 ps (ss_hot, 1 and 2 units) and the worst hold time is -13 ps (ff_hot, 4 units). Hold is negative in every cell at every corner, so the latch needs no change. With both data edges at its own limits, every cell took the right code at every corner, ss_hot and ff_hot included (code_ok_uN = 1). DP and DN cross 130 ps (ff_cold, 1 unit) to 278 ps (ss_hot, 16 units) after CLK rises.
+
+For the front end this means that data launched on the falling edge meets hold with any launch delay, and that it must reach the cell pins within 2.551 - 0.074 = 2.477 ns of that edge.
+
+At ff_hot a falling data bit leaves a slowly decaying glitch on DP and DN, and the 0.18 V limit cuts that tail at a point that differs from cell to cell. This is why the 4 unit cell lands at -13 ps while its neighbours are near -30 ps. A sweep of t_h from -72 to +12 ps at ff_hot, run by hand on the same deck, showed the glitch shrinking steadily with t_h in every cell, so the bisection found the only crossing of the limit. The transients step at 5 ps. The same deck with 2.5 ps steps at ss_hot and ff_hot, also run by hand, moved no limit by more than 1 ps and no crossing by more than 0.05 ps.
+
+The README's port table states setup 100 ps and hold 0 ps for CLK, which covers these with margin.
+
+tests/test_timing.py checks the search on stand-in latches built from ideal delay lines, 120.5 ps on the data, 30 ps on the rising and 70 ps on the falling CLK edge. Their output blends from the held bit to the delayed data in proportion to the delayed clock, so the limits follow by hand (setup 134.65 ps, hold -13.75 ps, crossing 30 ps after CLK rises). With the two clock delays swapped they become 94.65 ps, -53.75 ps and 70 ps. The tests also move the data of the last run 3 ps past either limit, which must give code_ok 0, and they run a latch that never closes and a deck without one of its data sources, both of which must fail. Tried by hand on the bench, a glitch limit of 0.36 V, a crossing limit of 4 ps and 50 ps data edges each moved the figures of the first test outside its tolerance, and an inverted clock stopped the run.

@@ -48,7 +48,7 @@ A run of the bench must be short, because the sign-off runs it 205 times for the
 
 - The block is simulated from a flat netlist. ngspice spent 30 s expanding the parameterised hierarchy that xschem writes, and 5 s on the same circuit flattened. scripts/export_schematics.sh netlists xschem/mixdac.sch after the testbenches, and scripts/flatten_netlist.py flattens it, evaluating every parameter. Inner nets and devices keep their hierarchical names (xt7.dp), so probes read the same. A test simulates one cell both ways and gets the same operating point.
 - The kit is read with hs behaviour, which makes a `dc` sweep start every point from scratch, at about 230 Newton iterations each. The control block reads a throwaway circuit under plain behaviour and returns to the bench (`set ngbehavior=a`, `circbyline`, `setcirc 2`), after which each point continues from the last one.
-- The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). Bypass saves another fifth, but at ff_cold it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples), so it is off.
+- The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). The control block turns on bypass (`option bypass=1`) for the sweep and off again before the last plain operating point, which saves about a third of a tt run. The carried sweep at ff_cold runs without it, because there it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples).
 - Nodesets on IREF, VBC, VC, OUTP and OUTN let the first point converge without gmin stepping.
 
 One corner needs more. At ff and -40 C the kit's nfet_01v8 at L = 0.15 um and W of 1 um or more does not converge from one point to the next when its gate swings through the full supply (a lone inverter shows it), so every point of the walk falls back to gmin stepping, about 500 Newton iterations each, and a run took 2 minutes. Finer input steps and a larger gmin did not help. There the bench reaches each state at 27 C and carries it down to the corner's temperature in eight steps of a second sweep variable (`dc temp 27 $temp ... vsel 0 20 1`), which converges. The bench tells the corners apart by a process monitor, an nfet_01v8 of 10/0.15 um on 100 uA, which sits at 0.78 V at ff_cold, 0.87 V at ss_cold and 0.82 V at tt and -40 C. Below 0.8 V at a negative temperature the carried sweep is used, and the figure cold_sweep says which one ran. Both sweeps give the same figures on the stand-in block of the bench's tests.
@@ -57,7 +57,7 @@ Only the outputs and a few probes are saved, because the control loop slows down
 
 ## Results
 
-All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from `signoff run signoff/gazlay.toml --only spec` (signoff 1.6c, 2026-12-20), which ran the dc bench on build/xschem/mixdac.spice at the five corners of the specification, nominal and with 40 mismatch samples each.
+All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from `signoff run signoff/gazlay.toml --only spec` (signoff 1.6c, 2026-12-20, before bypass was added to the sweep), which ran the dc bench on build/xschem/mixdac.spice at the five corners of the specification, nominal and with 40 mismatch samples each.
 
 | Corner | Full scale (mA) | INL, nominal (LSB) | DNL, nominal (LSB) | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Samples with INL of 0.5 LSB or less | Worst carry error (LSB) | Worst op check (LSB) |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,73 @@ All dc rows are met on the schematic at every corner and in every mismatch sampl
 
 Full scale stays within 3.947 to 3.999 mA over all samples, against 3.6 to 4.4 mA. The worst INL of any sample is 0.184 LSB, so inl_yield is 1 at every corner against 0.9, and DNL stays under the 0.25 LSB stretch limit. The carry error is largest at ss_cold (0.018 LSB against 0.1). Code 128 puts 11.7 mV less on OUTP than state 12 of the walk, and we take the error to be the cells' finite output resistance, though that was not simulated apart. The plain operating points agree with the sweep within 0.005 LSB.
 
+The whole run of 2026-12-20 with bypass in the sweep (Run times, below) gave the same worst INL (0.184 LSB, ss_cold sample 30), the same full-scale range and a carry error of at most 0.017 LSB.
+
 The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV of ground at code 0 (the most at ff_hot, from leakage) and within 1 mV of 1.8 V at code 255, and DN the other way, at every corner.
+
+## The tran testbench
+
+benches/tran.sch drives the block from plain sources and loads each output with 50 ohm to VDDA. The sources carry placeholder waveforms in the schematic, and the control block writes every waveform with `alter` from a few timing values and the code table, so the power-up sequence, the clocks and the data all follow from one place.
+
+| Time | Event |
+|---|---|
+| 0 to 10 ns | VDDA ramps up, everything else is at 0 |
+| 20 to 70 ns | IREF ramps to 125 uA, and VBS charges the source gates and the bias decoupling with nothing switching |
+| 1.00 to 1.05 us | VDD ramps up, with LOP and CLK high, LON low and the data at the first code |
+| 1.05 to 1.48 us | everything static while VBS relaxes after the units leave triode |
+| from 1.48 us (sample 290) | LO at 392 MHz and CLK at 196 MHz start, two settling samples, then the 32-sample record |
+
+Sample n starts at (290 + n) Ts, with Ts = 1/196 MHz. CLK rises Ts/16 after the start of each sample, and the data for a sample is launched 150 ps after the falling CLK edge before it, with 100 ps edges, as a front end clocked on the falling edge would do. The LO edges fall on multiples of Ts/4, LOP rising at each sample start, so the data switches change in the middle of an LO half period. The two settling samples repeat the last two codes of the record, so the record is periodic.
+
+The code table is a full-scale sine at bin 2 of the 32-sample record (12.25 MHz, the coherent bin nearest 15 MHz), c[n] = floor(127.5 + 127.5 sin(2 pi 2 n / 32) + 0.5), which gives 128 176 218 245 255 245 218 176 128 79 37 10 0 10 37 79 twice. The control block echoes it to codes.txt, linearizes the differential output v(OUTN) - v(OUTP) on a grid of Ts/128 and writes the record to record.txt. cace/scripts/spectrum.py reads both files after the run (the bench's `post` in signoff/gazlay.toml) and prints the spectral figures.
+
+| Figure | Meaning |
+|---|---|
+| sfdr_dbc | upper sideband against the largest other bin within LO plus and minus Fs/2, the LO bin and both tone sidebands left out |
+| sfdr_ideal_dbc | the same on the ideal record of the code table, the 8-bit floor of this record |
+| lo_feedthrough_dbc | the LO bin against the upper sideband |
+| vds_max_v | largest absolute drain-source voltage on M2 to M7 of all nineteen cells over the whole run, power-up included |
+| power_mw | mean power from VDDA and VDD over the record, loads and IREF included |
+| vbs_ripple_mv | peak-to-peak VBS over the record |
+| drift_ua | total output current over the first four samples of the record minus the last four |
+
+The spectrum script works on one coherent record with a rectangular window. The LO is bin 64 of the 32-sample record and the upper sideband bin 66. For the ideal record it holds 2c - 255 over each sample and multiplies it by a plus and minus one LO on the same grid. Its tests (tests/test_spectrum.py) feed it synthetic records with spurs at known levels. For the table above the ideal SFDR is 52.99 dB by hand (the plain 32-point DFT gives 52.18 dB, and the hold's sinc and the square LO's odd harmonics bring it to 52.99 dB), and the script gives 52.99 dB on the bench's grid of 64 points per LO period. The plan's 52.8 dB belongs to the same formula evaluated in floating point, where sin(2 pi) comes out just below zero and sample 16 rounds to 127. The bench and its tests add 1e-9 before the floor, so sample 16 is 128, as the exact formula gives.
+
+benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 10 and 11 (63.75 codes each, phase 0), and its `post` runs the spectrum script with `--twotone`, which prints im3_dbc, the larger of the products at bins 9 and 12 against the smaller tone.
+
+## Transient results
+
+These come from `signoff sim signoff/gazlay.toml tran --schematic --corner tt --samples 0` and the same for twotone, on 2026-12-20 with the bias decoupling in place and a 200 ps largest step. The machine was shared with other runs.
+
+| Figure | tran, tt | twotone, tt | Limit |
+|---|---|---|---|
+| sfdr_dbc | 54.91 dB | | 45 dB or more |
+| sfdr_ideal_dbc | 52.99 dB | | |
+| lo_feedthrough_dbc | -50.01 dBc | | -40 dBc or less |
+| im3_dbc | | -60.99 dBc | -55 dBc or less (stretch) |
+| im3_ideal_dbc | | -68.53 dBc | |
+| vds_max_v | 1.588 V | 1.588 V | 1.98 V or less |
+| power_mw | 18.06 mW | 18.06 mW | 25 mW or less |
+| vbs_ripple_mv | 0.69 mV | 0.74 mV | |
+| drift_ua | 3.1 uA | 3.8 uA | |
+
+The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. VBS moves by 1.7 mV between the VDD ramp and the record, and the total output current drifts by 3.1 uA (0.07 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the same bench at a 40 ps step. The other corners run in CI, and their figures are in the sign-off's spec table.
+
+Power is 18.06 mW, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads.
+
+At no time of the power-up sequence does a 1.8 V switch see more than 1.588 V. With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the same bench at tt gives 2.50 V, run through `signoff sim` on a patched copy of the project, so switch_vds catches the fault. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
+
+### Step study
+
+The transient's largest step sets both its accuracy and its cost, because the power-up takes 1.48 us of the 1.65 us run. `scripts/tran_steps.sh` runs a variant of the bench that starts from the operating point with the supplies and IREF already up and the inputs at their held levels, and starts the clocks after 20 samples, so that small steps stay affordable. The full bench was also run at three steps.
+
+| Largest step | Study variant: SFDR, LO feedthrough | Full bench: SFDR, LO feedthrough | Full bench run time, shared machine |
+|---|---|---|---|
+| 40 ps | 54.80 dB, -51.20 dBc | 54.93 dB, -50.68 dBc | 1204 s |
+| 200 ps | 54.96 dB, -50.40 dBc | 54.91 dB, -50.01 dBc | 426 s (490 s through signoff) |
+| 1 ns | | 54.80 dB, -50.50 dBc (before the decoupling) | 246 s |
+
+The 200 ps step keeps SFDR within 0.2 dB of the 40 ps runs, but reads LO feedthrough 0.7 to 0.8 dB higher, so it misses the plan's 0.3 dB on that figure, on the pessimistic side. A 5 ps run of the study variant was started as the reference. No full-length run at 2 ps was made, because at 40 ps the power-up alone already takes most of 20 minutes. The benches run at 200 ps, and signoff/pending lists the miss under review:tran_step.
 
 ## Run times
 
@@ -82,9 +148,11 @@ The targets come from the plan's run-time budget. The dc times below are single 
 | dc, ff_hot | 13.5 s | | 4 s |
 | dc, ss_cold | 18.9 s | | 4 s |
 | dc, ff_cold (carried sweep) | 73.9 s | | 4 s |
-| `signoff run signoff/gazlay.toml`, whole, 8 cores | 50 min 45 s (spec 1257 s, faults 1787 s) | | 40 min for sign-off |
+| tran, tt, 200 ps step | 490 s | | 90 s |
+| twotone, tt, 200 ps step | 1064 s | | 360 s |
+| `signoff run signoff/gazlay.toml`, whole, 8 cores, before the tran benches | 50 min 45 s (spec 1257 s, faults 1787 s) | | 40 min for sign-off |
 
-The whole run was taken with the same sharing. Its fault check holds the wider-MSB fault, which reruns the 205 dc runs of inl_yield on half the machine's cores.
+The whole run was taken with the same sharing. Its fault check holds the wider-MSB fault, which reruns the 205 dc runs of inl_yield on half the machine's cores. signoff splits the cores evenly between the faults, so a third fault, the cascode-gate fault with its five tran runs, would leave the wider-MSB fault two of eight cores, about 37 minutes at the times above, and CI would not end within the hour. The cascode-gate fault is therefore not yet a [[fault]] of the sign-off (Transient results shows it caught in a run by hand).
 
 ### Where a dc run spends its time
 

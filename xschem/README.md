@@ -1,6 +1,6 @@
 # Cell schematics
 
-The mixing DAC cell and its bias branch are drawn here in xschem with the sky130 kit symbols. One schematic and one symbol are kept per subcircuit, and the nine testbenches of the cell study are in `../benches`. doc/cell_study.md explains the design and its results.
+The mixing DAC cell and its bias branch are drawn here in xschem with the sky130 kit symbols. One schematic and one symbol are kept per subcircuit, and the testbenches of the cell study and of the block are in `../benches`. doc/cell_study.md explains the design and its results.
 
 The cell steers one binary-weighted current. Its unit sources sit in the shared common-centroid source array, so the cell starts at the source cascode MSC, whose source is the port CS. The data switches M2 and M3, driven by the latch outputs dp and dn, then pass the current to the LO quad M4 to M7, which crosses it onto sp and sn. The output cascodes M8 and M9 carry it to OUTP and OUTN. Four single units (MBA, MBB, MBP, MBN) hold a small current on a, b, sp and sn. The bias branch makes the cascode gate voltages VBC and VC. Its reference cascode MRC passes IREF to the port NR, where the eight reference units of the source array sink it and set VBS.
 
@@ -14,12 +14,14 @@ The data drivers and the LO buffers are cross-coupled NAND pairs. Each output fa
 | `nand` | A B Y VDD VSS | wp (1), wn (1) | XPA pfet_01v8 of width wp, XPB of 0.42 um, XNB and XNA nfet_01v8 in series, L=0.15 |
 | `latch` | D CLK DP DN VDD VSS | wdp (2), wdn (1) | clock and data inverters Xck and Xdb, transmission gates XNt1, XPt1, XNt2, XPt2, weak pair XPk1, XNk1, XPk2, XNk2, output NANDs Xdp and Xdn, cross-coupled |
 | `cell` | OUTP OUTN D CLK LOP LON CS VBS VBC VC VDD VSS | units (16), wsw (16), wlo (16), wcas (20) | current cell, see below |
-| `bias` | IREF NR VBC VC VDDA VSS | none | XMRC, XMN1, XMP0, XMP1, XMQ, XMP2, XMV1, XMV2 |
+| `bias` | IREF NR VBC VC VDDA VSS | none | XMRC, XMN1, XMP0, XMP1, XMQ, XMP2, XMV1, XMV2, and the decoupling capacitors XMCS (on IREF, which is VBS), XMCB (VBC) and XMCC (VC), nfet_g5v0d10v5 gates of W=20 L=4 with mult 40, 20 and 20 |
 | `unit` | D G S | none | two nfet_g5v0d10v5 fingers XFA and XFB, W=8 L=4, in parallel, for `unit_mm` |
 | `src_dac` | G DA to DO, DR, DW to DZ, VSS | none | the source array, one nfet_g5v0d10v5 (W=8 L=4) per unit finger, written by scripts/block_schematics.tcl |
 | `mixdac` | OUTP OUTN B[3:0] T[14:0] CLK LOP LON IREF VDDA VDD VSS | none | the block: bias branch, nineteen cells and the array, written by scripts/block_schematics.tcl |
 | `walk` | B[3:0] T[14:0] SEL VDD VSS | none | testbench only: drives the data inputs of the dc testbench from one selector |
 | `step` | OUT SEL VDD VSS | on (0.5), off (19.5) | testbench only: OUT is high while on < SEL < off, through four ideal switches |
+
+The tran and twotone testbenches (benches/tran.sch, benches/twotone.sch) drive the block from plain sources whose waveforms the control block writes with `alter`, so they need no testbench-only subcircuit.
 
 In the cell the NAND's output rises through A, so the pull-up on B is minimum width. It only holds the output while both inputs are high.
 
@@ -107,5 +109,5 @@ The circuit was sized with a hand-written SPICE netlist before it was drawn. Whe
 | `walk.sch`, `step.sch` | the dc testbench's data drivers, never part of the block |
 | `*.sym` | symbols, pins in SPICE order |
 | `xschemrc` | kit setup and the project symbol path |
-| `../benches/*.sch` | the nine testbenches of the cell study and the block's dc testbench |
+| `../benches/*.sch` | the ten testbenches of the cell study and the block's dc, tran and twotone testbenches |
 | `../scripts/export_schematics.sh` | the export |
