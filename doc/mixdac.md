@@ -135,7 +135,7 @@ The transient's largest step sets both its accuracy and its cost, because the po
 | 200 ps | 54.96 dB, -50.40 dBc | 54.91 dB, -50.01 dBc | 426 s (490 s through signoff) |
 | 1 ns | | 54.80 dB, -50.50 dBc (before the decoupling) | 246 s |
 
-The 200 ps step keeps SFDR within 0.2 dB of the 40 ps runs, but reads LO feedthrough 0.7 to 0.8 dB higher, so it misses the plan's 0.3 dB on that figure, on the pessimistic side. A 5 ps run of the study variant was started as the reference. No full-length run at 2 ps was made, because at 40 ps the power-up alone already takes most of 20 minutes. The benches run at 200 ps, and signoff/pending lists the miss under review:tran_step.
+The 200 ps step keeps SFDR within 0.2 dB of the 40 ps runs, but reads LO feedthrough 0.7 to 0.8 dB higher, so it misses the plan's 0.3 dB on that figure, on the pessimistic side. A 5 ps run of the study variant was started as the reference, but it was stopped unfinished after 43 minutes to leave the cores to a CI run, so there is no fine-step reference yet. No full-length run at 2 ps was made, because at 40 ps the full bench already takes 20 minutes. The benches run at 200 ps, and signoff/pending lists the miss under review:tran_step.
 
 ## Run times
 
