@@ -121,7 +121,7 @@ These come from `signoff sim signoff/gazlay.toml tran --schematic --corner tt --
 
 The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. VBS moves by 1.7 mV between the VDD ramp and the record, and the total output current drifts by 3.1 uA (0.07 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the same bench at a 40 ps step. The other corners run in CI, and their figures are in the sign-off's spec table.
 
-Power is 18.06 mW, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads.
+Power is 18.06 mW, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record draws 4.794 mA from VDDA (15.82 mW), within 0.3 % of it, since the current from VDDA does not depend on the code or the LO, and 1.244 mA from VDD (2.24 mW), which is the switching power of the latches, drivers and LO buffers.
 
 At no time of the power-up sequence does a 1.8 V switch see more than 1.588 V. With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the same bench at tt gives 2.50 V, run through `signoff sim` on a patched copy of the project, so switch_vds catches the fault. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
 
