@@ -119,7 +119,7 @@ The setup and hold times carry margin over the worst values of bench cell_timing
 
 ## The transient testbenches
 
-benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each run. `scripts/tran_steps.sh` runs the step study of the tran bench. doc/mixdac.md describes the benches and their results.
+benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples, run by hand for now. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each tran run. `scripts/tran_steps.sh` runs the step study of the tran bench. doc/mixdac.md describes the benches and their results.
 
 ## Repository
 

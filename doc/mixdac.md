@@ -101,7 +101,7 @@ The code table is a full-scale sine at bin 2 of the 32-sample record (12.25 MHz,
 
 The spectrum script works on one coherent record with a rectangular window. The LO is bin 64 of the 32-sample record and the upper sideband bin 66. For the ideal record it holds 2c - 255 over each sample and multiplies it by a plus and minus one LO on the same grid. Its tests (tests/test_spectrum.py) feed it synthetic records with spurs at known levels. For the table above the ideal SFDR is 52.99 dB by hand (the plain 32-point DFT gives 52.18 dB, and the hold's sinc and the square LO's odd harmonics bring it to 52.99 dB), and the script gives 52.99 dB on the bench's grid of 64 points per LO period. The plan's 52.8 dB belongs to the same formula evaluated in floating point, where sin(2 pi) comes out just below zero and sample 16 rounds to 127. The bench and its tests add 1e-9 before the floor, so sample 16 is 128, as the exact formula gives.
 
-benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 10 and 11 (63.75 codes each, phase 0), and its `post` runs the spectrum script with `--twotone`, which prints im3_dbc, the larger of the products at bins 9 and 12 against the smaller tone.
+benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 10 and 11 (63.75 codes each, phase 0). The spectrum script run with `--twotone` prints im3_dbc, the larger of the products at bins 9 and 12 against the smaller tone. The twotone bench is not yet a [[bench]] of signoff/gazlay.toml. In a CI run signoff started it last, after every dc and tran run, and alone it would have carried CI past the hour, so the im3 figure below comes from `signoff sim` with a temporary bench entry, and signoff/pending lists the row.
 
 ## Transient results
 
