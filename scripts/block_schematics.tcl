@@ -1,7 +1,8 @@
 # Write the source array and the mixing DAC block as xschem schematics and symbols:
 #   tclsh scripts/block_schematics.tcl [FOLDER]    (default xschem/)
-# The array follows gazlay::daccounts, one instance per unit finger, so that
-# every finger draws its own mismatch as it will in the extracted layout.
+# The array follows gazlay::daccounts, one instance per source with its unit
+# fingers as mult; the kit scales mismatch by mult, so each source draws the
+# spread of its fingers in parallel, as in the extracted layout.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root gazlay]
@@ -51,7 +52,7 @@ proc write {path text} {
 # Source array: one vector instance per source, its drain on D<letter>
 proc array_schematic {counts fingers} {
     set text [header][generated src_dac]
-    append text "T {Common-centroid source array, every unit finger its own instance (W=8 L=4)} -400 -660 0 0 0.4 0.4 {}\n"
+    append text "T {Common-centroid source array: one instance per source, its unit fingers (W=8 L=4) as mult} -400 -660 0 0 0.4 0.4 {}\n"
     set index 0
     append text [pin iopin -400 -600 [incr index] G]
     dict for {letter units} $counts {
@@ -59,14 +60,17 @@ proc array_schematic {counts fingers} {
     }
     append text [pin iopin -400 [expr {-600 + 20 * $index}] [incr index] VSS]
 
-    # the dummies draw no current, so one instance of them all does
+    # One instance per source, its fingers as mult. The kit scales each
+    # instance's mismatch by 1/sqrt(l*w*mult), so the source draws the spread
+    # of that many fingers in parallel, and the block reads some 500 fewer
+    # devices. The dummies draw no current and are one instance too.
     set x 0
     set dummies [expr {18 * 19 - [tcl::mathop::+ {*}[dict values $counts]]}]
     foreach {letter units} [concat $counts [list DUMMY $dummies]] {
         set count [expr {$units * $fingers}]
         set drain [expr {$letter eq "DUMMY" ? "VSS" : "D$letter"}]
-        set name [expr {$letter eq "DUMMY" ? "MDUMMY" : "M$letter\[[expr {$count - 1}]:0\]"}]
-        set mult [expr {$letter eq "DUMMY" ? $count : 1}]
+        set name M$letter
+        set mult $count
         append text [wire [expr {$x - 40}] 0 [expr {$x - 20}] 0 G]
         append text [wire [expr {$x + 20}] -30 [expr {$x + 20}] -60 $drain]
         append text [wire [expr {$x + 20}] 30 [expr {$x + 20}] 60 VSS]

@@ -164,7 +164,7 @@ def test_wider_msb_fault_fails_inl(tmp_path):
                             capture_output=True, text=True, timeout=300)
     assert export.returncode == 0, export.stderr
     block = (tmp_path / "out" / "mixdac.spice").read_text()
-    assert "xsrc.XMH[0] " in block and "W=9.6" in block
+    assert re.search(r"^xsrc\.XMH .*W=9\.6 .*mult=32 ", block, re.M)
 
     text = DECK.read_text()
     start = re.search(r"^\.subckt mixdac .*$", text, re.M)

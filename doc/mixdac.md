@@ -14,7 +14,7 @@ The block schematic, xschem/mixdac.sch, holds the nineteen current cells, the bi
 
 ## The split between cells and array
 
-The unit sources do not sit in the cells. They sit in one common-centroid array, src_dac, as they will in the layout, and each cell's source cascode takes its current from the array on the cell port CS. The reference units of the bias branch are in the array too (source R), and the bias branch takes them on its port NR. The array schematic, xschem/src_dac.sch, has the same ports and devices as the src_dac layout netlist that gazlay writes (G, DA to DO, DR, DW to DZ, VSS), with every unit finger as an instance of its own (W 8 um, L 4 um), so that every finger draws its own mismatch. Only the 158 dummy fingers, which carry no current, are one instance.
+The unit sources do not sit in the cells. They sit in one common-centroid array, src_dac, as they will in the layout, and each cell's source cascode takes its current from the array on the cell port CS. The reference units of the bias branch are in the array too (source R), and the bias branch takes them on its port NR. The array schematic, xschem/src_dac.sch, has the same ports and devices as the src_dac layout netlist that gazlay writes (G, DA to DO, DR, DW to DZ, VSS), with each source as one instance whose unit fingers (W 8 um, L 4 um) are its mult, and the 158 dummy fingers, which carry no current, as one more. The kit scales each instance's mismatch by 1/sqrt(l w mult), so a source of 32 fingers draws the spread of 32 fingers in parallel. A scratch deck at tt with mismatch, 40 sources of 32 fingers drawn both ways at 1.0 V gate and 0.4 V drain, gave a spread of 0.199 % for the single instances with mult and 0.211 % for the groups of 32 separate instances, the same within the 11 % that 40 draws allow. Writing the array this way takes the block from 1317 to 811 device instances, and every run of it about 40 % faster (Run times).
 
 | Cell | Data input | Array source | Units |
 |---|---|---|---|
