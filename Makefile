@@ -11,7 +11,7 @@ LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke
+.PHONY: all cases unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
 
 all: cases schematics
 
@@ -34,7 +34,7 @@ tcltest:
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
 pytest: cases schematics
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n auto tests
 
 # row_pfet_bare is drawn with -ring none on purpose, and the ring check's own
 # tests show that it refuses it
@@ -104,3 +104,9 @@ study: $(STUDY)
 
 # one operating point in CI, so that the exported netlists are simulated on every run
 study-smoke: $(BUILD)/study/cell_op/tt/figures.txt
+
+# 256-sample records of the tran bench at tt, one tone at bin 20 and two at
+# bins 20 and 22; outside CI, about half an hour on two cores
+records256: schematics
+	scripts/records256.sh $(BUILD)/records256 > $(BUILD)/records256.md
+	mv $(BUILD)/records256.md doc/records256.md

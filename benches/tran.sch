@@ -336,31 +336,31 @@ sig_type=std_logic
 lab=vdd}
 C {gnd.sym} 380 90 0 0 {name=l67
 lab=0}
+C {code_shown.sym} 1400 -800 0 0 {name=START
+only_toplevel=true
+value=".nodeset v(iref)=1.07 v(xdut.vbc)=1.44 v(xdut.vc)=2.64 v(outp)=3.3 v(outn)=3.2"}
 C {code_shown.sym} 1400 -700 0 0 {name=CONTROL
 only_toplevel=true
 value=".control
 set cells = ( xb0 xb1 xb2 xb3 xt0 xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8 xt9 xt10 xt11 xt12 xt13 xt14 )
 set inputs = ( vb0 vb1 vb2 vb3 vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 )
 
-* timing: sample n starts at (k0 + n) ts, CLK rises ts/16 later
+* timing: sample n of the record starts at (k0 + n) ts, CLK rises ts/16 later
 let ts = 1 / 196e6
-let k0 = 290
 let nsettle = 2
 let nrecord = 32
 let nsamples = nsettle + nrecord
-let tstop = (k0 + nsamples) * ts
 let tvdda = 10n
 let tiref = 20n
 let tvdd = 1u
 let tramp = 50n
+let thold = 430n
 let tclk = 100p
 let tlo = 50p
 let tdata = 100p
 let tq = 150p
 let grid = ts / 128
 let vlev = @vlevel[dc]
-* 1 starts the inputs at their held levels, for a run whose supplies are DC
-let settled = 0
 let vsupply = @vdda[dc]
 
 * code table: bin 2 of 32, phase 0, 127.5 codes
@@ -380,126 +380,183 @@ while n < nsamples
   let n = n + 1
 end
 
-* supplies and reference, VDDA first
-let wave = 0 * vector(4)
-let wave[2] = tvdda
-let wave[3] = vsupply
-alter @vdda[pwl] = wave
-let wave = 0 * vector(6)
-let wave[2] = tvdd
-let wave[4] = tvdd + tramp
-let wave[5] = vlev
-alter @vdd[pwl] = wave
-let wave[2] = tiref
-let wave[4] = tiref + tramp
-let wave[5] = 125u
-alter @iref[pwl] = wave
-
-* data, launched tq after each falling CLK edge
-let input = 0
-foreach source $inputs
-  let wave = 0 * vector(6 + 4 * (nsamples - 1))
-  let wave[2] = tvdd
-  let wave[4] = tvdd + tramp
-  let n = 0
-  while n < nsamples
-    let code = sequence[n]
-    if input < 4
-      let bit = floor(code / 2^input) - 2 * floor(code / 2^(input + 1))
-    else
-      let bit = floor(code / 16) gt input - 4
-    end
-    if n = 0
-      let wave[5] = vlev * bit
-      let wave[1] = settled * wave[5]
-      let wave[3] = wave[1]
-    else
-      let launch = (k0 + n + 1/16 - 1/2) * ts + tq
-      let wave[2 + 4 * n] = launch
-      let wave[3 + 4 * n] = wave[1 + 4 * n]
-      let wave[4 + 4 * n] = launch + tdata
-      let wave[5 + 4 * n] = vlev * bit
-    end
-    let n = n + 1
-  end
-  alter @\{$source\}[pwl] = wave
-  let input = input + 1
-end
-
-* CLK high through the hold, then toggling
-let wave = 0 * vector(6 + 8 * (nsamples - 1))
-let wave[1] = settled * vlev
-let wave[2] = tvdd
-let wave[3] = settled * vlev
-let wave[4] = tvdd + tramp
-let wave[5] = vlev
-let n = 1
-while n < nsamples
-  let rise = (k0 + n + 1/16) * ts
-  let fall = rise - ts / 2
-  let wave[8 * n - 2] = fall - tclk / 2
-  let wave[8 * n - 1] = vlev
-  let wave[8 * n] = fall + tclk / 2
-  let wave[8 * n + 1] = 0
-  let wave[8 * n + 2] = rise - tclk / 2
-  let wave[8 * n + 3] = 0
-  let wave[8 * n + 4] = rise + tclk / 2
-  let wave[8 * n + 5] = vlev
-  let n = n + 1
-end
-alter @vclk[pwl] = wave
-
-* LO at 2 Fs: LOP high through the hold, edges every ts/4 from k0 ts
-let nedges = 4 * nsamples - 1
-let lop = 0 * vector(6 + 4 * nedges)
-let lon = 0 * vector(6 + 4 * nedges)
-let lop[1] = settled * vlev
-let lop[2] = tvdd
-let lop[3] = settled * vlev
-let lop[4] = tvdd + tramp
-let lop[5] = vlev
-let lon[2] = tvdd
-let lon[4] = tvdd + tramp
-let m = 1
-while m <= nedges
-  let edge = (k0 + m / 4) * ts
-  let high = vlev * (m - 2 * floor(m / 2) eq 0)
-  let lop[4 * m + 2] = edge - tlo / 2
-  let lop[4 * m + 3] = lop[4 * m + 1]
-  let lop[4 * m + 4] = edge + tlo / 2
-  let lop[4 * m + 5] = high
-  let lon[4 * m + 2] = edge - tlo / 2
-  let lon[4 * m + 3] = lon[4 * m + 1]
-  let lon[4 * m + 4] = edge + tlo / 2
-  let lon[4 * m + 5] = vlev - high
-  let m = m + 1
-end
-alter @vlop[pwl] = lop
-alter @vlon[pwl] = lon
-
 * the 1.8 V switch nodes of every cell, supplies and bias
 save v(outp) v(outn) v(iref) v(xdut.vbc) v(xdut.vc) i(vdda) i(vdd) v(vdd)
 foreach cell $cells
   save v(xdut.\{$cell\}.x) v(xdut.\{$cell\}.a) v(xdut.\{$cell\}.b) v(xdut.\{$cell\}.sp) v(xdut.\{$cell\}.sn)
 end
-
 option method=gear reltol=2e-3
-let tmax = 200p
-tran $&grid $&tstop 0 $&tmax uic
 
-* largest drain-source voltage of M2 to M7 over the whole run
-let vds_max_v = 0
-foreach cell $cells
-  let x = v(xdut.\{$cell\}.x)
-  let a = v(xdut.\{$cell\}.a)
-  let b = v(xdut.\{$cell\}.b)
-  let p = v(xdut.\{$cell\}.sp)
-  let q = v(xdut.\{$cell\}.sn)
-  let worst = max(max(max(vecmax(abs(a - x)), vecmax(abs(b - x))), max(vecmax(abs(p - a)), vecmax(abs(q - a)))), max(vecmax(abs(q - b)), vecmax(abs(p - b))))
-  if worst > vds_max_v
-    let vds_max_v = worst
+* The power-up runs first with a coarse step, to the end of the hold, when
+* nothing moves any more. The record then starts again from the operating
+* point at the held levels and runs with the fine step, which the power-up
+* could not afford. The join is printed as join_mv.
+let tpower = tvdd + tramp + thold
+let tmax_power = 1n
+let tmax = 40p
+let part = 0
+while part < 2
+  if part = 0
+    let settled = 0
+    let k0 = 1000
+    let ton = tvdd
+    let tup = tvdd + tramp
+  else
+    let settled = 1
+    let k0 = 1
+    let ton = 1p
+    let tup = 2p
   end
+  let tstop = (k0 + nsamples) * ts
+
+* supplies and reference, VDDA first
+  let wave = 0 * vector(4)
+  let wave[1] = settled * vsupply
+  let wave[2] = tvdda
+  let wave[3] = vsupply
+  alter @vdda[pwl] = wave
+  let wave = 0 * vector(6)
+  let wave[1] = settled * vlev
+  let wave[2] = ton
+  let wave[3] = settled * vlev
+  let wave[4] = tup
+  let wave[5] = vlev
+  alter @vdd[pwl] = wave
+  let wave[1] = settled * 125u
+  let wave[2] = tiref
+  let wave[3] = settled * 125u
+  let wave[4] = tiref + tramp
+  let wave[5] = 125u
+  alter @iref[pwl] = wave
+
+* data, launched tq after each falling CLK edge
+  let input = 0
+  foreach source $inputs
+    let wave = 0 * vector(6 + 4 * (nsamples - 1))
+    let wave[2] = ton
+    let wave[4] = tup
+    let n = 0
+    while n < nsamples
+      let code = sequence[n]
+      if input < 4
+        let bit = floor(code / 2^input) - 2 * floor(code / 2^(input + 1))
+      else
+        let bit = floor(code / 16) gt input - 4
+      end
+      if n = 0
+        let wave[5] = vlev * bit
+        let wave[1] = settled * wave[5]
+        let wave[3] = wave[1]
+      else
+        let launch = (k0 + n + 1/16 - 1/2) * ts + tq
+        let wave[2 + 4 * n] = launch
+        let wave[3 + 4 * n] = wave[1 + 4 * n]
+        let wave[4 + 4 * n] = launch + tdata
+        let wave[5 + 4 * n] = vlev * bit
+      end
+      let n = n + 1
+    end
+    alter @\{$source\}[pwl] = wave
+    let input = input + 1
+  end
+
+* CLK high through the hold, then toggling
+  let wave = 0 * vector(6 + 8 * (nsamples - 1))
+  let wave[1] = settled * vlev
+  let wave[2] = ton
+  let wave[3] = settled * vlev
+  let wave[4] = tup
+  let wave[5] = vlev
+  let n = 1
+  while n < nsamples
+    let rise = (k0 + n + 1/16) * ts
+    let fall = rise - ts / 2
+    let wave[8 * n - 2] = fall - tclk / 2
+    let wave[8 * n - 1] = vlev
+    let wave[8 * n] = fall + tclk / 2
+    let wave[8 * n + 1] = 0
+    let wave[8 * n + 2] = rise - tclk / 2
+    let wave[8 * n + 3] = 0
+    let wave[8 * n + 4] = rise + tclk / 2
+    let wave[8 * n + 5] = vlev
+    let n = n + 1
+  end
+  alter @vclk[pwl] = wave
+
+* LO at 2 Fs: LOP high through the hold, edges every ts/4 from k0 ts
+  let nedges = 4 * nsamples - 1
+  let lop = 0 * vector(6 + 4 * nedges)
+  let lon = 0 * vector(6 + 4 * nedges)
+  let lop[1] = settled * vlev
+  let lop[2] = ton
+  let lop[3] = settled * vlev
+  let lop[4] = tup
+  let lop[5] = vlev
+  let lon[2] = ton
+  let lon[4] = tup
+  let m = 1
+  while m <= nedges
+    let edge = (k0 + m / 4) * ts
+    let high = vlev * (m - 2 * floor(m / 2) eq 0)
+    let lop[4 * m + 2] = edge - tlo / 2
+    let lop[4 * m + 3] = lop[4 * m + 1]
+    let lop[4 * m + 4] = edge + tlo / 2
+    let lop[4 * m + 5] = high
+    let lon[4 * m + 2] = edge - tlo / 2
+    let lon[4 * m + 3] = lon[4 * m + 1]
+    let lon[4 * m + 4] = edge + tlo / 2
+    let lon[4 * m + 5] = vlev - high
+    let m = m + 1
+  end
+  alter @vlop[pwl] = lop
+  alter @vlon[pwl] = lon
+
+  if part = 0
+    tran 1n $&tpower 0 $&tmax_power uic
+  else
+    tran $&grid $&tstop 0 $&tmax
+  end
+
+* largest drain-source voltage of M2 to M7 in this part
+  let vds_part = 0
+  foreach cell $cells
+    let x = v(xdut.\{$cell\}.x)
+    let a = v(xdut.\{$cell\}.a)
+    let b = v(xdut.\{$cell\}.b)
+    let p = v(xdut.\{$cell\}.sp)
+    let q = v(xdut.\{$cell\}.sn)
+    let worst = max(max(max(vecmax(abs(a - x)), vecmax(abs(b - x))), max(vecmax(abs(p - a)), vecmax(abs(q - a)))), max(vecmax(abs(q - b)), vecmax(abs(p - b))))
+    if worst > vds_part
+      let vds_part = worst
+    end
+  end
+
+  if part = 0
+    let last = length(time) - 1
+    let held = 0 * vector(5)
+    let held[0] = v(iref)[last]
+    let held[1] = v(xdut.vbc)[last]
+    let held[2] = v(xdut.vc)[last]
+    let held[3] = v(outp)[last]
+    let held[4] = v(outn)[last]
+    set powerplot = $curplot
+    setplot const
+    let vds_power = \{$powerplot\}.vds_part
+    let held = \{$powerplot\}.held
+  end
+  let part = part + 1
 end
+
+* over the whole run, and the step between the two parts
+let vds_max_v = max(vds_power, vds_part)
+let start = 0 * vector(5)
+let start[0] = v(iref)[0]
+let start[1] = v(xdut.vbc)[0]
+let start[2] = v(xdut.vc)[0]
+let start[3] = v(outp)[0]
+let start[4] = v(outn)[0]
+let join_mv = 1000 * vecmax(abs(start - held))
+let vds_power_v = vds_power
 
 * supply power over the record
 let tstart = (k0 + nsettle) * ts
@@ -518,8 +575,7 @@ meas tran early avg common from=$&tstart to=$&tfirst
 meas tran late avg common from=$&tlast to=$&tstop
 let drift_ua = 1e6 * (early - late) / 50
 
-print vds_max_v power_mw vbs_ripple_mv drift_ua
-print v(iref)[length(time)-1] v(xdut.vbc)[length(time)-1] v(xdut.vc)[length(time)-1] v(outp)[length(time)-1] v(outn)[length(time)-1]
+print vds_max_v vds_power_v join_mv power_mw vbs_ripple_mv drift_ua
 
 * the differential output on a uniform grid over one record
 let first = floor(tstart / grid + 0.5)

@@ -1,7 +1,7 @@
 # Tables of the cell study from the run folders: tclsh scripts/study_report.tcl build/study > doc/cell_study_results.md
 
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
-set benches {cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_edges cell_power unit_mm}
+set benches {cell_op cell_latch cell_stress cell_stress_vchigh cell_lo cell_data cell_edges cell_power cell_timing unit_mm}
 
 if {$argc != 1} {
     puts stderr "usage: tclsh scripts/study_report.tcl STUDYFOLDER"

@@ -12,10 +12,11 @@ The project needs these tools on the PATH, as on the team's `chip` machines: Mag
 make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
-make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md (cell_timing is not in that report yet)
+make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
+make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about half an hour on two cores
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout` and `pytest` among them) and calls `make test`.
+CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout`, `pytest` and `pytest-xdist`, which spreads the Python tests over the cores) and calls `make test`.
 
 ## Using the generators
 
@@ -119,7 +120,7 @@ The setup and hold times carry margin over the worst values of bench cell_timing
 
 ## The transient testbenches
 
-benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples, run by hand for now. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each tran run. `scripts/tran_steps.sh` runs the step study of the tran bench. doc/mixdac.md describes the benches and their results.
+benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples at tt. It is written from benches/tran.sch by `scripts/record_benches.tcl`, which also writes the 256-sample records of `make records256`. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each tran and twotone run. Two faults of the sign-off guard the block: one MSB cell's source units drawn 20 % wider must fail inl_yield, and the output cascode gates tied to VDDA must fail switch_vds. `scripts/tran_steps.sh` runs the step study of the tran bench. doc/mixdac.md describes the benches and their results.
 
 ## Repository
 

@@ -75,7 +75,9 @@ The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV 
 
 ## The tran testbench
 
-benches/tran.sch drives the block from plain sources and loads each output with 50 ohm to VDDA. The sources carry placeholder waveforms in the schematic, and the control block writes every waveform with `alter` from a few timing values and the code table, so the power-up sequence, the clocks and the data all follow from one place.
+benches/tran.sch drives the block from plain sources and loads each output with 50 ohm to VDDA. The sources carry placeholder waveforms in the schematic, and the control block writes every waveform with `alter` from a few timing values and the code table, so the power-up sequence, the clocks and the data all follow from one place. The bench runs in two parts.
+
+The first part is the power-up, run with `uic` from everything at 0 and a largest step of 1 ns.
 
 | Time | Event |
 |---|---|
@@ -83,9 +85,10 @@ benches/tran.sch drives the block from plain sources and loads each output with 
 | 20 to 70 ns | IREF ramps to 125 uA, and VBS charges the source gates and the bias decoupling with nothing switching |
 | 1.00 to 1.05 us | VDD ramps up, with LOP and CLK high, LON low and the data at the first code |
 | 1.05 to 1.48 us | everything static while VBS relaxes after the units leave triode |
-| from 1.48 us (sample 290) | LO at 392 MHz and CLK at 196 MHz start, two settling samples, then the 32-sample record |
 
-Sample n starts at (290 + n) Ts, with Ts = 1/196 MHz. CLK rises Ts/16 after the start of each sample, and the data for a sample is launched 150 ps after the falling CLK edge before it, with 100 ps edges, as a front end clocked on the falling edge would do. The LO edges fall on multiples of Ts/4, LOP rising at each sample start, so the data switches change in the middle of an LO half period. The two settling samples repeat the last two codes of the record, so the record is periodic.
+Nothing moves at the end of the hold, so the second part starts again from the operating point with the supplies, IREF and the inputs at their held levels (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 40 ps. A 40 ps step over the whole power-up would have cost several times more (Step study). The figure join_mv is the largest difference between the end of the power-up and that operating point, on VBS, VBC, VC, OUTP and OUTN. It is 0.93 mV at tt, on VC, whose decoupling makes it the slowest node to settle, and VBS differs by 0.24 mV.
+
+In the second part sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. CLK rises Ts/16 after the start of each sample, and the data for a sample is launched 150 ps after the falling CLK edge before it, with 100 ps edges, as a front end clocked on the falling edge would do. The LO edges fall on multiples of Ts/4, LOP rising at each sample start, so the data switches change in the middle of an LO half period. The two settling samples repeat the last two codes of the record, so the record is periodic.
 
 The code table is a full-scale sine at bin 2 of the 32-sample record (12.25 MHz, the coherent bin nearest 15 MHz), c[n] = floor(127.5 + 127.5 sin(2 pi 2 n / 32) + 0.5), which gives 128 176 218 245 255 245 218 176 128 79 37 10 0 10 37 79 twice. The control block echoes it to codes.txt, linearizes the differential output v(OUTN) - v(OUTP) on a grid of Ts/128 and writes the record to record.txt. cace/scripts/spectrum.py reads both files after the run (the bench's `post` in signoff/gazlay.toml) and prints the spectral figures.
 
@@ -94,14 +97,16 @@ The code table is a full-scale sine at bin 2 of the 32-sample record (12.25 MHz,
 | sfdr_dbc | upper sideband against the largest other bin within LO plus and minus Fs/2, the LO bin and both tone sidebands left out |
 | sfdr_ideal_dbc | the same on the ideal record of the code table, the 8-bit floor of this record |
 | lo_feedthrough_dbc | the LO bin against the upper sideband |
-| vds_max_v | largest absolute drain-source voltage on M2 to M7 of all nineteen cells over the whole run, power-up included |
+| vds_max_v | largest absolute drain-source voltage on M2 to M7 of all nineteen cells over both parts, power-up included |
+| vds_power_v | the same over the power-up alone |
+| join_mv | largest step on VBS, VBC, VC, OUTP and OUTN between the end of the power-up and the operating point the record starts from |
 | power_mw | mean power from VDDA and VDD over the record, loads and IREF included |
 | vbs_ripple_mv | peak-to-peak VBS over the record |
 | drift_ua | total output current over the first four samples of the record minus the last four |
 
 The spectrum script works on one coherent record with a rectangular window. The LO is bin 64 of the 32-sample record and the upper sideband bin 66. For the ideal record it holds 2c - 255 over each sample and multiplies it by a plus and minus one LO on the same grid. Its tests (tests/test_spectrum.py) feed it synthetic records with spurs at known levels. For the table above the ideal SFDR is 52.99 dB by hand (the plain 32-point DFT gives 52.18 dB, and the hold's sinc and the square LO's odd harmonics bring it to 52.99 dB), and the script gives 52.99 dB on the bench's grid of 64 points per LO period. The plan's 52.8 dB belongs to the same formula evaluated in floating point, where sin(2 pi) comes out just below zero and sample 16 rounds to 127. The bench and its tests add 1e-9 before the floor, so sample 16 is 128, as the exact formula gives.
 
-benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 10 and 11 (63.75 codes each, phase 0). The spectrum script run with `--twotone` prints im3_dbc, the larger of the products at bins 9 and 12 against the smaller tone. The twotone bench is not yet a [[bench]] of signoff/gazlay.toml. In a CI run signoff started it last, after every dc and tran run, and alone it would have carried CI past the hour, so the im3 figure below comes from `signoff sim` with a temporary bench entry, and signoff/pending lists the row.
+benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 10 and 11 (63.75 codes each, phase 0). The spectrum script run with `--twotone` prints im3_dbc, the larger of the products at bins 9 and 12 against the smaller tone. The bench is written from benches/tran.sch by `tclsh scripts/record_benches.tcl benches/twotone.sch 128 10,11`, which changes only the title, the record length and the code table (c[n] = floor(127.5 + 63.75 sin(2 pi 10 n / 128) + 63.75 sin(2 pi 11 n / 128) + 0.5)). A unit test checks that the committed file is what the script writes. It is the [[bench]] twotone of signoff/gazlay.toml and runs at tt only, as the im3 row asks. `make records256` uses the same script for its 256-sample records (doc/records256.md).
 
 ## Transient results
 
