@@ -151,8 +151,9 @@ cell_stress starts with IREF and VDD at 0, then raises IREF, then VDD; while
 IREF is off VC stays at 0.16 to 1.06 V and the LO switches see at most 0.62 V
 at every corner (doc/cell_study.md, Switch stress). The block's tran testbench
 uses the same sequence (VDDA, then IREF, then VDD) and its vds_max_v covers
-the whole run. ``signoff sim signoff/gazlay.toml tran --schematic --corner tt``
-gave 1.588 V, against 1.98 V (doc/mixdac.md, Transient results).
+the whole run, power-up included. ``signoff sim signoff/gazlay.toml tran
+--schematic --corner tt`` gave 1.589 V, against 1.98 V (doc/mixdac.md,
+Transient results).
 
 2. Sign-off run time
 ~~~~~~~~~~~~~~~~~~~~
@@ -168,8 +169,9 @@ per dc run, 90 s per tran run and 6 minutes for the two-tone run, and they are
 to be checked on the block schematic before layout starts.
 
 Status: measured on the block schematic and not met, pending under
-``review:runtime_budget`` (finding 12 below). Timed runs on the first
-extracted block are still to come.
+``review:runtime_budget`` (finding 12 below). CI holds the whole sign-off,
+with the twotone bench and all three faults, within the hour (doc/mixdac.md,
+Run times). Timed runs on the first extracted block are still to come.
 
 3. RC extraction
 ~~~~~~~~~~~~~~~~
@@ -205,8 +207,14 @@ four-unit cell), and a run with
 the data edges exactly at those limits takes the right code in every cell size
 and corner. The README's port table states setup 100 ps and hold 0 ps, with
 data launched on the falling edge. The block's tran testbench launches data
-150 ps after the falling edge. A block run with data at the limits was not
-made.
+150 ps after the falling edge. ``scripts/latch_limits.sh`` runs the block's
+record with every data input valid only from 100 ps before the rising edge
+to the falling edge and complemented outside, and all 608 bits of the record
+were held right at ss_hot, ff_hot, ss_cold and ff_cold (doc/mixdac.md, Latch
+timing at the limits). The check sees a hold violation (all bits wrong with
+the window 100 ps short at ff_hot) but cannot see a setup violation, since
+the open latch takes late data before it closes, so setup rests on the cell
+bench.
 
 Findings of the review after the cell study
 -------------------------------------------
@@ -251,14 +259,15 @@ can answer are listed here so far.
        nfets stall Newton between points, so there the states are carried
        down from 27 C.
      - Not met. ``signoff sim signoff/gazlay.toml dc --schematic`` on one
-       core gave 10.7 s at tt with the machine idle after ``bypass=1`` was
-       added to the sweep, and 13.5 to 18.9 s at the other corners and
-       73.9 s at ff_cold with the machine shared, against a target of 4 s.
-       Reading the 1314 kit devices alone takes 5.2 s, so the target is out
-       of reach for this netlist (doc/mixdac.md, Run times, with the three
-       attempts). The tran bench took 490 s and twotone 1064 s at tt on a
-       shared machine with a 200 ps largest step, against 90 s and 360 s.
-       Pending under ``review:runtime_budget``.
+       core gave 6.9 s at tt with the machine idle, 8.1 to 9.2 s at the
+       other corners and 30.8 s at ff_cold with the machine shared, against
+       a target of 4 s, after the source array was written as one instance
+       per source (811 devices instead of 1317). The cells alone hold about
+       780 devices, so the target is out of reach for this block
+       (doc/mixdac.md, Run times, with four attempts). The tran bench, with
+       its power-up at a 1 ns step and its record at 40 ps, took 169 s at tt
+       and twotone 542 s, against 90 s and 360 s. Pending under
+       ``review:runtime_budget``.
    * - 13
      - VBS is lifted when VDD comes up
      - When VDD rises the units leave triode and their channel charge lifts
@@ -267,12 +276,14 @@ can answer are listed here so far.
        distortion.
      - medium
      - The tran testbench holds everything static for 430 ns after the VDD
-       ramp before the clocks start. The bias branch has decoupling
-       capacitors on VBS (about 9 pF), VBC and VC.
-     - ``signoff sim signoff/gazlay.toml tran --schematic --corner tt``:
-       VBS moves by 1.7 mV between the VDD ramp and the record, the output
-       current drifts by 3.1 uA over the record, and the VBS ripple fell from
-       1.06 mV to 0.71 mV with the decoupling (doc/mixdac.md, Transient
+       ramp, and then starts the record from the operating point at the held
+       levels. The bias branch has decoupling capacitors on VBS (about 9 pF),
+       VBC and VC.
+     - ``signoff sim signoff/gazlay.toml tran --schematic --corner tt``: at
+       the end of the hold VBS is 0.24 mV and VC 0.93 mV from their
+       operating point (join_mv), the output current drifts by 1.8 uA over
+       the record, and the VBS ripple fell from 1.06 mV to 0.71 mV with the
+       decoupling in the earlier one-part bench (doc/mixdac.md, Transient
        results).
    * - 14
      - An LO low level present at power-up would hide the cascode-gate fault
@@ -282,9 +293,10 @@ can answer are listed here so far.
      - The LO buffers are NAND pairs on VDD with no reduced low level, so the
        LO gates sit at 0 V while VDD is off.
      - The tran testbench with tests/faults/cascode_gate_high.patch applied to
-       a copy, run through ``signoff sim`` at tt, gives vds_max_v = 2.50 V,
-       against 1.588 V without the fault. The fault is not yet a [[fault]]
-       of the sign-off, because of CI time (signoff/pending).
+       a copy, run through ``signoff sim`` at tt, gives vds_max_v = 2.17 V,
+       all of it in the power-up, against 1.589 V without the fault. The
+       fault is the [[fault]] cascode_gate_high of the sign-off, which must
+       fail switch_vds at every corner.
 
 Cases from the generator probes
 -------------------------------

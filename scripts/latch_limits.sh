@@ -17,7 +17,7 @@ mkdir -p "$folder" || fail "cannot make $folder"
 variant=$folder/tran.spice
 cells=$(sed -n 's/^set cells = ( \(.*\) )$/\1/p' "$deck" | wc -w)
 record=$(sed -n 's/^let nrecord = \([0-9]*\)$/\1/p' "$deck")
-[ "$cells" -gt 0 ] && [ -n "$record" ] || fail "$deck names no cells or no record length"
+[ "$cells" -eq 19 ] && [ -n "$record" ] || fail "$deck names no 19 cells or no record length"
 
 # data window
 cat > "$folder/data.txt" <<'EOF'
@@ -26,6 +26,7 @@ cat > "$folder/data.txt" <<'EOF'
 * complement turns over in the middle of CLK low
   let tsetup = 100p
   let thold = 0
+  let bits = 0 * vector(nsamples * 19)
   let input = 0
   foreach source $inputs
     let wave = 0 * vector(6 + 12 * (nsamples - 1))
@@ -39,6 +40,7 @@ cat > "$folder/data.txt" <<'EOF'
       else
         let bit = floor(code / 16) gt input - 4
       end
+      let bits[input * nsamples + n] = bit
       if n = 0
         let wave[5] = vlev * bit
         let wave[1] = settled * wave[5]
@@ -82,12 +84,7 @@ foreach cell $cells
   let dn = v(xdut.{$cell}.dn) - vlev / 2
   let n = nsettle
   while n < nsettle + nrecord
-    let code = sequence[n]
-    if input < 4
-      let bit = floor(code / 2^input) - 2 * floor(code / 2^(input + 1))
-    else
-      let bit = floor(code / 16) gt input - 4
-    end
+    let bit = bits[input * nsamples + n]
     let k = floor(((k0 + n + 1 + 1/16) * ts - tread) / grid)
     let polarity = 2 * bit - 1
     let margin = min(polarity * dp[k], -polarity * dn[k])

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from standin import with_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "scripts" / "run_bench.sh"
@@ -32,15 +33,7 @@ def exported():
 
 def standin(tmp_path, replacement, edits=()):
     """The exported bench with its cell replaced by a stand-in and each (old, new) edit made once."""
-    text = exported()
-    start = re.search(r"^\.subckt cell .*$", text, re.M)
-    assert start, "no .subckt cell in %s" % DECK
-    end = text.index("\n.ends", start.end())
-    body = (CASES / replacement).read_text()
-    text = text[:start.start()] + body.rstrip("\n").replace("\n.ends cell", "") + text[end:]
-    for old, new in edits:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
+    text = with_cell(exported(), (CASES / replacement).read_text(), edits)
     path = tmp_path / "cell_timing.spice"
     path.write_text(text)
     return path

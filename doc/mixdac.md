@@ -130,6 +130,19 @@ Power is 18.06 mW, below the 24.28 mW of the cell study's estimate, which added 
 
 At no time of the power-up sequence does a 1.8 V switch see more than 1.588 V. With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the same bench at tt gives 2.50 V, run through `signoff sim` on a patched copy of the project, so switch_vds catches the fault. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
 
+### Latch timing at the limits
+
+The README's port table asks for data stable from 100 ps before the rising CLK edge to 0 ps after the falling edge, from the cell bench cell_timing (doc/cell_study.md, Latch timing). `scripts/latch_limits.sh FOLDER CORNER...` runs the record part of the tran bench with every data input valid only in that window, measured at the 50 % points of the 100 ps edges, and carrying the complement of its bit outside it. It then reads the data-switch gates DP and DN of all nineteen cells 200 to 240 ps before the next window opens, after the latch has held through CLK low, and counts the bits on the wrong side of 0.9 V. One extra sample after the record lets the last record sample be held too.
+
+| Corner | Wrong bits | Bits checked | Smallest gate margin to 0.9 V | Run time |
+|---|---|---|---|---|
+| ss_hot | 0 | 608 | 0.891 V | 222 s |
+| ff_hot | 0 | 608 | 0.884 V | 232 s |
+| ss_cold | 0 | 608 | 0.891 V | 225 s |
+| ff_cold | 0 | 608 | 0.882 V | 231 s |
+
+These runs used the bench as it stands, exported to a deck and run through scripts/run_bench.sh on 2026-12-20. With the hold window 100 ps too short (data leaving 100 ps before the falling edge) the same check at ff_hot found all 608 bits wrong, so it sees a latch that takes the next code. It cannot see a setup violation, because the latch is open for all of CLK high and takes late data before it closes. With data arriving 100 ps after the rising edge at ss_hot every code was still held right, and the late data showed only as data-switch gates crossing 266 to 445 ps after the rising edge, against 278 ps at ss_hot in cell_timing. Setup is therefore defined by the cell bench's crossing time, and the block run shows the hold side. Those two runs with a short window were study runs only, made on the settled-start variant of the earlier bench (the same record part, at a 200 ps step).
+
 ### Step study
 
 The transient's largest step sets both its accuracy and its cost, because the power-up takes 1.48 us of the 1.65 us run. `scripts/tran_steps.sh` runs a variant of the bench that starts from the operating point with the supplies and IREF already up and the inputs at their held levels, and starts the clocks after 20 samples, so that small steps stay affordable. The full bench was also run at three steps.
@@ -144,20 +157,22 @@ The 200 ps step keeps SFDR within 0.2 dB of the 40 ps runs, but reads LO feedthr
 
 ## Run times
 
-The targets come from the plan's run-time budget. The dc times below are single runs of `signoff sim signoff/gazlay.toml dc --schematic --corner C --samples 0`, timed with `/usr/bin/time`. The first column was taken while a transient of the block and a helper's cell benches shared the machine's 8 cores, and the tt run was repeated once with the machine otherwise idle.
+The targets come from the plan's run-time budget. Every time below is a single run of `signoff sim signoff/gazlay.toml BENCH --schematic --corner C --samples 0`, timed with `/usr/bin/time`, on 2026-12-20. The column "1317 devices" is the block as first drawn, with every unit finger of the source array an instance of its own. The column "811 devices" is the block with each array source as one instance (The split between cells and array). The machine was shared with other runs unless the table says idle.
 
-| Run | Measured, shared machine | Measured, idle | Target |
+| Run | 1317 devices | 811 devices | Target |
 |---|---|---|---|
-| dc, tt | 16.0 s | 10.7 s | 4 s |
-| dc, ss_hot | 14.2 s | | 4 s |
-| dc, ff_hot | 13.5 s | | 4 s |
-| dc, ss_cold | 18.9 s | | 4 s |
-| dc, ff_cold (carried sweep) | 73.9 s | | 4 s |
-| tran, tt, 200 ps step | 490 s | | 90 s |
-| twotone, tt, 200 ps step | 1064 s | | 360 s |
-| `signoff run signoff/gazlay.toml`, whole, 8 cores, before the tran benches | 50 min 45 s (spec 1257 s, faults 1787 s) | | 40 min for sign-off |
+| dc, tt | 10.7 s idle, 16.0 s shared | 6.9 s idle | 4 s |
+| dc, ss_hot | 14.2 s | 8.1 s | 4 s |
+| dc, ff_hot | 13.5 s | 8.6 s | 4 s |
+| dc, ss_cold | 18.9 s | 9.2 s | 4 s |
+| dc, ff_cold (carried sweep) | 73.9 s, 64.0 s idle | 30.8 s | 4 s |
+| tran, tt, one part at a 200 ps step | 490 s | 195 s | 90 s |
+| tran, tt, power-up at 1 ns and record at 40 ps (the bench as it stands) | | 169 s | 90 s |
+| tran, ff_cold, the same | | 180 s | 90 s |
+| twotone, tt, one part at a 200 ps step | 1064 s | 518 s | 360 s |
+| twotone, tt, the bench as it stands | | 542 s | 360 s |
 
-The whole run was taken with the same sharing. Its fault check holds the wider-MSB fault, which reruns the 205 dc runs of inl_yield on half the machine's cores. signoff splits the cores evenly between the faults, so a third fault, the cascode-gate fault with its five tran runs, would leave the wider-MSB fault two of eight cores, about 37 minutes at the times above, and CI would not end within the hour. The cascode-gate fault is therefore not yet a [[fault]] of the sign-off (Transient results shows it caught in a run by hand).
+The sign-off's time is a critical path, not a sum. The spec check runs the 205 dc runs, five tran runs and the twotone run on all cores. The fault check then runs the three faults side by side, and signoff gives each a third of the cores, so the wider-MSB fault reruns the 205 dc runs of inl_yield on two of eight cores and the cascode-gate fault reruns the five tran runs on two more. At the times above the dc runs come to about 2600 core-seconds, so that fault takes about 22 minutes and sets the length of the fault check.
 
 ### Where a dc run spends its time
 
@@ -171,7 +186,7 @@ We profiled the tt run in ngspice with `rusage` and `perf`.
 | Sweep, each further state | about 28 iterations, at 6 to 8 ms each |
 | Last plain operating point (code 255) | 42 iterations |
 
-The parse alone is over the 4 s target, so the target cannot hold for this netlist on this machine. The block has more devices than the speed study's netlist, because the LO buffers and data drivers became cross-coupled NAND pairs (about 780 devices in the cells against 526 in the array).
+This profile was taken on the block of 1317 devices. The parse alone was over the 4 s target. With the array written as one instance per source the block has 811 devices, about 780 of them in the cells, because the LO buffers and data drivers are cross-coupled NAND pairs, and a tt run takes 6.9 s.
 
 ### Attempts at the dc target
 
@@ -179,8 +194,10 @@ The parse alone is over the 4 s target, so the target cannot hold for this netli
 2. `bypass=1` for the sweep only, with both plain operating points and the carried sweep at ff_cold left without it: 10.7 s at tt with the machine idle, INL moved by 8e-7 LSB. This is the bench as it stands.
 3. A study of the sweep itself. Each state costs about 28 Newton iterations whatever the code. With the latch and drivers replaced by linear controlled sources, in a scratch deck only, a state still took 16 to 26 iterations, so the analog nodes of the switched cell set most of it. A state repeated between two sweep points costs 25 iterations too, because ngspice predicts each point from the last two, so the previous cell's flip is extrapolated. At ff_cold every full-swing edge of a 1.8 V nfet into a high-ohmic load (even a single W=2 um device with 30 kOhm) stalls Newton at -40 C on the fast and typical models, and each state falls back to gmin stepping. We tried a plain sweep (134 s), the carried sweep from 27 C in 1, 2 and 4 steps (132 s, 136 s and 54 s, the first two falling back anyway), starting the carry at 0 C or -10 C (284 s and 185 s, the scratch point fails there) and `itl2`, `noopiter` and `gminsteps` settings (104 s to 235 s). The 8-step carry stays, at 61 s idle.
 
-The best figures stand in signoff/pending under review:runtime_budget.
+4. The source array as one instance per source, with its unit fingers as mult (The split between cells and array). The block went from 1317 to 811 devices, the parse time and the cost of each Newton iteration fell with it, and every dc run became 35 to 58 % faster: 6.9 s at tt with the machine idle, 8.1 to 9.2 s at the other corners and 30.8 s at ff_cold. At ff_cold we tried the carry again in 3, 4 and 6 steps in scratch copies of the run deck. Three steps fell back to gmin stepping, four took 33.7 s with the same figures as eight, and six ended on a state that is not a solution (a full scale of 0.016 mA, which op_check_lsb shows as 255 LSB). The eight-step carry stays.
+
+The cells alone hold about 780 devices, and their parse and a 21-state walk do not fit in 4 s on this machine, so the dc target is out of reach for this block. The best figures stand in signoff/pending under review:runtime_budget.
 
 ## The wider-MSB fault
 
-tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um. Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. It is the [[fault]] msb_wider of signoff/gazlay.toml, with the build `make schematics`. In the whole run above inl_yield caught it with a yield of 0 at all five corners.
+tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um (the W of the one instance of source H, whose mult is 32). Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. It is the [[fault]] msb_wider of signoff/gazlay.toml, with the build `make schematics`. In the CI run of Run times inl_yield caught it with a yield of 0 at all five corners.
