@@ -58,8 +58,13 @@ views: cases
 check-views: cases
 	$(PYTHON) scripts/layout_view.py --check $(VIEWS) $(GDS)
 
+# signoff splits its cores evenly between the faults, and two of the three
+# end long before the wider-MSB fault, which reruns every dc run. Twice as
+# many simulator processes as cores keep the machine busy in that tail.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+
 signoff: cases schematics
-	@status=0; signoff run signoff/gazlay.toml || status=$$?; \
+	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: cases unit check-rings check-views study-smoke signoff
@@ -108,5 +113,6 @@ study-smoke: $(BUILD)/study/cell_op/tt/figures.txt
 # 256-sample records of the tran bench at tt, one tone at bin 20 and two at
 # bins 20 and 22; outside CI, about half an hour on two cores
 records256: schematics
-	scripts/records256.sh $(BUILD)/records256 > $(BUILD)/records256.md
+	scripts/records256.sh run $(BUILD)/records256
+	scripts/records256.sh report $(BUILD)/records256 > $(BUILD)/records256.md
 	mv $(BUILD)/records256.md doc/records256.md

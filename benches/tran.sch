@@ -393,7 +393,7 @@ option method=gear reltol=2e-3
 * could not afford. The join is printed as join_mv.
 let tpower = tvdd + tramp + thold
 let tmax_power = 1n
-let tmax = 40p
+let tmax = 20p
 let part = 0
 while part < 2
   if part = 0

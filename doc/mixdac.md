@@ -57,19 +57,17 @@ Only the outputs and a few probes are saved, because the control loop slows down
 
 ## Results
 
-All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from `signoff run signoff/gazlay.toml --only spec` (signoff 1.6c, 2026-12-20, before bypass was added to the sweep), which ran the dc bench on build/xschem/mixdac.spice at the five corners of the specification, nominal and with 40 mismatch samples each.
+All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a clean clone of commit 2f0311f (2026-12-20), which ran the dc bench on build/xschem/mixdac.spice, the block of 811 devices, at the five corners of the specification, nominal and with 40 mismatch samples each. The sample columns were read from the run folders of that sign-off.
 
 | Corner | Full scale (mA) | INL, nominal (LSB) | DNL, nominal (LSB) | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Samples with INL of 0.5 LSB or less | Worst carry error (LSB) | Worst op check (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.973 | 0.0055 | 0.0059 | 0.146 | 0.126 | 40 of 40 | 2.7e-04 | 1.7e-03 |
-| ss_cold | 3.967 | 0.0114 | 0.0125 | 0.184 | 0.158 | 40 of 40 | 1.8e-02 | 1.1e-06 |
-| ss_hot | 3.974 | 0.0126 | 0.0134 | 0.121 | 0.110 | 40 of 40 | 5.0e-04 | 1.3e-03 |
-| ff_cold | 3.974 | 0.0021 | 0.0029 | 0.180 | 0.148 | 40 of 40 | 2.4e-06 | 2.0e-06 |
-| ff_hot | 3.978 | 0.0039 | 0.0040 | 0.121 | 0.101 | 40 of 40 | 6.9e-05 | 4.2e-03 |
+| tt | 3.973 | 0.0055 | 0.0059 | 0.176 | 0.119 | 40 of 40 | 2.1e-05 | 2.0e-03 |
+| ss_cold | 3.967 | 0.0114 | 0.0125 | 0.220 | 0.170 | 40 of 40 | 2.3e-02 | 1.6e-02 |
+| ss_hot | 3.974 | 0.0126 | 0.0134 | 0.142 | 0.102 | 40 of 40 | 3.5e-05 | 1.1e-03 |
+| ff_cold | 3.974 | 0.0021 | 0.0029 | 0.215 | 0.150 | 40 of 40 | 1.6e-06 | 1.9e-06 |
+| ff_hot | 3.978 | 0.0040 | 0.0040 | 0.140 | 0.094 | 40 of 40 | 2.5e-04 | 4.2e-03 |
 
-Full scale stays within 3.947 to 3.999 mA over all samples, against 3.6 to 4.4 mA. The worst INL of any sample is 0.184 LSB, so inl_yield is 1 at every corner against 0.9, and DNL stays under the 0.25 LSB stretch limit. The carry error is largest at ss_cold (0.018 LSB against 0.1). Code 128 puts 11.7 mV less on OUTP than state 12 of the walk, and we take the error to be the cells' finite output resistance, though that was not simulated apart. The plain operating points agree with the sweep within 0.005 LSB.
-
-The whole run of 2026-12-20 with bypass in the sweep (Run times, below) gave the same worst INL (0.184 LSB, ss_cold sample 30), the same full-scale range and a carry error of at most 0.017 LSB.
+Full scale stays within 3.930 to 3.997 mA over all samples, against 3.6 to 4.4 mA. The worst INL of any sample is 0.220 LSB (ss_cold, sample 14), so inl_yield is 1 at every corner against 0.9, and DNL stays under the 0.25 LSB stretch limit. The nominal figures are the same as on the block of 1317 devices, since writing the fingers as mult changes no nominal device, while the samples draw new mismatch. The carry error is largest at ss_cold (0.017 LSB nominal and 0.023 LSB in the worst sample, against 0.1). Code 128 puts 11.7 mV less on OUTP than state 12 of the walk, and we take the error to be the cells' finite output resistance, though that was not simulated apart. The plain operating points agree with the sweep within 0.02 LSB.
 
 The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV of ground at code 0 (the most at ff_hot, from leakage) and within 1 mV of 1.8 V at code 255, and DN the other way, at every corner.
 
@@ -110,25 +108,27 @@ benches/twotone.sch is the same bench with a 128-sample record of two tones at -
 
 ## Transient results
 
-These come from `signoff sim signoff/gazlay.toml tran --schematic --corner tt --samples 0` and the same for twotone, on 2026-12-20 with the bias decoupling in place and a 200 ps largest step. The machine was shared with other runs.
+These come from the same CI run of commit 2f0311f as the dc results, with the bias decoupling in place, the power-up at a 1 ns step and the record at 40 ps. The sign-off ran tran at every corner and twotone at tt.
 
-| Figure | tran, tt | twotone, tt | Limit |
-|---|---|---|---|
-| sfdr_dbc | 54.91 dB | | 45 dB or more |
-| sfdr_ideal_dbc | 52.99 dB | | |
-| lo_feedthrough_dbc | -50.01 dBc | | -40 dBc or less |
-| im3_dbc | | -60.99 dBc | -55 dBc or less (stretch) |
-| im3_ideal_dbc | | -68.53 dBc | |
-| vds_max_v | 1.588 V | 1.588 V | 1.98 V or less |
-| power_mw | 18.06 mW | 18.06 mW | 25 mW or less |
-| vbs_ripple_mv | 0.69 mV | 0.74 mV | |
-| drift_ua | 3.1 uA | 3.8 uA | |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| sfdr_dbc | 54.81 dB | 54.33 dB | 55.22 dB | 54.35 dB | 54.95 dB | 45 dB or more |
+| lo_feedthrough_dbc | -51.21 dBc | -49.74 dBc | -45.83 dBc | -55.74 dBc | -52.10 dBc | -40 dBc or less |
+| vds_max_v | 1.589 V | 1.565 V | 1.649 V | 1.540 V | 1.626 V | 1.98 V or less |
+| power_mw | 18.09 mW | 18.08 mW | 18.13 mW | 18.08 mW | 18.22 mW | 25 mW or less |
+| vbs_ripple_mv | 0.61 mV | 0.64 mV | 0.55 mV | 0.64 mV | 0.62 mV | |
+| drift_ua | -1.8 uA | -4.6 uA | -1.0 uA | -1.3 uA | -0.9 uA | |
+| join_mv | 0.93 mV | 0.89 mV | 5.19 mV | 0.32 mV | 6.51 mV | |
 
-The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. VBS moves by 1.7 mV between the VDD ramp and the record, and the total output current drifts by 3.1 uA (0.07 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the same bench at a 40 ps step. The other corners run in CI, and their figures are in the sign-off's spec table.
+The ideal SFDR of the code table is 52.99 dB at every corner. The twotone bench at tt gives im3_dbc = -63.09 dBc against the stretch limit of -55 dBc, with -68.53 dBc for the ideal record, and vds_max_v = 1.589 V and power 18.08 mW.
 
-Power is 18.06 mW, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record draws 4.794 mA from VDDA (15.82 mW), within 0.3 % of it, since the current from VDDA does not depend on the code or the LO, and 1.244 mA from VDD (2.24 mW), which is the switching power of the latches, drivers and LO buffers.
+The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. LO feedthrough is worst at ss_hot, 5.8 dB inside the limit. Every switch stays under 1.65 V over the whole run, and the largest value at every corner falls in the power-up. The total output current drifts by at most 4.6 uA (0.1 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the earlier one-part bench at a 40 ps step.
 
-At no time of the power-up sequence does a 1.8 V switch see more than 1.588 V. With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the same bench at tt gives 2.50 V, run through `signoff sim` on a patched copy of the project, so switch_vds catches the fault. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
+At the hot corners VBC and VC, with their decoupling, have not quite settled at the end of the 430 ns hold. At ff_hot they sit 4.6 mV and 6.5 mV above their operating point and VBS 0.27 mV below it, read in a copy of that corner's run deck that printed the values behind join_mv. The record starts from the operating point, so it does not see this step, and the power-up's switch voltages are far from the limit.
+
+Power is 18.09 mW at tt, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record at tt draws 4.805 mA from VDDA (15.86 mW), within 0.03 % of it, since the current from VDDA does not depend on the code or the LO, and 1.240 mA from VDD (2.23 mW), which is the switching power of the latches, drivers and LO buffers.
+
+With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the bench at tt gives vds_max_v = 2.17 V, all of it in the power-up, run through `signoff sim` on a patched copy of the project. The same figure came out with the power-up at 200 ps and 500 ps steps. It is the [[fault]] cascode_gate_high of the sign-off, which reruns the tran bench at every corner and must fail switch_vds. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
 
 ### Latch timing at the limits
 
