@@ -265,9 +265,10 @@ can answer are listed here so far.
        per source (811 devices instead of 1317). The cells alone hold about
        780 devices, so the target is out of reach for this block
        (doc/mixdac.md, Run times, with four attempts). The tran bench, with
-       its power-up at a 1 ns step and its record at 40 ps, took 169 s at tt
-       and twotone 542 s, against 90 s and 360 s. Pending under
-       ``review:runtime_budget``.
+       its power-up at a 1 ns step and its record at 20 ps, took 236 s at tt
+       and twotone 734 s with the machine shared, against 90 s and 360 s.
+       The 20 ps step was chosen by the step study, against a 2 ps run.
+       Pending under ``review:runtime_budget``.
    * - 13
      - VBS is lifted when VDD comes up
      - When VDD rises the units leave triode and their channel charge lifts

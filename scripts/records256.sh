@@ -17,6 +17,9 @@ cd "$root"
 benches=("tran256 20 --samples 256 --tone 20" "twotone256 20,22 --samples 256 --twotone --tones 20,22")
 
 if [ "$1" = run ]; then
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
+dirty=$(git status --porcelain 2>/dev/null | grep -qv '^??' && echo ", with uncommitted changes" || true)
+rm -f "$folder/run.txt"
 command -v xschem >/dev/null || fail "xschem is not on the PATH"
 command -v tclsh >/dev/null || fail "tclsh is not on the PATH"
 
@@ -28,6 +31,7 @@ fi
 
 for entry in "${benches[@]}"; do
     read -r name bins options <<< "$entry"
+    rm -f "$folder/$name".{figures.txt,spectrum.txt,seconds}
     tclsh scripts/record_benches.tcl "$folder/$name.sch" 256 "$bins" >&2 || fail "$name: no schematic"
     rm -f "$folder/$name.spice"
     xschem -q -x -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
@@ -50,8 +54,6 @@ done
 wait
 
 # what was run, for the report
-commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-dirty=$(git status --porcelain 2>/dev/null | grep -qv '^??' && echo ", with uncommitted changes" || true)
 echo "$(date -u +%Y-%m-%d) at commit $commit$dirty" > "$folder/run.txt"
 exit 0
 fi

@@ -13,7 +13,7 @@ make        # build every case in tests/cases (build/gds, build/mag, build/spice
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
-make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about half an hour on two cores
+make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about three quarters of an hour on two cores
 ```
 
 CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout`, `pytest` and `pytest-xdist`, which spreads the Python tests over the cores) and calls `make test`.
@@ -116,11 +116,11 @@ xschem/mixdac.sch holds the nineteen cells, the bias branch and the source array
 | VDD | supply | 1.8 V | driver supply |
 | VSS | ground | | common ground and substrate |
 
-The setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 74 ps at ss_hot for the one- and two-unit cells, hold -13 ps at ff_hot for the four-unit cell), which doc/cell_study.md lists. The outputs change about 130 to 280 ps after the rising edge of CLK, depending on corner and cell size.
+The setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 74 ps at ss_hot for the one- and two-unit cells, hold -13 ps at ff_hot for the four-unit cell), which doc/cell_study.md lists. A run of the whole block with every data input valid only from 100 ps before the rising edge to the falling edge, and complemented outside, held every bit of the record at ss_hot, ff_hot, ss_cold and ff_cold (doc/mixdac.md, Latch timing at the limits). The outputs change about 130 to 280 ps after the rising edge of CLK, depending on corner and cell size.
 
 ## The transient testbenches
 
-benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples at tt. It is written from benches/tran.sch by `scripts/record_benches.tcl`, which also writes the 256-sample records of `make records256`. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each tran and twotone run. Two faults of the sign-off guard the block: one MSB cell's source units drawn 20 % wider must fail inl_yield, and the output cascode gates tied to VDDA must fail switch_vds. `scripts/tran_steps.sh` runs the step study of the tran bench. doc/mixdac.md describes the benches and their results.
+benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then, starting again from the operating point at the held levels with a finer step, plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples at tt. It is written from benches/tran.sch by `scripts/record_benches.tcl`, which also writes the 256-sample records of `make records256`. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each tran and twotone run. Two faults of the sign-off guard the block: one MSB cell's source units drawn 20 % wider must fail inl_yield, and the output cascode gates tied to VDDA must fail switch_vds. `scripts/tran_steps.sh` runs the step study of the tran bench, and `scripts/latch_limits.sh` runs its record with the data held only from setup to hold. doc/mixdac.md describes the benches and their results.
 
 ## Repository
 

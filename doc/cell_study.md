@@ -1,6 +1,6 @@
 # Cell study
 
-These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below, apart from the latch timing at the end, comes from `make study` on 2026-12-19, which ran the nine testbenches of the study then in benches/ at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and doc/cell_study_results.md holds every printed figure of that run. The schematics are described in xschem/README.md. The bias branch has since gained decoupling capacitors on VBS, VBC and VC (doc/mixdac.md), which change no operating point, and the study has not been rerun with them.
+These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below, apart from the latch timing at the end, comes from `make study` on 2026-12-19, which ran the nine testbenches of the study then in benches/ at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and doc/cell_study_results.md holds every printed figure of that run. The schematics are described in xschem/README.md. The bias branch has since gained decoupling capacitors on VBS, VBC and VC (doc/mixdac.md), which change no operating point. `make study` was run again with them on 2026-12-20, now with all ten benches including cell_timing, and doc/cell_study_results.md holds that run. The text below quotes the run of 2026-12-19. In the rerun the transient figures moved a little: SP settles 0.13 to 0.23 ns after DP crosses mid-rail (0.12 to 0.19 ns before), the node A dip fell by about 2 mV, and the lowest cascode margin over edges at ss_hot is 0.128 V for the MSB cell and 0.050 V for the one-unit cell (0.126 V and 0.050 V before). In the stress bench VC and SP came out up to 0.07 V lower while VDD is off, because the decoupling slows VC, and the switch voltages while running up to 24 mV lower. The worst switch voltages moved by under 10 mV, the crossings by under 10 mV and the power by under 0.1 %.
 
 The cell study benches have no kit resistors or capacitors, so the corners' res and cap settings do not apply here. The extracted block will bring them in.
 

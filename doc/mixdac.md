@@ -108,25 +108,25 @@ benches/twotone.sch is the same bench with a 128-sample record of two tones at -
 
 ## Transient results
 
-These come from the same CI run of commit 2f0311f as the dc results, with the bias decoupling in place, the power-up at a 1 ns step and the record at 40 ps. The sign-off ran tran at every corner and twotone at tt.
+These come from `signoff sim signoff/gazlay.toml tran --schematic --samples 0 -j 5` on commit b7d8b2d and `signoff sim signoff/gazlay.toml twotone --schematic --corner tt --samples 0` on a copy of the project with the same benches, made just before that commit (2026-12-20), the bench as it stands, with the bias decoupling in place, the power-up at a 1 ns step and the record at 20 ps.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| sfdr_dbc | 54.81 dB | 54.33 dB | 55.22 dB | 54.35 dB | 54.95 dB | 45 dB or more |
-| lo_feedthrough_dbc | -51.21 dBc | -49.74 dBc | -45.83 dBc | -55.74 dBc | -52.10 dBc | -40 dBc or less |
+| sfdr_dbc | 54.64 dB | 54.41 dB | 55.13 dB | 54.12 dB | 54.59 dB | 45 dB or more |
+| lo_feedthrough_dbc | -50.60 dBc | -51.12 dBc | -45.39 dBc | -56.46 dBc | -51.79 dBc | -40 dBc or less |
 | vds_max_v | 1.589 V | 1.565 V | 1.649 V | 1.540 V | 1.626 V | 1.98 V or less |
-| power_mw | 18.09 mW | 18.08 mW | 18.13 mW | 18.08 mW | 18.22 mW | 25 mW or less |
-| vbs_ripple_mv | 0.61 mV | 0.64 mV | 0.55 mV | 0.64 mV | 0.62 mV | |
-| drift_ua | -1.8 uA | -4.6 uA | -1.0 uA | -1.3 uA | -0.9 uA | |
+| power_mw | 18.12 mW | 18.11 mW | 18.17 mW | 18.09 mW | 18.24 mW | 25 mW or less |
+| vbs_ripple_mv | 0.59 mV | 0.63 mV | 0.54 mV | 0.62 mV | 0.61 mV | |
+| drift_ua | -1.3 uA | -4.2 uA | -1.2 uA | -0.9 uA | -0.9 uA | |
 | join_mv | 0.93 mV | 0.89 mV | 5.19 mV | 0.32 mV | 6.51 mV | |
 
-The ideal SFDR of the code table is 52.99 dB at every corner. The twotone bench at tt gives im3_dbc = -63.09 dBc against the stretch limit of -55 dBc, with -68.53 dBc for the ideal record, and vds_max_v = 1.589 V and power 18.08 mW.
+The ideal SFDR of the code table is 52.99 dB at every corner. The twotone bench at tt gives im3_dbc = -63.30 dBc against the stretch limit of -55 dBc, with -68.53 dBc for the ideal record. `make records256` runs the same bench at tt with 256-sample records (doc/records256.md): a tone at bin 20 (15.3 MHz) gives SFDR 54.98 dB against an ideal 54.37 dB and LO feedthrough -47.82 dBc, and two tones at bins 20 and 22, the same frequencies as the two-tone record's bins 10 and 11, give im3_dbc = -63.30 dBc. The CI run of commit 2f0311f, with the record at 40 ps, gave the same vds_max_v and join_mv at every corner, SFDR 54.33 to 55.22 dB, LO feedthrough -55.74 to -45.83 dBc and im3_dbc -63.09 dBc.
 
-The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. LO feedthrough is worst at ss_hot, 5.8 dB inside the limit. Every switch stays under 1.65 V over the whole run, and the largest value at every corner falls in the power-up. The total output current drifts by at most 4.6 uA (0.1 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the earlier one-part bench at a 40 ps step.
+The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. LO feedthrough is worst at ss_hot, 5.4 dB inside the limit. Every switch stays under 1.65 V over the whole run, and the largest value at every corner falls in the power-up. The total output current drifts by at most 4.2 uA (0.1 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the earlier one-part bench at a 40 ps step.
 
-At the hot corners VBC and VC, with their decoupling, have not quite settled at the end of the 430 ns hold. At ff_hot they sit 4.6 mV and 6.5 mV above their operating point and VBS 0.27 mV below it, read in a copy of that corner's run deck that printed the values behind join_mv. The record starts from the operating point, so it does not see this step, and the power-up's switch voltages are far from the limit.
+At the hot corners VBC and VC, with their decoupling, have not quite settled at the end of the 430 ns hold. At ff_hot they sit 4.6 mV and 6.5 mV above their operating point and VBS 0.27 mV below it, read in a copy of that corner's run deck from the CI run that printed the values behind join_mv. The record starts from the operating point, so it does not see this step, and the power-up's switch voltages are far from the limit.
 
-Power is 18.09 mW at tt, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record at tt draws 4.805 mA from VDDA (15.86 mW), within 0.03 % of it, since the current from VDDA does not depend on the code or the LO, and 1.240 mA from VDD (2.23 mW), which is the switching power of the latches, drivers and LO buffers.
+Power is 18.12 mW at tt, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record at tt (with the record at 40 ps) draws 4.805 mA from VDDA (15.86 mW), within 0.03 % of it, since the current from VDDA does not depend on the code or the LO, and 1.240 mA from VDD (2.23 mW), which is the switching power of the latches, drivers and LO buffers.
 
 With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the bench at tt gives vds_max_v = 2.17 V, all of it in the power-up, run through `signoff sim` on a patched copy of the project. The same figure came out with the power-up at 200 ps and 500 ps steps. It is the [[fault]] cascode_gate_high of the sign-off, which reruns the tran bench at every corner and must fail switch_vds. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
 
@@ -136,24 +136,26 @@ The README's port table asks for data stable from 100 ps before the rising CLK e
 
 | Corner | Wrong bits | Bits checked | Smallest gate margin to 0.9 V | Run time |
 |---|---|---|---|---|
-| ss_hot | 0 | 608 | 0.891 V | 222 s |
-| ff_hot | 0 | 608 | 0.884 V | 232 s |
-| ss_cold | 0 | 608 | 0.891 V | 225 s |
-| ff_cold | 0 | 608 | 0.882 V | 231 s |
+| ss_hot | 0 | 608 | 0.891 V | 334 s |
+| ff_hot | 0 | 608 | 0.884 V | 328 s |
+| ss_cold | 0 | 608 | 0.891 V | 343 s |
+| ff_cold | 0 | 608 | 0.882 V | 337 s |
 
-These runs used the bench as it stands, exported to a deck and run through scripts/run_bench.sh on 2026-12-20. With the hold window 100 ps too short (data leaving 100 ps before the falling edge) the same check at ff_hot found all 608 bits wrong, so it sees a latch that takes the next code. It cannot see a setup violation, because the latch is open for all of CLK high and takes late data before it closes. With data arriving 100 ps after the rising edge at ss_hot every code was still held right, and the late data showed only as data-switch gates crossing 266 to 445 ps after the rising edge, against 278 ps at ss_hot in cell_timing. Setup is therefore defined by the cell bench's crossing time, and the block run shows the hold side. Those two runs with a short window were study runs only, made on the settled-start variant of the earlier bench (the same record part, at a 200 ps step).
+These runs used the bench as it stands (record at 20 ps, commit b7d8b2d), exported to a deck and run through scripts/run_bench.sh on 2026-12-20, four at a time beside other runs. The same check on the bench with its record at 40 ps gave the same counts and margins within 0.5 mV. With the hold window 100 ps too short (data leaving 100 ps before the falling edge) the same check at ff_hot found all 608 bits wrong, so it sees a latch that takes the next code. It cannot see a setup violation, because the latch is open for all of CLK high and takes late data before it closes. With data arriving 100 ps after the rising edge at ss_hot every code was still held right, and the late data showed only as data-switch gates crossing 266 to 445 ps after the rising edge, against 278 ps at ss_hot in cell_timing. Setup is therefore defined by the cell bench's crossing time, and the block run shows the hold side. Those two runs with a short window were study runs only, made on the settled-start variant of the earlier bench (the same record part, at a 200 ps step).
 
 ### Step study
 
-The transient's largest step sets both its accuracy and its cost, because the power-up takes 1.48 us of the 1.65 us run. `scripts/tran_steps.sh` runs a variant of the bench that starts from the operating point with the supplies and IREF already up and the inputs at their held levels, and starts the clocks after 20 samples, so that small steps stay affordable. The full bench was also run at three steps.
+The largest step of the record sets both the spectrum's accuracy and the run's cost. `scripts/tran_steps.sh FOLDER STEP...` runs the exported tran bench at tt with only the record's step changed, through scripts/run_bench.sh, and then the spectrum script. The power-up keeps its 1 ns step, so every run starts its record from the same operating point. These runs were made on 2026-12-20 on the bench with the record at 40 ps (commit 2f0311f), all while other runs shared the machine.
 
-| Largest step | Study variant: SFDR, LO feedthrough | Full bench: SFDR, LO feedthrough | Full bench run time, shared machine |
-|---|---|---|---|
-| 40 ps | 54.80 dB, -51.20 dBc | 54.93 dB, -50.68 dBc | 1204 s |
-| 200 ps | 54.96 dB, -50.40 dBc | 54.91 dB, -50.01 dBc | 426 s (490 s through signoff) |
-| 1 ns | | 54.80 dB, -50.50 dBc (before the decoupling) | 246 s |
+| Record step | SFDR | LO feedthrough | SFDR against 2 ps | LO feedthrough against 2 ps | Run time |
+|---|---|---|---|---|---|
+| 2 ps | 54.49 dB | -50.73 dBc | | | 2385 s |
+| 10 ps | 54.56 dB | -50.56 dBc | +0.06 dB | +0.17 dB | 499 s |
+| 20 ps | 54.64 dB | -50.60 dBc | +0.15 dB | +0.13 dB | 335 s |
+| 40 ps | 54.81 dB | -51.21 dBc | +0.32 dB | -0.48 dB | 236 s |
+| 200 ps | 54.96 dB | -50.42 dBc | +0.47 dB | +0.31 dB | 211 s |
 
-The 200 ps step keeps SFDR within 0.2 dB of the 40 ps runs, but reads LO feedthrough 0.7 to 0.8 dB higher, so it misses the plan's 0.3 dB on that figure, on the pessimistic side. A 5 ps run of the study variant was started as the reference, but it was stopped unfinished after 43 minutes to leave the cores to a CI run, so there is no fine-step reference yet. No full-length run at 2 ps was made, because at 40 ps the full bench already takes 20 minutes. The benches run at 200 ps, and signoff/pending lists the miss under review:tran_step.
+Only 10 ps and 20 ps keep both figures within 0.3 dB of the 2 ps run, so the bench runs its record at 20 ps (`let tmax = 20p`). A run of the earlier study variant, which started its clocks after 20 samples instead of one, gave the same picture: 54.49 dB and -50.71 dBc at 2 ps, 54.80 dB and -51.20 dBc at 40 ps, 54.96 dB and -50.40 dBc at 200 ps. Through `signoff sim` the bench with its record at 20 ps gives 54.64 dB and -50.60 dBc at tt, and takes 236 s against 169 s at 40 ps, with other runs sharing the machine. Transient results gives every corner with the record at 20 ps. At 20 ps ss_hot, the corner nearest its limit, reads LO feedthrough at -45.39 dBc against -45.83 dBc at 40 ps.
 
 ## Run times
 
@@ -167,12 +169,16 @@ The targets come from the plan's run-time budget. Every time below is a single r
 | dc, ss_cold | 18.9 s | 9.2 s | 4 s |
 | dc, ff_cold (carried sweep) | 73.9 s, 64.0 s idle | 30.8 s | 4 s |
 | tran, tt, one part at a 200 ps step | 490 s | 195 s | 90 s |
-| tran, tt, power-up at 1 ns and record at 40 ps (the bench as it stands) | | 169 s | 90 s |
+| tran, tt, power-up at 1 ns and record at 40 ps | | 169 s | 90 s |
 | tran, ff_cold, the same | | 180 s | 90 s |
+| tran, tt, power-up at 1 ns and record at 20 ps (the bench as it stands) | | 236 s | 90 s |
 | twotone, tt, one part at a 200 ps step | 1064 s | 518 s | 360 s |
-| twotone, tt, the bench as it stands | | 542 s | 360 s |
+| twotone, tt, record at 40 ps | | 542 s | 360 s |
+| twotone, tt, record at 20 ps (the bench as it stands) | | 734 s | 360 s |
 
-The sign-off's time is a critical path, not a sum. The spec check runs the 205 dc runs, five tran runs and the twotone run on all cores. The fault check then runs the three faults side by side, and signoff gives each a third of the cores, so the wider-MSB fault reruns the 205 dc runs of inl_yield on two of eight cores and the cascode-gate fault reruns the five tran runs on two more. At the times above the dc runs come to about 2600 core-seconds, so that fault takes about 22 minutes and sets the length of the fault check.
+The sign-off's time is a critical path, not a sum. The spec check starts the dc and tran runs on all cores, and starts twotone only once every dc run is under way, so the twotone run ends the spec check alone. The fault check then runs the three faults side by side, and signoff gives each an equal share of its cores. The guard ring fault ends in seconds and the cascode-gate fault after its five tran runs, while the wider-MSB fault reruns the 200 sample runs of inl_yield on its share alone.
+
+A `.ci/run` on a clean clone of commit 2f0311f (record at 40 ps, `signoff run` on its default of 8 jobs) passed in 57 min 36 s on 8 cores that other runs shared for its first half: unit tests and builds took 2.5 minutes, the spec check 1500 s, of which the twotone run took the last 9 minutes alone, and the fault check 1804 s. In the wider-MSB fault the ff_cold samples took 55 to 60 s each, against 31 s unpatched, 19 minutes on the fault's two jobs. The Makefile therefore runs `signoff run -j` with twice as many jobs as the machine has cores (SIGNOFF_JOBS), so that the wider-MSB fault gets five jobs and the cores left idle by the other two faults are used.
 
 ### Where a dc run spends its time
 
