@@ -170,8 +170,9 @@ to be checked on the block schematic before layout starts.
 
 Status: measured on the block schematic and not met, pending under
 ``review:runtime_budget`` (finding 12 below). CI holds the whole sign-off,
-with the twotone bench and all three faults, within the hour (doc/mixdac.md,
-Run times). Timed runs on the first extracted block are still to come.
+with the twotone bench and all three faults, within the hour: a ``.ci/run``
+of commit b86df2c took 37 min 57 s on 8 cores (doc/mixdac.md, Run times).
+Timed runs on the first extracted block are still to come.
 
 3. RC extraction
 ~~~~~~~~~~~~~~~~

@@ -46,7 +46,7 @@ If the walk gives no positive full scale, the bench prints `invalid` for its fig
 
 A run of the bench must be short, because the sign-off runs it 205 times for the rows and 200 more times for the wider-MSB fault, which signoff runs last on a share of the cores. Four things make it so.
 
-- The block is simulated from a flat netlist. ngspice spent 30 s expanding the parameterised hierarchy that xschem writes, and 5 s on the same circuit flattened. scripts/export_schematics.sh netlists xschem/mixdac.sch after the testbenches, and scripts/flatten_netlist.py flattens it, evaluating every parameter. Inner nets and devices keep their hierarchical names (xt7.dp), so probes read the same. A test simulates one cell both ways and gets the same operating point.
+- The block is simulated from a flat netlist. ngspice spent 30 s expanding the parameterised hierarchy that xschem writes, and 5 s on the same circuit flattened (both on the block of 1317 devices). scripts/export_schematics.sh netlists xschem/mixdac.sch after the testbenches, and scripts/flatten_netlist.py flattens it, evaluating every parameter. Inner nets and devices keep their hierarchical names (xt7.dp), so probes read the same. A test simulates one cell both ways and gets the same operating point.
 - The kit is read with hs behaviour, which makes a `dc` sweep start every point from scratch, at about 230 Newton iterations each. The control block reads a throwaway circuit under plain behaviour and returns to the bench (`set ngbehavior=a`, `circbyline`, `setcirc 2`), after which each point continues from the last one.
 - The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). The control block turns on bypass (`option bypass=1`) for the sweep and off again before the last plain operating point, which saves about a third of a tt run. The carried sweep at ff_cold runs without it, because there it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples).
 - Nodesets on IREF, VBC, VC, OUTP and OUTN let the first point converge without gmin stepping.
@@ -84,7 +84,7 @@ The first part is the power-up, run with `uic` from everything at 0 and a larges
 | 1.00 to 1.05 us | VDD ramps up, with LOP and CLK high, LON low and the data at the first code |
 | 1.05 to 1.48 us | everything static while VBS relaxes after the units leave triode |
 
-Nothing moves at the end of the hold, so the second part starts again from the operating point with the supplies, IREF and the inputs at their held levels (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 40 ps. A 40 ps step over the whole power-up would have cost several times more (Step study). The figure join_mv is the largest difference between the end of the power-up and that operating point, on VBS, VBC, VC, OUTP and OUTN. It is 0.93 mV at tt, on VC, whose decoupling makes it the slowest node to settle, and VBS differs by 0.24 mV.
+Nothing moves at the end of the hold, so the second part starts again from the operating point with the supplies, IREF and the inputs at their held levels (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 20 ps, chosen by the step study below. A step that fine over the whole 1.48 us of the power-up would have cost several times more. The figure join_mv is the largest difference between the end of the power-up and that operating point, on VBS, VBC, VC, OUTP and OUTN. It is 0.93 mV at tt, on VC, whose decoupling makes it the slowest node to settle, and VBS differs by 0.24 mV.
 
 In the second part sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. CLK rises Ts/16 after the start of each sample, and the data for a sample is launched 150 ps after the falling CLK edge before it, with 100 ps edges, as a front end clocked on the falling edge would do. The LO edges fall on multiples of Ts/4, LOP rising at each sample start, so the data switches change in the middle of an LO half period. The two settling samples repeat the last two codes of the record, so the record is periodic.
 
@@ -128,7 +128,7 @@ At the hot corners VBC and VC, with their decoupling, have not quite settled at 
 
 Power is 18.12 mW at tt, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record at tt (with the record at 40 ps) draws 4.805 mA from VDDA (15.86 mW), within 0.03 % of it, since the current from VDDA does not depend on the code or the LO, and 1.240 mA from VDD (2.23 mW), which is the switching power of the latches, drivers and LO buffers.
 
-With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the bench at tt gives vds_max_v = 2.17 V, all of it in the power-up, run through `signoff sim` on a patched copy of the project. The same figure came out with the power-up at 200 ps and 500 ps steps. It is the [[fault]] cascode_gate_high of the sign-off, which reruns the tran bench at every corner and must fail switch_vds. The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
+With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the bench at tt gives vds_max_v = 2.17 V, all of it in the power-up, run through `signoff sim` on a patched copy of the project. The same figure came out with the power-up at 200 ps and 500 ps steps. It is the [[fault]] cascode_gate_high of the sign-off, which reruns the tran bench at every corner and must fail switch_vds. In the CI run of commit b86df2c (Run times) switch_vds caught it at all five corners, with 2.06 to 2.32 V (the most at ff_hot). The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
 
 ### Latch timing at the limits
 
@@ -180,6 +180,8 @@ The sign-off's time is a critical path, not a sum. The spec check starts the dc 
 
 A `.ci/run` on a clean clone of commit 2f0311f (record at 40 ps, `signoff run` on its default of 8 jobs) passed in 57 min 36 s on 8 cores that other runs shared for its first half: unit tests and builds took 2.5 minutes, the spec check 1500 s, of which the twotone run took the last 9 minutes alone, and the fault check 1804 s. In the wider-MSB fault the ff_cold samples took 55 to 60 s each, against 31 s unpatched, 19 minutes on the fault's two jobs. The Makefile therefore runs `signoff run -j` with twice as many jobs as the machine has cores (SIGNOFF_JOBS), so that the wider-MSB fault gets five jobs and the cores left idle by the other two faults are used.
 
+A `.ci/run` on a clean clone of commit b86df2c (record at 20 ps, 16 jobs) passed in 37 min 57 s on the same 8 cores with nothing else running. Unit tests and builds took 2.2 minutes (pytest 74 s on all cores), the spec check 1357 s and the fault check 788 s. In the spec check the dc and tran runs were all done after 10.8 minutes, and the twotone run then took 11.8 minutes alone, so twotone sets the length of the spec check. All three faults were caught.
+
 ### Where a dc run spends its time
 
 We profiled the tt run in ngspice with `rusage` and `perf`.
@@ -206,4 +208,4 @@ The cells alone hold about 780 devices, and their parse and a 21-state walk do n
 
 ## The wider-MSB fault
 
-tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um (the W of the one instance of source H, whose mult is 32). Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. It is the [[fault]] msb_wider of signoff/gazlay.toml, with the build `make schematics`. In the CI run of Run times inl_yield caught it with a yield of 0 at all five corners.
+tests/faults/msb_wider.patch makes the 32 unit fingers of source H, which feeds T[7], 9.6 um wide instead of 8 um (the W of the one instance of source H, whose mult is 32). Worked by hand, T[7] then carries 3.2 units too many and the INL reaches 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128. One run of the bench at tt on the patched block gives 1.54 LSB at code 128 and inl_pass 0, and tests/test_dc.py repeats that run. It is the [[fault]] msb_wider of signoff/gazlay.toml, with the build `make schematics`. In the CI run of commit b86df2c (Run times) inl_yield caught it with a yield of 0 at all five corners.
