@@ -16,6 +16,14 @@ cd "$root"
 # benches: name, tone bins, spectrum options
 benches=("tran256 20 --samples 256 --tone 20" "twotone256 20,22 --samples 256 --twotone --tones 20,22")
 
+finished() {
+    local entry name bins options
+    for entry in "${benches[@]}"; do
+        read -r name bins options <<< "$entry"
+        [ -s "$folder/$name.spectrum.txt" ] && [ -s "$folder/$name.seconds" ] || fail "$name: the run or its spectrum failed, see $folder/$name"
+    done
+}
+
 if [ "$1" = run ]; then
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
 dirty=$(git status --porcelain 2>/dev/null | grep -qv '^??' && echo ", with uncommitted changes" || true)
@@ -52,16 +60,14 @@ for entry in "${benches[@]}"; do
     ) &
 done
 wait
+finished
 
 # what was run, for the report
 echo "$(date -u +%Y-%m-%d) at commit $commit$dirty" > "$folder/run.txt"
 exit 0
 fi
 
-for entry in "${benches[@]}"; do
-    read -r name bins options <<< "$entry"
-    [ -s "$folder/$name.spectrum.txt" ] && [ -s "$folder/$name.seconds" ] || fail "$name: the run or its spectrum failed, see $folder/$name"
-done
+finished
 [ -s "$folder/run.txt" ] || fail "no run.txt in $folder; run first"
 
 # a figure in the given format, from "name = value" or "name value" lines
