@@ -9,7 +9,7 @@ T {The sources are placeholders; the control block writes every waveform from th
 N -360 -450 -360 -430 {lab=vdda}
 N -360 -370 -360 -350 {lab=0}
 C {vsource.sym} -360 -400 0 0 {name=Vdda
-value="dc \{vdda\} pwl(0 0 1 0)"}
+value="pwl(0 0 1 0)"}
 C {lab_pin.sym} -360 -450 0 0 {name=l1
 sig_type=std_logic
 lab=vdda}
@@ -72,33 +72,33 @@ lab=vdda}
 C {lab_pin.sym} 700 -350 0 0 {name=l12
 sig_type=std_logic
 lab=outn}
-N -360 250 -360 270 {lab=clk}
+N -360 250 -360 270 {lab=clk_in}
 N -360 330 -360 350 {lab=0}
 C {vsource.sym} -360 300 0 0 {name=Vclk
 value="pwl(0 0 1 0)"}
 C {lab_pin.sym} -360 250 0 0 {name=l13
 sig_type=std_logic
-lab=clk}
+lab=clk_in}
 C {lab_pin.sym} -360 350 0 0 {name=l14
 sig_type=std_logic
 lab=0}
-N -220 250 -220 270 {lab=lop}
+N -220 250 -220 270 {lab=lop_in}
 N -220 330 -220 350 {lab=0}
 C {vsource.sym} -220 300 0 0 {name=Vlop
 value="pwl(0 0 1 0)"}
 C {lab_pin.sym} -220 250 0 0 {name=l15
 sig_type=std_logic
-lab=lop}
+lab=lop_in}
 C {lab_pin.sym} -220 350 0 0 {name=l16
 sig_type=std_logic
 lab=0}
-N -80 250 -80 270 {lab=lon}
+N -80 250 -80 270 {lab=lon_in}
 N -80 330 -80 350 {lab=0}
 C {vsource.sym} -80 300 0 0 {name=Vlon
 value="pwl(0 0 1 0)"}
 C {lab_pin.sym} -80 250 0 0 {name=l17
 sig_type=std_logic
-lab=lon}
+lab=lon_in}
 C {lab_pin.sym} -80 350 0 0 {name=l18
 sig_type=std_logic
 lab=0}
@@ -336,6 +336,304 @@ sig_type=std_logic
 lab=vdd}
 C {gnd.sym} 380 90 0 0 {name=l67
 lab=0}
+T {LO and CLK buffers: the last two inverters of the tile's LO and clock trees, fed by the ideal sources.} 1400 150 0 0 0.3 0.3 {}
+T {Their supply current runs through Vbuf, so it stays out of the block's power. Vlevela carries VDDA to the control block.} 1400 180 0 0 0.3 0.3 {}
+N 1440 240 1440 260 {lab=vdd}
+N 1440 320 1440 340 {lab=vbuf}
+C {vsource.sym} 1440 290 0 0 {name=Vbuf
+value="0"}
+C {lab_pin.sym} 1440 240 0 0 {name=lb1
+sig_type=std_logic
+lab=vdd}
+C {lab_pin.sym} 1440 340 0 0 {name=lb2
+sig_type=std_logic
+lab=vbuf}
+N 1580 240 1580 260 {lab=levela}
+N 1580 320 1580 340 {lab=0}
+C {vsource.sym} 1580 290 0 0 {name=Vlevela
+value="\{vdda\}"}
+C {lab_pin.sym} 1580 240 0 0 {name=lb3
+sig_type=std_logic
+lab=levela}
+C {lab_pin.sym} 1580 340 0 0 {name=lb4
+sig_type=std_logic
+lab=0}
+N 1400 450 1420 450 {lab=lop_in}
+N 1460 420 1500 420 {lab=vbuf}
+N 1460 480 1500 480 {lab=lop_m}
+N 1460 450 1540 450 {lab=vbuf}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 450 0 0 {name=BLP1
+L=0.15
+W=10
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1400 450 0 0 {name=lb5
+sig_type=std_logic
+lab=lop_in}
+C {lab_pin.sym} 1500 420 0 1 {name=lb6
+sig_type=std_logic
+lab=vbuf}
+C {lab_pin.sym} 1500 480 0 1 {name=lb7
+sig_type=std_logic
+lab=lop_m}
+C {lab_pin.sym} 1540 450 0 1 {name=lb8
+sig_type=std_logic
+lab=vbuf}
+N 1400 600 1420 600 {lab=lop_in}
+N 1460 570 1500 570 {lab=lop_m}
+N 1460 630 1500 630 {lab=0}
+N 1460 600 1540 600 {lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=BLN1
+L=0.15
+W=5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1400 600 0 0 {name=lb9
+sig_type=std_logic
+lab=lop_in}
+C {lab_pin.sym} 1500 570 0 1 {name=lb10
+sig_type=std_logic
+lab=lop_m}
+C {lab_pin.sym} 1500 630 0 1 {name=lb11
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 1540 600 0 1 {name=lb12
+sig_type=std_logic
+lab=0}
+N 1600 450 1620 450 {lab=lop_m}
+N 1660 420 1700 420 {lab=vbuf}
+N 1660 480 1700 480 {lab=lop}
+N 1660 450 1740 450 {lab=vbuf}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 450 0 0 {name=BLP2
+L=0.15
+W=40
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1600 450 0 0 {name=lb13
+sig_type=std_logic
+lab=lop_m}
+C {lab_pin.sym} 1700 420 0 1 {name=lb14
+sig_type=std_logic
+lab=vbuf}
+C {lab_pin.sym} 1700 480 0 1 {name=lb15
+sig_type=std_logic
+lab=lop}
+C {lab_pin.sym} 1740 450 0 1 {name=lb16
+sig_type=std_logic
+lab=vbuf}
+N 1600 600 1620 600 {lab=lop_m}
+N 1660 570 1700 570 {lab=lop}
+N 1660 630 1700 630 {lab=0}
+N 1660 600 1740 600 {lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 600 0 0 {name=BLN2
+L=0.15
+W=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1600 600 0 0 {name=lb17
+sig_type=std_logic
+lab=lop_m}
+C {lab_pin.sym} 1700 570 0 1 {name=lb18
+sig_type=std_logic
+lab=lop}
+C {lab_pin.sym} 1700 630 0 1 {name=lb19
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 1740 600 0 1 {name=lb20
+sig_type=std_logic
+lab=0}
+N 1850 450 1870 450 {lab=lon_in}
+N 1910 420 1950 420 {lab=vbuf}
+N 1910 480 1950 480 {lab=lon_m}
+N 1910 450 1990 450 {lab=vbuf}
+C {sky130_fd_pr/pfet_01v8.sym} 1890 450 0 0 {name=BMP1
+L=0.15
+W=10
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1850 450 0 0 {name=lb21
+sig_type=std_logic
+lab=lon_in}
+C {lab_pin.sym} 1950 420 0 1 {name=lb22
+sig_type=std_logic
+lab=vbuf}
+C {lab_pin.sym} 1950 480 0 1 {name=lb23
+sig_type=std_logic
+lab=lon_m}
+C {lab_pin.sym} 1990 450 0 1 {name=lb24
+sig_type=std_logic
+lab=vbuf}
+N 1850 600 1870 600 {lab=lon_in}
+N 1910 570 1950 570 {lab=lon_m}
+N 1910 630 1950 630 {lab=0}
+N 1910 600 1990 600 {lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1890 600 0 0 {name=BMN1
+L=0.15
+W=5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1850 600 0 0 {name=lb25
+sig_type=std_logic
+lab=lon_in}
+C {lab_pin.sym} 1950 570 0 1 {name=lb26
+sig_type=std_logic
+lab=lon_m}
+C {lab_pin.sym} 1950 630 0 1 {name=lb27
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 1990 600 0 1 {name=lb28
+sig_type=std_logic
+lab=0}
+N 2050 450 2070 450 {lab=lon_m}
+N 2110 420 2150 420 {lab=vbuf}
+N 2110 480 2150 480 {lab=lon}
+N 2110 450 2190 450 {lab=vbuf}
+C {sky130_fd_pr/pfet_01v8.sym} 2090 450 0 0 {name=BMP2
+L=0.15
+W=40
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2050 450 0 0 {name=lb29
+sig_type=std_logic
+lab=lon_m}
+C {lab_pin.sym} 2150 420 0 1 {name=lb30
+sig_type=std_logic
+lab=vbuf}
+C {lab_pin.sym} 2150 480 0 1 {name=lb31
+sig_type=std_logic
+lab=lon}
+C {lab_pin.sym} 2190 450 0 1 {name=lb32
+sig_type=std_logic
+lab=vbuf}
+N 2050 600 2070 600 {lab=lon_m}
+N 2110 570 2150 570 {lab=lon}
+N 2110 630 2150 630 {lab=0}
+N 2110 600 2190 600 {lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2090 600 0 0 {name=BMN2
+L=0.15
+W=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2050 600 0 0 {name=lb33
+sig_type=std_logic
+lab=lon_m}
+C {lab_pin.sym} 2150 570 0 1 {name=lb34
+sig_type=std_logic
+lab=lon}
+C {lab_pin.sym} 2150 630 0 1 {name=lb35
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 2190 600 0 1 {name=lb36
+sig_type=std_logic
+lab=0}
+N 2300 450 2320 450 {lab=clk_in}
+N 2360 420 2400 420 {lab=vbuf}
+N 2360 480 2400 480 {lab=clk_m}
+N 2360 450 2440 450 {lab=vbuf}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 450 0 0 {name=BCP1
+L=0.15
+W=3
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2300 450 0 0 {name=lb37
+sig_type=std_logic
+lab=clk_in}
+C {lab_pin.sym} 2400 420 0 1 {name=lb38
+sig_type=std_logic
+lab=vbuf}
+C {lab_pin.sym} 2400 480 0 1 {name=lb39
+sig_type=std_logic
+lab=clk_m}
+C {lab_pin.sym} 2440 450 0 1 {name=lb40
+sig_type=std_logic
+lab=vbuf}
+N 2300 600 2320 600 {lab=clk_in}
+N 2360 570 2400 570 {lab=clk_m}
+N 2360 630 2400 630 {lab=0}
+N 2360 600 2440 600 {lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 600 0 0 {name=BCN1
+L=0.15
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2300 600 0 0 {name=lb41
+sig_type=std_logic
+lab=clk_in}
+C {lab_pin.sym} 2400 570 0 1 {name=lb42
+sig_type=std_logic
+lab=clk_m}
+C {lab_pin.sym} 2400 630 0 1 {name=lb43
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 2440 600 0 1 {name=lb44
+sig_type=std_logic
+lab=0}
+N 2500 450 2520 450 {lab=clk_m}
+N 2560 420 2600 420 {lab=vbuf}
+N 2560 480 2600 480 {lab=clk}
+N 2560 450 2640 450 {lab=vbuf}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 450 0 0 {name=BCP2
+L=0.15
+W=12
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2500 450 0 0 {name=lb45
+sig_type=std_logic
+lab=clk_m}
+C {lab_pin.sym} 2600 420 0 1 {name=lb46
+sig_type=std_logic
+lab=vbuf}
+C {lab_pin.sym} 2600 480 0 1 {name=lb47
+sig_type=std_logic
+lab=clk}
+C {lab_pin.sym} 2640 450 0 1 {name=lb48
+sig_type=std_logic
+lab=vbuf}
+N 2500 600 2520 600 {lab=clk_m}
+N 2560 570 2600 570 {lab=clk}
+N 2560 630 2600 630 {lab=0}
+N 2560 600 2640 600 {lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 600 0 0 {name=BCN2
+L=0.15
+W=6
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2500 600 0 0 {name=lb49
+sig_type=std_logic
+lab=clk_m}
+C {lab_pin.sym} 2600 570 0 1 {name=lb50
+sig_type=std_logic
+lab=clk}
+C {lab_pin.sym} 2600 630 0 1 {name=lb51
+sig_type=std_logic
+lab=0}
+C {lab_pin.sym} 2640 600 0 1 {name=lb52
+sig_type=std_logic
+lab=0}
 C {code_shown.sym} 1400 -800 0 0 {name=START
 only_toplevel=true
 value=".nodeset v(iref)=1.07 v(xdut.vbc)=1.44 v(xdut.vc)=2.64 v(outp)=3.3 v(outn)=3.2"}
@@ -344,24 +642,40 @@ only_toplevel=true
 value=".control
 set cells = ( xb0 xb1 xb2 xb3 xt0 xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8 xt9 xt10 xt11 xt12 xt13 xt14 )
 set inputs = ( vb0 vb1 vb2 vb3 vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 )
+set datanets = ( b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 )
 
-* timing: sample n of the record starts at (k0 + n) ts, CLK rises ts/16 later
+* Every 1.8 V device of a cell, by its drain and source nets: between two
+* cell nets, from a cell net to VDD, to ground, and to the cell's data input.
+* A net missing from the saved vectors makes the run invalid.
+set cellnets = ( x a b sp sn dp dn lopi loni xlatch.clkb xlatch.db xlatch.q xlatch.qb xlatch.k1 xlatch.k2 xlatch.xck.c xlatch.xdb.c xlatch.xdp.c xlatch.xdp.m xlatch.xdn.c xlatch.xdn.m xlop.c xlop.m xlon.c xlon.m )
+set pairdevices = ( xm2 xm3 xm4 xm5 xm6 xm7 xlatch.xnt2 xlatch.xpt2 xlatch.xnc1 xlatch.xnc2 xlatch.xck.xc xlatch.xdb.xc xlatch.xdp.xnc xlatch.xdp.xnb xlatch.xdn.xnc xlatch.xdn.xnb xlop.xnc xlop.xnb xlon.xnc xlon.xnb )
+set pairdrains = ( a b sp sn sn sp xlatch.qb xlatch.qb xlatch.qb xlatch.q xlatch.clkb xlatch.db dp xlatch.xdp.c dn xlatch.xdn.c lopi xlop.c loni xlon.c )
+set pairsources = ( x x a a b b xlatch.db xlatch.db xlatch.k1 xlatch.k2 xlatch.xck.c xlatch.xdb.c xlatch.xdp.c xlatch.xdp.m xlatch.xdn.c xlatch.xdn.m xlop.c xlop.m xlon.c xlon.m )
+set updevices = ( xlatch.xck.xp xlatch.xdb.xp xlatch.xpk1 xlatch.xpk2 xlatch.xdp.xpa xlatch.xdp.xpb xlatch.xdn.xpa xlatch.xdn.xpb xlop.xpa xlop.xpb xlon.xpa xlon.xpb )
+set upnodes = ( xlatch.clkb xlatch.db xlatch.qb xlatch.q dp dp dn dn lopi lopi loni loni )
+set downdevices = ( xlatch.xck.xn xlatch.xdb.xn xlatch.xnk1 xlatch.xnk2 xlatch.xdp.xna xlatch.xdn.xna xlop.xna xlon.xna )
+set downnodes = ( xlatch.xck.c xlatch.xdb.c xlatch.k1 xlatch.k2 xlatch.xdp.m xlatch.xdn.m xlop.m xlon.m )
+set datadevices = ( xlatch.xnt1 xlatch.xpt1 )
+set datanodes = ( xlatch.q xlatch.q )
+
+* timing: sample n starts at (k0 + n) ts, CLK rises ts/16 later
 let ts = 1 / 196e6
 let nsettle = 2
 let nrecord = 32
 let nsamples = nsettle + nrecord
+let nfirst = 5
 let tvdda = 10n
 let tiref = 20n
 let tvdd = 1u
 let tramp = 50n
 let thold = 430n
-let tclk = 100p
+let tclk = 50p
 let tlo = 50p
 let tdata = 100p
 let tq = 150p
 let grid = ts / 128
 let vlev = @vlevel[dc]
-let vsupply = @vdda[dc]
+let vsupply = @vlevela[dc]
 
 * code table: bin 2 of 32, phase 0, 127.5 codes
 compose codes values 128 176 218 245 255 245 218 176 128 79 37 10 0 10 37 79
@@ -380,17 +694,23 @@ while n < nsamples
   let n = n + 1
 end
 
-* the 1.8 V switch nodes of every cell, supplies and bias
-save v(outp) v(outn) v(iref) v(xdut.vbc) v(xdut.vc) i(vdda) i(vdd) v(vdd)
+* the nets of every 1.8 V device, supplies, bias and the pins
+save v(outp) v(outn) v(iref) v(xdut.vbc) v(xdut.vc) i(vdda) i(vdd) i(vbuf) v(vdd) v(lop) v(lon) v(clk)
+foreach net $datanets
+  save v(\{$net\})
+end
 foreach cell $cells
-  save v(xdut.\{$cell\}.x) v(xdut.\{$cell\}.a) v(xdut.\{$cell\}.b) v(xdut.\{$cell\}.sp) v(xdut.\{$cell\}.sn)
+  foreach net $cellnets
+    save v(xdut.\{$cell\}.\{$net\})
+  end
 end
 option method=gear reltol=2e-3
 
-* The power-up runs first with a coarse step, to the end of the hold, when
-* nothing moves any more. The record then starts again from the operating
-* point at the held levels and runs with the fine step, which the power-up
-* could not afford. The join is printed as join_mv.
+* The power-up starts from the operating point with every source at 0 and
+* runs with a coarse step through the hold and the first nfirst samples of
+* LO, CLK and data. The record then starts again from the operating point
+* at the held levels and runs with the fine step, which the power-up could
+* not afford.
 let tpower = tvdd + tramp + thold
 let tmax_power = 1n
 let tmax = 20p
@@ -398,16 +718,17 @@ let part = 0
 while part < 2
   if part = 0
     let settled = 0
-    let k0 = 1000
+    let k0 = ceil(tpower / ts)
     let ton = tvdd
     let tup = tvdd + tramp
+    let tstop = (k0 + nfirst) * ts
   else
     let settled = 1
     let k0 = 1
     let ton = 1p
     let tup = 2p
+    let tstop = (k0 + nsamples) * ts
   end
-  let tstop = (k0 + nsamples) * ts
 
 * supplies and reference, VDDA first
   let wave = 0 * vector(4)
@@ -460,7 +781,7 @@ while part < 2
     let input = input + 1
   end
 
-* CLK high through the hold, then toggling
+* CLK buffer input high through the hold, then toggling
   let wave = 0 * vector(6 + 8 * (nsamples - 1))
   let wave[1] = settled * vlev
   let wave[2] = ton
@@ -483,7 +804,7 @@ while part < 2
   end
   alter @vclk[pwl] = wave
 
-* LO at 2 Fs: LOP high through the hold, edges every ts/4 from k0 ts
+* LO buffer inputs at 2 Fs: LOP high through the hold, edges every ts/4 from k0 ts
   let nedges = 4 * nsamples - 1
   let lop = 0 * vector(6 + 4 * nedges)
   let lon = 0 * vector(6 + 4 * nedges)
@@ -512,57 +833,134 @@ while part < 2
   alter @vlon[pwl] = lon
 
   if part = 0
-    tran 1n $&tpower 0 $&tmax_power uic
+    tran 1n $&tstop 0 $&tmax_power
   else
     tran $&grid $&tstop 0 $&tmax
   end
 
-* largest drain-source voltage of M2 to M7 in this part
+* largest drain-source voltage of every 1.8 V device in this part
   let vds_part = 0
+  let missing = 0
+  let devices = 0
+  set vds_device = none
+  let worstwave = 0 * time
+  let c = 1
   foreach cell $cells
-    let x = v(xdut.\{$cell\}.x)
-    let a = v(xdut.\{$cell\}.a)
-    let b = v(xdut.\{$cell\}.b)
-    let p = v(xdut.\{$cell\}.sp)
-    let q = v(xdut.\{$cell\}.sn)
-    let worst = max(max(max(vecmax(abs(a - x)), vecmax(abs(b - x))), max(vecmax(abs(p - a)), vecmax(abs(q - a)))), max(vecmax(abs(q - b)), vecmax(abs(p - b))))
-    if worst > vds_part
-      let vds_part = worst
+    set prefix = xdut.\{$cell\}
+    set datanet = $datanets[$&c]
+    let k = 1
+    while k <= $#pairdevices
+      set drain = $pairdrains[$&k]
+      set source = $pairsources[$&k]
+      let w = -1
+      let w = vecmax(abs(v(\{$prefix\}.\{$drain\}) - v(\{$prefix\}.\{$source\})))
+      if w > vds_part
+        let vds_part = w
+        set vds_device = \{$prefix\}.$pairdevices[$&k]
+        let worstwave = abs(v(\{$prefix\}.\{$drain\}) - v(\{$prefix\}.\{$source\}))
+      end
+      let missing = missing + (w < 0)
+      let k = k + 1
     end
+    let k = 1
+    while k <= $#updevices
+      set drain = $upnodes[$&k]
+      let w = -1
+      let w = vecmax(abs(v(vdd) - v(\{$prefix\}.\{$drain\})))
+      if w > vds_part
+        let vds_part = w
+        set vds_device = \{$prefix\}.$updevices[$&k]
+        let worstwave = abs(v(vdd) - v(\{$prefix\}.\{$drain\}))
+      end
+      let missing = missing + (w < 0)
+      let k = k + 1
+    end
+    let k = 1
+    while k <= $#downdevices
+      set drain = $downnodes[$&k]
+      let w = -1
+      let w = vecmax(abs(v(\{$prefix\}.\{$drain\})))
+      if w > vds_part
+        let vds_part = w
+        set vds_device = \{$prefix\}.$downdevices[$&k]
+        let worstwave = abs(v(\{$prefix\}.\{$drain\}))
+      end
+      let missing = missing + (w < 0)
+      let k = k + 1
+    end
+    let k = 1
+    while k <= $#datadevices
+      set drain = $datanodes[$&k]
+      let w = -1
+      let w = vecmax(abs(v(\{$prefix\}.\{$drain\}) - v(\{$datanet\})))
+      if w > vds_part
+        let vds_part = w
+        set vds_device = \{$prefix\}.$datadevices[$&k]
+        let worstwave = abs(v(\{$prefix\}.\{$drain\}) - v(\{$datanet\}))
+      end
+      let missing = missing + (w < 0)
+      let k = k + 1
+    end
+    let devices = devices + $#pairdevices + $#updevices + $#downdevices + $#datadevices
+    let c = c + 1
   end
+  meas tran vds_at max_at worstwave
 
   if part = 0
-    let last = length(time) - 1
-    let held = 0 * vector(5)
-    let held[0] = v(iref)[last]
-    let held[1] = v(xdut.vbc)[last]
-    let held[2] = v(xdut.vc)[last]
-    let held[3] = v(outp)[last]
-    let held[4] = v(outn)[last]
+    let vds_power_v = vds_part
+    let vds_power_ns = 1e9 * vds_at
+    set vds_power_device = $vds_device
+
+* the power-up must start from zero
+    let start_mv = 1000 * max(max(abs(v(outp)[0]), abs(v(outn)[0])), max(abs(v(iref)[0]), abs(v(xdut.vc)[0])))
+    foreach cell $cells
+      foreach net $cellnets
+        let start_mv = max(start_mv, 1000 * abs(v(xdut.\{$cell\}.\{$net\})[0]))
+      end
+    end
     set powerplot = $curplot
     setplot const
-    let vds_power = \{$powerplot\}.vds_part
-    let held = \{$powerplot\}.held
+    let vds_power_v = \{$powerplot\}.vds_power_v
+    let vds_power_ns = \{$powerplot\}.vds_power_ns
+    let start_mv = \{$powerplot\}.start_mv
+    let missing_power = \{$powerplot\}.missing
   end
   let part = part + 1
 end
 
-* over the whole run, and the step between the two parts
-let vds_max_v = max(vds_power, vds_part)
-let start = 0 * vector(5)
-let start[0] = v(iref)[0]
-let start[1] = v(xdut.vbc)[0]
-let start[2] = v(xdut.vc)[0]
-let start[3] = v(outp)[0]
-let start[4] = v(outn)[0]
-let join_mv = 1000 * vecmax(abs(start - held))
-let vds_power_v = vds_power
+* over the whole run; the device and its time go to the log
+let vds_record_v = vds_part
+let vds_record_ns = 1e9 * vds_at
+let vds_devices = devices
+let vds_missing = missing + missing_power
+echo vds in the power-up: $&vds_power_v V on $vds_power_device at $&vds_power_ns ns
+echo vds in the record: $&vds_record_v V on $vds_device at $&vds_record_ns ns
+if vds_missing > 0
+  echo vds: $&vds_missing devices have a net that was not saved
+  echo vds_max_v = invalid
+else
+  let vds_max_v = max(vds_power_v, vds_record_v)
+  print vds_max_v
+end
+print vds_power_v vds_power_ns vds_record_v vds_record_ns vds_devices start_mv
 
-* supply power over the record
+* supply power over the record, the LO and CLK buffers apart
 let tstart = (k0 + nsettle) * ts
 meas tran idda avg i(vdda) from=$&tstart to=$&tstop
 meas tran idd avg i(vdd) from=$&tstart to=$&tstop
-let power_mw = -1000 * (idda * vsupply + idd * vlev)
+meas tran ibuf avg i(vbuf) from=$&tstart to=$&tstop
+let power_mw = -1000 * (idda * vsupply + (idd + ibuf) * vlev)
+let buffer_mw = 1000 * ibuf * vlev
+
+* edges at the pins, 20 to 80 %
+meas tran lo_rise trig v(lop) val=0.36 rise=3 targ v(lop) val=1.44 rise=3
+meas tran lo_fall trig v(lop) val=1.44 fall=3 targ v(lop) val=0.36 fall=3
+meas tran clk_rise trig v(clk) val=0.36 rise=3 targ v(clk) val=1.44 rise=3
+meas tran clk_fall trig v(clk) val=1.44 fall=3 targ v(clk) val=0.36 fall=3
+let lo_rise_ps = 1e12 * lo_rise
+let lo_fall_ps = 1e12 * lo_fall
+let clk_rise_ps = 1e12 * clk_rise
+let clk_fall_ps = 1e12 * clk_fall
 
 * bias ripple and array current drift over the record
 meas tran vbs_high max v(iref) from=$&tstart to=$&tstop
@@ -575,7 +973,7 @@ meas tran early avg common from=$&tstart to=$&tfirst
 meas tran late avg common from=$&tlast to=$&tstop
 let drift_ua = 1e6 * (early - late) / 50
 
-print vds_max_v vds_power_v join_mv power_mw vbs_ripple_mv drift_ua
+print power_mw buffer_mw vbs_ripple_mv drift_ua lo_rise_ps lo_fall_ps clk_rise_ps clk_fall_ps
 
 * the differential output on a uniform grid over one record
 let first = floor(tstart / grid + 0.5)
@@ -593,5 +991,4 @@ let rtime = \{$tranplot\}.span
 setscale rtime
 set numdgt = 12
 wrdata record.txt record
-.endc
-"}
+.endc"}

@@ -357,7 +357,7 @@ sig_type=std_logic
 lab=VSS}
 C {latch.sym} -300 -720 0 0 {name=Xlatch
 wdp=\{max(wsw/2,1)\}
-wdn=\{max(wsw/8,0.42)\}}
+wdn=\{max(3*wsw/16,0.63)\}}
 C {lab_pin.sym} -400 -730 0 0 {name=l72
 sig_type=std_logic
 lab=D}
@@ -378,7 +378,7 @@ sig_type=std_logic
 lab=VSS}
 C {nand.sym} -300 -480 0 0 {name=Xlop
 wp=\{max(3*wlo/4,0.42)\}
-wn=\{max(wlo/4,0.42)\}}
+wn=\{max(3*wlo/8,0.63)\}}
 C {lab_pin.sym} -360 -490 0 0 {name=l78
 sig_type=std_logic
 lab=LON}
@@ -393,7 +393,7 @@ sig_type=std_logic
 lab=VSS}
 C {nand.sym} -300 -300 0 0 {name=Xlon
 wp=\{max(3*wlo/4,0.42)\}
-wn=\{max(wlo/4,0.42)\}}
+wn=\{max(3*wlo/8,0.63)\}}
 C {lab_pin.sym} -360 -310 0 0 {name=l82
 sig_type=std_logic
 lab=LOP}

@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {CMOS inverter, sized by wp and wn} -300 -260 0 0 0.4 0.4 {}
+T {C, gated by VDD, takes the output's overshoot at the input edges off N.} -300 -230 0 0 0.3 0.3 {}
 N -40 -100 -20 -100 {lab=A}
 N 20 -130 60 -130 {lab=VDD}
 N 20 -70 60 -70 {lab=Y}
 N 20 -100 100 -100 {lab=VDD}
 N -40 100 -20 100 {lab=A}
-N 20 70 60 70 {lab=Y}
+N 20 70 60 70 {lab=c}
 N 20 130 60 130 {lab=VSS}
 N 20 100 100 100 {lab=VSS}
 C {ipin.sym} -280 -200 0 0 {name=p1
@@ -52,10 +53,33 @@ sig_type=std_logic
 lab=A}
 C {lab_pin.sym} 60 70 0 1 {name=l10
 sig_type=std_logic
-lab=Y}
+lab=c}
 C {lab_pin.sym} 60 130 0 1 {name=l11
 sig_type=std_logic
 lab=VSS}
 C {lab_pin.sym} 100 100 0 1 {name=l12
+sig_type=std_logic
+lab=VSS}
+N 200 100 220 100 {lab=VDD}
+N 260 70 300 70 {lab=Y}
+N 260 130 300 130 {lab=c}
+N 260 100 340 100 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=C
+L=0.15
+W=\{wn\}
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 200 100 0 0 {name=l13
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 300 70 0 1 {name=l14
+sig_type=std_logic
+lab=Y}
+C {lab_pin.sym} 300 130 0 1 {name=l15
+sig_type=std_logic
+lab=c}
+C {lab_pin.sym} 340 100 0 1 {name=l16
 sig_type=std_logic
 lab=VSS}

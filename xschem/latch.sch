@@ -41,7 +41,7 @@ N 720 -410 760 -410 {lab=VDD}
 N 720 -350 760 -350 {lab=qb}
 N 720 -380 800 -380 {lab=VDD}
 N 660 -220 680 -220 {lab=q}
-N 720 -250 760 -250 {lab=qb}
+N 720 -250 760 -250 {lab=k1}
 N 720 -190 760 -190 {lab=VSS}
 N 720 -220 800 -220 {lab=VSS}
 N 660 -20 680 -20 {lab=qb}
@@ -49,7 +49,7 @@ N 720 -50 760 -50 {lab=VDD}
 N 720 10 760 10 {lab=q}
 N 720 -20 800 -20 {lab=VDD}
 N 660 140 680 140 {lab=qb}
-N 720 110 760 110 {lab=q}
+N 720 110 760 110 {lab=k2}
 N 720 170 760 170 {lab=VSS}
 N 720 140 800 140 {lab=VSS}
 N 1040 -370 1060 -370 {lab=qb}
@@ -76,7 +76,7 @@ C {iopin.sym} -460 -340 0 0 {name=p6
 lab=VSS}
 C {inv.sym} -100 -360 0 0 {name=Xck
 wp=0.84
-wn=0.42}
+wn=0.84}
 C {lab_pin.sym} -160 -360 0 0 {name=l7
 sig_type=std_logic
 lab=CLK}
@@ -211,7 +211,7 @@ sig_type=std_logic
 lab=q}
 C {lab_pin.sym} 760 -250 0 1 {name=l36
 sig_type=std_logic
-lab=qb}
+lab=k1}
 C {lab_pin.sym} 760 -190 0 1 {name=l37
 sig_type=std_logic
 lab=VSS}
@@ -249,7 +249,7 @@ sig_type=std_logic
 lab=qb}
 C {lab_pin.sym} 760 110 0 1 {name=l44
 sig_type=std_logic
-lab=q}
+lab=k2}
 C {lab_pin.sym} 760 170 0 1 {name=l45
 sig_type=std_logic
 lab=VSS}
@@ -292,3 +292,49 @@ lab=DN}
 C {lab_pin.sym} 1040 -170 0 0 {name=l56
 sig_type=std_logic
 lab=DP}
+N 860 -220 880 -220 {lab=VDD}
+N 920 -250 960 -250 {lab=qb}
+N 920 -190 960 -190 {lab=k1}
+N 920 -220 1000 -220 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=Nc1
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 860 -220 0 0 {name=l80
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 960 -250 0 1 {name=l81
+sig_type=std_logic
+lab=qb}
+C {lab_pin.sym} 960 -190 0 1 {name=l82
+sig_type=std_logic
+lab=k1}
+C {lab_pin.sym} 1000 -220 0 1 {name=l83
+sig_type=std_logic
+lab=VSS}
+N 860 140 880 140 {lab=VDD}
+N 920 110 960 110 {lab=q}
+N 920 170 960 170 {lab=k2}
+N 920 140 1000 140 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=Nc2
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 860 140 0 0 {name=l84
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 960 110 0 1 {name=l85
+sig_type=std_logic
+lab=q}
+C {lab_pin.sym} 960 170 0 1 {name=l86
+sig_type=std_logic
+lab=k2}
+C {lab_pin.sym} 1000 140 0 1 {name=l87
+sig_type=std_logic
+lab=VSS}

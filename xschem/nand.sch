@@ -7,6 +7,7 @@ E {}
 T {NAND gate, sized by wp and wn} -300 -300 0 0 0.4 0.4 {}
 T {In the cell the output rises through A, so B's pull-up PB is minimum width.} -300 -270 0 0 0.3 0.3 {}
 T {PB only holds the output while both inputs are high.} -300 -245 0 0 0.3 0.3 {}
+T {NC, gated by VDD, takes the output's overshoot at the input edges, so that NB and NA never see more than VDD less a threshold.} -300 -220 0 0 0.3 0.3 {}
 N -40 -100 -20 -100 {lab=A}
 N 20 -130 60 -130 {lab=VDD}
 N 20 -70 60 -70 {lab=Y}
@@ -16,7 +17,7 @@ N 260 -130 300 -130 {lab=VDD}
 N 260 -70 300 -70 {lab=Y}
 N 260 -100 340 -100 {lab=VDD}
 N -40 60 -20 60 {lab=B}
-N 20 30 60 30 {lab=Y}
+N 20 30 60 30 {lab=c}
 N 20 90 60 90 {lab=m}
 N 20 60 100 60 {lab=VSS}
 N -40 200 -20 200 {lab=A}
@@ -83,7 +84,7 @@ sig_type=std_logic
 lab=B}
 C {lab_pin.sym} 60 30 0 1 {name=l10
 sig_type=std_logic
-lab=Y}
+lab=c}
 C {lab_pin.sym} 60 90 0 1 {name=l11
 sig_type=std_logic
 lab=m}
@@ -107,5 +108,28 @@ C {lab_pin.sym} 60 230 0 1 {name=l15
 sig_type=std_logic
 lab=VSS}
 C {lab_pin.sym} 100 200 0 1 {name=l16
+sig_type=std_logic
+lab=VSS}
+N 200 60 220 60 {lab=VDD}
+N 260 30 300 30 {lab=Y}
+N 260 90 300 90 {lab=c}
+N 260 60 340 60 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=NC
+L=0.15
+W=\{wn\}
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 200 60 0 0 {name=l17
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 300 30 0 1 {name=l18
+sig_type=std_logic
+lab=Y}
+C {lab_pin.sym} 300 90 0 1 {name=l19
+sig_type=std_logic
+lab=c}
+C {lab_pin.sym} 340 60 0 1 {name=l20
 sig_type=std_logic
 lab=VSS}
