@@ -16,6 +16,7 @@ LAYERS = [
     ("nwell pin", (64, 16), False),
     ("diff", (65, 20), True),
     ("tap", (65, 44), True),
+    ("tap label", (65, 5), True),
     ("poly", (66, 20), False),
     ("licon", (66, 44), True),
     ("li1", (67, 20), True),
@@ -48,6 +49,7 @@ NSDM = LAYER["nsdm"]
 PSDM = LAYER["psdm"]
 LICON = LAYER["licon"]
 LI1 = LAYER["li1"]
+MARK = LAYER["tap label"]
 
 # Conductor stack from the tap up to met3, bottom first
 STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")]
@@ -117,6 +119,7 @@ class Cell:
         self.psdm = self.region(PSDM)
         self.licon = self.region(LICON)
         self.li1 = self.region(LI1)
+        self.marks = list(db.Texts(self.top.begin_shapes_rec(self.layout.layer(*MARK))).each())
 
         self.extract()
 
@@ -217,6 +220,7 @@ class Ring:
         self.shape = db.Region(polygon)
         self.kind, self.unclassified = cell.ring_kind(self.shape)
         self.names = cell.net_names(polygon)
+        self.marks = [mark for mark in cell.marks if polygon.inside(mark.position())]
         self.hole = None
         if polygon.holes() == 1:
             self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
@@ -226,6 +230,10 @@ class Ring:
     @property
     def closed(self):
         return self.hole is not None
+
+    @property
+    def marked(self):
+        return bool(self.marks)
 
     def check(self):
         cell = self.cell
@@ -383,9 +391,17 @@ def check_file(path):
     if not rings:
         cell.problems.append("no guard ring: the cell has no tap")
     closed = [ring for ring in rings if ring.closed]
+    # A text on the tap label layer is the mark that the generators put on every
+    # side of a ring. One that lies on no tap is left where a ring was cut away.
+    for mark in cell.marks:
+        if not any(ring.polygon.inside(mark.position()) for ring in rings):
+            spot = mark.position().to_dtype(cell.dbu)
+            cell.problems.append("mark: ring mark %s at %s um lies on no tap" % (mark.string, place(spot)))
+
     for ring in rings:
-        # Only a plain rectangle counts as a tap strip, any other open tap is a cut ring
-        if ring.polygon.holes() == 0 and ring.polygon.is_box():
+        # Only a plain rectangle without a ring mark counts as a tap strip, any
+        # other open tap is a cut ring
+        if ring.polygon.holes() == 0 and ring.polygon.is_box() and not ring.marked:
             hosts = [outer for outer in closed if not ring.shape.inside(outer.hole).is_empty()]
             if hosts:
                 ring.host = hosts[0]

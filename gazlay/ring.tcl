@@ -50,6 +50,19 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     }
     Loop metal1 [Grow $outer [expr {-$width}]] $width
 
+    # The supply name on the tap of every side, clear of the contacts, marks the
+    # loop as a ring for checks/rings.py. It names a net the tap is already on,
+    # so extraction and LVS see nothing new.
+    set net [dict get $info net]
+    set edge 0.03
+    set middlex [Snap [expr {($X1 + $X2) / 2.0}]]
+    set middley [Snap [expr {($Y1 + $Y2) / 2.0}]]
+    foreach {x y} [list $middlex [expr {$Y1 + $edge}] $middlex [expr {$Y2 - $edge}] \
+            [expr {$X1 + $edge}] $middley [expr {$X2 - $edge}] $middley] {
+        Box $x $y $x $y
+        label $net c $tap
+    }
+
     set drawn $outer
     if {$kind eq "nwell"} {
         set drawn [Grow $outer [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]]

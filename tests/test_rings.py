@@ -18,6 +18,7 @@ BUILT = ROOT / "build" / "gds"
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
+MARK = (65, 5)
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -38,6 +39,7 @@ CUT_PITCH = 0.34
 CUT_ENCLOSURE = 0.06
 IMPLANT_ENCLOSURE = 0.125
 NWELL_ENCLOSURE = 0.18
+MARK_EDGE = 0.03
 
 
 def grow(box, amount):
@@ -77,7 +79,20 @@ def cuts(inner, width):
     }
 
 
-def guard_ring(kind, device=DEVICE, width=0.29, supply=None):
+def marks(outer, text):
+    """The generators' ring mark: the supply name on the tap in the middle of each side."""
+    X1, Y1, X2, Y2 = outer
+    x = (X1 + X2) / 2
+    y = (Y1 + Y2) / 2
+    return {
+        "bottom": [db.DText(text, x, Y1 + MARK_EDGE)],
+        "top": [db.DText(text, x, Y2 - MARK_EDGE)],
+        "left": [db.DText(text, X1 + MARK_EDGE, y)],
+        "right": [db.DText(text, X2 - MARK_EDGE, y)],
+    }
+
+
+def guard_ring(kind, device=DEVICE, width=0.29, supply=None, marked=True):
     """A complete, correct ring around one device diffusion, as layer -> part -> shapes."""
     inner = grow(device, CLEARANCE)
     outer = grow(inner, width)
@@ -95,6 +110,8 @@ def guard_ring(kind, device=DEVICE, width=0.29, supply=None):
         DIFF: {"device": [db.DBox(*device)]},
         device_implant: {"device": [db.DBox(*grow(device, IMPLANT_ENCLOSURE))]},
     }
+    if marked:
+        shapes[MARK] = marks(outer, "VSS" if kind == "substrate" else "VDD")
     if supply:
         x = (outer[0] + outer[2]) / 2
         y = outer[1] + width / 2
@@ -254,6 +271,110 @@ def test_tap_strip_in_open_ring_fails(tmp_path):
     path = write_gds(tmp_path / "strip.gds", ring, tap_strip(-0.3, -0.5, 2.3, -0.21))
     lines = assert_fail(run(path), "no guard ring: no tap of the cell is a closed loop")
     assert sum("FAIL open: tap is not a closed loop" in line for line in lines) == 2, "\n".join(lines)
+
+
+# Cut rings inside a closed ring, told from tap strips by the ring mark
+
+MISS = pytest.mark.xfail(strict=True, reason="listed miss: without the generators' ring mark, "
+                         "the pieces of a cut ring inside a closed ring read as tap strips")
+
+
+def without_sides(ring, sides):
+    """The ring with the tap of the given sides gone, with their contacts and marks; the metals stay."""
+    for side in sides:
+        del ring[TAP][side]
+        ring[LICON][side] = []
+        ring[MCON][side] = []
+        if MARK in ring:
+            del ring[MARK][side]
+    return ring
+
+
+def cut_corners(ring, gap):
+    """The ring with each corner square of its tap cut out, and gap more along both sides."""
+    x1, y1, x2, y2 = grow(DEVICE, CLEARANCE)
+    X1, Y1, X2, Y2 = grow((x1, y1, x2, y2), 0.29)
+    sides = {
+        "bottom": db.DBox(x1 + gap, Y1, x2 - gap, y1),
+        "top": db.DBox(x1 + gap, y2, x2 - gap, Y2),
+        "left": db.DBox(X1, y1 + gap, x1, y2 - gap),
+        "right": db.DBox(x2, y1 + gap, X2, y2 - gap),
+    }
+    for side, box in sides.items():
+        ring[TAP][side] = [box]
+        for layer in (LICON, MCON):
+            ring[layer][side] = [cut for cut in ring[layer][side] if cut.inside(box)]
+    return ring
+
+
+CUTS = {
+    "sides": lambda ring: without_sides(ring, ("top", "bottom")),
+    "corners": lambda ring: cut_corners(ring, 0.2),
+}
+PIECES = {"sides": 2, "corners": 4}
+
+
+def nested(inner, marked=True):
+    """inner inside a closed, empty ring 2 um further out"""
+    outer = guard_ring("substrate", device=grow(DEVICE, 2.0), marked=marked)
+    del outer[DIFF]
+    del outer[NSDM]
+    return outer, inner
+
+
+def open_pieces(lines):
+    return [line for line in lines if line.startswith("cell: ring ") and line.endswith(": FAIL open: tap is not a closed loop")]
+
+
+@pytest.mark.parametrize("cut", ["sides", "corners"])
+def test_marked_cut_ring_inside_ring_fails(tmp_path, cut):
+    drawing = nested(CUTS[cut](guard_ring("substrate")))
+    lines = assert_fail(run(write_gds(tmp_path / "cut.gds", *drawing)))
+    assert len(open_pieces(lines)) == PIECES[cut], "\n".join(lines)
+    assert ring_line(lines, 1) == "cell: ring 1 substrate VSS at (-2.89, -2.89)-(4.89, 3.89) um: pass"
+    assert not any(line.startswith("cell: tap ") for line in lines), "\n".join(lines)
+
+
+@pytest.mark.parametrize("cut", [pytest.param("sides", marks=MISS), pytest.param("corners", marks=MISS)])
+def test_unmarked_cut_ring_inside_ring_fails(tmp_path, cut):
+    drawing = nested(CUTS[cut](guard_ring("substrate", marked=False)), marked=False)
+    lines = assert_fail(run(write_gds(tmp_path / "cut.gds", *drawing)))
+    assert len(open_pieces(lines)) == PIECES[cut], "\n".join(lines)
+
+
+# Sides that meet only at the corner points merge into one loop with no width there
+@pytest.mark.parametrize("marked", [True, False], ids=["marked", "unmarked"])
+def test_ring_cut_to_corner_points_fails(tmp_path, marked):
+    drawing = nested(cut_corners(guard_ring("substrate", marked=marked), 0.0), marked=marked)
+    lines = assert_fail(run(write_gds(tmp_path / "points.gds", *drawing)))
+    assert ring_line(lines, 2) == ("cell: ring 2 substrate VSS at (-0.89, -0.89)-(2.89, 1.89) um: "
+                                   "FAIL width: tap is narrower than 0.29 um near (-0.6, -0.6) um")
+
+
+@pytest.mark.parametrize("marked", [True, False], ids=["marked", "unmarked"])
+def test_ring_without_two_opposite_sides_fails(tmp_path, marked):
+    ring = without_sides(guard_ring("substrate", marked=marked), ("left", "right"))
+    lines = assert_fail(run(write_gds(tmp_path / "bars.gds", ring)), "cell: FAIL no guard ring: no tap of the cell is a closed loop")
+    assert len(open_pieces(lines)) == 2, "\n".join(lines)
+
+
+def test_marked_tap_strip_inside_ring_fails(tmp_path):
+    strip = tap_strip(-0.3, -0.5, 2.3, -0.21)
+    strip[MARK] = {"strip": [db.DText("VSS", 1.0, -0.47)]}
+    lines = assert_fail(run(write_gds(tmp_path / "strip.gds", guard_ring("substrate"), strip)),
+                        "cell: ring 2 substrate VSS at (-0.3, -0.5)-(2.3, -0.21) um: FAIL open: tap is not a closed loop")
+    assert ring_line(lines, 1).endswith(": pass")
+
+
+def test_unmarked_ring_passes(tmp_path):
+    assert_pass(run(write_gds(tmp_path / "plain.gds", guard_ring("nwell", marked=False))))
+
+
+def test_mark_off_tap_fails(tmp_path):
+    ring = guard_ring("substrate")
+    ring[MARK]["stray"] = [db.DText("VSS", 1.0, 0.5)]
+    lines = assert_fail(run(write_gds(tmp_path / "stray.gds", ring)), "cell: FAIL mark: ring mark VSS at (1, 0.5) um lies on no tap")
+    assert ring_line(lines, 1).endswith(": pass")
 
 
 # Contacts and local interconnect
@@ -533,20 +654,23 @@ def test_built_layout_with_missing_cell_fails(tmp_path):
 
 # Layouts drawn here by batch Magic
 
-# A quad whose own ring is cut, wrapped in a closed ring by gazlay::ring
+# A quad whose own ring is cut, wrapped in a closed ring by gazlay::ring.
+# 58 internal units are the 0.29 um tap.
 CUT_QUAD = """
 lappend auto_path {%(gazlay)s}
 package require gazlay
 gazlay::output {%(folder)s}
 gazlay::quad cut_quad -device nfet_01v8 -w 0.42 -l 0.15 -fingers 1 -pattern ABCD
 
+proc cut {x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    erase psd
+    erase psc
+}
 load cut_quad
 select top cell
 lassign [box values] left bottom right top
-set middle [expr {($bottom + $top) / 2}]
-box values ${left}i [expr {$middle - 20}]i [expr {$left + 58}]i [expr {$middle + 20}]i
-erase psd
-erase psc
+%(cut)s
 
 gazlay::ring cut_ring -type substrate -around cut_quad
 load cut_ring
@@ -555,11 +679,30 @@ gds write {%(gds)s}
 quit -noprompt
 """
 
+MAGIC_CUTS = {
+    "slice": """
+set middle [expr {($bottom + $top) / 2}]
+cut $left [expr {$middle - 20}] [expr {$left + 58}] [expr {$middle + 20}]
+""",
+    "sides": """
+cut $left $bottom $right [expr {$bottom + 58}]
+cut $left [expr {$top - 58}] $right $top
+""",
+    "corners": """
+foreach x [list $left [expr {$right - 98}]] {
+    foreach y [list $bottom [expr {$top - 98}]] {
+        cut $x $y [expr {$x + 98}] [expr {$y + 98}]
+    }
+}
+""",
+}
 
-def test_cut_quad_inside_wrapper_ring_fails(tmp_path):
+
+def cut_quad(tmp_path, cut):
+    """Tap pieces of the cut quad and its wrapper, narrowest first, and the GDS."""
     gds = tmp_path / "cut_ring.gds"
     script = tmp_path / "cut_ring.tcl"
-    script.write_text(CUT_QUAD % {"gazlay": ROOT / "gazlay", "folder": tmp_path, "gds": gds})
+    script.write_text(CUT_QUAD % {"gazlay": ROOT / "gazlay", "folder": tmp_path, "gds": gds, "cut": MAGIC_CUTS[cut]})
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     try:
         magic = subprocess.run(
@@ -570,15 +713,42 @@ def test_cut_quad_inside_wrapper_ring_fails(tmp_path):
         pytest.fail("magic is not installed")
     assert gds.is_file(), "magic wrote no GDS:\n" + magic.stdout + magic.stderr
 
-    # The quad's loop is cut, the wrapper's loop is closed
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
     tap = db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged()
-    loops = sorted(tap.each(), key=lambda polygon: polygon.bbox().width())
+    return sorted(tap.each(), key=lambda polygon: polygon.bbox().width()), gds
+
+
+def test_cut_quad_inside_wrapper_ring_fails(tmp_path):
+    loops, gds = cut_quad(tmp_path, "slice")
+
+    # The quad's loop is cut, the wrapper's loop is closed
     assert [polygon.holes() for polygon in loops] == [0, 1]
     assert not loops[0].is_box()
     assert loops[0].bbox().inside(loops[1].bbox())
 
     lines = assert_fail(run(gds), "cut_ring: ring 2 substrate VSS at", "FAIL open: tap is not a closed loop")
     assert any(line.startswith("cut_ring: ring 1 substrate VSS at") and line.endswith(": pass") for line in lines), "\n".join(lines)
+
+
+# The pieces are plain rectangles inside the wrapper, which only their ring marks tell from tap strips
+@pytest.mark.parametrize("cut", ["sides", "corners"])
+def test_quad_ring_cut_into_pieces_inside_wrapper_ring_fails(tmp_path, cut):
+    pieces, gds = cut_quad(tmp_path, cut)
+    assert len(pieces) == PIECES[cut] + 1
+    assert all(piece.is_box() for piece in pieces[:-1])
+    assert pieces[-1].holes() == 1
+
+    lines = assert_fail(run(gds))
+    report = "\n".join(lines)
+    opened = [line for line in lines if line.startswith("cut_ring: ring ") and line.endswith(": FAIL open: tap is not a closed loop")]
+    assert len(opened) == PIECES[cut], report
+    assert ring_line_of(lines, "cut_ring", 1).endswith(": pass"), report
+    assert not any(line.startswith("cut_ring: tap ") for line in lines), report
+
+
+def ring_line_of(lines, cell, number):
+    found = [line for line in lines if line.startswith("%s: ring %d " % (cell, number))]
+    assert len(found) == 1, "\n".join(lines)
+    return found[0]
