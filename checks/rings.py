@@ -16,7 +16,6 @@ LAYERS = [
     ("nwell pin", (64, 16), False),
     ("diff", (65, 20), True),
     ("tap", (65, 44), True),
-    ("tap label", (65, 5), True),
     ("poly", (66, 20), False),
     ("licon", (66, 44), True),
     ("li1", (67, 20), True),
@@ -49,7 +48,7 @@ NSDM = LAYER["nsdm"]
 PSDM = LAYER["psdm"]
 LICON = LAYER["licon"]
 LI1 = LAYER["li1"]
-MARK = LAYER["tap label"]
+LI1_LABEL = LAYER["li1 label"]
 
 # Conductor stack from the tap up to met3, bottom first
 STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")]
@@ -119,7 +118,13 @@ class Cell:
         self.psdm = self.region(PSDM)
         self.licon = self.region(LICON)
         self.li1 = self.region(LI1)
-        self.marks = list(db.Texts(self.top.begin_shapes_rec(self.layout.layer(*MARK))).each())
+
+        # The generators mark every side of a ring with its supply name on li1
+        # over the tap. A mark names no net here, so that the supply must still
+        # come through the metals.
+        texts = db.Texts(self.top.begin_shapes_rec(self.layout.layer(*LI1_LABEL)))
+        taps = list(self.tap.each())
+        self.marks = [text for text in texts.each() if any(polygon.inside(text.position()) for polygon in taps)]
 
         self.extract()
 
@@ -154,9 +159,12 @@ class Cell:
         self.l2n.extract_netlist()
 
         self.labels = {}
+        marks = {(mark.string, mark.position().x, mark.position().y) for mark in self.marks}
         for metal, layer in LABELS.items():
             texts = db.Texts(self.top.begin_shapes_rec(self.layout.layer(*layer)))
             for text in texts.each():
+                if metal == "li1" and (text.string, text.position().x, text.position().y) in marks:
+                    continue
                 net = self.l2n.probe_net(self.conductor[metal], text.position())
                 if net is not None:
                     self.labels.setdefault(net.cluster_id, set()).add(text.string)
@@ -391,13 +399,6 @@ def check_file(path):
     if not rings:
         cell.problems.append("no guard ring: the cell has no tap")
     closed = [ring for ring in rings if ring.closed]
-    # A text on the tap label layer is the mark that the generators put on every
-    # side of a ring. One that lies on no tap is left where a ring was cut away.
-    for mark in cell.marks:
-        if not any(ring.polygon.inside(mark.position()) for ring in rings):
-            spot = mark.position().to_dtype(cell.dbu)
-            cell.problems.append("mark: ring mark %s at %s um lies on no tap" % (mark.string, place(spot)))
-
     for ring in rings:
         # Only a plain rectangle without a ring mark counts as a tap strip, any
         # other open tap is a cut ring

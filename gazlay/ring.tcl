@@ -50,9 +50,11 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     }
     Loop metal1 [Grow $outer [expr {-$width}]] $width
 
-    # The supply name on the tap of every side, clear of the contacts, marks the
-    # loop as a ring for checks/rings.py. It names a net the tap is already on,
-    # so extraction and LVS see nothing new.
+    # The supply name on the li1 of every side, over the tap and clear of the
+    # contacts, marks the loop as a ring for checks/rings.py. It names the net
+    # the loop is already on, so extraction and LVS see nothing new. A label on
+    # the tap itself would not do, because Magic reads every tap label back from
+    # GDS as p+ and so cuts it off an n+ ring.
     set net [dict get $info net]
     set edge 0.03
     set middlex [Snap [expr {($X1 + $X2) / 2.0}]]
@@ -60,7 +62,7 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     foreach {x y} [list $middlex [expr {$Y1 + $edge}] $middlex [expr {$Y2 - $edge}] \
             [expr {$X1 + $edge}] $middley [expr {$X2 - $edge}] $middley] {
         Box $x $y $x $y
-        label $net c $tap
+        label $net c locali
     }
 
     set drawn $outer

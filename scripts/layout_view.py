@@ -17,7 +17,7 @@ from rings import Unreadable, load  # noqa: E402
 
 NAMES = {
     (64, 20): "nwell", (64, 5): "nwell.label", (64, 16): "nwell.pin",
-    (65, 20): "diff", (65, 44): "tap", (65, 5): "tap.label", (66, 20): "poly", (66, 44): "licon",
+    (65, 20): "diff", (65, 44): "tap", (66, 20): "poly", (66, 44): "licon",
     (67, 20): "li1", (67, 44): "mcon", (67, 5): "li1.label", (67, 16): "li1.pin",
     (68, 20): "met1", (68, 44): "via", (68, 5): "met1.label", (68, 16): "met1.pin",
     (69, 20): "met2", (69, 44): "via2", (69, 5): "met2.label", (69, 16): "met2.pin",

@@ -18,9 +18,10 @@ BUILT = ROOT / "build" / "gds"
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
-MARK = (65, 5)
 LICON = (66, 44)
 LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+MARK = LI1_LABEL
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
@@ -80,7 +81,7 @@ def cuts(inner, width):
 
 
 def marks(outer, text):
-    """The generators' ring mark: the supply name on the tap in the middle of each side."""
+    """The generators' ring mark: the supply name on li1 over the tap in the middle of each side."""
     X1, Y1, X2, Y2 = outer
     x = (X1 + X2) / 2
     y = (Y1 + Y2) / 2
@@ -370,11 +371,14 @@ def test_unmarked_ring_passes(tmp_path):
     assert_pass(run(write_gds(tmp_path / "plain.gds", guard_ring("nwell", marked=False))))
 
 
-def test_mark_off_tap_fails(tmp_path):
-    ring = guard_ring("substrate")
-    ring[MARK]["stray"] = [db.DText("VSS", 1.0, 0.5)]
-    lines = assert_fail(run(write_gds(tmp_path / "stray.gds", ring)), "cell: FAIL mark: ring mark VSS at (1, 0.5) um lies on no tap")
-    assert ring_line(lines, 1).endswith(": pass")
+# A li1 label away from the tap still names the net
+def test_label_on_li1_off_the_tap_passes(tmp_path):
+    ring = guard_ring("substrate", supply="")
+    ring[LI1]["spur"] = [db.DBox(0.5, -1.5, 0.8, -0.6)]
+    ring[LI1_LABEL]["supply"] = [db.DText("VSS", 0.65, -1.3)]
+    result = run(write_gds(tmp_path / "li1.gds", ring))
+    assert_pass(result)
+    assert "cell: ring 1 substrate VSS at (-0.89, -0.89)-(2.89, 1.89) um: pass" in result[1]
 
 
 # Contacts and local interconnect
@@ -429,8 +433,10 @@ def test_contacts_without_li1_fail(tmp_path, side):
 
 # Supply
 
+# The ring's marks carry VSS, but a mark names no net, so the supply must come through the metals
 def test_ring_without_label_fails(tmp_path):
     ring = guard_ring("substrate", supply="")
+    assert ring[MARK]
     path = write_gds(tmp_path / "floating.gds", ring)
     assert_fail(run(path), "cell: ring 1 substrate at", "FAIL supply: not joined to a labelled supply port")
 
