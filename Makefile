@@ -36,8 +36,9 @@ tcltest:
 pytest: cases schematics
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n auto tests
 
-# row_pfet_bare is drawn with -ring none on purpose, and the ring check's own
-# tests show that it refuses it
+# row_pfet_bare is drawn with -ring none on purpose. Its tap strip ties the well
+# but is no guard ring, so the check refuses it, as its tests show. ring_pfet_l235
+# checks the same kind of row inside a ring.
 RINGLESS := row_pfet_bare
 
 check-rings: cases

@@ -43,9 +43,13 @@ proc gazlay::Primitive {proc name args} {
         set next [LabelBuses $row $signals]
         set outer [dict get $row bbox]
         if {$ring eq "none"} {
-            # a bare pfet row carries its body port on its own well
+            # a bare pfet row ties its own well and carries its body port on the tap
             if {[dict get $info well] ne ""} {
-                Port $bulk $next [dict get $info well] {*}[dict get $row well]
+                set strip [WellTap $info $outer [dict get $row well]]
+                Port $bulk $next metal1 {*}[dict get $strip port]
+                lassign $outer x1 - x2 y2
+                lassign [dict get $strip outer] left y1 right top
+                set outer [list [expr {min($x1, $left)}] $y1 [expr {max($x2, $right)}] [expr {max($y2, $top)}]]
             }
         } else {
             set drawn [RingPaint $ring [dict get $info mv] $outer]

@@ -74,6 +74,39 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     return [dict create outer $drawn loop $outer port $portbox]
 }
 
+# Tie the well of a row drawn without a ring: an n-tap strip under bbox, where
+# the bottom side of a ring would run, and the row's well stretched down over
+# it. Returns the outer box of what was drawn and the port box of the supply.
+proc gazlay::WellTap {info bbox well} {
+    variable rule
+    variable ringkind
+    set mv [dict get $info mv]
+    set kind $ringkind(nwell)
+    set tap [dict get $kind [expr {$mv ? "mvtap" : "tap"}]]
+    set tapc [dict get $kind [expr {$mv ? "mvtapc" : "tapc"}]]
+    lassign $bbox x1 y1 x2 y2
+    set top [expr {$y1 - $rule(ring_clearance)}]
+    set bottom [expr {$top - $rule(tap_width)}]
+    set end 0.2
+    set enclosure $rule(diff_contact_enclosure)
+
+    Paint $tap $x1 $bottom $x2 $top
+    Paint locali $x1 $bottom $x2 $top
+    set contact [list [expr {$x1 + $end}] [expr {$bottom + $enclosure}] \
+        [expr {$x2 - $end}] [expr {$bottom + $enclosure + $rule(contact)}]]
+    Paint $tapc {*}$contact
+    Paint mcon {*}$contact
+    Paint metal1 $x1 $bottom $x2 $top
+
+    set grow [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]
+    lassign $well left - right welltop
+    set drawn [list [expr {min($left, $x1 - $grow)}] [expr {$bottom - $grow}] \
+        [expr {max($right, $x2 + $grow)}] $welltop]
+    Paint [dict get $info well] {*}$drawn
+    set port [list [expr {$x1 + $end}] $bottom [expr {$x1 + $end + 0.5}] $top]
+    return [dict create outer $drawn port $port]
+}
+
 # Wrap an existing cell in a guard ring of its own
 proc gazlay::ring {name args} {
     variable netlists

@@ -49,10 +49,13 @@ foreach {name call} $sweep {
     } -result 0
 }
 
-# A pfet row without a ring has its own well, but no tap in it until a ring goes round it
+# A pfet row without a ring ties its own well with a tap strip
 
-test pfet-bare-well {the lone row breaks only the n-well tap rules} -body {
+test pfet-bare-well {the lone row is clean on the full rules} -body {
     gazlay::mos bare_well -device pfet_01v8 -w 0.425 -l 0.15 -fingers 2 -ring none
     drc_errors bare_well
-    lsort -unique [lmap {why boxes} [drc listall why] {regexp -inline {\([^()]*\)$} $why}]
-} -result {(LU.3) (nwell.4)}
+} -result 0
+
+test pfet-bare-netlist {the lone row keeps its well port} -body {
+    netlist_lines bare_well
+} -result {{.subckt bare_well D G S VDD} {XMA D G S VDD sky130_fd_pr__pfet_01v8 W=0.425 L=0.15 m=2} {.ends bare_well}}

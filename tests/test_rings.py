@@ -620,9 +620,13 @@ def test_built_layouts_pass():
     assert any(line.startswith("row_pfet: ring 1 nwell VDD at") for line in result[1])
 
 
-def test_built_layout_without_ring_fails():
+# A pfet row drawn without a ring ties its well with one tap strip, which is no guard ring
+def test_built_layout_with_well_tap_only_fails():
     path = built("row_pfet_bare")
-    assert_fail(run(path), "row_pfet_bare: FAIL no guard ring: the cell has no tap", "rings: %s: FAIL" % path)
+    assert_fail(run(path), "row_pfet_bare: ring 1 nwell VDD at (-0.2, -2.17)-(1.37, -1.88) um: FAIL open: tap is not a closed loop",
+                "row_pfet_bare: FAIL no guard ring: no tap of the cell is a closed loop",
+                "row_pfet_bare: FAIL diffusion: diffusion at (0.585, 1) um is outside any nwell ring",
+                "rings: %s: FAIL" % path)
 
 
 @pytest.mark.parametrize("name", ["quad_msb", "row_pfet"])
