@@ -71,7 +71,7 @@ The cascode pair has M8 (A) from SP to OUTP and M9 (B) from SN to OUTN, both gat
 
 Every shape is placed on the 5 nm grid. A gate contact is centred on its finger, or half a grid step left of centre where the length is an odd number of steps, and the array's drain vias sit the same way on odd widths. The drawing layer refuses any box with an edge off the grid, so an error in a generator stops the call instead of leaving Magic to move the edge and drop a contact from the GDS.
 
-A pfet row always carries its own n-well, 0.18 um round its diffusion and at least 0.84 um wide. Drawn with `-ring none`, its VDD port is labelled on that well. Such a row has no tap, so on its own it breaks Magic's nwell.4 and LU.3 rules, and it is meant to go inside an n-well ring (`gazlay::ring -type nwell`) or another tapped well.
+A pfet row always carries its own n-well, 0.18 um round its diffusion and at least 0.84 um wide. Drawn with `-ring none`, the row still ties that well. An n-tap strip with contacts, local interconnect and metal1 runs 0.6 um under its lowest bus, where the bottom side of a ring would be, and the well is stretched down over it. The VDD port is labelled on the strip's metal1 and stays in the netlist as the body port, so the lone row is clean on Magic's full rules. The strip is not a guard ring, though, and the row is still meant to go inside an n-well ring (`gazlay::ring -type nwell`), where the strip becomes one more tap inside the ring. An nfet row drawn with `-ring none` gets no tap and needs a ring round it.
 
 Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
 
@@ -81,6 +81,8 @@ A bad call stops with a message that starts with the proc's name and leaves neit
 
 The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python) does, on the GDS that Magic writes. A ring passes when its tap is one closed loop at least 0.29 um wide with contacts covered by local interconnect on the band along each side of its hole, is joined through the metals to a port labelled VSS (p+ ring) or VDD (n+ ring in n-well), and surrounds device diffusion. The cell passes when every device diffusion lies inside a ring of its kind and every p+ device shares its n-well with its ring's tap. Inside a closed ring only a plain rectangle of tap counts as a tap strip, as in the source array, and any other open tap fails as a cut ring.
 
+Every ring that gazlay draws is marked: its supply name is written as a label on the li1 of each side, in the middle of the side and over the tap. A tap that carries a mark is judged as a ring wherever it lies, so a ring cut into plain rectangles (two opposite sides taken out, or all four corners cut) fails even inside another ring. The mark names the net the ring is already on and adds no shape, and every case passes the sign-off's drc and lvs with it. The check does not take a mark as a net name, and the supply must still reach the ring through the metals. A layout drawn by hand carries no marks. Inside a closed ring the check then cannot tell the pieces of a cut ring from tap strips, and tests/test_rings.py keeps the two unmarked cut rings as expected failures for that reason.
+
 The check prints one line per ring and ends with `rings: pass (N files)` or `rings: FAIL`, exiting non-zero on any failure. That includes a missing or unreadable file, a cell that is referenced but not defined in the file, tap or diffusion under both implants or neither, and a shape on a layer outside this list:
 
 | Layers | Use |
@@ -88,7 +90,7 @@ The check prints one line per ring and ends with `rings: pass (N files)` or `rin
 | nwell 64/20, diff 65/20, tap 65/44, licon 66/44, li1 67/20, mcon 67/44, met1 68/20, via 68/44, met2 69/20, via2 69/44, met3 70/20, nsdm 93/44, psdm 94/20, labels 67/5, 68/5, 69/5, 70/5 | judged |
 | poly 66/20, hvi 75/20, npc 95/20, hvntm 125/20, nwell label 64/5, pins 64/16, 68/16, 69/16, 70/16 | known, not judged |
 
-`make check-rings` runs it on every case but row_pfet_bare, which is drawn without a ring on purpose and which the check's tests show it refuses. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
+`make check-rings` runs it on every case but row_pfet_bare. That row is drawn with `-ring none` on purpose, and its only tap is the strip that ties its well, so the check refuses it for having no guard ring. That is the right verdict for a row that is meant to go inside a ring. The check's tests show the refusal and its reasons, and ring_pfet_l235 checks the same kind of row inside its ring. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
 
 ## Layout views
 

@@ -20,7 +20,7 @@ The rule values live in one table, gazlay/rules.tcl.
 
 Every edge is drawn on the 5 nm grid. Where a gate length is an odd number of grid steps, the poly contact cannot sit exactly on the finger's centre line, so it is placed half a step to the left, and the pad still encloses it by 0.05 um on both sides. The array's drain vias sit half a step low on an odd unit width in the same way. The drawing layer refuses any box with an edge off the grid, because Magic would otherwise move the edge quietly and drop the shrunk cut from the GDS.
 
-A pfet row paints its own n-well, 0.18 um round the diffusion and at least 0.84 um wide, whether or not a ring goes round it. Without a ring the row's VDD port is labelled on that well.
+A pfet row paints its own n-well, 0.18 um round the diffusion and at least 0.84 um wide, whether or not a ring goes round it. Without a ring the row ties that well itself. We draw an n-tap strip under the row, 0.6 um below its lowest bus, where the bottom side of a ring would run, with a contact strip, local interconnect, mcon and metal1 like one side of a ring. The well is stretched down over it with the usual 0.18 um enclosure, and the VDD port is labelled on the strip's metal1. The strip sits on the side away from the gates, so it crosses none of the gate wiring, and the source/drain metal1 ends on the buses above it.
 
 The engine lives in gazlay/primitive.tcl. A primitive with fixed devices is a short declaration of its device type, its port order and one line per device. The quad reads
 
@@ -39,13 +39,17 @@ and `gazlay::Fixed` makes the proc `gazlay::quad`, which checks its options, dra
 
 The ring is a closed tap loop (p+ for the substrate, n+ inside an n-well for pfets) with a contact strip, local interconnect and mcon on each of its four sides and a metal1 loop on top. The contact strips stop 0.2 um short of the corners so that they keep clear of each other. The ring's supply port is labelled on the metal1 loop. Thick-oxide devices get the thick-oxide tap types.
 
+Every ring carries its supply name as a label on the li1 of each side, in the middle of the side and 0.03 um in from its outer edge, over the tap and clear of the contacts. The label is the mark by which the guard ring check knows the loop as a ring. It names the net the ring is already on, so extraction sees nothing new. We put it on li1 and not on the tap because Magic reads every tap label back from GDS as a p+ label, which cuts it off an n+ ring, and the sign-off's lvs then reports the VDD port as open.
+
 A row terminal on the body net, such as the grounded source of a tail device or the VDD source of a driver pfet, has its bus run out over the ring and dropped onto the metal1 loop with a via. It is then one net with the ring and is not labelled again.
 
 The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet row above it in an n-well ring, 1 um apart, so each device sits in the ring of its kind. Nets that both rows use are carried between their buses on metal3 straps, which also hold the labels. The default nets make an inverter, which is the size of the LO and data drivers.
 
 ## Guard ring check
 
-`checks/rings.py` reads the GDS that Magic writes and judges every tap loop in the top cell. The rule values it applies are the tap width of 0.29 um, contacts covered by li1 on all four sides, a join to VSS (p+) or VDD (n+ in n-well) through the metal stack, and every device diffusion inside a ring of its kind. Its tests in tests/test_rings.py draw rings with klayout.db and change one thing at a time. The fault patch tests/faults/ring_segment.patch cuts the left side of quad_min's tap after the cell is drawn, and the check then reports `open: tap is not a closed loop`.
+`checks/rings.py` reads the GDS that Magic writes and judges every tap loop in the top cell. The rule values it applies are the tap width of 0.29 um, contacts covered by li1 on all four sides, a join to VSS (p+) or VDD (n+ in n-well) through the metal stack, and every device diffusion inside a ring of its kind. Inside a closed ring a plain rectangle of tap counts as a tap strip, like the row taps of the source array, unless it carries a ring mark. A marked tap must be a closed loop wherever it lies, so the pieces of a generated ring that was cut (two opposite sides taken out, or the four corners cut) fail even inside another ring. A mark is not taken as a net name, so a ring still needs its supply through the metals. Where the pieces of a cut ring meet only at the corner points, KLayout merges them into one loop, and the width rule refuses it there. A layout drawn by hand carries no marks, and inside a closed ring its cut ring still reads as tap strips. tests/test_rings.py keeps both unmarked cases as expected failures, so the miss stays in view.
+
+Its tests in tests/test_rings.py draw rings with klayout.db and change one thing at a time. Two more cut a ring that the generators drew, in batch Magic, into two and into four pieces inside a ring from `gazlay::ring`. The fault patch tests/faults/ring_segment.patch cuts the left side of quad_min's tap after the cell is drawn, and the check then reports `open: tap is not a closed loop`.
 
 ## Cases
 
@@ -72,11 +76,11 @@ Each file in tests/cases holds one generator call. `make` builds them and `signo
 | casc_msb_abab | cascode, W 10, L 0.5, 2 fingers, ABAB | 125.5 |
 | casc_lsb | cascode, W 1.25, L 0.5, 1 finger (weight 1 of 16) | 36.2 |
 
-The cases below came from random legal calls whose gate length or array width is an odd number of 5 nm steps, and the last one is a pfet row drawn without a ring. Before the grid repair all nine of the odd-size cases failed lvs and seven failed drc (`signoff run signoff/gazlay.toml --only drc,lvs` on the generators before the change). In the `make test` run on the commit that repaired them (signoff 1.6c, 2026-12-19), all nine passed drc in both decks, lvs and pex, and row_pfet_bare passed lvs and pex and the KLayout deck. Magic's full rules flag row_pfet_bare for nwell.4 and LU.3, because its well has no tap until a ring goes round it, and signoff/pending lists it. The same run gave src_dac 34696 um2, 15 um2 less than before, because its row pitch came out 5 nm smaller once the pitches were rounded up exactly.
+The cases below came from random legal calls whose gate length or array width is an odd number of 5 nm steps, and the last one is a pfet row drawn without a ring. Before the grid repair all nine of the odd-size cases failed lvs and seven failed drc (`signoff run signoff/gazlay.toml --only drc,lvs` on the generators before the change). In the `make test` run on the commit that repaired them (signoff 1.6c, 2026-12-19), all nine passed drc in both decks, lvs and pex, and row_pfet_bare passed lvs and pex and the KLayout deck. Magic's full rules flagged row_pfet_bare for nwell.4 and LU.3, because its well had no tap. A ringless pfet row now ties its well with a tap strip, and on the commit that added the strip row_pfet_bare passed drc in both decks and lvs (`signoff run signoff/gazlay.toml --only drc`, then `--only lvs`, signoff 1.6c). The same two runs gave the areas of row_pfet_bare and ring_pfet_l235 below, which grew because of the strip and its well. Pex was not rerun for them. The run of 2026-12-19 gave src_dac 34696 um2, 15 um2 less than before, because its row pitch came out 5 nm smaller once the pitches were rounded up exactly.
 
 | Case | Call | Area (um2) |
 |---|---|---|
-| ring_pfet_l235 | pfet_01v8 pair, W 2.005, L 0.235, BAABBA, drawn bare and wrapped by gazlay::ring | 45.7 |
+| ring_pfet_l235 | pfet_01v8 pair, W 2.005, L 0.235, BAABBA, drawn bare and wrapped by gazlay::ring | 55.2 |
 | src_w6005 | array, W 6.005, L 1.56, 3 fingers, 9 units of A | 1643.2 |
 | cmos_l775 | cmos pair, pfet W 3.85, nfet W 17.75, L 0.775, 4 fingers | 224.1 |
 | quad_l1155 | quad, W 1.235, L 1.155, 6 fingers | 308.1 |
@@ -85,7 +89,7 @@ The cases below came from random legal calls whose gate length or array width is
 | src_l2805 | array, W 0.42, L 2.805, 2 fingers, 2 dummy rings | 803.3 |
 | quad_l655 | quad, W 5.58, L 0.655, 1 finger, BCDA | 75.3 |
 | src_l575 | array, W 2.01, L 0.575, 6 fingers, two sources on a 5 x 6 map | 1511.0 |
-| row_pfet_bare | pfet_01v8, W 2, L 0.15, 2 fingers, no ring | 7.9 |
+| row_pfet_bare | pfet_01v8, W 2, L 0.15, 2 fingers, no ring, well tap strip | 11.8 |
 
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
