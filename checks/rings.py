@@ -48,6 +48,7 @@ NSDM = LAYER["nsdm"]
 PSDM = LAYER["psdm"]
 LICON = LAYER["licon"]
 LI1 = LAYER["li1"]
+LI1_LABEL = LAYER["li1 label"]
 
 # Conductor stack from the tap up to met3, bottom first
 STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")]
@@ -118,6 +119,13 @@ class Cell:
         self.licon = self.region(LICON)
         self.li1 = self.region(LI1)
 
+        # The generators mark every side of a ring with its supply name on li1
+        # over the tap. A mark names no net here, so that the supply must still
+        # come through the metals.
+        texts = db.Texts(self.top.begin_shapes_rec(self.layout.layer(*LI1_LABEL)))
+        taps = list(self.tap.each())
+        self.marks = [text for text in texts.each() if any(polygon.inside(text.position()) for polygon in taps)]
+
         self.extract()
 
     def check_layers(self):
@@ -151,9 +159,12 @@ class Cell:
         self.l2n.extract_netlist()
 
         self.labels = {}
+        marks = {(mark.string, mark.position().x, mark.position().y) for mark in self.marks}
         for metal, layer in LABELS.items():
             texts = db.Texts(self.top.begin_shapes_rec(self.layout.layer(*layer)))
             for text in texts.each():
+                if metal == "li1" and (text.string, text.position().x, text.position().y) in marks:
+                    continue
                 net = self.l2n.probe_net(self.conductor[metal], text.position())
                 if net is not None:
                     self.labels.setdefault(net.cluster_id, set()).add(text.string)
@@ -217,6 +228,7 @@ class Ring:
         self.shape = db.Region(polygon)
         self.kind, self.unclassified = cell.ring_kind(self.shape)
         self.names = cell.net_names(polygon)
+        self.marks = [mark for mark in cell.marks if polygon.inside(mark.position())]
         self.hole = None
         if polygon.holes() == 1:
             self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
@@ -226,6 +238,10 @@ class Ring:
     @property
     def closed(self):
         return self.hole is not None
+
+    @property
+    def marked(self):
+        return bool(self.marks)
 
     def check(self):
         cell = self.cell
@@ -384,8 +400,9 @@ def check_file(path):
         cell.problems.append("no guard ring: the cell has no tap")
     closed = [ring for ring in rings if ring.closed]
     for ring in rings:
-        # Only a plain rectangle counts as a tap strip, any other open tap is a cut ring
-        if ring.polygon.holes() == 0 and ring.polygon.is_box():
+        # Only a plain rectangle without a ring mark counts as a tap strip, any
+        # other open tap is a cut ring
+        if ring.polygon.holes() == 0 and ring.polygon.is_box() and not ring.marked:
             hosts = [outer for outer in closed if not ring.shape.inside(outer.hole).is_empty()]
             if hosts:
                 ring.host = hosts[0]

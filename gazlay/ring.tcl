@@ -50,6 +50,21 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     }
     Loop metal1 [Grow $outer [expr {-$width}]] $width
 
+    # The supply name on the li1 of every side, over the tap and clear of the
+    # contacts, marks the loop as a ring for checks/rings.py. It names the net
+    # the loop is already on, so extraction and LVS see nothing new. A label on
+    # the tap itself would not do, because Magic reads every tap label back from
+    # GDS as p+ and so cuts it off an n+ ring.
+    set net [dict get $info net]
+    set edge 0.03
+    set middlex [Snap [expr {($X1 + $X2) / 2.0}]]
+    set middley [Snap [expr {($Y1 + $Y2) / 2.0}]]
+    foreach {x y} [list $middlex [expr {$Y1 + $edge}] $middlex [expr {$Y2 - $edge}] \
+            [expr {$X1 + $edge}] $middley [expr {$X2 - $edge}] $middley] {
+        Box $x $y $x $y
+        label $net c locali
+    }
+
     set drawn $outer
     if {$kind eq "nwell"} {
         set drawn [Grow $outer [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]]
@@ -57,6 +72,39 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     }
     set portbox [list [expr {$X1 + $end}] $Y1 [expr {$X1 + $end + 0.5}] [expr {$Y1 + $width}]]
     return [dict create outer $drawn loop $outer port $portbox]
+}
+
+# Tie the well of a row drawn without a ring: an n-tap strip under bbox, where
+# the bottom side of a ring would run, and the row's well stretched down over
+# it. Returns the outer box of what was drawn and the port box of the supply.
+proc gazlay::WellTap {info bbox well} {
+    variable rule
+    variable ringkind
+    set mv [dict get $info mv]
+    set kind $ringkind(nwell)
+    set tap [dict get $kind [expr {$mv ? "mvtap" : "tap"}]]
+    set tapc [dict get $kind [expr {$mv ? "mvtapc" : "tapc"}]]
+    lassign $bbox x1 y1 x2 y2
+    set top [expr {$y1 - $rule(ring_clearance)}]
+    set bottom [expr {$top - $rule(tap_width)}]
+    set end 0.2
+    set enclosure $rule(diff_contact_enclosure)
+
+    Paint $tap $x1 $bottom $x2 $top
+    Paint locali $x1 $bottom $x2 $top
+    set contact [list [expr {$x1 + $end}] [expr {$bottom + $enclosure}] \
+        [expr {$x2 - $end}] [expr {$bottom + $enclosure + $rule(contact)}]]
+    Paint $tapc {*}$contact
+    Paint mcon {*}$contact
+    Paint metal1 $x1 $bottom $x2 $top
+
+    set grow [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]
+    lassign $well left - right welltop
+    set drawn [list [expr {min($left, $x1 - $grow)}] [expr {$bottom - $grow}] \
+        [expr {max($right, $x2 + $grow)}] $welltop]
+    Paint [dict get $info well] {*}$drawn
+    set port [list [expr {$x1 + $end}] $bottom [expr {$x1 + $end + 0.5}] $top]
+    return [dict create outer $drawn port $port]
 }
 
 # Wrap an existing cell in a guard ring of its own
