@@ -141,19 +141,18 @@ only_toplevel=true
 value=".control
 save v(outp) v(outn) v(xdut.xt7.dp) v(xdut.xt7.dn) v(monitor)
 
-* code 0 as a plain operating point, which also reads the process monitor
-op
-let op_first = (v(outn) - v(outp)) / 50
-
-* At ff and -40 C the kit's 1.8 V nfets at minimum length will not follow a
-* full input swing from one point to the next, and every point falls back to
-* slow gmin stepping. There each state is reached at 27 C and carried down to
-* the corner's temperature in eight steps instead. The fast monitor device
-* sits under 0.8 V only at that corner.
+* At ff and -40 C the kit's nfet_01v8 at minimum length will not converge
+* from one dc point to the next, and every point falls back to slow gmin
+* stepping. There each state is reached at 27 C and carried down to the
+* corner's temperature in eight steps instead. The fast monitor device
+* sits under 0.8 V only at that corner. Reading it takes an operating
+* point, so the warm corners skip it.
 set cold = 0
 if $temp < 0
+  op
   if v(monitor) < 0.8
     set cold = 1
+    let op_first = (v(outn) - v(outp)) / 50
   end
 end
 let tstep = ($temp - 27) / 8
@@ -167,8 +166,7 @@ circbyline .end
 setcirc 2
 
 * Bypass skips devices whose terminals did not move, which saves about a
-* third of the sweep away from ff_cold; the carried sweep and both plain
-* operating points run without it.
+* third of the sweep away from ff_cold; the carried sweep runs without it.
 if $cold
   dc temp 27 $temp $&tstep vsel 0 20 1
 else
@@ -196,15 +194,33 @@ while k < 21
   let dn[k] = alldn[stride * k + offset]
   let k = k + 1
 end
+print cold_sweep
+set valid = 1
 let lsb = (idiff[19] - idiff[0]) / 255
 if lsb <= 0
   echo \\"dc: full scale is not positive, the walk is broken\\"
-  echo \\"ifs_ma = invalid\\"
-  echo \\"inl_lsb = invalid\\"
-  echo \\"inl_pass = invalid\\"
-  echo \\"dnl_lsb = invalid\\"
-  echo \\"carry_error_lsb = invalid\\"
-else
+  set valid = 0
+end
+
+* The carried sweep can end on a state that is not a solution, so there
+* codes 0 and 255 are solved again as plain operating points. A run whose
+* sweep misses them by more than 0.01 LSB gives no figures.
+if $cold
+  if $valid
+    alter vsel dc = 19
+    op
+    let op_last = (v(outn) - v(outp)) / 50
+    let op_check_lsb = max(abs(op1.op_first - dc1.idiff[0]), abs(op_last - dc1.idiff[19])) / dc1.lsb
+    print op_check_lsb
+    if op_check_lsb > 0.01
+      echo \\"dc: the carried sweep ended on a state that is not a solution\\"
+      set valid = 0
+    end
+    setplot dc1
+  end
+end
+
+if $valid
 
 * each step of the walk adds one cell: twice its current
 let step = vector(19)
@@ -275,14 +291,13 @@ let dp_code0 = dp[0]
 let dn_code0 = dn[0]
 let dp_code255 = dp[19]
 let dn_code255 = dn[19]
-print dp_code0 dn_code0 dp_code255 dn_code255 cold_sweep
-
-* code 255 as a plain operating point too
-alter vsel dc = 19
-op
-let op_last = (v(outn) - v(outp)) / 50
-let op_check_lsb = max(abs(op1.op_first - dc1.idiff[0]), abs(op_last - dc1.idiff[19])) / dc1.lsb
-print op_check_lsb
+print dp_code0 dn_code0 dp_code255 dn_code255
+else
+  echo \\"ifs_ma = invalid\\"
+  echo \\"inl_lsb = invalid\\"
+  echo \\"inl_pass = invalid\\"
+  echo \\"dnl_lsb = invalid\\"
+  echo \\"carry_error_lsb = invalid\\"
 end
 .endc"}
 C {code_shown.sym} -400 520 0 0 {name=START

@@ -1,6 +1,7 @@
 # The dc testbench's INL, DNL, full-scale and carry arithmetic, on a stand-in
 # block whose cell currents are chosen here and worked out by hand
 
+import math
 import re
 import shutil
 import subprocess
@@ -34,10 +35,12 @@ def run(tmp_path, block, temp=27, monitor=0.9):
     """Run the exported bench with the stand-in in place of mixdac; returns the printed figures.
 
     The process monitor becomes a resistor that sits at the given voltage, so
-    that both sweeps of the bench can be chosen without the kit's models."""
+    that both sweeps of the bench can be chosen without the kit's models. A
+    monitor of None leaves the bench without one."""
     assert DECK.exists(), "no exported %s; run make schematics first" % DECK
     text = DECK.read_text()
-    text, count = re.subn(r"^XMmon monitor .*(\n\+.*)*$", "Rmon monitor 0 %g" % (monitor / 100e-6), text, flags=re.M)
+    replacement = "" if monitor is None else "Rmon monitor 0 %g" % (monitor / 100e-6)
+    text, count = re.subn(r"^XMmon monitor .*(\n\+.*)*$", replacement, text, flags=re.M)
     assert count == 1, "no process monitor in %s" % DECK
     start = re.search(r"^\.subckt mixdac .*$", text, re.M)
     assert start, "no .subckt mixdac in %s" % DECK
@@ -54,6 +57,8 @@ def run(tmp_path, block, temp=27, monitor=0.9):
     values = {}
     for name, value in re.findall(r"^([a-z][a-z0-9_]*) = (\S+)", log, re.M):
         values[name] = value
+    # every plain operating point ends with a plot of one row
+    values["operating_points"] = str(log.count("No. of Data Rows : 1\n"))
     return result.returncode, errors, values
 
 
@@ -73,8 +78,16 @@ def expected_inl(units):
     return worst, where
 
 
-# The plain sweep, and the one carried down from 27 C that the fast cold corner gets
-@pytest.mark.parametrize("temp, monitor", [(27, 0.9), (-40, 0.85), (-40, 0.75), (125, 0.7)])
+# The plain sweep, and the one carried down from 27 C that the fast cold
+# corner gets: below 0 C with the monitor under 0.8 V
+CORNERS = [(27, 0.9), (125, 0.7), (0, 0.75), (-1, 0.801), (-40, 0.85), (-1, 0.799), (-40, 0.75)]
+
+
+def carried(temp, monitor):
+    return temp < 0 and monitor < 0.8
+
+
+@pytest.mark.parametrize("temp, monitor", CORNERS)
 def test_ideal_cells(tmp_path, temp, monitor):
     status, errors, values = run(tmp_path, standin(WEIGHTS), temp, monitor)
     assert status == 0 and not errors, errors
@@ -84,11 +97,73 @@ def test_ideal_cells(tmp_path, temp, monitor):
     assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
     assert figures["inl_pass"] == 1
     assert figures["carry_error_lsb"] == pytest.approx(0, abs=1e-6)
-    assert figures["op_check_lsb"] == pytest.approx(0, abs=1e-6)
     assert figures["dp_code0"] == pytest.approx(0, abs=1e-9)
     assert figures["dn_code0"] == pytest.approx(1.8, abs=1e-9)
     assert figures["dp_code255"] == pytest.approx(1.8, abs=1e-9)
-    assert figures["cold_sweep"] == (1 if (temp, monitor) == (-40, 0.75) else 0)
+    assert figures["cold_sweep"] == carried(temp, monitor)
+    if carried(temp, monitor):
+        assert figures["op_check_lsb"] == pytest.approx(0, abs=1e-6)
+    else:
+        assert "op_check_lsb" not in figures
+
+
+# Plain operating points cost a third of a warm run, so the bench solves one
+# only to read the monitor below 0 C, and a second one after a carried sweep
+@pytest.mark.parametrize("temp, monitor", CORNERS)
+def test_operating_points_only_where_needed(tmp_path, temp, monitor):
+    status, errors, values = run(tmp_path, standin(WEIGHTS), temp, monitor)
+    assert status == 0 and not errors, errors
+    expected = 2 if carried(temp, monitor) else 1 if temp < 0 else 0
+    assert int(values["operating_points"]) == expected
+
+
+# ngspice stops on the missing vector (it crashed with signal 11 in a trial)
+def test_cold_corner_without_monitor_fails(tmp_path):
+    status, errors, values = run(tmp_path, standin(WEIGHTS), -40, None)
+    assert status != 0 or errors
+    assert "ifs_ma" not in values
+
+
+# A node X with two solutions at -40 C and one at 27 C: the carried sweep
+# follows the upper one down, while the plain operating point from 0 V lands
+# on the lower one. Between them X sits at 0.5 + u and 0.5 - u, where
+# tanh(4 u) = u, and a current of gain * v(X) into OUTP moves code 0 by
+# 2 u gain. One LSB of the stand-in is 2 units, 31.25 uA.
+def bistable(gain):
+    return "\n".join(["Bx VSS x I = tanh(4 * (v(x) - 0.5)) + 2 * (temper + 40) / 67",
+                      "Rx x xr 1", "Vxr xr VSS 0.5", "Bk OUTP VSS I = %.9g * v(x)" % gain])
+
+
+def branch():
+    u = 1.0
+    for _ in range(50):
+        u -= (math.tanh(4 * u) - u) / (4 / math.cosh(4 * u) ** 2 - 1)
+    return u
+
+
+@pytest.mark.parametrize("check, valid", [(0.0101, False), (0.0099, True)])
+def test_carried_sweep_off_the_operating_point(tmp_path, check, valid):
+    gain = check * 2 * UNIT / (2 * branch())
+    status, errors, values = run(tmp_path, standin(WEIGHTS, bistable(gain)), -40, 0.75)
+    assert status == 0 and not errors, errors
+    assert float(values["op_check_lsb"]) == pytest.approx(check, rel=1e-4)
+    if valid:
+        figures = numbers(values)
+        assert figures["inl_lsb"] == pytest.approx(0, abs=1e-6)
+        assert figures["inl_pass"] == 1
+        assert figures["carry_error_lsb"] == pytest.approx(0, abs=1e-6)
+    else:
+        for name in ("ifs_ma", "inl_lsb", "inl_pass", "dnl_lsb", "carry_error_lsb"):
+            assert values[name] == "invalid", name
+
+
+# The same node away from the cold corner changes nothing: no plain
+# operating point runs and the figures stand
+def test_bistable_node_on_the_plain_sweep(tmp_path):
+    status, errors, values = run(tmp_path, standin(WEIGHTS, bistable(1e-6)), 27, 0.9)
+    assert status == 0 and not errors, errors
+    assert "op_check_lsb" not in values
+    assert float(values["inl_lsb"]) == pytest.approx(0, abs=1e-6)
 
 
 # T[0] carries 16 + e units. By hand, codes 16 to 255 then sit e (255 - c) / (255 + e)
