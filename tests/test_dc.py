@@ -225,6 +225,84 @@ def test_missing_probe_fails(tmp_path):
     assert any("xdut.xt7.dp" in line for line in errors), errors
 
 
+# Why the fast cold corner needs the carried sweep: one nfet_01v8 of W = 2
+# and L = 0.15, fully on with nothing else on its drain, in the kit's ff
+# corner. At -40 C Newton does not converge from scratch, so the operating
+# point falls back to gmin stepping, and so do the first three points of a
+# sweep of an unrelated source, while their starting points still hold the
+# fallback's history. At 27 C, or carried down from 27 C in eight steps,
+# nothing falls back.
+def lone_nfet(tmp_path, temp, sweep):
+    control = "\n".join([".control", "op", "set ngbehavior=a", "circbyline * compatibility reset",
+                          "circbyline R0 n0 0 1", "circbyline .end", "setcirc 2", sweep, ".endc"])
+    deck = "\n".join(["* lone nfet_01v8 at ff", header("ff"), ".temp %g" % temp, ".option klu",
+                       "Vg g 0 1.8", "Vs s 0 0", "Rs s 0 1k",
+                       "XN d g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                       " nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1", control, ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "Data Rows" in log, log[-2000:]
+    return log.count("Starting dynamic gmin stepping")
+
+
+@pytest.mark.parametrize("temp, sweep, fallbacks", [
+    (-40, "dc vs 0 0.4 0.1", 1 + 3),
+    (27, "dc vs 0 0.4 0.1", 0),
+    (27, "dc temp 27 -40 -8.375 vs 0 0.4 0.1", 0)])
+def test_kit_nfet_at_ff_cold(tmp_path, temp, sweep, fallbacks):
+    assert lone_nfet(tmp_path, temp, sweep) == fallbacks
+
+
+SPEC_CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125),
+                "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
+
+
+def real_run(folder, corner, block=None, control=""):
+    """Run the exported bench on the real block (or the given one) at a corner of the specification.
+
+    The kit's own corner section is read with nominal resistors and
+    capacitors, which the block does not use. Lines in control run after the
+    bench's own control block."""
+    process, temp = SPEC_CORNERS[corner]
+    text = DECK.read_text()
+    start = re.search(r"^\.subckt mixdac .*$", text, re.M)
+    end = re.search(r"^\.ends\b.*$", text[start.end():], re.M)
+    title, rest = text[:start.start()].split("\n", 1)
+    if block is None:
+        block = (ROOT / "build" / "xschem" / "mixdac.spice").read_text()
+    rest = rest.replace("\n.endc\n", "\n" + control + ".endc\n", 1)
+    deck = "\n".join([title, header(process), ".temp %g" % temp, ".param vdd=1.8 vdda=3.3", ".option klu", rest]) \
+        + block + text[start.end() + end.end():]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+    return result.returncode, result.stdout + result.stderr
+
+
+# Every state of the walk solved again as a plain operating point, against
+# the sweep. 0.01 LSB is a tenth of the tightest dc limit (carry, 0.1 LSB).
+@pytest.mark.parametrize("corner", list(SPEC_CORNERS))
+def test_sweep_against_operating_points(tmp_path, corner):
+    control = "".join("alter vsel dc = %d\nop\nlet op_idiff = (v(outn) - v(outp)) / 50\n"
+                      "let sweep_idiff = dc1.idiff[%d]\nprint op_idiff sweep_idiff dc1.lsb\n" % (state, state)
+                      for state in range(21))
+    status, log = real_run(tmp_path, corner, control=control)
+    assert status == 0, log[-3000:]
+    assert not re.search(r"(^|[^a-z_])error", log, re.I | re.M), log[-3000:]
+    # print names each vector with its plot when it prints several
+    ops = [float(value) for value in re.findall(r"^(?:\w+\.)?op_idiff = (\S+)", log, re.M)]
+    sweep = [float(value) for value in re.findall(r"^(?:\w+\.)?sweep_idiff = (\S+)", log, re.M)]
+    lsb = [float(value) for value in re.findall(r"^(?:\w+\.)?dc1\.lsb = (\S+)", log, re.M)]
+    assert len(ops) == len(sweep) == len(lsb) == 21, log[-3000:]
+    assert 2 * 3.6e-3 / 255 < lsb[0] < 2 * 4.4e-3 / 255
+    worst = max(abs(op - swept) for op, swept in zip(ops, sweep)) / lsb[0]
+    print("%s: worst state %.3g LSB" % (corner, worst))
+    assert worst < 0.01
+
+
 # The wider-MSB fault on the real block at tt. As a sign-off fault it would
 # rerun all 205 dc runs on one core, more than CI can hold, so this run of
 # one operating corner stands in for it.
@@ -241,17 +319,9 @@ def test_wider_msb_fault_fails_inl(tmp_path):
     block = (tmp_path / "out" / "mixdac.spice").read_text()
     assert re.search(r"^xsrc\.XMH .*W=9\.6 .*mult=32 ", block, re.M)
 
-    text = DECK.read_text()
-    start = re.search(r"^\.subckt mixdac .*$", text, re.M)
-    end = re.search(r"^\.ends\b.*$", text[start.end():], re.M)
-    title, rest = text[:start.start()].split("\n", 1)
-    deck = "\n".join([title, header("tt"), ".temp 27", ".param vdd=1.8 vdda=3.3", ".option klu", rest]) \
-        + block + text[start.end() + end.end():]
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = dict(re.findall(r"^([a-z][a-z0-9_]*) = (\S+)", result.stdout, re.M))
+    status, log = real_run(tmp_path / "run", "tt", block)
+    figures = dict(re.findall(r"^([a-z][a-z0-9_]*) = (\S+)", log, re.M))
     # by hand: 3.2 extra units in T[7] give 3.2 x 127 / 258.2 = 1.57 LSB at codes 127 and 128
-    assert float(figures["inl_lsb"]) == pytest.approx(1.57, abs=0.1), result.stdout[-3000:]
+    assert float(figures["inl_lsb"]) == pytest.approx(1.57, abs=0.1), log[-3000:]
     assert int(float(figures["inl_code"])) in (127, 128)
     assert float(figures["inl_pass"]) == 0
