@@ -141,12 +141,13 @@ only_toplevel=true
 value=".control
 save v(outp) v(outn) v(xdut.xt7.dp) v(xdut.xt7.dn) v(monitor)
 
-* At ff and -40 C the kit's nfet_01v8 at minimum length will not converge
-* from one dc point to the next, and every point falls back to slow gmin
-* stepping. There each state is reached at 27 C and carried down to the
-* corner's temperature in eight steps instead. The fast monitor device
-* sits under 0.8 V only at that corner. Reading it takes an operating
-* point, so the warm corners skip it.
+* At ff and -40 C Newton does not converge on the kit's nfet_01v8 near
+* minimum length from scratch, nor for a few points after a cell flips.
+* The walk flips one at every point, so every point would fall back to
+* slow gmin stepping. There each state is reached at 27 C and carried down
+* to the corner's temperature in eight steps instead. The fast monitor
+* device sits under 0.8 V only at that corner. Reading it takes an
+* operating point, so the warm corners skip it.
 set cold = 0
 if $temp < 0
   op
