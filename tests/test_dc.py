@@ -107,8 +107,9 @@ def test_ideal_cells(tmp_path, temp, monitor):
         assert "op_check_lsb" not in figures
 
 
-# Plain operating points cost a third of a warm run, so the bench solves one
-# only to read the monitor below 0 C, and a second one after a carried sweep
+# Two plain operating points cost about a sixth of a nominal run at tt, so
+# the bench solves one only to read the monitor below 0 C, and a second one
+# after a carried sweep
 @pytest.mark.parametrize("temp, monitor", CORNERS)
 def test_operating_points_only_where_needed(tmp_path, temp, monitor):
     status, errors, values = run(tmp_path, standin(WEIGHTS), temp, monitor)
