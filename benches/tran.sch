@@ -363,10 +363,11 @@ let grid = ts / 128
 let vlev = @vlevel[dc]
 let vsupply = @vdda[dc]
 
-* code table: bin 2 of 32, phase 0, 127.5 codes
-compose codes values 128 176 218 245 255 245 218 176 128 79 37 10 0 10 37 79
-+ 128 176 218 245 255 245 218 176 128 79 37 10 0 10 37 79
+* code table: bin 3 of 32, sampled 28/64 of a sample late, 127.5 codes
+compose codes values 160 223 254 242 192 120 50 7 4 43 110 183 238 255 229 169
++ 95 32 1 13 63 135 205 248 251 212 145 72 17 0 26 86
 echo $&codes > codes.txt
+echo clk_rise 0.0625 > timing.txt
 
 * two settling samples repeat the end of the record
 let sequence = 0 * vector(nsamples)

@@ -92,11 +92,26 @@ def one_record(times, values, fs, samples):
     return times, values
 
 
-def ideal_record(codes, points):
-    """(2c - 255) held over each sample and multiplied by a +/-1 LO at twice the sample rate, LOP high first."""
+def read_timing(path):
+    """The CLK rise within each sample, as a fraction of the sample period after the LOP rise."""
+    rows = [line.split() for line in read_lines(path) if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 or rows[0][0] != "clk_rise" or not NUMBER.fullmatch(rows[0][1]):
+        raise SpectrumError("%s must hold one line 'clk_rise FRACTION'" % path)
+    return check_clock(float(rows[0][1]))
+
+
+def check_clock(clk_rise):
+    if not 0 <= clk_rise < 1:
+        raise SpectrumError("CLK rise at %g of a sample must lie from 0 to just under 1" % clk_rise)
+    return clk_rise
+
+
+def ideal_record(codes, points, clk_rise):
+    """(2c - 255) held from each CLK rise, times a +/-1 LO at 2 Fs whose LOP rises at each sample start."""
     samples = len(codes)
     index = np.arange(points, dtype=np.int64)
-    held = 2 * codes[index * samples // points] - 255
+    # the latches pass the new code on the CLK rise, so the previous code is held until then
+    held = 2 * codes[np.floor((index * samples - clk_rise * points) / points).astype(np.int64) % samples] - 255
     lo = np.where(index * 4 * samples // points % 2 == 0, 1.0, -1.0)
     return held * lo
 
@@ -116,10 +131,17 @@ def check_bins(samples, tone, tones):
     if tones is None:
         if not 1 <= tone < half:
             raise SpectrumError("tone bin %d is outside 1 to %d" % (tone, half - 1))
+        tones = (tone,)
+    else:
+        low, high = tones
+        if low == high or not (1 <= low < half and 1 <= high < half):
+            raise SpectrumError("tone bins %d and %d must differ and lie in 1 to %d" % (low, high, half - 1))
+    # a bin sharing a factor with the record repeats a shorter record
+    for number in tones:
+        if math.gcd(number, samples) != 1:
+            raise SpectrumError("tone bin %d shares a factor with the %d-sample record" % (number, samples))
+    if len(tones) == 1:
         return
-    low, high = tones
-    if low == high or not (1 <= low < half and 1 <= high < half):
-        raise SpectrumError("tone bins %d and %d must differ and lie in 1 to %d" % (low, high, half - 1))
     for product in (2 * low - high, 2 * high - low):
         if not 1 <= product <= half:
             raise SpectrumError("IM3 product of bins %d and %d at baseband bin %d is outside 1 to %d"
@@ -144,14 +166,15 @@ def two_tone(spectrum, samples, tones, name):
     return ratio_db(product, tone, "upper sideband of a tone in the %s record" % name)
 
 
-def measure(times, values, codes, fs=FS, samples=32, tone=2, tones=None):
+def measure(times, values, codes, clk_rise, fs=FS, samples=32, tone=3, tones=None):
     """Figures of one record against the ideal record of its codes; tones selects the two-tone figures."""
     check_bins(samples, tone, tones)
+    check_clock(clk_rise)
     if len(codes) != samples:
         raise SpectrumError("%d codes for a %d-sample record" % (len(codes), samples))
     times, values = one_record(np.asarray(times, float), np.asarray(values, float), fs, samples)
     measured = magnitudes(values)
-    ideal = magnitudes(ideal_record(np.asarray(codes, dtype=np.int64), len(values)))
+    ideal = magnitudes(ideal_record(np.asarray(codes, dtype=np.int64), len(values), clk_rise))
 
     if tones is not None:
         return {"im3_dbc": two_tone(measured, samples, tones, "measured"),
@@ -167,24 +190,31 @@ def measure(times, values, codes, fs=FS, samples=32, tone=2, tones=None):
 def parse_tones(text):
     fields = text.split(",")
     if len(fields) != 2 or not all(INTEGER.fullmatch(field.strip()) for field in fields):
-        raise SpectrumError("--tones wants two bins such as 10,11, not %r" % text)
+        raise SpectrumError("--tones wants two bins such as 9,11, not %r" % text)
     return tuple(int(field) for field in fields)
 
 
 def postprocess(results, conditions):
     """CACE hook: the time and vdiff columns, and the code column read in the middle of each sample.
 
-    The conditions fs, samples, tone and tones override the defaults, and
-    tones (such as "10,11") selects the two-tone figures."""
+    The condition clk_rise (the CLK rise as a fraction of a sample) is
+    required. fs, samples, tone and tones override the defaults, and tones
+    (such as "9,11") selects the two-tone figures."""
     for column in ("time", "vdiff", "code"):
         if column not in results:
             raise SpectrumError("no %s column in the simulation results" % column)
     tones = conditions.get("tones")
     if tones is not None and not isinstance(tones, (list, tuple)):
         tones = parse_tones(str(tones))
+    if "clk_rise" not in conditions:
+        raise SpectrumError("no clk_rise condition")
+    try:
+        clk_rise = float(conditions["clk_rise"])
+    except (TypeError, ValueError):
+        raise SpectrumError("clk_rise condition %r is not a number" % (conditions["clk_rise"],))
     fs = float(conditions.get("fs", FS))
     samples = int(conditions.get("samples", 32 if tones is None else 128))
-    tone = int(conditions.get("tone", 2))
+    tone = int(conditions.get("tone", 3))
 
     times = np.asarray(results["time"], float)
     values = np.asarray(results["vdiff"], float)
@@ -197,7 +227,7 @@ def postprocess(results, conditions):
     if np.any(np.abs(middles - codes) > 0.01) or codes.min() < 0 or codes.max() > 255:
         raise SpectrumError("code column is not a code from 0 to 255 in the middle of every sample")
 
-    figures = measure(times, values, codes.astype(np.int64), fs, samples, tone, tones)
+    figures = measure(times, values, codes.astype(np.int64), clk_rise, fs, samples, tone, tones)
     return {name: [value] for name, value in figures.items()}
 
 
@@ -205,12 +235,13 @@ def run(argv):
     parser = Arguments(description="Spectrum figures of one mixing DAC record")
     parser.add_argument("--fs", type=float, default=FS, help="sample rate in Hz")
     parser.add_argument("--samples", type=int, help="record length in samples (32, or 128 with --twotone)")
-    parser.add_argument("--tone", type=int, help="bin of the single tone (2)")
+    parser.add_argument("--tone", type=int, help="bin of the single tone (3)")
     parser.add_argument("--twotone", action="store_true", help="print the IM3 figures")
-    parser.add_argument("--tones", help="bins of the two tones (10,11)")
+    parser.add_argument("--tones", help="bins of the two tones (9,11)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ".")
     parser.add_argument("--record", default="record.txt")
     parser.add_argument("--codes", default="codes.txt")
+    parser.add_argument("--timing", default="timing.txt")
     options = parser.parse_args(argv)
 
     if options.twotone and options.tone is not None:
@@ -219,8 +250,8 @@ def run(argv):
         raise SpectrumError("--tones needs --twotone")
     if not options.fs > 0 or not math.isfinite(options.fs):
         raise SpectrumError("--fs must be a positive frequency")
-    tones = parse_tones(options.tones or "10,11") if options.twotone else None
-    tone = 2 if options.tone is None else options.tone
+    tones = parse_tones(options.tones or "9,11") if options.twotone else None
+    tone = 3 if options.tone is None else options.tone
     samples = options.samples
     if samples is None:
         samples = 128 if options.twotone else 32
@@ -230,7 +261,8 @@ def run(argv):
     check_bins(samples, tone, tones)
     times, values = read_record(os.path.join(options.folder, options.record))
     codes = read_codes(os.path.join(options.folder, options.codes), samples)
-    return measure(times, values, codes, options.fs, samples, tone, tones)
+    clk_rise = read_timing(os.path.join(options.folder, options.timing))
+    return measure(times, values, codes, clk_rise, options.fs, samples, tone, tones)
 
 
 def main(argv=None):
