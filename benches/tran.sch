@@ -658,7 +658,7 @@ set downnodes = ( xlatch.xck.c xlatch.xdb.c xlatch.k1 xlatch.k2 xlatch.xdp.m xla
 set datadevices = ( xlatch.xnt1 xlatch.xpt1 )
 set datanodes = ( xlatch.q xlatch.q )
 
-* timing: sample n starts at (k0 + n) ts, CLK rises ts/16 later
+* timing: sample n starts at (k0 + n) ts, the CLK buffer input rises ts/16 later
 let ts = 1 / 196e6
 let nsettle = 2
 let nrecord = 32
@@ -673,6 +673,7 @@ let tclk = 50p
 let tlo = 50p
 let tdata = 100p
 let tq = 150p
+let clkphase = 1 / 16
 let grid = ts / 128
 let vlev = @vlevel[dc]
 let vsupply = @vlevela[dc]
@@ -681,7 +682,7 @@ let vsupply = @vlevela[dc]
 compose codes values 160 223 254 242 192 120 50 7 4 43 110 183 238 255 229 169
 + 95 32 1 13 63 135 205 248 251 212 145 72 17 0 26 86
 echo $&codes > codes.txt
-echo clk_rise 0.0625 > timing.txt
+echo clk_rise $&clkphase > timing.txt
 
 * two settling samples repeat the end of the record
 let sequence = 0 * vector(nsamples)
@@ -770,7 +771,7 @@ while part < 2
         let wave[1] = settled * wave[5]
         let wave[3] = wave[1]
       else
-        let launch = (k0 + n + 1/16 - 1/2) * ts + tq
+        let launch = (k0 + n + clkphase - 1/2) * ts + tq
         let wave[2 + 4 * n] = launch
         let wave[3 + 4 * n] = wave[1 + 4 * n]
         let wave[4 + 4 * n] = launch + tdata
@@ -791,7 +792,7 @@ while part < 2
   let wave[5] = vlev
   let n = 1
   while n < nsamples
-    let rise = (k0 + n + 1/16) * ts
+    let rise = (k0 + n + clkphase) * ts
     let fall = rise - ts / 2
     let wave[8 * n - 2] = fall - tclk / 2
     let wave[8 * n - 1] = vlev
