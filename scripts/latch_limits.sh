@@ -22,10 +22,12 @@ record=$(sed -n 's/^let nrecord = \([0-9]*\)$/\1/p' "$deck")
 # data window
 cat > "$folder/data.txt" <<'EOF'
 * data valid from tsetup before each rising CLK edge to thold after the next
-* falling edge, at 50 % points, and complemented outside that window; the
-* complement turns over in the middle of CLK low
+* falling edge, at 50 % points of the CLK pin, and complemented outside that
+* window; the complement turns over in the middle of CLK low
   let tsetup = 100p
   let thold = 0
+  let clk_rise_delay = 0
+  let clk_fall_delay = 0
   let bits = 0 * vector(nsamples * 19)
   let input = 0
   foreach source $inputs
@@ -46,19 +48,19 @@ cat > "$folder/data.txt" <<'EOF'
         let wave[1] = settled * wave[5]
         let wave[3] = wave[1]
       else
-        let rise = (k0 + n + 1/16) * ts
+        let rise = (k0 + n + clkphase) * ts
         let m = 12 * n - 6
-        let wave[m] = rise - ts / 2 + thold - tdata / 2
+        let wave[m] = rise - ts / 2 + clk_fall_delay + thold - tdata / 2
         let wave[m + 1] = vlev * previous
-        let wave[m + 2] = rise - ts / 2 + thold + tdata / 2
+        let wave[m + 2] = rise - ts / 2 + clk_fall_delay + thold + tdata / 2
         let wave[m + 3] = vlev * (1 - previous)
         let wave[m + 4] = rise - ts / 4 - tdata / 2
         let wave[m + 5] = vlev * (1 - previous)
         let wave[m + 6] = rise - ts / 4 + tdata / 2
         let wave[m + 7] = vlev * (1 - bit)
-        let wave[m + 8] = rise - tsetup - tdata / 2
+        let wave[m + 8] = rise + clk_rise_delay - tsetup - tdata / 2
         let wave[m + 9] = vlev * (1 - bit)
-        let wave[m + 10] = rise - tsetup + tdata / 2
+        let wave[m + 10] = rise + clk_rise_delay - tsetup + tdata / 2
         let wave[m + 11] = vlev * bit
       end
       let previous = bit
@@ -85,7 +87,7 @@ foreach cell $cells
   let n = nsettle
   while n < nsettle + nrecord
     let bit = bits[input * nsamples + n]
-    let k = floor(((k0 + n + 1 + 1/16) * ts - tread) / grid)
+    let k = floor(((k0 + n + 1 + clkphase) * ts + clk_rise_delay - tread) / grid)
     let polarity = 2 * bit - 1
     let margin = min(polarity * dp[k], -polarity * dn[k])
     if margin <= 0
@@ -104,18 +106,43 @@ EOF
 
 # Only the deck's record part runs, which starts settled from the operating
 # point. One sample is added after the record, on the first code again, so that
-# the last record sample is also held through CLK low.
-sed -e 's/^let part = 0$/let part = 1/' \
-    -e 's/^let nsamples = nsettle + nrecord$/let nsamples = nsettle + nrecord + 1/' \
+# the last record sample is also held through CLK low. Only dp and dn of each
+# cell are saved.
+record_part() {
+    sed -e 's/^let part = 0$/let part = 1/' \
+        -e 's/^set cellnets = ( .* )$/set cellnets = ( dp dn )/' \
+        -e '/^\* largest drain-source/,/^\.endc/{/^\.endc/!d}' \
+        "$@" "$deck"
+}
+
+# The CLK pin lags the bench's CLK source by its two-inverter buffer, so the
+# window is placed by the buffer's delays, which a short run at each corner
+# measures first.
+cat > "$folder/delay.txt" <<'EOF'
+  let part = part + 1
+end
+let half = vlev / 2
+meas tran clk_rise_delay trig v(clk_in) val=$&half rise=2 targ v(clk) val=$&half rise=2
+meas tran clk_fall_delay trig v(clk_in) val=$&half fall=2 targ v(clk) val=$&half fall=2
+EOF
+probe=$folder/probe.spice
+record_part -e 's/^    let tstop = (k0 + nsamples) \* ts$/    let tstop = (k0 + 3) * ts/' \
+    -e 's/^save v(outp) .*/& v(clk_in)/' \
+    -e "/^\.endc/e cat \"$folder/delay.txt\"" > "$probe"
+for line in '^let part = 1$' '^    let tstop = (k0 + 3) \* ts$' '^save v(outp) .* v(clk) v(clk_in)$' \
+    '^set cellnets = ( dp dn )$' '^meas tran clk_fall_delay '; do
+    grep -q "$line" "$probe" || fail "the delay run lacks $line"
+done
+
+record_part -e 's/^let nsamples = nsettle + nrecord$/let nsamples = nsettle + nrecord + 1/' \
     -e 's/codes\[n - nsettle\]$/codes[(n - nsettle) % nrecord]/' \
-    -e '/^\* data, launched/,/^\* CLK high/{/^\* CLK high/!d}' -e "/^\* CLK high/e cat \"$folder/data.txt\"" \
-    -e 's/^  save v(xdut.{$cell}.x) .*/  save v(xdut.{$cell}.dp) v(xdut.{$cell}.dn)/' \
-    -e '/^\* largest drain-source/,/^\.endc/{/^\.endc/!d}' \
-    -e "/^\.endc/e printf '  let part = part + 1\\nend\\n'; cat \"$folder/check.txt\"" \
-    "$deck" > "$variant"
+    -e '/^\* data, launched/,/^\* CLK buffer input high/{/^\* CLK buffer input high/!d}' \
+    -e "/^\* CLK buffer input high/e cat \"$folder/data.txt\"" \
+    -e "/^\.endc/e printf '  let part = part + 1\\nend\\n'; cat \"$folder/check.txt\"" > "$variant"
 grep -q '^ *let launch = \|^meas tran\|^wrdata ' "$variant" && fail "the variant keeps part of the deck's data or figures"
-for line in '^let part = 1$' '^\.nodeset ' '^let nsamples = nsettle + nrecord + 1$' \
-    'codes\[(n - nsettle) % nrecord\]$' '^  let tsetup = 100p$' '^  let thold = 0$' '^  save v(xdut.{$cell}.dp) ' \
+for line in '^let part = 1$' '^\.nodeset ' '^let nsamples = nsettle + nrecord + 1$' '^let clkphase = ' \
+    'codes\[(n - nsettle) % nrecord\]$' '^  let tsetup = 100p$' '^  let thold = 0$' '^set cellnets = ( dp dn )$' \
+    '^  let clk_rise_delay = 0$' '^  let clk_fall_delay = 0$' \
     '^let tmax = ' '^option method=gear ' '^  let part = part + 1$' '^print wrong_bits '; do
     grep -q "$line" "$variant" || fail "the variant lacks $line"
 done
@@ -123,7 +150,16 @@ done
 for corner in "$@"; do
     (
         start=$(date +%s)
-        BENCH_TIMEOUT=${BENCH_TIMEOUT:-7200} bash "$root/scripts/run_bench.sh" "$variant" "$corner" "$folder/$corner" > "$folder/$corner.txt" || exit 1
+        bash "$root/scripts/run_bench.sh" "$probe" "$corner" "$folder/$corner/delay" > "$folder/$corner.delay.txt" || exit 1
+        rise=$(sed -n 's/^clk_rise_delay \([^ ]*\)$/\1/p' "$folder/$corner.delay.txt")
+        fall=$(sed -n 's/^clk_fall_delay \([^ ]*\)$/\1/p' "$folder/$corner.delay.txt")
+        [ -n "$rise" ] && [ -n "$fall" ] || exit 1
+        sed -e "s/^  let clk_rise_delay = 0$/  let clk_rise_delay = $rise/" \
+            -e "s/^  let clk_fall_delay = 0$/  let clk_fall_delay = $fall/" "$variant" > "$folder/$corner.spice"
+        grep -q "^  let clk_fall_delay = $fall\$" "$folder/$corner.spice" || exit 1
+        BENCH_TIMEOUT=${BENCH_TIMEOUT:-7200} bash "$root/scripts/run_bench.sh" "$folder/$corner.spice" "$corner" "$folder/$corner" > "$folder/$corner.txt" || exit 1
+        echo "clk_rise_delay $rise" >> "$folder/$corner.txt"
+        echo "clk_fall_delay $fall" >> "$folder/$corner.txt"
         echo "seconds $(( $(date +%s) - start ))" >> "$folder/$corner.txt"
     ) &
 done
@@ -131,8 +167,8 @@ wait
 
 for corner in "$@"; do
     figures=$folder/$corner.txt
-    grep -q '^seconds ' "$figures" 2>/dev/null || fail "the run at $corner failed (see $folder/$corner/run.log)"
-    for name in wrong_bits checked_bits margin_v; do
+    grep -q '^seconds ' "$figures" 2>/dev/null || fail "the run at $corner failed (see $folder/$corner/delay/run.log and $folder/$corner/run.log)"
+    for name in wrong_bits checked_bits margin_v clk_rise_delay clk_fall_delay; do
         grep -q "^$name " "$figures" || fail "no $name at $corner"
     done
     awk -v want=$(( cells * record )) '$1 == "checked_bits" { exit $2 != want }' "$figures" ||

@@ -1,6 +1,7 @@
 # The block latch check of scripts/latch_limits.sh, on stand-in latches of known timing
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -45,6 +46,22 @@ def test_latch_within_limits_holds_every_bit(tmp_path):
     assert 0.85 < figures["margin_v"] <= 0.9
 
 
+def test_clk_delay_of_an_ideal_line(tmp_path):
+    # the CLK buffer swapped for a 40 ps lossless line: both delays 40 ps, the window as before
+    text = standin(tmp_path).read_text()
+    text, count = re.subn(r"^XBC[PN][12] .*\n(\+.*\n)*", "", text, flags=re.M)
+    assert count == 4
+    line = "Oclk clk_in 0 clk 0 clkline\n.model clkline ltra r=0 g=0 l=2n c=0.8p len=1\nRclk clk 0 50\n"
+    deck = tmp_path / "tran.spice"
+    deck.write_text(text.replace("Vbuf vdd vbuf 0\n", "Vbuf vdd vbuf 0\n" + line))
+    result, figures = run(tmp_path, deck)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["clk_rise_delay"] - 40e-12) < 0.5e-12
+    assert abs(figures["clk_fall_delay"] - 40e-12) < 0.5e-12
+    assert figures["wrong_bits"] == 0
+    assert figures["checked_bits"] == 19 * 32
+
+
 def test_latch_closing_late_fails(tmp_path):
     # CLK falling at 200 ps instead of 70 ps gives a hold of 116.75 ps, past the 0 ps window
     deck = standin(tmp_path, edits=[(FALL, "l=10n c=4p")])
@@ -74,4 +91,4 @@ def test_deck_without_record_length_fails(tmp_path):
 def test_deck_without_power_up_part_fails(tmp_path):
     deck = standin(tmp_path, edits=[("let part = 0\n", "let stage = 0\n")])
     result, _ = run(tmp_path, deck)
-    assert result.returncode == 1 and "the variant lacks ^let part = 1$" in result.stderr
+    assert result.returncode == 1 and "lacks ^let part = 1$" in result.stderr

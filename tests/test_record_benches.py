@@ -91,7 +91,7 @@ def test_only_the_record_changes(tmp_path):
     assert "* code table: bin 19 of 256, sampled 22/64 of a sample late, 127.5 codes" in new
     assert code_table(tmp_path / "tran256.sch") == hand_table(256, [19])[1]
     kept = [line for line in old if not line.startswith(("T {tran:", "let nrecord", "* code table", "compose codes", "+ "))]
-    assert "echo clk_rise 0.0625 > timing.txt" in kept
+    assert "let clkphase = 1 / 16" in kept and "echo clk_rise $&clkphase > timing.txt" in kept
     assert [line for line in new if line in kept] == kept
 
 

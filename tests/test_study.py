@@ -209,7 +209,10 @@ def test_edges_real_figures_add_up(tmp_path):
         vds = values["x_at_%s_v" % run_name] - values["cs_at_%s_v" % run_name]
         assert vds == pytest.approx(values["vds_min_%s_v" % run_name], abs=2e-6), run_name
         assert values["casc_%s_v" % run_name] == pytest.approx(vds - values["casc_vdsat_v"], abs=2e-6), run_name
-        assert values["x_min_%s_v" % run_name] >= values["x_at_%s_v" % run_name] - 2e-6, run_name
+        # X at the lowest Vds is never below the lowest X, and CS moves a little at the
+        # same edges, so the two can lie some microvolts apart
+        assert values["x_min_%s_v" % run_name] <= values["x_at_%s_v" % run_name] + 2e-6, run_name
+        assert values["x_at_%s_v" % run_name] - values["x_min_%s_v" % run_name] < 1e-3, run_name
     lowest_x = min(values["x_min_%s_v" % run_name] for run_name in runs)
     assert values["x_margin_v"] == pytest.approx(lowest_x - values["x_need_v"], abs=2e-6)
     lowest_casc = min(values["casc_%s_v" % run_name] for run_name in runs)

@@ -6,10 +6,12 @@ Odata D VSS dline VSS data
 .model data ltra r=0 g=0 l=6.025n c=2.41p len=1
 Rdata dline VSS 50
 Bdata dd VSS V = v(dline)
-Oearly CLK VSS early VSS early
+* The lines take a copy of CLK, so that their 50 ohm inputs do not load a buffered CLK pin.
+Bclk clkcopy VSS V = v(CLK)
+Oearly clkcopy VSS early VSS early
 .model early ltra r=0 g=0 l=1.5n c=0.6p len=1
 Rearly early VSS 50
-Olate CLK VSS late VSS late
+Olate clkcopy VSS late VSS late
 .model late ltra r=0 g=0 l=3.5n c=1.4p len=1
 Rlate late VSS 50
 * The max of the two delayed clocks rises with the early one and falls with the late one.
