@@ -841,6 +841,8 @@ while part < 2
   end
 
 * largest drain-source voltage of every 1.8 V device in this part
+* A device whose vector is missing keeps w at -1. The test is written lt, because
+* the control shell takes < in a let for a redirection.
   let vds_part = 0
   let missing = 0
   let devices = 0
@@ -861,7 +863,7 @@ while part < 2
         set vds_device = \{$prefix\}.$pairdevices[$&k]
         let worstwave = abs(v(\{$prefix\}.\{$drain\}) - v(\{$prefix\}.\{$source\}))
       end
-      let missing = missing + (w < 0)
+      let missing = missing + (w lt 0)
       let k = k + 1
     end
     let k = 1
@@ -874,7 +876,7 @@ while part < 2
         set vds_device = \{$prefix\}.$updevices[$&k]
         let worstwave = abs(v(vdd) - v(\{$prefix\}.\{$drain\}))
       end
-      let missing = missing + (w < 0)
+      let missing = missing + (w lt 0)
       let k = k + 1
     end
     let k = 1
@@ -887,7 +889,7 @@ while part < 2
         set vds_device = \{$prefix\}.$downdevices[$&k]
         let worstwave = abs(v(\{$prefix\}.\{$drain\}))
       end
-      let missing = missing + (w < 0)
+      let missing = missing + (w lt 0)
       let k = k + 1
     end
     let k = 1
@@ -900,7 +902,7 @@ while part < 2
         set vds_device = \{$prefix\}.$datadevices[$&k]
         let worstwave = abs(v(\{$prefix\}.\{$drain\}) - v(\{$datanet\}))
       end
-      let missing = missing + (w < 0)
+      let missing = missing + (w lt 0)
       let k = k + 1
     end
     let devices = devices + $#pairdevices + $#updevices + $#downdevices + $#datadevices
@@ -944,7 +946,14 @@ else
   let vds_max_v = max(vds_power_v, vds_record_v)
   print vds_max_v
 end
-print vds_power_v vds_power_ns vds_record_v vds_record_ns vds_devices start_mv
+* One print each: a print of vectors from two plots names each with its plot,
+* and the runner reads no such name.
+print vds_power_v
+print vds_power_ns
+print vds_record_v
+print vds_record_ns
+print vds_devices
+print start_mv
 
 * supply power over the record, the LO and CLK buffers apart
 let tstart = (k0 + nsettle) * ts
