@@ -18,8 +18,8 @@ shift
 [ "$(grep -c '^let tmax = ' "$deck")" -eq 1 ] || fail "$deck does not set tmax exactly once"
 grep -q '^let tmax_power = ' "$deck" || fail "$deck has no coarse power-up part"
 
-# Only the record's step changes; the power-up keeps its own, so every run
-# starts its record from the same operating point.
+# Only the record's step changes. The record starts from its own operating
+# point, so the power-up's step does not reach it.
 for step in "$@"; do
     [[ $step =~ ^[0-9.]+[pn]$ ]] || fail "step '$step' is not a time such as 40p"
     run=$folder/tmax_$step
@@ -37,6 +37,7 @@ wait
 
 for step in "$@"; do
     run=$folder/tmax_$step
-    [ -s "$run/spectrum.txt" ] || fail "no spectrum for tmax $step (see $run)"
+    # the seconds line comes only after the bench and the spectrum both passed
+    grep -q '^seconds ' "$run/spectrum.txt" 2>/dev/null || fail "no spectrum for tmax $step (see $run)"
     echo "tmax $step: $(tr '\n' ' ' < "$run/spectrum.txt")"
 done
