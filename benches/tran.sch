@@ -364,7 +364,7 @@ N 1460 480 1500 480 {lab=lop_m}
 N 1460 450 1540 450 {lab=vbuf}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 450 0 0 {name=BLP1
 L=0.15
-W=10
+W=12
 nf=1
 mult=1
 model=pfet_01v8
@@ -387,7 +387,7 @@ N 1460 630 1500 630 {lab=0}
 N 1460 600 1540 600 {lab=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=BLN1
 L=0.15
-W=5
+W=4
 nf=1
 mult=1
 model=nfet_01v8
@@ -410,7 +410,7 @@ N 1660 480 1700 480 {lab=lop}
 N 1660 450 1740 450 {lab=vbuf}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 450 0 0 {name=BLP2
 L=0.15
-W=40
+W=48
 nf=1
 mult=1
 model=pfet_01v8
@@ -433,7 +433,7 @@ N 1660 630 1700 630 {lab=0}
 N 1660 600 1740 600 {lab=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 600 0 0 {name=BLN2
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 model=nfet_01v8
@@ -456,7 +456,7 @@ N 1910 480 1950 480 {lab=lon_m}
 N 1910 450 1990 450 {lab=vbuf}
 C {sky130_fd_pr/pfet_01v8.sym} 1890 450 0 0 {name=BMP1
 L=0.15
-W=10
+W=12
 nf=1
 mult=1
 model=pfet_01v8
@@ -479,7 +479,7 @@ N 1910 630 1950 630 {lab=0}
 N 1910 600 1990 600 {lab=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1890 600 0 0 {name=BMN1
 L=0.15
-W=5
+W=4
 nf=1
 mult=1
 model=nfet_01v8
@@ -502,7 +502,7 @@ N 2110 480 2150 480 {lab=lon}
 N 2110 450 2190 450 {lab=vbuf}
 C {sky130_fd_pr/pfet_01v8.sym} 2090 450 0 0 {name=BMP2
 L=0.15
-W=40
+W=48
 nf=1
 mult=1
 model=pfet_01v8
@@ -525,7 +525,7 @@ N 2110 630 2150 630 {lab=0}
 N 2110 600 2190 600 {lab=0}
 C {sky130_fd_pr/nfet_01v8.sym} 2090 600 0 0 {name=BMN2
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 model=nfet_01v8
@@ -664,6 +664,7 @@ let nsettle = 2
 let nrecord = 32
 let nsamples = nsettle + nrecord
 let nfirst = 5
+let firstpart = 0
 let tvdda = 10n
 let tiref = 20n
 let tvdd = 1u
@@ -716,7 +717,7 @@ option method=gear reltol=2e-3
 let tpower = tvdd + tramp + thold
 let tmax_power = 1n
 let tmax = 20p
-let part = 0
+let part = firstpart
 while part < 2
   if part = 0
     let settled = 0
@@ -936,24 +937,33 @@ end
 let vds_record_v = vds_part
 let vds_record_ns = 1e9 * vds_at
 let vds_devices = devices
-let vds_missing = missing + missing_power
-echo vds in the power-up: $&vds_power_v V on $vds_power_device at $&vds_power_ns ns
+
+* one print each, since a print of vectors from two plots names each with its
+* plot and the runner reads no such name
+print vds_record_v
+print vds_record_ns
+print vds_devices
 echo vds in the record: $&vds_record_v V on $vds_device at $&vds_record_ns ns
+
+* The record benches written from this one start at the record, and their
+* vds_max_v covers the record alone.
+if firstpart = 0
+  let vds_missing = missing + missing_power
+  echo vds in the power-up: $&vds_power_v V on $vds_power_device at $&vds_power_ns ns
+  print vds_power_v
+  print vds_power_ns
+  print start_mv
+  let vds_max_v = max(vds_power_v, vds_record_v)
+else
+  let vds_missing = missing
+  let vds_max_v = vds_record_v
+end
 if vds_missing > 0
   echo vds: $&vds_missing devices have a net that was not saved
   echo vds_max_v = invalid
 else
-  let vds_max_v = max(vds_power_v, vds_record_v)
   print vds_max_v
 end
-* One print each: a print of vectors from two plots names each with its plot,
-* and the runner reads no such name.
-print vds_power_v
-print vds_power_ns
-print vds_record_v
-print vds_record_ns
-print vds_devices
-print start_mv
 
 * supply power over the record, the LO and CLK buffers apart
 let tstart = (k0 + nsettle) * ts

@@ -90,9 +90,11 @@ def test_only_the_record_changes(tmp_path):
     assert "let nrecord = 256" in new
     assert "* code table: bin 19 of 256, sampled 22/64 of a sample late, 127.5 codes" in new
     assert code_table(tmp_path / "tran256.sch") == hand_table(256, [19])[1]
-    kept = [line for line in old if not line.startswith(("T {tran:", "let nrecord", "* code table", "compose codes", "+ "))]
+    kept = [line for line in old if not line.startswith(("T {tran:", "let nrecord", "* code table", "compose codes", "+ ",
+                                                          "let firstpart"))]
     assert "let clkphase = 1 / 16" in kept and "echo clk_rise $&clkphase > timing.txt" in kept
     assert [line for line in new if line in kept] == kept
+    assert "let firstpart = 0" in old and "let firstpart = 1" in new and "let firstpart = 0" not in new
 
 
 def test_two_tones_in_both_orders(tmp_path):
@@ -139,4 +141,16 @@ def test_missing_or_broken_template_fails(tmp_path):
     (copy / "benches" / "tran.sch").write_text(text.replace("compose codes values", "compose table values"))
     result = generate(tmp_path / "x.sch", 32, "3", copy / "scripts" / "record_benches.tcl")
     assert result.returncode == 1 and "0 places for the table" in result.stderr
+    assert not (tmp_path / "x.sch").exists()
+
+
+def test_template_without_its_power_up_switch_fails(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "scripts").mkdir(parents=True)
+    (copy / "benches").mkdir()
+    shutil.copy(SCRIPT, copy / "scripts")
+    text = (ROOT / "benches" / "tran.sch").read_text()
+    (copy / "benches" / "tran.sch").write_text(text.replace("let firstpart = 0\n", "let firstpart = 1\n"))
+    result = generate(tmp_path / "x.sch", 32, "3", copy / "scripts" / "record_benches.tcl")
+    assert result.returncode == 1 and "0 places for the firstpart" in result.stderr
     assert not (tmp_path / "x.sch").exists()
