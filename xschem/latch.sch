@@ -90,8 +90,8 @@ C {lab_pin.sym} -100 -300 0 0 {name=l10
 sig_type=std_logic
 lab=VSS}
 C {inv.sym} -100 -180 0 0 {name=Xdb
-wp=0.84
-wn=0.42}
+wp=1.26
+wn=1.26}
 C {lab_pin.sym} -160 -180 0 0 {name=l11
 sig_type=std_logic
 lab=D}
