@@ -634,6 +634,30 @@ lab=0}
 C {lab_pin.sym} 2640 600 0 1 {name=lb52
 sig_type=std_logic
 lab=0}
+N 1720 240 1720 260 {lab=pace}
+N 1720 320 1720 340 {lab=0}
+C {vsource.sym} 1720 290 0 0 {name=Vpace
+value="pwl(0 0 1 0)"}
+C {lab_pin.sym} 1720 240 0 0 {name=lb53
+sig_type=std_logic
+lab=pace}
+C {lab_pin.sym} 1720 340 0 0 {name=lb54
+sig_type=std_logic
+lab=0}
+N 1860 240 1860 260 {lab=pace}
+N 1860 320 1860 340 {lab=0}
+C {res.sym} 1860 290 0 0 {name=Rpace
+value=1k
+footprint=1206
+device=resistor
+m=1}
+C {lab_pin.sym} 1860 240 0 0 {name=lb55
+sig_type=std_logic
+lab=pace}
+C {lab_pin.sym} 1860 340 0 0 {name=lb56
+sig_type=std_logic
+lab=0}
+T {Vpace only sets time points: the power-up runs its first edges at the record's step.} 1400 210 0 0 0.3 0.3 {}
 C {code_shown.sym} 1400 -800 0 0 {name=START
 only_toplevel=true
 value=".nodeset v(iref)=1.07 v(xdut.vbc)=1.44 v(xdut.vc)=2.64 v(outp)=3.3 v(outn)=3.2"}
@@ -834,6 +858,22 @@ while part < 2
   end
   alter @vlop[pwl] = lop
   alter @vlon[pwl] = lon
+
+* In the power-up a breakpoint every tmax from the end of the hold holds the
+* first edges to the record's step; a 1 ns step read them up to 60 mV high.
+  if part = 0
+    let npace = floor((tstop - tpower) / tmax) + 1
+    let wave = 0 * vector(2 * npace)
+    let n = 0
+    while n < npace
+      let wave[2 * n] = tpower + n * tmax
+      let n = n + 1
+    end
+  else
+    let wave = 0 * vector(4)
+    let wave[2] = 1
+  end
+  alter @vpace[pwl] = wave
 
   if part = 0
     tran 1n $&tstop 0 $&tmax_power

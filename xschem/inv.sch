@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CMOS inverter, sized by wp and wn} -300 -260 0 0 0.4 0.4 {}
-T {C, gated by VDD, takes the output's overshoot at the input edges off N.} -300 -230 0 0 0.3 0.3 {}
+T {C, gated by VDD, takes the output's overshoot at the input edges off N, whose drain stays near or below 1.5 V.} -300 -230 0 0 0.3 0.3 {}
 N -40 -100 -20 -100 {lab=A}
 N 20 -130 60 -130 {lab=VDD}
 N 20 -70 60 -70 {lab=Y}

@@ -7,7 +7,7 @@ E {}
 T {NAND gate, sized by wp and wn} -300 -300 0 0 0.4 0.4 {}
 T {In the cell the output rises through A, so B's pull-up PB is minimum width.} -300 -270 0 0 0.3 0.3 {}
 T {PB only holds the output while both inputs are high.} -300 -245 0 0 0.3 0.3 {}
-T {NC, gated by VDD, takes the output's overshoot at the input edges, so that NB and NA never see more than VDD less a threshold.} -300 -220 0 0 0.3 0.3 {}
+T {NC, gated by VDD, takes the output's overshoot at the input edges off NB and NA. Its source drifts up by leakage while the stack is off, to 1.3 to 1.5 V, so NB still sees up to about 1.6 V.} -300 -220 0 0 0.3 0.3 {}
 N -40 -100 -20 -100 {lab=A}
 N 20 -130 60 -130 {lab=VDD}
 N 20 -70 60 -70 {lab=Y}
