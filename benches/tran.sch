@@ -657,7 +657,7 @@ lab=pace}
 C {lab_pin.sym} 1860 340 0 0 {name=lb56
 sig_type=std_logic
 lab=0}
-T {Vpace only sets time points: the power-up runs its first edges at the record's step.} 1400 210 0 0 0.3 0.3 {}
+T {Vpace only sets time points, so that the power-up runs its first edges at a fine step.} 1400 210 0 0 0.3 0.3 {}
 C {code_shown.sym} 1400 -800 0 0 {name=START
 only_toplevel=true
 value=".nodeset v(iref)=1.07 v(xdut.vbc)=1.44 v(xdut.vc)=2.64 v(outp)=3.3 v(outn)=3.2"}
@@ -741,6 +741,7 @@ option method=gear reltol=2e-3
 let tpower = tvdd + tramp + thold
 let tmax_power = 1n
 let tmax = 20p
+let tpace = 40p
 let part = firstpart
 while part < 2
   if part = 0
@@ -859,14 +860,15 @@ while part < 2
   alter @vlop[pwl] = lop
   alter @vlon[pwl] = lon
 
-* In the power-up a breakpoint every tmax from the end of the hold holds the
-* first edges to the record's step; a 1 ns step read them up to 60 mV high.
+* In the power-up a breakpoint every tpace from the end of the hold keeps
+* the first edges near the record's step; a 1 ns step read them up to 60 mV
+* high, and 20 ps costs a fifth more run time than 40 ps for 5 mV.
   if part = 0
-    let npace = floor((tstop - tpower) / tmax) + 1
+    let npace = floor((tstop - tpower) / tpace) + 1
     let wave = 0 * vector(2 * npace)
     let n = 0
     while n < npace
-      let wave[2 * n] = tpower + n * tmax
+      let wave[2 * n] = tpower + n * tpace
       let n = n + 1
     end
   else

@@ -337,11 +337,14 @@ were, and all nine pass drc, lvs and pex after the fix.
        n-well, because only the ring painted one.
      - The row paints the device's own well, 0.18 um round the diffusion and
        at least 0.84 um wide, and labels VDD on it when there is no ring.
-     - Case row_pfet_bare passes lvs and the KLayout deck. On its own it
-       breaks Magic's nwell.4 and LU.3 (no tap in the well), which is listed
-       under ``gazlay:drc:row_pfet_bare/*``. The tcltest pfet-bare-well shows
-       that those two rules are the only ones it breaks, and
-       grid-ring_odd_p that the same row in an n-well ring is clean.
+     - Case row_pfet_bare passes drc and lvs in the sign-off. A ringless
+       pfet row first broke Magic's nwell.4 and LU.3 (no tap in its well);
+       it now draws an n-tap strip in its own well on the side away from
+       the gates, with VDD labelled on the strip's metal1, so the same call
+       is clean (``signoff run signoff/gazlay.toml --only drc`` and
+       ``--only lvs``, 31 of 31 cells). The tcltest pfet-bare-well asks
+       Magic's full rules for zero errors, and grid-ring_odd_p shows that
+       the same row in an n-well ring is clean.
    * - Ring check
      - Five broken layouts passed: a cut ring nested inside a closed ring, a
        pfet in an n-well apart from its ring's well, device diffusion under
@@ -356,3 +359,18 @@ were, and all nine pass drc, lvs and pex after the fix.
      - tests/test_rings.py, one test per probe (the nested cut ring both
        drawn in klayout.db and built in batch Magic from the ring_segment
        cut), and a spur test.
+   * - Cut rings
+     - A ring with its top and bottom sides removed, and a ring with all
+       four corners cut, each inside a closed ring, passed, because every
+       plain tap rectangle inside a closed ring counted as a strip.
+     - Every ring that gazlay draws carries its supply name as an li1
+       label on each side, and the check refuses a marked tap that is not
+       a closed loop. The mark sits on li1 rather than on the tap, because
+       Magic reads a tap label back as p+ and the VDD marks of n-well rings
+       then broke lvs.
+     - tests/test_rings.py: both layouts fail when marked, drawn in
+       klayout.db and cut in batch Magic from a generated ring. The same
+       layouts drawn by hand without marks still pass, and stay in as two
+       expected failures (a listed miss). A cut through the marked middle
+       of a side, or an li1 label drawn by hand over a strip, is not
+       caught either.

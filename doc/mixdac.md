@@ -48,10 +48,11 @@ A run of the bench must be short, because the sign-off runs it 205 times for the
 
 - The block is simulated from a flat netlist. ngspice spent 30 s expanding the parameterised hierarchy that xschem writes, and 5 s on the same circuit flattened (both on the block of 1317 devices). scripts/export_schematics.sh netlists xschem/mixdac.sch after the testbenches, and scripts/flatten_netlist.py flattens it, evaluating every parameter. Inner nets and devices keep their hierarchical names (xt7.dp), so probes read the same. A test simulates one cell both ways and gets the same operating point.
 - The kit is read with hs behaviour, which makes a `dc` sweep start every point from scratch, at about 230 Newton iterations each. The control block reads a throwaway circuit under plain behaviour and returns to the bench (`set ngbehavior=a`, `circbyline`, `setcirc 2`), after which each point continues from the last one.
-- The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). The control block turns on bypass (`option bypass=1`) for the sweep and off again before the last plain operating point, which saves about a third of a tt run. The carried sweep at ff_cold runs without it, because there it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples).
+- The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). The control block turns on bypass (`option bypass=1`) for the sweep and off again after it, which saves about a third of a tt run. The carried sweep at ff_cold runs without it, because there it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples).
 - Nodesets on IREF, VBC, VC, OUTP and OUTN let the first point converge without gmin stepping.
+- Plain operating points run only where they are needed. At tt and the hot corners the bench runs the sweep alone. Below 0 C one operating point of code 0 reads the process monitor, and after the carried sweep a second one checks it (below). At tt the two had cost 0.39 s of a 2.49 s ngspice run. Instead, tests/test_dc.py (test_sweep_against_operating_points) solves all 21 states as plain operating points at each of the five corners on the block and compares them with the sweep. The sweep lies within 1.1e-4 LSB (tt), 7.6e-4 LSB (ss_cold), 9.2e-4 LSB (ss_hot), 1.5e-6 LSB (ff_cold) and 3.0e-3 LSB (ff_hot) of them, against the test's tolerance of 0.01 LSB.
 
-One corner needs more. At ff and -40 C the kit's nfet_01v8 at L = 0.15 um and W of 1 um or more does not converge from one point to the next when its gate swings through the full supply (a lone inverter shows it), so every point of the walk falls back to gmin stepping, about 500 Newton iterations each, and a run took 2 minutes. Finer input steps and a larger gmin did not help. There the bench reaches each state at 27 C and carries it down to the corner's temperature in eight steps of a second sweep variable (`dc temp 27 $temp ... vsel 0 20 1`), which converges. The bench tells the corners apart by a process monitor, an nfet_01v8 of 10/0.15 um on 100 uA, which sits at 0.78 V at ff_cold, 0.87 V at ss_cold and 0.82 V at tt and -40 C. Below 0.8 V at a negative temperature the carried sweep is used, and the figure cold_sweep says which one ran. Both sweeps give the same figures on the stand-in block of the bench's tests.
+One corner needs more. At ff and -40 C Newton does not converge on the kit's nfet_01v8 near minimum length when it starts far from the solution. That happens from scratch, and for up to three points after a cell flips, because ngspice predicts each sweep point from the points before it. The walk flips a cell at every point, so a plain sweep falls back to gmin stepping at every point, at 500 to 630 Newton iterations each. A lone nfet_01v8 of W = 2 um and L = 0.15 um, with its gate at 1.8 V and nothing else on its drain, shows it in the kit's ff corner (tests/test_dc.py, test_kit_nfet_at_ff_cold). Its operating point at -40 C falls back to gmin stepping, and so do the first three points of a sweep of an unrelated source, while nothing falls back at 27 C or when it is carried down from 27 C. It appears at ff and sf from -20 C down, not at tt, ss or fs, and not with the drain held by a voltage source. No block node lacks a dc path: 1 GOhm from each of the 76 NAND stack nodes to VSS changed nothing, and the stall stayed with the LO NANDs replaced by ideal sources and went with the latches replaced. There the bench reaches each state at 27 C and carries it down to the corner's temperature in eight steps of a second sweep variable (`dc temp 27 $temp ... vsel 0 20 1`), which converges. The bench tells the corners apart by a process monitor, an nfet_01v8 of 10/0.15 um on 100 uA, which sits at 0.78 V at ff_cold, 0.87 V at ss_cold and 0.82 V at tt and -40 C. Below 0 C the bench solves code 0 as a plain operating point to read it, and below 0.8 V the carried sweep is used. The figure cold_sweep says which one ran. The carried sweep can end on a state that is not a solution, so after it the bench also solves code 255 as a plain operating point and prints op_check_lsb, the larger difference of codes 0 and 255 from the sweep. Above 0.01 LSB the run prints `invalid` for its figures. A middle state that is not a solution is not seen by this check, only by INL and DNL. Both sweeps give the same figures on the stand-in block of the bench's tests.
 
 Only the outputs and a few probes are saved, because the control loop slows down badly on a plot that holds every node.
 
@@ -204,7 +205,9 @@ This profile was taken on the block of 1317 devices. The parse alone was over th
 
 4. The source array as one instance per source, with its unit fingers as mult (The split between cells and array). The block went from 1317 to 811 devices, the parse time and the cost of each Newton iteration fell with it, and every dc run became 35 to 58 % faster: 6.9 s at tt with the machine idle, 8.1 to 9.2 s at the other corners and 30.8 s at ff_cold. At ff_cold we tried the carry again in 3, 4 and 6 steps in scratch copies of the run deck. Three steps fell back to gmin stepping, four took 33.7 s with the same figures as eight, and six ended on a state that is not a solution (a full scale of 0.016 mA, which op_check_lsb shows as 255 LSB). The eight-step carry stays.
 
-The cells alone hold about 780 devices, and their parse and a 21-state walk do not fit in 4 s on this machine, so the dc target is out of reach for this block. The best figures stand in signoff/pending under review:runtime_budget.
+5. The fast-cold stall bisected, and the plain operating points dropped where they are not needed (Making a run fast). The stall was bisected on scratch copies of the ff_cold run deck, with sweeps that keep one state. It stayed with the LO NANDs replaced by ideal sources and went away with the latches replaced by ideal sources. One latch (T[7]) brought it back, and so did that latch alone with its inputs and VDD held. One nfet_01v8 of W = 2 um and L = 0.15 um, fully on with 0 to 300 uA on its drain, falls back at ff and sf from -20 C down. No setting changed it (itl1 = 1000, reltol = 1e-2, vntol = 1e-3, abstol = 1e-6, gmin = 1e-8, gshunt = 1e-9, gear, noopiter, Sparse instead of KLU, the bin's body resistance or junction model off), and its gds matches the slope of its current. On the block, 20 points of one state after the operating point took three fallbacks of about 630 iterations each and 19 iterations for the other 17, so an unchanged state does not stall by itself. Lengthening every nfet_01v8 of W of 0.9 um or more to 0.17 um made it worse (22 fallbacks in 21 points), so the carried sweep stays. Every figure of the five nominal runs stayed the same to ten digits. Through `signoff sim`, three runs each on a shared machine, on the block of 811 devices, a run took 3.2 s at tt (3.6 s before), 4.1 s at ss_cold (5.3 s), 2.9 s at ss_hot (3.2 s), 3.1 s at ff_hot (3.6 s) and 16.7 s at ff_cold (18.1 s). The ff_cold run stays about five times a tt run, against the goal of twice.
+
+The cells alone hold about 930 devices since the drivers were cascoded (Transient results), and their parse and a 21-state walk do not fit in 4 s on this machine, so the dc target is out of reach for this block. The best figures stand in signoff/pending under review:runtime_budget.
 
 ## The wider-MSB fault
 
