@@ -122,7 +122,7 @@ The setup and hold times carry margin over the worst values of bench cell_timing
 
 ## The transient testbenches
 
-benches/tran.sch powers the block up in the order of the tile (VDDA, then IREF, then VDD), holds it static, and then, starting again from the operating point at the held levels with a finer step, plays a full-scale tone over a 32-sample record with the LO running. benches/twotone.sch does the same with two tones over 128 samples at tt. It is written from benches/tran.sch by `scripts/record_benches.tcl`, which also writes the 256-sample records of `make records256`. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, and signoff calls it after each tran and twotone run. Two faults of the sign-off guard the block: one MSB cell's source units drawn 20 % wider must fail inl_yield, and the output cascode gates tied to VDDA must fail switch_vds. `scripts/tran_steps.sh` runs the step study of the tran bench, and `scripts/latch_limits.sh` runs its record with the data held only from setup to hold. doc/mixdac.md describes the benches and their results.
+benches/tran.sch powers the block up from zero in the order of the tile (VDDA, then IREF, then VDD), holds it static and runs the first five samples of LO, CLK and data. It then starts again from the operating point at the held levels and plays a full-scale tone at bin 3 of a 32-sample record with the LO running, at a finer step. LO and CLK reach the block through two inverters of real devices in the testbench. The switch-voltage figure vds_max_v is the largest drain-source voltage of every 1.8 V device of the block (798) over both parts, and the log names the device and the time. benches/twotone.sch plays two tones at bins 9 and 11 of 128 samples at tt, starting at the record. It is written from benches/tran.sch by `scripts/record_benches.tcl`, which also writes the 256-sample records of `make records256` and chooses each code table's phase so that its mean is exactly mid-scale. `cace/scripts/spectrum.py` computes SFDR, LO feedthrough and IM3 from the recorded output, with the ideal figures of the code table at the bench's own data timing, and signoff calls it after each tran and twotone run. Two faults of the sign-off guard the block: one MSB cell's source units drawn 20 % wider must fail inl_yield, and the output cascode gates tied to VDDA must fail switch_vds. `scripts/tran_steps.sh` runs the step study of the tran bench, and `scripts/latch_limits.sh` runs its record with the data held only from setup to hold. doc/mixdac.md describes the benches and their results.
 
 ## Repository
 

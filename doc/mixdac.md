@@ -74,38 +74,69 @@ The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV 
 
 ## The tran testbench
 
-benches/tran.sch drives the block from plain sources and loads each output with 50 ohm to VDDA. The sources carry placeholder waveforms in the schematic, and the control block writes every waveform with `alter` from a few timing values and the code table, so the power-up sequence, the clocks and the data all follow from one place. The bench runs in two parts.
+benches/tran.sch drives the block from plain sources and loads each output with 50 ohm to VDDA. LO and CLK reach the block's pins through buffers of real devices drawn in the testbench, and only the buffers' inputs come from ideal sources. The sources carry placeholder waveforms in the schematic, and the control block writes every waveform with `alter` from a few timing values and the code table, so the power-up sequence, the clocks and the data all follow from one place.
 
-The first part is the power-up, run with `uic` from everything at 0 and a largest step of 1 ns.
+### LO and CLK buffers
+
+Each of LOP, LON and CLK passes through two inverters of nfet_01v8 and pfet_01v8 at L = 0.15 um, standing for the last stage of the tile's LO and clock trees. The LO load is the LO NAND inputs of the nineteen cells, about 290 um of gate (a 16-unit cell takes 12 um of pfet and 6 um of nfet on each LO pin), so the last LO inverter (48/16 um) drives a fan-out of about four and a half and its predriver (12/4 um) one of four. The CLK load is the clock inverter and the two transmission-gate nfets of each latch, about 65 um of gate, driven by 12/6 um after 3/1.5 um. The ideal inputs have 50 ps ramps. The buffers run from VDD through the 0 V source Vbuf, so their current is printed apart (buffer_mw) and stays out of power_mw. At the pins this gives these edges, 20 to 80 %, in the runs of Transient results.
+
+| Corner | LO rise | LO fall | CLK rise | CLK fall |
+|---|---|---|---|---|
+| tt | 76 ps | 70 ps | 69 ps | 51 ps |
+| ss_cold | 80 ps | 66 ps | 73 ps | 49 ps |
+| ss_hot | 85 ps | 84 ps | 76 ps | 59 ps |
+| ff_cold | 67 ps | 57 ps | 63 ps | 45 ps |
+| ff_hot | 77 ps | 77 ps | 68 ps | 57 ps |
+
+The LO pull-ups are three times the pull-downs, which keeps the LO rise and fall within 15 ps of each other. With the pull-ups only twice as wide the rise was 22 ps slower than the fall at tt, and the LO feedthrough was 4.5 dB worse at tt and 3 dB worse at ss_hot (scratch runs of the record at tt and ss_hot, same design).
+
+### Power-up and record
+
+The bench runs in two parts. The first is the power-up. It starts from the operating point with every source at 0, so every node starts at 0, and it runs with a largest step of 1 ns.
 
 | Time | Event |
 |---|---|
 | 0 to 10 ns | VDDA ramps up, everything else is at 0 |
 | 20 to 70 ns | IREF ramps to 125 uA, and VBS charges the source gates and the bias decoupling with nothing switching |
-| 1.00 to 1.05 us | VDD ramps up, with LOP and CLK high, LON low and the data at the first code |
+| 1.00 to 1.05 us | VDD ramps up, with the LOP and CLK buffer inputs high, LON's low and the data at the first code |
 | 1.05 to 1.48 us | everything static while VBS relaxes after the units leave triode |
+| 1.48 to 1.51 us | LO, CLK and the data start, for the first five samples |
 
-Nothing moves at the end of the hold, so the second part starts again from the operating point with the supplies, IREF and the inputs at their held levels (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 20 ps, chosen by the step study below. A step that fine over the whole 1.48 us of the power-up would have cost several times more. The figure join_mv is the largest difference between the end of the power-up and that operating point, on VBS, VBC, VC, OUTP and OUTN. It is 0.93 mV at tt, on VC, whose decoupling makes it the slowest node to settle, and VBS differs by 0.24 mV.
+The nodesets of the deck only steer the second part's operating point. ngspice takes nodesets as the initial state under `uic`, so the power-up does not use it, and the figure start_mv (the largest saved node voltage at the start of the power-up) shows that it starts from zero. A 1 ns step over the first edges read the switch voltages up to 59 mV high (a probe at ss_cold gave 1.933 V at 1 ns against 1.874 V at 10 ps on the same edge), so the pacing source Vpace puts a time point every 20 ps from the end of the hold to the end of the part. The pacing adds about 27 s to a run at tt (261 s against 234 s, one run each of the exported deck through scripts/run_bench.sh, on a shared machine), and pacing every 20 ps took 283 s and read the power-up figure 4.4 mV lower to a run.
 
-In the second part sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. CLK rises Ts/16 after the start of each sample, and the data for a sample is launched 150 ps after the falling CLK edge before it, with 100 ps edges, as a front end clocked on the falling edge would do. The LO edges fall on multiples of Ts/4, LOP rising at each sample start, so the data switches change in the middle of an LO half period. The two settling samples repeat the last two codes of the record, so the record is periodic.
+The second part starts again from the operating point with the supplies, IREF and the inputs at their held levels, with LO and CLK stopped (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 20 ps, chosen by the step study below. Sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. The CLK buffer input rises Ts/16 after the start of each sample (`clkphase`), and the data for a sample is launched 150 ps after the falling edge of the CLK buffer input before it, with 100 ps ramps, as a front end clocked on the falling edge would do. The buffers delay CLK by 60 to 80 ps, so at the pins the data changes 70 to 90 ps after the falling edge, inside the port table's window. The LO edges fall on multiples of Ts/4, LOP rising at each sample start. The two settling samples repeat the last two codes of the record, so the record is periodic.
 
-The code table is a full-scale sine at bin 2 of the 32-sample record (12.25 MHz, the coherent bin nearest 15 MHz), c[n] = floor(127.5 + 127.5 sin(2 pi 2 n / 32) + 0.5), which gives 128 176 218 245 255 245 218 176 128 79 37 10 0 10 37 79 twice. The control block echoes it to codes.txt, linearizes the differential output v(OUTN) - v(OUTP) on a grid of Ts/128 and writes the record to record.txt. cace/scripts/spectrum.py reads both files after the run (the bench's `post` in signoff/gazlay.toml) and prints the spectral figures.
+The record does not start where the power-up ended. Its first state is the operating point at the held levels, where the NAND stack nodes that leakage holds in the power-up settle elsewhere (50 to 69 mV away on the first bench). The first edges after a real power-up are simulated in the first part instead, and the switch-voltage row covers both parts.
+
+### Code table
+
+The code table is a full-scale sine at bin 3 of the 32-sample record (18.375 MHz). Bin 3 has no common factor with 32, so every sample falls on its own phase of the tone (IEEE Std 1241, coherent sampling). The sine is sampled k/64 of a sample late, c[n] = floor(127.5 + 127.5 sin(2 pi 3 (n + k/64) / 32) + 0.5). At phase 0 a sample on a zero crossing sits exactly on 127.5 and rounds up, which put the old table's mean at 127.5625 and an ideal -59.8 dBc line on the LO bin. scripts/record_benches.tcl tries every k from 0 to 63, drops each k that puts a level on a rounding tie or leaves the mean off 127.5, and keeps the one with the lowest largest spur in the table's plain DFT (the lowest IM3 products for two tones). For the tran bench this is k = 28, which gives 160 223 254 242 192 120 50 7 4 43 110 183 238 255 229 169 95 32 1 13 63 135 205 248 251 212 145 72 17 0 26 86. The phase matters as much as the bin: over the 64 offsets the ideal SFDR of bin 3 of 32 spans 52.3 to 60.0 dB.
+
+The control block echoes the table to codes.txt and the CLK phase to timing.txt, linearizes the differential output v(OUTN) - v(OUTP) on a grid of Ts/128 and writes the record to record.txt. cace/scripts/spectrum.py reads the three files after the run (the bench's `post` in signoff/gazlay.toml) and prints the spectral figures. It fails on a missing or garbled file, on a CLK phase outside 0 to 1, and on a tone bin that shares a factor with the record length.
+
+### Figures
 
 | Figure | Meaning |
 |---|---|
 | sfdr_dbc | upper sideband against the largest other bin within LO plus and minus Fs/2, the LO bin and both tone sidebands left out |
-| sfdr_ideal_dbc | the same on the ideal record of the code table, the 8-bit floor of this record |
+| sfdr_ideal_dbc | the same on the ideal record of the code table with the bench's data timing, the 8-bit floor of this record |
 | lo_feedthrough_dbc | the LO bin against the upper sideband |
-| vds_max_v | largest absolute drain-source voltage on M2 to M7 of all nineteen cells over both parts, power-up included |
-| vds_power_v | the same over the power-up alone |
-| join_mv | largest step on VBS, VBC, VC, OUTP and OUTN between the end of the power-up and the operating point the record starts from |
-| power_mw | mean power from VDDA and VDD over the record, loads and IREF included |
+| vds_max_v | largest absolute drain-source voltage of every nfet_01v8 and pfet_01v8 of the block (42 per cell, 798 in all) over both parts |
+| vds_power_v, vds_power_ns | the same over the power-up alone, and its time from the start of the power-up |
+| vds_record_v, vds_record_ns | the same over the record part, and its time from the start of that part |
+| vds_devices | the number of devices the measurement read in a part |
+| start_mv | largest saved node voltage at the start of the power-up |
+| power_mw | mean power from VDDA and VDD over the record, loads and IREF included, the LO and CLK buffers left out |
+| buffer_mw | mean power of the LO and CLK buffers over the record |
+| lo_rise_ps, lo_fall_ps, clk_rise_ps, clk_fall_ps | 20 to 80 % edges at the LOP and CLK pins |
 | vbs_ripple_mv | peak-to-peak VBS over the record |
 | drift_ua | total output current over the first four samples of the record minus the last four |
 
-The spectrum script works on one coherent record with a rectangular window. The LO is bin 64 of the 32-sample record and the upper sideband bin 66. For the ideal record it holds 2c - 255 over each sample and multiplies it by a plus and minus one LO on the same grid. Its tests (tests/test_spectrum.py) feed it synthetic records with spurs at known levels. For the table above the ideal SFDR is 52.99 dB by hand (the plain 32-point DFT gives 52.18 dB, and the hold's sinc and the square LO's odd harmonics bring it to 52.99 dB), and the script gives 52.99 dB on the bench's grid of 64 points per LO period. The plan's 52.8 dB belongs to the same formula evaluated in floating point, where sin(2 pi) comes out just below zero and sample 16 rounds to 127. The bench and its tests add 1e-9 before the floor, so sample 16 is 128, as the exact formula gives.
+The control block lists every 1.8 V device of a cell by its drain and source nets (`pairdevices`, `updevices`, `downdevices`, `datadevices` with their nets), saves every net that the lists name, and takes the largest |Vds| per device and part. The log names the worst device and its time in each part, for example `vds in the record: 1.93106 V on xdut.xb0.xlatch.xnt2 at 18.476 ns`. A device whose net was not saved makes the bench print `vds_max_v = invalid`. tests/test_vds.py checks the lists against every nfet_01v8 and pfet_01v8 of the flat block netlist, so a device added to a cell without a line in the bench fails the tests, and runs the bench on stand-in cells with known voltages: a driver device just past and just under 1.98 V, the worst of two devices in both orders, a missing net, the worst in either part with its time, and start_mv against a node held at -0.25 V.
 
-benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 10 and 11 (63.75 codes each, phase 0). The spectrum script run with `--twotone` prints im3_dbc, the larger of the products at bins 9 and 12 against the smaller tone. The bench is written from benches/tran.sch by `tclsh scripts/record_benches.tcl benches/twotone.sch 128 10,11`, which changes only the title, the record length and the code table (c[n] = floor(127.5 + 63.75 sin(2 pi 10 n / 128) + 63.75 sin(2 pi 11 n / 128) + 0.5)). A unit test checks that the committed file is what the script writes. It is the [[bench]] twotone of signoff/gazlay.toml and runs at tt only, as the im3 row asks. `make records256` uses the same script for its 256-sample records (doc/records256.md).
+The spectrum script works on one coherent record with a rectangular window. The LO is bin 64 of the 32-sample record and the upper sideband bin 67. For the ideal record it holds 2c - 255 from each CLK rise to the next and multiplies it by a plus and minus one LO on the same grid, LOP rising at each sample start. Its tests (tests/test_spectrum.py) feed it synthetic records with spurs at known levels and check the ideal figures against a hand calculation from the plain DFT, the hold and the LO harmonics within 0.01 dB: 60.01 dB with the bench's timing, 58.51 dB with the data aligned to the LO edges. The plan's 54.3 dB and 60 dB belong to phase-0 tables with data aligned to the LO edges, whose means are off mid-scale. With the bench's timing those tables give 55.57 dB and 60.33 dB.
+
+benches/twotone.sch is the same bench with a 128-sample record of two tones at -6 dBFS at bins 9 and 11 (k = 15, 63.75 codes each), so the IM3 products fall at bins 7 and 13, clear of the second-order products. It starts at the record (`let firstpart = 1`), because the power-up and its switch voltages belong to the tran bench, and its vds_max_v covers the record alone. The spectrum script run with `--twotone` prints im3_dbc, the larger of the products against the smaller tone, and im3_ideal_dbc. The bench is written from benches/tran.sch by `tclsh scripts/record_benches.tcl benches/twotone.sch 128 9,11`, which changes only the title, the record length, the code table and firstpart, and a unit test checks that the committed file is what the script writes. It is the [[bench]] twotone of signoff/gazlay.toml and runs at tt only, as the im3 row asks. `make records256` uses the same script for its 256-sample records at bin 19 and bins 19 and 21 (doc/records256.md).
 
 ## Transient results
 
