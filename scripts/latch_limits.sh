@@ -109,7 +109,7 @@ EOF
 # the last record sample is also held through CLK low. Only dp and dn of each
 # cell are saved.
 record_part() {
-    sed -e 's/^let part = 0$/let part = 1/' \
+    sed -e 's/^let firstpart = 0$/let firstpart = 1/' \
         -e 's/^set cellnets = ( .* )$/set cellnets = ( dp dn )/' \
         -e '/^\* largest drain-source/,/^\.endc/{/^\.endc/!d}' \
         "$@" "$deck"
@@ -129,7 +129,7 @@ probe=$folder/probe.spice
 record_part -e 's/^    let tstop = (k0 + nsamples) \* ts$/    let tstop = (k0 + 3) * ts/' \
     -e 's/^save v(outp) .*/& v(clk_in)/' \
     -e "/^\.endc/e cat \"$folder/delay.txt\"" > "$probe"
-for line in '^let part = 1$' '^    let tstop = (k0 + 3) \* ts$' '^save v(outp) .* v(clk) v(clk_in)$' \
+for line in '^let firstpart = 1$' '^    let tstop = (k0 + 3) \* ts$' '^save v(outp) .* v(clk) v(clk_in)$' \
     '^set cellnets = ( dp dn )$' '^meas tran clk_fall_delay '; do
     grep -q "$line" "$probe" || fail "the delay run lacks $line"
 done
@@ -140,7 +140,7 @@ record_part -e 's/^let nsamples = nsettle + nrecord$/let nsamples = nsettle + nr
     -e "/^\* CLK buffer input high/e cat \"$folder/data.txt\"" \
     -e "/^\.endc/e printf '  let part = part + 1\\nend\\n'; cat \"$folder/check.txt\"" > "$variant"
 grep -q '^ *let launch = \|^meas tran\|^wrdata ' "$variant" && fail "the variant keeps part of the deck's data or figures"
-for line in '^let part = 1$' '^\.nodeset ' '^let nsamples = nsettle + nrecord + 1$' '^let clkphase = ' \
+for line in '^let firstpart = 1$' '^\.nodeset ' '^let nsamples = nsettle + nrecord + 1$' '^let clkphase = ' \
     'codes\[(n - nsettle) % nrecord\]$' '^  let tsetup = 100p$' '^  let thold = 0$' '^set cellnets = ( dp dn )$' \
     '^  let clk_rise_delay = 0$' '^  let clk_fall_delay = 0$' \
     '^let tmax = ' '^option method=gear ' '^  let part = part + 1$' '^print wrong_bits '; do

@@ -89,6 +89,6 @@ def test_deck_without_record_length_fails(tmp_path):
 
 
 def test_deck_without_power_up_part_fails(tmp_path):
-    deck = standin(tmp_path, edits=[("let part = 0\n", "let stage = 0\n")])
+    deck = standin(tmp_path, edits=[("let firstpart = 0\n", "let stage = 0\n")])
     result, _ = run(tmp_path, deck)
-    assert result.returncode == 1 and "lacks ^let part = 1$" in result.stderr
+    assert result.returncode == 1 and "lacks ^let firstpart = 1$" in result.stderr
