@@ -1,8 +1,8 @@
 # Cell study
 
-These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below comes from `make -j3 study` on branch study at commit 305b08b, run on 2026-12-20 (6.4 minutes, one ngspice thread per run, three runs at a time). That tree holds the cascoded pull-downs of commit e2e0b77, described under The cell. The run covers the ten testbenches of the study at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and the Cell study results hold every printed figure of that run. The schematics are described in the Cell schematics notes. Where the text compares with an earlier drawing, it names the run that gave the earlier figure. The run before the cascodes is the `make study` of 2026-12-20 with the bias decoupling, committed in b86df2c, and "before the cascodes" below means that run.
+These notes size the current cell and its bias branch of the mixing DAC on the schematic, before any of it is laid out. Every figure below comes from `make -j3 study` on branch study2 at commit 1c15c97, run on 2026-12-20 (5.4 minutes, one ngspice thread per run, three runs at a time). That tree holds the cascoded pull-downs of commit e2e0b77 and the data inverter of commit d03b8a1, both described under The cell. The run covers the ten testbenches of the study at the five corners of the specification (tt at 27 C, ss and ff at -40 and 125 C, VDD 1.8 V, VDDA 3.3 V). Each run has its own folder, build/study/BENCH/CORNER, and the Cell study results hold every printed figure of that run. The schematics are described in the Cell schematics notes. Where the text compares with an earlier drawing, it names the run that gave the earlier figure. The run before the cascodes is the `make study` of 2026-12-20 with the bias decoupling, committed in b86df2c, and "before the cascodes" below means that run.
 
-Against that run the cascodes left every operating point, the stress bench's worst switch voltages and the matching unchanged. The transient figures moved a little: X dips 15 to 23 mV further at a data edge and 1 to 5 mV further at an LO edge, the LO gate edges are up to 18 ps slower, and the cells draw 31 to 35 % more from VDD. The latch's setup time moved a lot, from 74 ps to 144 ps at ss_hot, which is over the 100 ps that the block promises (see Latch timing).
+Against that run the cascodes and the resized data inverter left every operating point, the stress bench's worst switch voltages and the matching unchanged. The transient figures moved a little. At a data edge X dips up to 4 mV further in the MSB cell and 4 to 18 mV further in the one-unit cell, and at an LO edge 1 to 5 mV further in both. The LO gate edges are up to 18 ps slower, and the cells draw 31 to 41 % more from VDD. The latch's worst setup time went from 74 ps (ss_hot) to 78 ps (ss_cold, 16 units), still under the 100 ps that the block promises (see Latch timing).
 
 The cell study benches have no kit resistors or capacitors, so the corners' res and cap settings do not apply here. The extracted block will bring them in.
 
@@ -24,7 +24,7 @@ One schematic serves all nineteen cells through its parameters. The MSB cell has
 
 The latch passes D and its complement through equal transmission gates into the pair, so q and qb switch at the same moment, and the NAND pair then holds the falling one of DP and DN until the other has risen. In the sizing runs a first version, a clocked inverter with one output taken an inverter later, let both data gates fall together on one edge and pulled node X far down, which is why the latch is symmetric now.
 
-Every nfet pull-down of the latch, the data drivers and the LO buffers has a cascode, a series nfet with its gate on VDD, between it and the output: NC in each NAND, C in each inverter, and Nc1 and Nc2 above the keepers Nk1 and Nk2. A NAND's output rises above VDD at an input edge, because the rising input couples into it through the pull-up's gate-drain capacitance while the output is held only weakly, and the pull-down's stack node has already been discharged. In the tran testbench runs made for commit e2e0b77, without the cascodes, the upper series nfet of an LO NAND saw 2.0 V at tt in the first LO edges after power-up, and the latch's data inverter 2.015 V at ss_cold. The cascode's source cannot rise above VDD less a threshold, so the devices below it stay clear of the 1.98 V limit. The NAND nfets are 1.5 times their former width, so that three in series pull down about as hard as two did, and the clock inverter's nfets are 0.84 um. The data inverter's nfets stayed at 0.42 um, so its pull-down is half as strong as before, which is what moved the setup time.
+Every nfet pull-down of the latch, the data drivers and the LO buffers has a cascode, a series nfet with its gate on VDD, between it and the output: NC in each NAND, C in each inverter, and Nc1 and Nc2 above the keepers Nk1 and Nk2. A NAND's output rises above VDD at an input edge, because the rising input couples into it through the pull-up's gate-drain capacitance while the output is held only weakly, and the pull-down's stack node has already been discharged. In the tran testbench runs made for commit e2e0b77, without the cascodes, the upper series nfet of an LO NAND saw 2.0 V at tt in the first LO edges after power-up, and the latch's data inverter 2.015 V at ss_cold. The cascode's source cannot rise above VDD less a threshold, so the devices below it stay clear of the 1.98 V limit. The NAND nfets are 1.5 times their former width, so that three in series pull down about as hard as two did, and the clock inverter's nfets are 0.84 um. The data inverter has 1.26 um for its pfet and both its nfets (commit d03b8a1), so that a rising D still reaches qb in time through the cascoded pull-down (see Latch timing).
 
 ## The bias branch
 
@@ -82,11 +82,11 @@ Bench cell_stress starts with VDDA up and both IREF and VDD at 0. IREF rises at 
 
 | Corner | Worst, chosen VC (V) | IREF off | VDD off | Running | Worst, VC at VDDA (V) | VDD off | Running |
 |---|---|---|---|---|---|---|---|
-| tt | 1.589 | 0.407 | 1.589 | 0.689 | 2.682 | 2.159 | 1.220 |
+| tt | 1.589 | 0.407 | 1.589 | 0.688 | 2.682 | 2.159 | 1.217 |
 | ss_cold | 1.565 | 0.625 | 1.565 | 0.725 | 2.517 | 2.033 | 1.170 |
-| ss_hot | 1.648 | 0.224 | 1.648 | 0.734 | 2.670 | 2.197 | 1.254 |
+| ss_hot | 1.648 | 0.224 | 1.648 | 0.733 | 2.670 | 2.197 | 1.253 |
 | ff_cold | 1.541 | 0.590 | 1.541 | 0.625 | 2.633 | 2.152 | 1.187 |
-| ff_hot | 1.626 | 0.220 | 1.626 | 0.680 | 2.797 | 2.316 | 1.302 |
+| ff_hot | 1.626 | 0.220 | 1.626 | 0.680 | 2.797 | 2.316 | 1.299 |
 
 With the chosen VC the worst switch stays at or below 1.648 V, so the margin to 1.98 V is at least 0.33 V at every corner. The worst moment is the interval with IREF up and VDD at 0, when every switch gate is low, the bleeds pull A and B to ground, and the LO switches hold the whole cascode source voltage. With VC tied to VDDA the same interval reaches 2.03 to 2.32 V, and the IREF-off interval 2.46 to 2.75 V, both over the limit. In steady running the fault shows only 1.17 to 1.30 V, which is why the bench must start from the sequencing. The NAND drivers described below pull every switch gate to 0 while VDD is off, as the inverters did, so the VDD-off figures did not move with either change.
 
@@ -99,12 +99,12 @@ Bench cell_latch holds CLK high and takes an operating point with D high and one
 | Corner | DP, D high (V) | DN, D high (V) | DP, D low (V) | DN, D low (V) | Largest difference, clocked (V) |
 |---|---|---|---|---|---|
 | tt | 1.800 | 0.000 | 0.000 | 1.800 | 1.9e-5 |
-| ss_cold | 1.800 | 0.000 | 0.000 | 1.800 | 1.8e-5 |
+| ss_cold | 1.800 | 0.000 | 0.000 | 1.800 | 1.7e-5 |
 | ss_hot | 1.800 | 0.000 | 0.000 | 1.800 | 2.7e-5 |
 | ff_cold | 1.800 | 0.000 | 0.000 | 1.800 | 1.3e-5 |
-| ff_hot | 1.800 | 0.001 | 0.001 | 1.800 | 4.1e-5 |
+| ff_hot | 1.800 | 0.001 | 0.001 | 1.800 | 3.8e-5 |
 
-The data-switch gates are at the rails for both data values at every corner, and the clocked transient agrees with the operating points to within 41 uV. The issue asked for the clocked run at tt, and it was run at all five corners.
+The data-switch gates are at the rails for both data values at every corner, and the clocked transient agrees with the operating points to within 38 uV. The issue asked for the clocked run at tt, and it was run at all five corners.
 
 ## LO crossing, node A and settling
 
@@ -126,13 +126,13 @@ Both LO edges cross at the same voltage to within 0.15 mV, and at the crossing e
 
 | Corner | Data crossing, rising D (V) | Data crossing, falling D (V) | Lowest X at a data edge (V) | SP settling to 1 % (ns) |
 |---|---|---|---|---|
-| tt | 1.592 | 1.769 | 0.749 | 0.178 |
-| ss_cold | 1.600 | 1.775 | 0.687 | 0.160 |
-| ss_hot | 1.598 | 1.766 | 0.752 | 0.238 |
-| ff_cold | 1.581 | 1.771 | 0.769 | 0.132 |
-| ff_hot | 1.572 | 1.757 | 0.813 | 0.215 |
+| tt | 1.628 | 1.754 | 0.767 | 0.177 |
+| ss_cold | 1.630 | 1.765 | 0.701 | 0.159 |
+| ss_hot | 1.641 | 1.748 | 0.774 | 0.236 |
+| ff_cold | 1.616 | 1.758 | 0.786 | 0.131 |
+| ff_hot | 1.615 | 1.736 | 0.835 | 0.216 |
 
-The rising data edge now crosses at 1.57 V or more, against 0.96 to 1.27 V with the inverters, and X does not fall below 0.68 V at a data edge (0.53 V at ss_cold with the inverters). SP settles 0.13 to 0.24 ns after DP crosses mid-rail, later than with the inverters, because DN now starts to fall only once DP is high. Against the run before the cascodes the data crossings are 9 to 29 mV lower, the lowest X is 19 to 22 mV lower and SP settles up to 7 ps later.
+The rising data edge now crosses at 1.61 V or more, against 0.96 to 1.27 V with the inverters, and X does not fall below 0.70 V at a data edge (0.53 V at ss_cold with the inverters). SP settles 0.13 to 0.24 ns after DP crosses mid-rail, later than with the inverters, because DN now starts to fall only once DP is high. Against the run before the cascodes the rising data edge crosses 8 to 17 mV higher and the falling one 19 to 35 mV lower, the lowest X is within 4 mV of its former value and SP settles up to 6 ps later.
 
 Each bleed is one finger of the unit device on VBS, about 8 uA. It keeps the idle side of the data switches (A or B) and the idle cascode source biased instead of floating, so the next data edge starts from a defined voltage. The bleed also fixes the idle output cascode's Vgs, which sets the LO switch stress above. Four bleeds of 8 uA cost 19 × 32 uA × 3.3 V = 2.0 mW in the block.
 
@@ -144,23 +144,23 @@ MSB cell:
 
 | Corner | Need (V) | Lowest X, LOP late (V) | Lowest X, LON late (V) | Lowest X, data (V) | X margin (V) | Cascode Vdsat (V) | Cascode margin, LOP late (V) | Cascode margin, LON late (V) | Cascode margin, data (V) | Worst cascode margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.389 | 0.792 | 0.792 | 0.749 | 0.360 | 0.155 | 0.279 | 0.279 | 0.236 | 0.236 |
-| ss_cold | 0.316 | 0.732 | 0.732 | 0.686 | 0.371 | 0.124 | 0.327 | 0.327 | 0.282 | 0.282 |
-| ss_hot | 0.511 | 0.782 | 0.782 | 0.751 | 0.240 | 0.214 | 0.139 | 0.139 | 0.108 | 0.108 |
-| ff_cold | 0.304 | 0.819 | 0.819 | 0.769 | 0.464 | 0.115 | 0.390 | 0.390 | 0.339 | 0.339 |
-| ff_hot | 0.495 | 0.851 | 0.851 | 0.812 | 0.318 | 0.202 | 0.190 | 0.190 | 0.150 | 0.150 |
+| tt | 0.389 | 0.792 | 0.792 | 0.767 | 0.377 | 0.155 | 0.279 | 0.279 | 0.254 | 0.254 |
+| ss_cold | 0.316 | 0.732 | 0.732 | 0.701 | 0.386 | 0.124 | 0.327 | 0.327 | 0.297 | 0.297 |
+| ss_hot | 0.511 | 0.782 | 0.782 | 0.774 | 0.263 | 0.214 | 0.139 | 0.139 | 0.130 | 0.130 |
+| ff_cold | 0.304 | 0.819 | 0.819 | 0.786 | 0.481 | 0.115 | 0.390 | 0.390 | 0.357 | 0.357 |
+| ff_hot | 0.495 | 0.851 | 0.851 | 0.835 | 0.340 | 0.202 | 0.190 | 0.190 | 0.172 | 0.172 |
 
 One-unit cell:
 
 | Corner | Need (V) | Lowest X, LOP late (V) | Lowest X, LON late (V) | Lowest X, data (V) | X margin (V) | Cascode Vdsat (V) | Cascode margin, LOP late (V) | Cascode margin, LON late (V) | Cascode margin, data (V) | Worst cascode margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.397 | 0.706 | 0.706 | 0.666 | 0.269 | 0.162 | 0.195 | 0.195 | 0.155 | 0.155 |
-| ss_cold | 0.321 | 0.645 | 0.645 | 0.607 | 0.286 | 0.129 | 0.247 | 0.247 | 0.209 | 0.209 |
-| ss_hot | 0.524 | 0.681 | 0.681 | 0.670 | 0.146 | 0.227 | 0.045 | 0.045 | 0.034 | 0.034 |
-| ff_cold | 0.310 | 0.739 | 0.739 | 0.668 | 0.358 | 0.120 | 0.306 | 0.306 | 0.235 | 0.235 |
-| ff_hot | 0.505 | 0.762 | 0.762 | 0.720 | 0.215 | 0.212 | 0.096 | 0.096 | 0.054 | 0.054 |
+| tt | 0.397 | 0.706 | 0.706 | 0.673 | 0.276 | 0.162 | 0.195 | 0.195 | 0.161 | 0.161 |
+| ss_cold | 0.321 | 0.645 | 0.645 | 0.611 | 0.290 | 0.129 | 0.247 | 0.247 | 0.213 | 0.213 |
+| ss_hot | 0.524 | 0.681 | 0.681 | 0.680 | 0.156 | 0.227 | 0.045 | 0.045 | 0.043 | 0.043 |
+| ff_cold | 0.310 | 0.739 | 0.739 | 0.672 | 0.362 | 0.120 | 0.306 | 0.306 | 0.239 | 0.239 |
+| ff_hot | 0.505 | 0.762 | 0.762 | 0.731 | 0.227 | 0.212 | 0.096 | 0.096 | 0.065 | 0.065 |
 
-The rule holds for both cells at every corner and in both skew directions. The two directions agree to within 1 uV, because the cross-coupled pair hands over on its own outputs, not on the timing of LOP and LON. The tightest point is the one-unit cell at ss_hot, 0.034 V at a data edge and 0.045 V at an LO edge, where its cascode has only 0.072 V above Vdsat even at the operating point. The cascodes on the drivers took 15 to 23 mV from every data-edge margin and 1 to 5 mV from every LO-edge margin. Before them the one-unit cell kept 0.050 V at ss_hot and the MSB cell 0.128 V. Its 1 um switches have a higher threshold than the MSB cell's 16 um ones, which puts its X 0.09 V lower.
+The rule holds for both cells at every corner and in both skew directions. The two directions agree to within 1 uV, because the cross-coupled pair hands over on its own outputs, not on the timing of LOP and LON. The tightest point is the one-unit cell at ss_hot, 0.043 V at a data edge and 0.045 V at an LO edge, where its cascode has only 0.072 V above Vdsat even at the operating point. Against the run before the cascodes the one-unit cell lost 4 to 18 mV of its data-edge margin and the MSB cell at most 4 mV (at ss_hot it gained 2 mV), and every LO-edge margin lost 1 to 5 mV. Before them the one-unit cell kept 0.050 V at ss_hot and the MSB cell 0.128 V. Its 1 um switches have a higher threshold than the MSB cell's 16 um ones, which puts its X 0.09 V lower.
 
 The first drawing failed the same bench. Run by hand on its netlist with the same stimulus, the MSB cell's cascode margin over data edges was -0.026 V at ss_hot, and the one-unit cell's was -0.128 V at ss_hot and -0.077 V at ff_hot. Its LO edges left the MSB cascode 0.077 V at ss_hot and the one-unit cascode -0.022 V.
 
@@ -174,11 +174,11 @@ The first drawing failed the same bench. Run by hand on its netlist with the sam
 
 We also considered a MOS or MIM capacitor on X and a lower VBC. The NAND pairs fixed both edge types without them, so neither was added. A lower VBC would take its margin from the unit, which has only 0.088 V above its Vdsat at ss_cold.
 
-As a check by hand at tt, the lowest X − CS over data edges comes at X = 0.7487 V and CS = 0.3580 V, so X − CS = 0.3907 V. Less the cascode's Vdsat of 0.1550 V this leaves 0.2357 V, which is the printed cascode margin.
+As a check by hand at tt, the lowest X − CS over data edges comes at X = 0.76663 V and CS = 0.35786 V, so X − CS = 0.40876 V. Less the cascode's Vdsat of 0.15503 V this leaves 0.25374 V, which is the printed cascode margin (0.253735 V).
 
 ## Power estimate
 
-Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together, each cell with its own VDD and load supply, with the LO at 392 MHz and data toggling every sample. At tt it gives 0.723 mW for the bias branch, 0.929 mW from VDDA and 0.218 mW from VDD for the MSB cell, and 0.158 mW and 0.028 mW for the one-unit cell. The NAND pairs raised the cells' VDD power from 0.111 and 0.013 mW with the inverters, and the cascodes with the wider nfets raised it again from 0.166 and 0.021 mW before the cascodes. The bench also prints the charge that LOP draws at a rising edge, as an input capacitance of both cells together, 23.2 fF at tt (20.4 fF before the cascodes). The same measurement on the first drawing's netlist, run by hand, gave 13.2 fF. The block estimate below is worked by hand from those figures.
+Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together, each cell with its own VDD and load supply, with the LO at 392 MHz and data toggling every sample. At tt it gives 0.723 mW for the bias branch, 0.929 mW from VDDA and 0.219 mW from VDD for the MSB cell, and 0.158 mW and 0.029 mW for the one-unit cell. The NAND pairs raised the cells' VDD power from 0.111 and 0.013 mW with the inverters, and the cascodes with the wider nfets and the resized data inverter raised it again from 0.166 and 0.021 mW before the cascodes. The bench also prints the charge that LOP draws at a rising edge, as an input capacitance of both cells together, 23.2 fF at tt (20.4 fF before the cascodes). The same measurement on the first drawing's netlist, run by hand, gave 13.2 fF. The block estimate below is worked by hand from those figures.
 
 | Item | Working | Estimate | Plan's figure |
 |---|---|---|---|
@@ -186,27 +186,26 @@ Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together,
 | MSB cells, VDDA (output current and bleeds, loads included) | 15 × 0.929 mW | 13.94 mW | |
 | Binary cells, VDDA | (15 units × 15.6 uA + 4 cells × 32.1 uA) × 3.3 V | 1.20 mW | |
 | Output current and bleeds together | | 15.14 mW | 13.2 + 2.5 = 15.7 mW |
-| Cells, VDD (latches, NAND drivers and LO buffers) | 15 × 0.218 mW, and at most 3 × 0.218 + 0.028 mW for the binary cells | 3.95 mW at most | 0.5 mW, drivers only |
+| Cells, VDD (latches, NAND drivers and LO buffers) | 15 × 0.219 mW, and at most 3 × 0.219 + 0.029 mW for the binary cells | 3.97 mW at most | 0.5 mW, drivers only |
 | LO distribution | not designed yet; 4 pF × (1.8 V)² × 392 MHz | 5.08 mW | 5 mW |
 | Added LO input load of the NAND buffers | at most 18 × (23.2 − 13.2) fF × 2 phases × (1.8 V)² × 392 MHz | 0.46 mW at most | |
-| Total | | 25.35 mW | 21.7 mW |
+| Total | | 25.37 mW | 21.7 mW |
 
-The binary cells of 8, 4 and 2 units were not simulated, so their VDD power and LO input load are bounded by the MSB cell's. The added LO load counts the 15 MSB cells and the 8, 4 and 2 unit cells at the MSB cell's increase, and the one-unit cell is inside the measured pair. The estimate is now 0.35 mW over the 25 mW limit (it was 24.28 mW before the cascodes), and 3.65 mW over the plan's total, mostly because the latches, data drivers and LO buffers may draw up to 3.95 mW at 1.8 V against the plan's 0.5 mW. It is a bound, not a measurement. It takes the 8, 4 and 2 unit cells at the MSB cell's VDD power and the LO distribution at the plan's 4 pF. The power row itself is measured by the tran testbench, which this study does not run.
+The binary cells of 8, 4 and 2 units were not simulated, so their VDD power and LO input load are bounded by the MSB cell's. The added LO load counts the 15 MSB cells and the 8, 4 and 2 unit cells at the MSB cell's increase, and the one-unit cell is inside the measured pair. The estimate is now 0.37 mW over the 25 mW limit (it was 24.28 mW before the cascodes), and 3.67 mW over the plan's total, mostly because the latches, data drivers and LO buffers may draw up to 3.97 mW at 1.8 V against the plan's 0.5 mW. It is a bound, not a measurement. It takes the 8, 4 and 2 unit cells at the MSB cell's VDD power and the LO distribution at the plan's 4 pF. The power row itself is measured by the tran testbench, which this study does not run.
 
 ## Targets missed
 
-Three results miss, all since the cascodes:
+Two results miss, both since the cascodes:
 
 | Result | Figure | Target |
 |---|---|---|
-| Latch setup time | 144 ps at ss_hot (1 and 2 units), 101 ps at ss_cold | 100 ps, the block's CLK port |
-| Code taken with data at both measured limits (code_ok) | 0 in seven of the 25 cell and corner pairs | 1 everywhere |
-| Block power estimate | 25.35 mW at most | 25 mW |
+| Code taken with data at both measured limits (code_ok) | 0 in three of the 25 cell and corner pairs (1 and 2 units at ss_hot, 8 units at tt) | 1 everywhere |
+| Block power estimate | 25.37 mW at most | 25 mW |
 
-Latch timing below gives the cause of the first two, and Power estimate explains why the third is a bound. The headroom rules over edges hold. Four results are close enough to watch in layout:
+Latch timing below gives the cause of the first. It is a miss of the bench's own check at the measured limits, and with the data held only for the promised 100 ps and 0 ps every cell took the right code. Power estimate explains why the second is a bound. The setup and hold times and the headroom rules over edges hold. Four results are close enough to watch in layout:
 
 - the headroom margin of 0.189 V at ss_hot must cover the source-line drop of the array,
-- the one-unit cell keeps only 0.034 V of cascode margin over edges at ss_hot, and the 8, 4 and 2 unit cells were not run over edges,
+- the one-unit cell keeps only 0.043 V of cascode margin over edges at ss_hot, and the 8, 4 and 2 unit cells were not run over edges,
 - the power estimate has no margin left, with the LO distribution not yet designed,
 - the extracted layout will add wiring capacitance on the switch gates and on X, which the schematic figures above do not include.
 
@@ -229,36 +228,26 @@ Bench cell_timing places the cells of 1, 2, 4, 8 and 16 units side by side on on
 | code_ok_uN | new bit from exactly setup before a rising edge until exactly hold after the next falling edge | for both bits, DP and DN cross within 2 ps of that reference, keep the new code within 0.18 V from 1 ns after the rising edge until the next one, and return to the old code after it |
 | clk_out_ps_uN | data a half period early | time from the rising edge to the DP and DN crossing, the later of the two bits |
 
-Hold is the smallest t_h that passes and setup the smallest t_s that passes. A corner takes 40 transients and about 2.5 minutes.
+Hold is the smallest t_h that passes and setup the smallest t_s that passes. A corner takes 40 transients, 63 to 81 s in this run.
 
 Setup and hold in ps, as setup / hold, from bench cell_timing at each corner (`scripts/run_bench.sh build/xschem/cell_timing.spice CORNER build/study/cell_timing/CORNER`, as `make study` runs it):
 
 | Corner | 1 unit | 2 units | 4 units | 8 units | 16 units |
 |---|---|---|---|---|---|
-| tt | 88 / -36 | 88 / -36 | 88 / -41 | 87 / -53 | 87 / -76 |
-| ss_cold | 101 / -42 | 101 / -42 | 100 / -47 | 99 / -59 | 99 / -86 |
-| ss_hot | 144 / -41 | 144 / -41 | 143 / -45 | 142 / -59 | 143 / -73 |
-| ff_cold | 61 / -35 | 61 / -35 | 61 / -39 | 60 / -50 | 60 / -71 |
-| ff_hot | 78 / -27 | 78 / -31 | 78 / -13 | 79 / -26 | 80 / -43 |
+| tt | 49 / -25 | 49 / -25 | 51 / -29 | 53 / -40 | 56 / -60 |
+| ss_cold | 60 / -29 | 53 / -29 | 71 / -34 | 74 / -45 | 78 / -68 |
+| ss_hot | 69 / -26 | 69 / -26 | 69 / -29 | 68 / -40 | 65 / -61 |
+| ff_cold | 45 / -26 | 42 / -26 | 51 / -30 | 53 / -41 | 61 / -61 |
+| ff_hot | 50 / -21 | 50 / -21 | 50 / -12 | 48 / -25 | 49 / -43 |
 
-The worst setup time is 144 ps (ss_hot, 1 and 2 units) and the worst hold time is -13 ps (ff_hot, 4 units). Before the cascodes they were 74 ps and -13 ps. Hold is still negative in every cell at every corner. Setup is over the 100 ps that the block's CLK port promises (gazlay, The block's ports) at ss_hot in every cell and at ss_cold in the 1 and 2 unit cells (101 ps). DP and DN cross 180 ps (ff_cold, 1 unit) to 400 ps (ss_hot, 16 units) after CLK rises, 50 to 120 ps later than before the cascodes.
+The worst setup time is 78 ps (ss_cold, 16 units) and the worst hold time is -12 ps (ff_hot, 4 units), so the 100 ps and 0 ps that the block's CLK port promises (gazlay, The block's ports) keep 22 ps and 12 ps in hand. Before the cascodes they were 74 ps (ss_hot) and -13 ps. Hold is negative in every cell at every corner, and closer to zero than before the cascodes by up to 14 ps (2 ps further from it in the 16 unit cell at ff_hot). DP and DN cross 141 ps (ff_cold, 4 units) to 264 ps (ss_hot, 16 units) after CLK rises, between 17 ps earlier and 13 ps later than before the cascodes.
 
-With both data edges at the measured limits, the cell no longer took the right code in seven cases (code_ok_uN = 0): the 4, 8 and 16 unit cells at tt, the 1 and 2 unit cells at ss_hot and the 2 and 4 unit cells at ff_hot. Copies of this run's cell_timing decks, run by hand with every term of code_ok printed, show that the crossing always passes (at most 1.98 ps from the reference against 2 ps), and that the failing term is the glitch when the data returns at the hold limit, 0.1801 to 0.273 V against 0.18 V. The hold search starts from a code held for a long time, while here the latch wrote the opposite code 2.5 ns earlier, so the measured hold limit is a few ps optimistic in these cells. The same copies with setup 150 ps and hold 0 ps passed every term in every cell at every corner. With the promised setup 100 ps and hold 0 ps every cell kept the right code, with glitches of at most 0.135 V (ff_hot), but DP and DN crossed 7.4 to 7.8 ps late at ss_hot and 2.03 to 2.06 ps late at ss_cold (1 and 2 units).
+In the run committed in 99ec7e4, with the data inverter's nfets still at 0.42 um, setup reached 144 ps at ss_hot. The inverter then pulled db down through two 0.42 um nfets in series, its own and the cascode, so qb followed a rising D late. Hand runs on that design showed that the data inverter's cascode alone accounted for the change. The inverter now has 1.26 um nfets and a 1.26 um pfet (commit d03b8a1), which gives the setup times above.
 
-The setup time grew because the data inverter of the latch now pulls db down through two 0.42 um nfets in series, so qb follows a rising D late. The crossing then approaches its reference slowly. At ss_hot it is 12.5 ps late with 80 ps of setup, 7.8 ps with 100 ps and 2.2 ps with 140 ps. The falling D, whose path goes through the unchanged pull-up, still needs only 48 to 70 ps at tt and ss_hot. Hand runs on the same copies at tt and ss_hot found the cause as follows.
+With both data edges at the measured limits, three cells did not take the right code (code_ok_uN = 0): the 1 and 2 unit cells at ss_hot and the 8 unit cell at tt. On 2026-12-20 we ran copies of this run's cell_timing decks by hand at tt and ss_hot, with the searches replaced by this run's limits and every term of code_ok printed. In all three cells the crossing passes (at most 1.99 ps from its reference against 2 ps, tt, 8 units). The failing term is the glitch when the new bit is 0 and D returns to 1 at the hold limit, which lifts DP, held low, by 0.295 V and 0.286 V at ss_hot (1 and 2 units) and 0.197 V at tt (8 units), against 0.18 V. The hold search starts from a code held for a long time, while here the latch wrote the opposite code 2.5 ns earlier. We take that to be why the measured hold limit is too early for these cells, but it was not tested on its own. With the promised setup 100 ps and hold 0 ps, the same copies passed every term in every cell at all five corners, with every crossing within 0.83 ps of its reference and glitches of at most 0.137 V (ff_hot, 4 units).
 
-| Change to the latch, hand run only | Setup, rising D, tt / ss_hot (ps) | Setup, falling D, tt / ss_hot (ps) |
-|---|---|---|
-| none (the design as run) | 87 to 88 / 142 to 144 | 48 to 63 / 48 to 70 |
-| data inverter without its cascode | 52 to 53 / 74 to 76 | 40 to 51 / 40 to 52 |
-| clock inverter also without its cascode, nfet 0.42 um | 52 to 54 / 74 to 76 | 40 to 51 / 40 to 52 |
-| output NANDs as before the cascodes, the rest as run | 87 to 88 / 142 to 145 | 49 to 62 / 51 to 69 |
-| data inverter nfets 0.84 um, cascoded | 55 to 58 / 79 to 83 | 59 to 88 / 59 to 105 |
+For the front end this means that data launched on the falling edge meets hold with any launch delay, and that it must reach the cell pins within 2.551 - 0.100 = 2.451 ns of that edge to meet the port's setup (the cells need 2.551 - 0.078 = 2.473 ns).
 
-These figures come from the crossing at a few setup times, interpolated to 2 ps, so they are good to a few ps. The data inverter's cascode alone accounts for the change. Widening its nfets brings the rising D back under 100 ps but slows the falling D to 105 ps at ss_hot in the 16 unit cell. The data inverter has to be resized in the design, the switch voltage that its cascode guards checked again, and the limits rerun. No design change was made here.
-
-For the front end this means that data launched on the falling edge meets hold with any launch delay, and that it must reach the cell pins within 2.551 - 0.144 = 2.407 ns of that edge.
-
-At ff_hot a falling data bit leaves a slowly decaying glitch on DP and DN, and the 0.18 V limit cuts that tail at a point that differs from cell to cell. This is why the 4 unit cell lands at -13 ps while its neighbours are near -30 ps. A sweep of t_h from -72 to +12 ps at ff_hot, run by hand on the deck before the cascodes, showed the glitch shrinking steadily with t_h in every cell, so the bisection found the only crossing of the limit. The transients step at 5 ps. The same deck with 2.5 ps steps at ss_hot and ff_hot, also run by hand before the cascodes, moved no limit by more than 1 ps and no crossing by more than 0.05 ps. Neither check was repeated on the cascoded latch.
+At ff_hot a falling data bit leaves a slowly decaying glitch on DP and DN, and the 0.18 V limit cuts that tail at a point that differs from cell to cell. This is why the 4 unit cell lands at -12 ps while its neighbours are at -21 and -25 ps. A sweep of t_h from -72 to +12 ps at ff_hot, run by hand on the deck before the cascodes, showed the glitch shrinking steadily with t_h in every cell, so the bisection found the only crossing of the limit. The transients step at 5 ps. The same deck with 2.5 ps steps at ss_hot and ff_hot, also run by hand before the cascodes, moved no limit by more than 1 ps and no crossing by more than 0.05 ps. Neither check was repeated on the cascoded latch.
 
 tests/test_timing.py checks the search on stand-in latches built from ideal delay lines, 120.5 ps on the data, 30 ps on the rising and 70 ps on the falling CLK edge. Their output blends from the held bit to the delayed data in proportion to the delayed clock, so the limits follow by hand (setup 134.65 ps, hold -13.75 ps, crossing 30 ps after CLK rises). With the two clock delays swapped they become 94.65 ps, -53.75 ps and 70 ps. The tests also move the data of the last run 3 ps past either limit, which must give code_ok 0, and they run a latch that never closes and a deck without one of its data sources, both of which must fail. Tried by hand on the bench, a glitch limit of 0.36 V, a crossing limit of 4 ps and 50 ps data edges each moved the figures of the first test outside its tolerance, and an inverted clock stopped the run.

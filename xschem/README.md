@@ -12,7 +12,7 @@ The data drivers and the LO buffers are cross-coupled NAND pairs. Each output fa
 |---|---|---|---|
 | `inv` | A Y VDD VSS | wp (1), wn (0.5) | XP pfet_01v8, and XC and XN nfet_01v8 of width wn in series from Y, XC's gate on VDD, L=0.15 |
 | `nand` | A B Y VDD VSS | wp (1), wn (1) | XPA pfet_01v8 of width wp, XPB of 0.42 um, XNC, XNB and XNA nfet_01v8 of width wn in series from Y, XNC's gate on VDD, L=0.15 |
-| `latch` | D CLK DP DN VDD VSS | wdp (2), wdn (1) | clock inverter Xck (wp 0.84, wn 0.84) and data inverter Xdb (wp 0.84, wn 0.42), transmission gates XNt1, XPt1, XNt2, XPt2, weak pair XPk1, XNk1, XPk2, XNk2 (L=0.5) with the cascodes XNc1 and XNc2 (0.42 um, gate on VDD) above XNk1 and XNk2, output NANDs Xdp and Xdn, cross-coupled |
+| `latch` | D CLK DP DN VDD VSS | wdp (2), wdn (1) | clock inverter Xck (wp 0.84, wn 0.84) and data inverter Xdb (wp 1.26, wn 1.26), transmission gates XNt1, XPt1, XNt2, XPt2, weak pair XPk1, XNk1, XPk2, XNk2 (L=0.5) with the cascodes XNc1 and XNc2 (0.42 um, gate on VDD) above XNk1 and XNk2, output NANDs Xdp and Xdn, cross-coupled |
 | `cell` | OUTP OUTN D CLK LOP LON CS VBS VBC VC VDD VSS | units (16), wsw (16), wlo (16), wcas (20) | current cell, see below |
 | `bias` | IREF NR VBC VC VDDA VSS | none | XMRC, XMN1, XMP0, XMP1, XMQ, XMP2, XMV1, XMV2, and the decoupling capacitors XMCS (on IREF, which is VBS), XMCB (VBC) and XMCC (VC), nfet_g5v0d10v5 gates of W=20 L=4 with mult 40, 20 and 20 |
 | `unit` | D G S | none | two nfet_g5v0d10v5 fingers XFA and XFB, W=8 L=4, in parallel, for `unit_mm` |
