@@ -118,7 +118,7 @@ xschem/mixdac.sch holds the nineteen cells, the bias branch and the source array
 | VDD | supply | 1.8 V | driver supply |
 | VSS | ground | | common ground and substrate |
 
-The setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 74 ps at ss_hot for the one- and two-unit cells, hold -13 ps at ff_hot for the four-unit cell), which doc/cell_study.md lists. A run of the whole block with every data input valid only from 100 ps before the rising edge to the falling edge, and complemented outside, held every bit of the record at ss_hot, ff_hot, ss_cold and ff_cold (doc/mixdac.md, Latch timing at the limits). The outputs change about 130 to 280 ps after the rising edge of CLK, depending on corner and cell size.
+The setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 78 ps at ss_cold for the 16-unit cell, hold -12 ps at ff_hot for the four-unit cell), from `make study` at commit 1c15c97 on 2026-12-20 (Cell study, Latch timing). A run of the whole block with every data input valid only from 100 ps before the rising edge to the falling edge, and complemented outside, held all 608 bits of the record at ss_hot, ff_hot, ss_cold and ff_cold, with every data-switch gate at least 0.886 V from mid-rail (`scripts/latch_limits.sh` at commit dddb411 on 2026-12-20, as described in The mixing DAC on the schematic, Latch timing at the limits). In cell_timing the outputs change 141 to 264 ps after the rising edge of CLK, depending on corner and cell size.
 
 ## The transient testbenches
 
