@@ -112,7 +112,7 @@ study: $(STUDY)
 study-smoke: $(BUILD)/study/cell_op/tt/figures.txt
 
 # 256-sample records of the tran bench at tt, one tone at bin 19 and two at
-# bins 19 and 21; outside CI, about three quarters of an hour on two cores
+# bins 19 and 21; outside CI, about half an hour on two cores
 records256: schematics
 	scripts/records256.sh run $(BUILD)/records256
 	scripts/records256.sh report $(BUILD)/records256 > $(BUILD)/records256.md

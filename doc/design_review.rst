@@ -151,9 +151,9 @@ cell_stress starts with IREF and VDD at 0, then raises IREF, then VDD; while
 IREF is off VC stays at 0.16 to 1.06 V and the LO switches see at most 0.62 V
 at every corner (doc/cell_study.md, Switch stress). The block's tran testbench
 uses the same sequence (VDDA, then IREF, then VDD) and its vds_max_v covers
-the whole run, power-up included. ``signoff sim signoff/gazlay.toml tran
---schematic --corner tt`` gave 1.589 V, against 1.98 V (doc/mixdac.md,
-Transient results).
+the whole run, power-up included, on every 1.8 V device of the block. The
+``.ci/run`` of commit 6d09e58 gave 1.868 to 1.931 V over the five corners,
+against 1.98 V (doc/mixdac.md, Transient results).
 
 2. Sign-off run time
 ~~~~~~~~~~~~~~~~~~~~
@@ -281,12 +281,13 @@ can answer are listed here so far.
        ramp, and then starts the record from the operating point at the held
        levels. The bias branch has decoupling capacitors on VBS (about 9 pF),
        VBC and VC.
-     - ``signoff sim signoff/gazlay.toml tran --schematic --corner tt``: at
-       the end of the hold VBS is 0.24 mV and VC 0.93 mV from their
-       operating point (join_mv), the output current drifts by 1.8 uA over
-       the record, and the VBS ripple fell from 1.06 mV to 0.71 mV with the
-       decoupling in the earlier one-part bench (doc/mixdac.md, Transient
-       results).
+     - The tran bench of the ``.ci/run`` of commit 6d09e58: the output
+       current drifts by at most 1.4 uA over the record and VBS ripples by
+       0.55 to 0.61 mV. The VBS ripple fell from 1.06 mV to 0.71 mV with the
+       decoupling in an earlier one-part bench (doc/mixdac.md, Transient
+       results). An earlier bench measured the hold's end against the
+       record's operating point (0.24 mV on VBS at tt); that figure was
+       dropped with finding 24.
    * - 14
      - An LO low level present at power-up would hide the cascode-gate fault
      - An LO gate held near 0.8 V while VDD is off lowers the LO-switch stress
@@ -294,11 +295,171 @@ can answer are listed here so far.
      - medium
      - The LO buffers are NAND pairs on VDD with no reduced low level, so the
        LO gates sit at 0 V while VDD is off.
-     - The tran testbench with tests/faults/cascode_gate_high.patch applied to
-       a copy, run through ``signoff sim`` at tt, gives vds_max_v = 2.17 V,
-       all of it in the power-up, against 1.589 V without the fault. The
-       fault is the [[fault]] cascode_gate_high of the sign-off, which must
-       fail switch_vds at every corner.
+     - The [[fault]] cascode_gate_high of the sign-off reruns the tran bench
+       at every corner with tests/faults/cascode_gate_high.patch. In the
+       ``.ci/run`` of commit 6d09e58 it gave 2.35 to 2.73 V, all in the
+       power-up while VDD is off, against 1.868 to 1.931 V without the
+       fault, so switch_vds caught it at every corner.
+
+Findings of the review of the block's benches
+---------------------------------------------
+
+The numbers come from "Design review after the cell study", findings 22 to
+25, and from an independent run of the tran bench that found them. The
+figures after the fixes come from the ``signoff run`` of a ``.ci/run`` on a
+clean clone of commit 6d09e58 (2026-12-20), listed in doc/mixdac.md,
+Transient results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 22
+     - The tones sat at bins that share a factor with the record
+     - Bin 2 of 32 plays 16 codes twice, and the 256-sample two-tone record
+       was the 128-sample record twice. The table's mean of 127.5625 put an
+       ideal -59.8 dBc line on the LO bin, and the ideal SFDR (54.2 to
+       54.5 dB with the bench's data timing) hid any circuit spur below it.
+     - medium
+     - Bin 3 of 32, bins 9 and 11 of 128, bin 19 and bins 19 and 21 of 256.
+       scripts/record_benches.tcl samples the sines k/64 of a sample late
+       and keeps the k with no rounding tie, a mean of exactly 127.5 and the
+       lowest spur of the plain DFT. sfdr_ideal_dbc holds each code from
+       the CLK rise, as the bench does.
+     - tests/test_spectrum.py (synthetic spurs at the new bins, the ideal
+       figures against a hand calculation within 0.01 dB, the timing file
+       just past its limits, missing and garbled) and
+       tests/test_record_benches.py (the offsets against a second search).
+       Ideal SFDR 60.01 dB at 32 samples. The tran bench gives SFDR 55.15 to 57.39 dB against an ideal 60.01 dB over the five corners, and the twotone bench im3_dbc -68.73 dBc against an ideal -66.72 dBc (doc/mixdac.md, Transient results).
+   * - 23
+     - The switch-voltage row read six switches per cell
+     - vds_max_v covered M2 to M7, 114 of the block's 646 1.8 V devices. At
+       tt the LO NAND outputs overshot to 2.11 V with the bench's ideal
+       50 ps LO edges, and the NAND pull-down saw 2.07 V. With real LO and
+       CLK buffers the LO NAND's upper pull-down still reached 1.995 V at tt
+       in the first LO edges after power-up, and a scratch run found the
+       latch's data inverter at 2.015 V at ss_cold on a data edge.
+     - high
+     - The row covers every nfet_01v8 and pfet_01v8 of the block in both
+       parts of the transient, and LO and CLK reach the block through two
+       inverters of real devices in the testbench. Each NAND and inverter
+       pull-down and each latch keeper has a series nfet with its gate on
+       VDD between it and the output (xschem/nand.sch, inv.sch, latch.sch),
+       the NAND nfets are 1.5 times wider, and the latch's data inverter is
+       1.26/1.26 um. Review of the change below.
+     - tests/test_vds.py: the bench's device lists against every 1.8 V
+       device of the flat netlist (798), and stand-in runs just past and
+       under 1.98 V, the worst of two in both orders, a missing net, and the
+       worst in either part. vds_max_v is 1.868 to 1.931 V over the five corners, and the cascode-gate fault gives 2.35 to 2.73 V.
+   * - 24
+     - The power-up did not start from zero, and no edge after a real
+       power-up was simulated
+     - Under ``uic`` ngspice took the nodesets as the initial state, so the
+       power-up started with VC at 2.64 V and the outputs at 3.3 V while
+       VDDA was 0. The record restarted from an operating point 50 to 69 mV
+       away from the end of the power-up on the NAND stack nodes.
+     - medium
+     - The power-up starts from the operating point with every source at
+       0 (no ``uic``) and runs through the hold and the first five samples
+       of LO, CLK and data, whose edges a pacing source holds to the
+       record's step. join_mv was dropped: the record starts from the
+       operating point at the held levels with LO and CLK stopped.
+     - start_mv, the largest saved node voltage at the start of the
+       power-up, is under 1e-4 mV at every corner, and vds_max_v covers the
+       first edges. tests/test_vds.py checks start_mv against a stand-in
+       node held at -0.25 V.
+   * - 25
+     - The fast-cold dc stall
+     - At ff and -40 C Newton did not converge from one dc point to the
+       next, and the corner held 44 % of the sign-off's core-seconds.
+     - medium
+     - None in the design: the cause is the kit's nfet_01v8 model at ff and
+       sf below -20 C, not a node without a dc path (1 GOhm from each of the
+       76 NAND stack nodes to VSS changed nothing). The carried sweep stays.
+       The plain operating points now run only below 0 C.
+     - tests/test_dc.py: test_kit_nfet_at_ff_cold (one nfet that falls back
+       to gmin stepping at ff_cold), and the sweep against plain operating
+       points at all five corners on the block (within 3.0e-3 LSB). The
+       ff_cold run stays about five times a tt run (doc/mixdac.md, Run
+       times).
+
+The cascoded pull-downs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Finding 23's fix went to one reviewer with no part in it, who worked on
+probe decks cut from the sign-off's run decks of commit 305b08b. The table
+gives the reviewer's findings and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - No.
+     - Finding
+     - Severity
+     - Status
+   * - 23.1
+     - The data inverter's cascode halved its pull-down. Latch setup at
+       ss_hot grew from 74 ps to 144 ps, past the port table's 100 ps, and
+       clock to output to 400 ps. The same change took the tran bench's LO
+       feedthrough at tt from -46.0 to -38.0 dBc, because the qb side of
+       the latch became much slower than the q side.
+     - high
+     - Fixed. Xdb is 1.26/1.26 um. Setup is at most 78 ps (cell_timing in ``make study`` at commit 11619be, ss_cold, 16 units), and the tran
+       bench's LO feedthrough is -46.23 dBc at ss_hot, its worst corner, and -50.50 dBc at tt. Variants of 0.84 to 1.68 um were
+       compared in cell_timing, cell_edges and the tran bench.
+   * - 23.2
+     - The power-up's first edges ran at a 1 ns step, which read the
+       transmission gate 59 mV high (1.933 V against 1.874 V at 10 ps).
+     - medium
+     - Fixed. A pacing source in the testbench sets a time point every
+       20 ps from the end of the hold.
+   * - 23.3
+     - The bench launches data at one alignment. With data 100 ps after
+       the falling CLK edge (hold 0 ps allows any time after it) a probe put
+       1.932 V on the data inverter's pull-up at ss_cold, and data through
+       real buffers at the clock edge 1.925 V on the keeper pull-up.
+     - medium
+     - Open. The bench neither sweeps the data alignment nor buffers the
+       data inputs. The margin of about 50 mV rests on probes at one
+       corner, and layout coupling onto db and qb will take part of it.
+   * - 23.4
+     - The make-before-break margin over data edges fell from 0.055 to
+       0.034 V in the one-unit cell at ss_hot.
+     - medium
+     - Recovered with the wider data inverter (cell_edges in ``make
+       study``, doc/cell_study.md).
+   * - 23.5
+     - The cascode's source is not held at VDD less a threshold. Leakage
+       lets it settle at 1.34 to 1.53 V, so the pull-down below sees up to
+       1.60 V, not about 1.1 V.
+     - low
+     - The notes in xschem/nand.sch and inv.sch say so. The margin holds.
+   * - 23.6
+     - Cost: 152 more devices, driver nfet width from 449 to 978 um, LO
+       NAND rise 20 to 30 % slower, about 0.6 mW more on VDD.
+     - low
+     - Accepted. power_mw is 18.86 to 19.06 mW against 25 mW.
+   * - 23.7
+     - The row reads drain-source only. Gate-drain on the transmission gate
+       reaches 1.95 to 1.97 V and the LO NAND outputs still overshoot to
+       2.06 to 2.08 V.
+     - low
+     - Open. The specification's row is on drain-source voltage, and no
+       row covers gate oxide.
+   * - 23.8
+     - The cascode-gate fault stays visible: 2.43 V on the quad at tt
+       while VDD is off.
+     - none
+     - The fault cascode_gate_high is caught in the sign-off's faults check
+       (doc/mixdac.md, Run times).
+
 
 Cases from the generator probes
 -------------------------------

@@ -58,19 +58,19 @@ Only the outputs and a few probes are saved, because the control loop slows down
 
 ## Results
 
-All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a clean clone of commit 2f0311f (2026-12-20), which ran the dc bench on build/xschem/mixdac.spice, the block of 811 devices, at the five corners of the specification, nominal and with 40 mismatch samples each. The sample columns were read from the run folders of that sign-off.
+All dc rows are met on the schematic at every corner and in every mismatch sample. The figures below come from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a clean clone of commit 6d09e58 (2026-12-20), which ran the dc bench on build/xschem/mixdac.spice, the block with the cascoded drivers (963 devices), at the five corners of the specification, nominal and with 40 mismatch samples each. The sample columns were read from the run folders of that sign-off.
 
-| Corner | Full scale (mA) | INL, nominal (LSB) | DNL, nominal (LSB) | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Samples with INL of 0.5 LSB or less | Worst carry error (LSB) | Worst op check (LSB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.973 | 0.0055 | 0.0059 | 0.176 | 0.119 | 40 of 40 | 2.1e-05 | 2.0e-03 |
-| ss_cold | 3.967 | 0.0114 | 0.0125 | 0.220 | 0.170 | 40 of 40 | 2.3e-02 | 1.6e-02 |
-| ss_hot | 3.974 | 0.0126 | 0.0134 | 0.142 | 0.102 | 40 of 40 | 3.5e-05 | 1.1e-03 |
-| ff_cold | 3.974 | 0.0021 | 0.0029 | 0.215 | 0.150 | 40 of 40 | 1.6e-06 | 1.9e-06 |
-| ff_hot | 3.978 | 0.0040 | 0.0040 | 0.140 | 0.094 | 40 of 40 | 2.5e-04 | 4.2e-03 |
+| Corner | Full scale (mA) | INL, nominal (LSB) | DNL, nominal (LSB) | Worst INL of 40 samples (LSB) | Worst DNL of 40 samples (LSB) | Samples with INL of 0.5 LSB or less | Worst carry error (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.973 | 0.0055 | 0.0059 | 0.168 | 0.135 | 40 of 40 | 1.3e-04 |
+| ss_cold | 3.967 | 0.0114 | 0.0125 | 0.200 | 0.165 | 40 of 40 | 1.8e-02 |
+| ss_hot | 3.974 | 0.0126 | 0.0134 | 0.139 | 0.116 | 40 of 40 | 6.3e-05 |
+| ff_cold | 3.974 | 0.0021 | 0.0029 | 0.206 | 0.160 | 40 of 40 | 2.4e-06 |
+| ff_hot | 3.978 | 0.0040 | 0.0040 | 0.138 | 0.110 | 40 of 40 | 5.4e-04 |
 
-Full scale stays within 3.930 to 3.997 mA over all samples, against 3.6 to 4.4 mA. The worst INL of any sample is 0.220 LSB (ss_cold, sample 14), so inl_yield is 1 at every corner against 0.9, and DNL stays under the 0.25 LSB stretch limit. The nominal figures are the same as on the block of 1317 devices, since writing the fingers as mult changes no nominal device, while the samples draw new mismatch. The carry error is largest at ss_cold (0.017 LSB nominal and 0.023 LSB in the worst sample, against 0.1). Code 128 puts 11.7 mV less on OUTP than state 12 of the walk, and we take the error to be the cells' finite output resistance, though that was not simulated apart. The plain operating points agree with the sweep within 0.02 LSB.
+Full scale stays within 3.949 to 4.008 mA over all samples, against 3.6 to 4.4 mA. The worst INL of any sample is 0.206 LSB (ff_cold, sample 28), so inl_yield is 1 at every corner against 0.9, and DNL stays under the 0.25 LSB stretch limit. The nominal figures are the same as before the drivers were cascoded, since no driver carries output current in a held state, while the samples draw new mismatch because the block has more devices. The carry error is largest at ss_cold (0.018 LSB, against 0.1). Code 128 puts 11.7 mV less on OUTP than state 12 of the walk, and we take the error to be the cells' finite output resistance, though that was not simulated apart. Only the ff_cold runs print op_check_lsb now, at most 1.9e-06 LSB.
 
-The nominal runs also give the data-switch gates of T[7]: DP sits within 1.2 mV of ground at code 0 (the most at ff_hot, from leakage) and within 1 mV of 1.8 V at code 255, and DN the other way, at every corner.
+The nominal runs also give the data-switch gates of T[7]: DP sits within 1.1 mV of ground at code 0 (the most at ff_hot, from leakage) and within 0.1 mV of 1.8 V at code 255, and DN the other way, at every corner.
 
 ## The tran testbench
 
@@ -104,7 +104,7 @@ The bench runs in two parts. The first is the power-up. It starts from the opera
 
 The nodesets of the deck only steer the second part's operating point. ngspice takes nodesets as the initial state under `uic`, so the power-up does not use it, and the figure start_mv (the largest saved node voltage at the start of the power-up) shows that it starts from zero. A 1 ns step over the first edges read the switch voltages up to 59 mV high (a probe at ss_cold gave 1.933 V at 1 ns against 1.874 V at 10 ps on the same edge), so the pacing source Vpace puts a time point every 20 ps from the end of the hold to the end of the part. The pacing adds about 27 s to a run at tt (261 s against 234 s, one run each of the exported deck through scripts/run_bench.sh, on a shared machine), and pacing every 20 ps took 283 s and read the power-up figure 4.4 mV lower to a run.
 
-The second part starts again from the operating point with the supplies, IREF and the inputs at their held levels, with LO and CLK stopped (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 20 ps, chosen by the step study below. Sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. The CLK buffer input rises Ts/16 after the start of each sample (`clkphase`), and the data for a sample is launched 150 ps after the falling edge of the CLK buffer input before it, with 100 ps ramps, as a front end clocked on the falling edge would do. The buffers delay CLK by 60 to 80 ps, so at the pins the data changes 70 to 90 ps after the falling edge, inside the port table's window. The LO edges fall on multiples of Ts/4, LOP rising at each sample start. The two settling samples repeat the last two codes of the record, so the record is periodic.
+The second part starts again from the operating point with the supplies, IREF and the inputs at their held levels, with LO and CLK stopped (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 20 ps, chosen by the step study below. Sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. The CLK buffer input rises Ts/16 after the start of each sample (`clkphase`), and the data for a sample is launched 150 ps after the falling edge of the CLK buffer input before it, with 100 ps ramps, as a front end clocked on the falling edge would do. The CLK buffer delays the falling edge by 104 to 136 ps over the four extreme corners (Latch timing at the limits), so at the pins the data crosses mid-rail 64 to 96 ps after the falling CLK edge, inside the port table's window. The LO edges fall on multiples of Ts/4, LOP rising at each sample start. The two settling samples repeat the last two codes of the record, so the record is periodic.
 
 The record does not start where the power-up ended. Its first state is the operating point at the held levels, where the NAND stack nodes that leakage holds in the power-up settle elsewhere (50 to 69 mV away on the first bench). The first edges after a real power-up are simulated in the first part instead, and the switch-voltage row covers both parts.
 
@@ -140,54 +140,70 @@ benches/twotone.sch is the same bench with a 128-sample record of two tones at -
 
 ## Transient results
 
-These come from `signoff sim signoff/gazlay.toml tran --schematic --samples 0 -j 5` on commit b7d8b2d and `signoff sim signoff/gazlay.toml twotone --schematic --corner tt --samples 0` on a copy of the project with the same benches, made just before that commit (2026-12-20), the bench as it stands, with the bias decoupling in place, the power-up at a 1 ns step and the record at 20 ps.
+These come from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a clean clone of commit 6d09e58 (2026-12-20): the tran bench at the five corners and the twotone bench at tt, on the block with the cascoded drivers, the LO and CLK buffers, the power-up from zero with its first edges paced every 40 ps, and the record at 20 ps. The device and time behind each vds figure were read from the run logs of that sign-off.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| sfdr_dbc | 54.64 dB | 54.41 dB | 55.13 dB | 54.12 dB | 54.59 dB | 45 dB or more |
-| lo_feedthrough_dbc | -50.60 dBc | -51.12 dBc | -45.39 dBc | -56.46 dBc | -51.79 dBc | -40 dBc or less |
-| vds_max_v | 1.589 V | 1.565 V | 1.649 V | 1.540 V | 1.626 V | 1.98 V or less |
-| power_mw | 18.12 mW | 18.11 mW | 18.17 mW | 18.09 mW | 18.24 mW | 25 mW or less |
-| vbs_ripple_mv | 0.59 mV | 0.63 mV | 0.54 mV | 0.62 mV | 0.61 mV | |
-| drift_ua | -1.3 uA | -4.2 uA | -1.2 uA | -0.9 uA | -0.9 uA | |
-| join_mv | 0.93 mV | 0.89 mV | 5.19 mV | 0.32 mV | 6.51 mV | |
+| sfdr_dbc | 56.84 dB | 56.63 dB | 55.15 dB | 56.24 dB | 57.39 dB | 45 dB or more |
+| lo_feedthrough_dbc | -50.50 dBc | -53.12 dBc | -46.23 dBc | -55.95 dBc | -50.00 dBc | -40 dBc or less |
+| vds_max_v | 1.914 V | 1.928 V | 1.931 V | 1.868 V | 1.888 V | 1.98 V or less |
+| vds_record_v | 1.914 V | 1.928 V | 1.931 V | 1.867 V | 1.888 V | |
+| vds_power_v | 1.904 V | 1.921 V | 1.909 V | 1.868 V | 1.881 V | |
+| power_mw | 18.92 mW | 18.88 mW | 19.00 mW | 18.86 mW | 19.06 mW | 25 mW or less |
+| buffer_mw | 1.32 mW | 1.25 mW | 1.36 mW | 1.31 mW | 1.43 mW | |
+| vbs_ripple_mv | 0.56 mV | 0.57 mV | 0.55 mV | 0.60 mV | 0.61 mV | |
+| drift_ua | -1.0 uA | -1.4 uA | -1.0 uA | -0.3 uA | -0.6 uA | |
+| start_mv | 6e-40 mV | 5e-75 mV | 5e-15 mV | 2e-64 mV | 1.1e-05 mV | |
 
-The ideal SFDR of the code table is 52.99 dB at every corner. The twotone bench at tt gives im3_dbc = -63.30 dBc against the stretch limit of -55 dBc, with -68.53 dBc for the ideal record. `make records256` runs the same bench at tt with 256-sample records (doc/records256.md): a tone at bin 20 (15.3 MHz) gives SFDR 54.98 dB against an ideal 54.37 dB and LO feedthrough -47.82 dBc, and two tones at bins 20 and 22, the same frequencies as the two-tone record's bins 10 and 11, give im3_dbc = -63.30 dBc. The CI run of commit 2f0311f, with the record at 40 ps, gave the same vds_max_v and join_mv at every corner, SFDR 54.33 to 55.22 dB, LO feedthrough -55.74 to -45.83 dBc and im3_dbc -63.09 dBc.
+The worst device is the second transmission gate of a binary cell's latch (XNt2 and XPt2, between qb and db) at every corner, in the record at 8.3 to 18.5 ns, where a data edge lands on db while the latch holds qb. In the power-up the worst is the same gate at the first data edges after the hold, 1487.8 to 1498.1 ns. The LO NANDs, which reached 2.07 V on the first bench, stay under 1.6 V. The reviewer's probes put the data inverter's pull-up at 1.932 V with data 100 ps after the falling CLK edge and the keeper's pull-up at 1.925 V with buffered data at the clock edge (doc/design_review.rst, finding 23.3), and the bench does not sweep the data alignment, so the margin to 1.98 V is about 50 mV, not the 49 to 112 mV of this table.
 
-The measured SFDR lies above the ideal floor of the code table, because the real data switch between the LO edges and the circuit's delays move the quantisation spurs relative to the upper sideband. LO feedthrough is worst at ss_hot, 5.4 dB inside the limit. Every switch stays under 1.65 V over the whole run, and the largest value at every corner falls in the power-up. The total output current drifts by at most 4.2 uA (0.1 %) over the record, so the block has settled. The decoupling on VBS, VBC and VC lowered the VBS ripple from 1.06 mV to 0.71 mV in the earlier one-part bench at a 40 ps step.
+The ideal SFDR of the code table with the bench's timing is 60.01 dB at every corner. The measured SFDR is 2.6 to 4.9 dB under it, and the largest spur at tt is a second harmonic of the circuit at LO plus and minus 6 bins. LO feedthrough is worst at ss_hot, 6.2 dB inside the limit. The twotone bench at tt gives im3_dbc = -68.73 dBc against the stretch limit of -55 dBc, with -66.72 dBc for the ideal record, and its vds_max_v over the record is 1.913 V. `make records256` runs the same benches at tt with 256-sample records (doc/records256.md): a tone at bin 19 gives SFDR 61.48 dB against an ideal 64.22 dB and LO feedthrough -52.16 dBc, and two tones at bins 19 and 21 give im3_dbc = -65.76 dBc against an ideal -66.91 dBc.
 
-At the hot corners VBC and VC, with their decoupling, have not quite settled at the end of the 430 ns hold. At ff_hot they sit 4.6 mV and 6.5 mV above their operating point and VBS 0.27 mV below it, read in a copy of that corner's run deck from the CI run that printed the values behind join_mv. The record starts from the operating point, so it does not see this step, and the power-up's switch voltages are far from the limit.
+The old and new code tables side by side, at tt unless named. The old tables' measured figures come from `signoff sim` runs of the previous design (commit 5fd5c42 for tt, b7d8b2d for ss_hot and im3), the new ones from the CI run above, and the ideal figures of the old tables with the bench's timing from the new spectrum script.
 
-Power is 18.12 mW at tt, below the 24.28 mW of the cell study's estimate, which added every block's worst case. The mean over the record includes IREF and the 50 ohm loads. As a check on the figure, a plain operating point of the same netlist at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header, draws 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record at tt (with the record at 40 ps) draws 4.805 mA from VDDA (15.86 mW), within 0.03 % of it, since the current from VDDA does not depend on the code or the LO, and 1.240 mA from VDD (2.23 mW), which is the switching power of the latches, drivers and LO buffers.
+| Figure | Old tables (bin 2 of 32, bins 10 and 11 of 128) | New tables (bin 3 of 32, bins 9 and 11 of 128) |
+|---|---|---|
+| Table mean | 127.5625 and 127.5078 | 127.5 and 127.5 |
+| sfdr_ideal_dbc, data aligned to the LO edges | 52.99 dB | 58.51 dB |
+| sfdr_ideal_dbc, the bench's timing | 54.86 dB | 60.01 dB |
+| sfdr_dbc | 54.64 dB | 56.84 dB |
+| lo_feedthrough_dbc | -50.60 dBc | -50.50 dBc |
+| sfdr_dbc, ss_hot | 55.13 dB | 55.15 dB |
+| lo_feedthrough_dbc, ss_hot | -45.39 dBc | -46.23 dBc |
+| im3_ideal_dbc, the bench's timing | -68.49 dBc | -66.72 dBc |
+| im3_dbc | -63.30 dBc | -68.73 dBc |
 
-With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the bench at tt gives vds_max_v = 2.17 V, all of it in the power-up, run through `signoff sim` on a patched copy of the project. The same figure came out with the power-up at 200 ps and 500 ps steps. It is the [[fault]] cascode_gate_high of the sign-off, which reruns the tran bench at every corner and must fail switch_vds. In the CI run of commit b86df2c (Run times) switch_vds caught it at all five corners, with 2.06 to 2.32 V (the most at ff_hot). The LO buffers are NAND pairs on VDD with no reduced low level, so the LO gates sit at 0 V while VDD is off and the fault stays visible.
+The old table's own LO line (-59.8 dBc) was in antiphase with the circuit's and hid 2.2 dB of it. With the new table and the previous drivers the tran bench read -45.95 dBc at tt and -41.52 dBc at ss_hot (`signoff sim` on commits 4f52419 and 52d3130), and SFDR was set by a second harmonic of the circuit. The LO feedthrough depends on how evenly the latch's two sides switch. With the data inverter's pull-down cascoded at its old width it fell to -38.0 dBc at tt and -34.6 dBc at ss_hot (`signoff sim` on commit 305b08b), and the wider data inverter and balanced LO edges brought it to the figures above.
+
+Power is 18.92 mW at tt. The mean over the record includes IREF and the 50 ohm loads and leaves out the testbench's LO and CLK buffers. As a check on the figure, a plain operating point of the block at tt with the inputs held (code 37, LOP and CLK high), run by hand in ngspice with signoff's model header on the earlier drivers, drew 4.806 mA from VDDA (15.86 mW) and 0.04 uA from VDD. The tran record at tt draws 4.806 mA from VDDA (15.86 mW), since the current from VDDA does not depend on the code, the LO or the drivers, and 2.433 mA from VDD into the block (0.735 mA of it belongs to the buffers and is subtracted), so the block's own switching takes 1.698 mA (3.06 mW), against 1.240 mA with the drivers before the cascodes. The cell study's hand estimate of the block's power, which adds every block's worst case, is 25.37 mW (doc/cell_study.md), over the limit, while the simulated figure stays 6 mW under it.
+
+With the cascode-gate fault (tests/faults/cascode_gate_high.patch, every output cascode gate on VDDA) the sign-off's faults check of the same CI run gave vds_max_v of 2.50 V (tt), 2.35 V (ss_cold), 2.60 V (ss_hot), 2.45 V (ff_cold) and 2.73 V (ff_hot), each on a quad switch of xb0 in the power-up, 214 to 332 ns after the start, while VDD is off. That is more than the 2.06 to 2.32 V of the earlier bench, whose power-up started from the nodesets and not from zero. The LO NANDs sit on VDD with no reduced low level, and their cascodes are off with VDD, so the LO gates stay at 0 V while VDD is off and the fault stays visible.
 
 ### Latch timing at the limits
 
-The README's port table asks for data stable from 100 ps before the rising CLK edge to 0 ps after the falling edge, from the cell bench cell_timing (doc/cell_study.md, Latch timing). `scripts/latch_limits.sh FOLDER CORNER...` runs the record part of the tran bench with every data input valid only in that window, measured at the 50 % points of the 100 ps edges, and carrying the complement of its bit outside it. It then reads the data-switch gates DP and DN of all nineteen cells 200 to 240 ps before the next window opens, after the latch has held through CLK low, and counts the bits on the wrong side of 0.9 V. One extra sample after the record lets the last record sample be held too.
+The README's port table asks for data stable from 100 ps before the rising CLK edge to 0 ps after the falling edge, from the cell bench cell_timing (doc/cell_study.md, Latch timing). `scripts/latch_limits.sh FOLDER CORNER...` runs the record part of the tran bench with every data input valid only in that window, measured at the 50 % points of the 100 ps edges, and carrying the complement of its bit outside it. The window is placed on the CLK pin, behind the testbench's CLK buffer, so each corner starts with a three-sample run that measures the buffer's delay at 50 %. The script then reads the data-switch gates DP and DN of all nineteen cells 200 to 240 ps before the next window opens, after the latch has held through CLK low, and counts the bits on the wrong side of 0.9 V. One extra sample after the record lets the last record sample be held too.
 
-| Corner | Wrong bits | Bits checked | Smallest gate margin to 0.9 V | Run time |
-|---|---|---|---|---|
-| ss_hot | 0 | 608 | 0.891 V | 334 s |
-| ff_hot | 0 | 608 | 0.884 V | 328 s |
-| ss_cold | 0 | 608 | 0.891 V | 343 s |
-| ff_cold | 0 | 608 | 0.882 V | 337 s |
+| Corner | Wrong bits | Bits checked | Smallest gate margin to 0.9 V | CLK buffer delay, rise / fall | Run time |
+|---|---|---|---|---|---|
+| ss_hot | 0 | 608 | 0.890 V | 124.2 / 135.5 ps | 228 s |
+| ff_hot | 0 | 608 | 0.889 V | 102.7 / 115.8 ps | 219 s |
+| ss_cold | 0 | 608 | 0.893 V | 115.6 / 134.0 ps | 233 s |
+| ff_cold | 0 | 608 | 0.886 V | 94.3 / 104.1 ps | 242 s |
 
-These runs used the bench as it stands (record at 20 ps, commit b7d8b2d), exported to a deck and run through scripts/run_bench.sh on 2026-12-20, four at a time beside other runs. The same check on the bench with its record at 40 ps gave the same counts and margins within 0.5 mV. With the hold window 100 ps too short (data leaving 100 ps before the falling edge) the same check at ff_hot found all 608 bits wrong, so it sees a latch that takes the next code. It cannot see a setup violation, because the latch is open for all of CLK high and takes late data before it closes. With data arriving 100 ps after the rising edge at ss_hot every code was still held right, and the late data showed only as data-switch gates crossing 266 to 445 ps after the rising edge, against 278 ps at ss_hot in cell_timing. Setup is therefore defined by the cell bench's crossing time, and the block run shows the hold side. Those two runs with a short window were study runs only, made on the settled-start variant of the earlier bench (the same record part, at a 200 ps step).
+These runs used the bench and the cascoded drivers of commit 1c15c97, exported to a deck and run through scripts/run_bench.sh on 2026-12-20, up to three at a time beside other runs. With the hold window 100 ps too short (data leaving 100 ps before the falling edge) the same check on an earlier bench at ff_hot found all 608 bits wrong, so it sees a latch that takes the next code. It cannot see a setup violation, because the latch is open for all of CLK high and takes late data before it closes. Setup is therefore defined by the cell bench's crossing time (cell_timing, at most 78 ps with the cascoded drivers), and the block run shows the hold side. The runs with a short window were study runs on an earlier bench and were not repeated on this one.
 
 ### Step study
 
-The largest step of the record sets both the spectrum's accuracy and the run's cost. `scripts/tran_steps.sh FOLDER STEP...` runs the exported tran bench at tt with only the record's step changed, through scripts/run_bench.sh, and then the spectrum script. The power-up keeps its 1 ns step, so every run starts its record from the same operating point. These runs were made on 2026-12-20 on the bench with the record at 40 ps (commit 2f0311f), all while other runs shared the machine.
+The largest step of the record sets both the spectrum's accuracy and the run's cost. `scripts/tran_steps.sh FOLDER STEP...` runs the exported tran bench at tt with only the record's step changed, through scripts/run_bench.sh, and then the spectrum script. Every run has the same power-up, and the record starts from its own operating point. These runs were made on 2026-12-20 on the bench of commit 6d09e58 (LO and CLK buffers, cascoded drivers, bin 3), all four at once while a CI run and other runs shared the machine, so the run times are only a guide.
 
 | Record step | SFDR | LO feedthrough | SFDR against 2 ps | LO feedthrough against 2 ps | Run time |
 |---|---|---|---|---|---|
-| 2 ps | 54.49 dB | -50.73 dBc | | | 2385 s |
-| 10 ps | 54.56 dB | -50.56 dBc | +0.06 dB | +0.17 dB | 499 s |
-| 20 ps | 54.64 dB | -50.60 dBc | +0.15 dB | +0.13 dB | 335 s |
-| 40 ps | 54.81 dB | -51.21 dBc | +0.32 dB | -0.48 dB | 236 s |
-| 200 ps | 54.96 dB | -50.42 dBc | +0.47 dB | +0.31 dB | 211 s |
+| 2 ps | 56.93 dB | -50.69 dBc | | | 1662 s |
+| 10 ps | 56.89 dB | -50.47 dBc | -0.04 dB | +0.22 dB | 418 s |
+| 20 ps | 56.84 dB | -50.50 dBc | -0.09 dB | +0.19 dB | 285 s |
+| 40 ps | 57.48 dB | -50.98 dBc | +0.55 dB | -0.29 dB | 278 s |
 
-Only 10 ps and 20 ps keep both figures within 0.3 dB of the 2 ps run, so the bench runs its record at 20 ps (`let tmax = 20p`). A run of the earlier study variant, which started its clocks after 20 samples instead of one, gave the same picture: 54.49 dB and -50.71 dBc at 2 ps, 54.80 dB and -51.20 dBc at 40 ps, 54.96 dB and -50.40 dBc at 200 ps. Through `signoff sim` the bench with its record at 20 ps gives 54.64 dB and -50.60 dBc at tt, and takes 236 s against 169 s at 40 ps, with other runs sharing the machine. Transient results gives every corner with the record at 20 ps. At 20 ps ss_hot, the corner nearest its limit, reads LO feedthrough at -45.39 dBc against -45.83 dBc at 40 ps.
+Only 10 ps and 20 ps keep both figures within 0.3 dB of the 2 ps run, so the bench runs its record at 20 ps (`let tmax = 20p`), as the first study on the bench of commit 2f0311f (bin 2, ideal LO edges) had found: 20 ps was within 0.15 dB and 0.13 dB of its 2 ps run there, and 40 ps 0.32 dB and 0.48 dB off. The 2 ps reference was not checked against a finer step. For the two-tone record a run at 40 ps gave im3_dbc = -67.06 dBc against -68.73 dBc at 20 ps (tt, commit b043e17), so the twotone bench keeps 20 ps too.
 
 ## Run times
 
