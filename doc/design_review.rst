@@ -95,10 +95,13 @@ Order of work.
        f2 - f1 and the second harmonic of the first tone. An ideal quantiser
        already reads -55.4 dBc there.
      - medium
-     - A 128-sample two-tone record at tt, tones at bins 10 and 11 and IM3 at
-       9 and 12, with an ideal floor of -68.5 dBc
-     - Not built yet: the block measurement scripts, with the spectrum script
-       fed ideal two-tone records with and without HD2.
+     - A 128-sample two-tone record at tt, first with tones at bins 10 and
+       11, now at the coherent bins 9 and 11 with IM3 at 7 and 13 (finding 22)
+     - The twotone bench in the sign-off, and tests/test_spectrum.py, which
+       feeds the spectrum script synthetic two-tone records with IM3 lines
+       of known level beside a second-order line at bin 20 (f1 + f2), and
+       the ideal record. The ideal floor at bins 9 and 11 with the bench's
+       timing is -66.72 dBc.
    * - 8
      - The quantisation floor takes most of the SFDR margin
      - A bin-2 tone in 32 samples has an ideal floor from -47.8 to -59 dBc
@@ -107,9 +110,9 @@ Order of work.
      - medium
      - Amplitude and phase fixed in the code table, ideal floor printed beside
        the measured SFDR
-     - Not built yet: the block testbenches and measurement scripts, with the
-       spectrum script fed ideal records and sfdr_ideal_dbc printed by the
-       tran testbench.
+     - The tran bench prints sfdr_ideal_dbc beside sfdr_dbc. Since finding
+       22 the table's phase is chosen for the lowest floor with a mean of
+       exactly mid-scale: 60.01 dB at bin 3 of 32 with the bench's timing.
    * - 9
      - The quad example call breaks the pattern rule
      - ``-fingers 2 -pattern ABBA`` names two devices for a quad of four, and
@@ -254,22 +257,21 @@ can answer are listed here so far.
      - The dc and tran benches cost too much per run
      - A dc run of 25 states by ``alter`` and ``op`` took 13 s on the block
        schematic, and the faults run last on one core each.
+     - high
      - The dc testbench walks the block through 21 states in one ``dc``
        sweep, with the hs behaviour cleared after parsing, KLU, a flattened
-       netlist and nodesets. At -40 C on the fast corner the kit's 1.8 V
-       nfets stall Newton between points, so there the states are carried
-       down from 27 C.
-     - Not met. ``signoff sim signoff/gazlay.toml dc --schematic`` on one
-       core gave 6.9 s at tt with the machine idle, 8.1 to 9.2 s at the
-       other corners and 30.8 s at ff_cold with the machine shared, against
-       a target of 4 s, after the source array was written as one instance
-       per source (811 devices instead of 1317). The cells alone hold about
-       780 devices, so the target is out of reach for this block
-       (doc/mixdac.md, Run times, with four attempts). The tran bench, with
-       its power-up at a 1 ns step and its record at 20 ps, took 236 s at tt
-       and twotone 734 s with the machine shared, against 90 s and 360 s.
-       The 20 ps step was chosen by the step study, against a 2 ps run.
-       Pending under ``review:runtime_budget``.
+       netlist and nodesets, and plain operating points only below 0 C. At
+       ff and -40 C the kit's nfet_01v8 stalls Newton between points, so
+       there the states are carried down from 27 C (finding 25).
+     - Not met. Before the drivers were cascoded a dc run took 2.9 to 4.1 s
+       at the warm corners and 16.7 s at ff_cold on the block of 811
+       devices. With the cascodes (finding 23) it takes 10.5 s at tt and
+       64.6 s at ff_cold, because the node below each cascode is held only
+       by leakage while its stack is off, against a target of 4 s. The tran
+       bench takes 234 to 261 s at tt and twotone 538 s of CPU, against 90 s
+       and 360 s. The ``.ci/run`` of commit c371f24 took 40.8 minutes on 8
+       cores, against 30 (doc/mixdac.md, Run times). Pending under
+       ``review:runtime_budget``.
    * - 13
      - VBS is lifted when VDD comes up
      - When VDD rises the units leave triode and their channel charge lifts

@@ -102,7 +102,7 @@ The bench runs in two parts. The first is the power-up. It starts from the opera
 | 1.05 to 1.48 us | everything static while VBS relaxes after the units leave triode |
 | 1.48 to 1.51 us | LO, CLK and the data start, for the first five samples |
 
-The nodesets of the deck only steer the second part's operating point. ngspice takes nodesets as the initial state under `uic`, so the power-up does not use it, and the figure start_mv (the largest saved node voltage at the start of the power-up) shows that it starts from zero. A 1 ns step over the first edges read the switch voltages up to 59 mV high (a probe at ss_cold gave 1.933 V at 1 ns against 1.874 V at 10 ps on the same edge), so the pacing source Vpace puts a time point every 20 ps from the end of the hold to the end of the part. The pacing adds about 27 s to a run at tt (261 s against 234 s, one run each of the exported deck through scripts/run_bench.sh, on a shared machine), and pacing every 20 ps took 283 s and read the power-up figure 4.4 mV lower to a run.
+The nodesets of the deck only steer the second part's operating point. ngspice takes nodesets as the initial state under `uic`, so the power-up does not use it, and the figure start_mv (the largest saved node voltage at the start of the power-up) shows that it starts from zero. A 1 ns step over the first edges read the switch voltages up to 59 mV high (a probe at ss_cold gave 1.933 V at 1 ns against 1.874 V at 10 ps on the same edge), so the pacing source Vpace puts a time point every 40 ps (`tpace`) from the end of the hold to the end of the part. The pacing adds about 27 s to a run at tt (261 s against 234 s without it, one run each of the exported deck through scripts/run_bench.sh, on a shared machine). Pacing every 20 ps took 283 s and read the power-up figure 4.4 mV lower.
 
 The second part starts again from the operating point with the supplies, IREF and the inputs at their held levels, with LO and CLK stopped (nodesets on IREF, VBC, VC and the outputs), and runs the clocks and the record with a largest step of 20 ps, chosen by the step study below. Sample n starts at (1 + n) Ts, with Ts = 1/196 MHz. The LO and CLK start after one sample, then come two settling samples and the 32-sample record. The CLK buffer input rises Ts/16 after the start of each sample (`clkphase`), and the data for a sample is launched 150 ps after the falling edge of the CLK buffer input before it, with 100 ps ramps, as a front end clocked on the falling edge would do. The CLK buffer delays the falling edge by 104 to 136 ps over the four extreme corners (Latch timing at the limits), so at the pins the data crosses mid-rail 64 to 96 ps after the falling CLK edge, inside the port table's window. The LO edges fall on multiples of Ts/4, LOP rising at each sample start. The two settling samples repeat the last two codes of the record, so the record is periodic.
 
@@ -207,28 +207,58 @@ Only 10 ps and 20 ps keep both figures within 0.3 dB of the 2 ps run, so the ben
 
 ## Run times
 
-The targets come from the plan's run-time budget. Every time below is a single run of `signoff sim signoff/gazlay.toml BENCH --schematic --corner C --samples 0`, timed with `/usr/bin/time`, on 2026-12-20. The column "1317 devices" is the block as first drawn, with every unit finger of the source array an instance of its own. The column "811 devices" is the block with each array source as one instance (The split between cells and array). The machine was shared with other runs unless the table says idle.
+The sign-off's time is a critical path, not a sum. signoff starts the simulator runs in the order of the specification's rows, not of the benches in signoff/gazlay.toml. A small project of three benches with one row each, run with `signoff run --only spec -j 1`, started its runs in the rows' order whichever order its [[bench]] tables stood in, and a `minutes` setting did not move a bench forward. The rows come from the locked limits file, where im3 stands last, so the twotone run starts only once every dc run of inl_yield is under way and ends the spec check alone. It cannot be put first. The fault check then runs the three faults side by side, and signoff gives each an equal share of its jobs. The guard ring fault ends in seconds and the cascode-gate fault after its five tran runs, while the wider-MSB fault reruns the 200 sample runs of inl_yield on its share.
+
+### Budget of one whole sign-off
+
+The table comes from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a clean clone of commit c371f24 (2026-12-20), on this 8-core machine with 16 jobs, with nothing else running but a few single runs of the dc bench for 15 minutes of the spec check. Each run's time is from its command file to the last line of its log. The machine ran 16 simulations on 8 cores for most of the check, so a run's wall time is about twice its CPU time, and the core-seconds column is half the summed wall time, an estimate.
+
+| Check | Bench | Corner | Samples | Runs | Wall seconds each, median (range) | Core-seconds |
+|---|---|---|---|---|---|---|
+| spec | dc | tt | nominal and 40 | 41 | 57.0 (19.9 to 86.0) | 1119 |
+| spec | dc | ss_cold | nominal and 40 | 41 | 21.0 (12.3 to 32.1) | 441 |
+| spec | dc | ss_hot | nominal and 40 | 41 | 8.1 (5.9 to 13.3) | 169 |
+| spec | dc | ff_cold | nominal and 40 | 41 | 103.1 (53.0 to 179.1) | 2056 |
+| spec | dc | ff_hot | nominal and 40 | 41 | 6.7 (4.7 to 9.7) | 142 |
+| spec | tran | each corner | nominal | 5 | 557.3 (549.7 to 634.9) | 1444 |
+| spec | twotone | tt | nominal | 1 | 683.9 | 342 |
+| fault cascode_gate_high | tran | each corner | nominal | 5 | 426.6 (397.5 to 446.7) | 1069 |
+| fault msb_wider | dc | tt | 40 | 40 | 24.9 (13.8 to 38.8) | 491 |
+| fault msb_wider | dc | ss_cold | 40 | 40 | 13.1 (8.7 to 23.1) | 282 |
+| fault msb_wider | dc | ss_hot | 40 | 40 | 8.3 (6.8 to 16.2) | 175 |
+| fault msb_wider | dc | ff_cold | 40 | 40 | 67.3 (34.2 to 89.7) | 1345 |
+| fault msb_wider | dc | ff_hot | 40 | 40 | 3.6 (2.9 to 5.4) | 74 |
+
+The spec check took 1353 s and the fault check 957 s, and the whole `.ci/run` 2449 s (40.8 minutes), of which building, exporting and the unit tests took about 4 minutes. That is over the 30 minutes asked of it. The simulations come to about 9150 core-seconds, so a 2-core machine needs at least 4575 s (76 minutes) for them alone, over the 60 minutes that CI allows. The `.ci/run` of commit 6d09e58, with the same benches and design, took 1785 s (29.8 minutes: spec 1048 s, faults 568 s) on the same machine while six other simulations ran beside it for most of its length, so the machine's own speed moved by a third between two runs an hour apart, and neither figure is a firm measure. Both caught all three faults.
+
+Three things make the runs longer than before. The drivers' cascodes (doc/design_review.rst, finding 23) leave a node between each cascode and its pull-down that only leakage holds while both are off, and Newton needs about four times the iterations per state of the dc walk: 2762 against 651 at tt, and 10.3 s against 4.4 s of CPU for a run through `signoff sim`. The tran bench now runs 798 devices of 1.8 V, the LO and CLK buffers, the first five samples of the power-up at a fine step, and saves every net of every 1.8 V device. The twotone bench runs alone at the end of the spec check for about 9 minutes, as above.
+
+| Run | Best single figure with the cascoded drivers | Target |
+|---|---|---|
+| dc, tt | 10.5 s (`signoff sim`, one run beside CI's twotone run) | 4 s |
+| dc, ff_cold | 64.6 s (`signoff sim`, the same) | 4 s |
+| tran, tt | 234 s without pacing, 261 s with it (scripts/run_bench.sh, shared machine) | 90 s |
+| twotone, tt | 538 s CPU (`signoff sim`, shared machine, commit b043e17) | 360 s |
+
+Two settings were tried against the slower dc walk on scratch copies of the tt run deck. `rshunt` of 1e12 ohm on every node made it slower (5091 iterations) and 1e10 ohm moved the carry figure by 5e-5 LSB. `gmin` of 1e-10 S cut the tt run to 1028 iterations but made the ff_cold run slower (104.8 s against 64.6 s). Neither is used.
+
+### Earlier measurements
+
+The times below come from single runs of `signoff sim signoff/gazlay.toml BENCH --schematic --corner C --samples 0`, timed with `/usr/bin/time`, on 2026-12-20, before the drivers were cascoded. The column "1317 devices" is the block as first drawn, with every unit finger of the source array an instance of its own. The column "811 devices" is the block with each array source as one instance (The split between cells and array). The machine was shared with other runs unless the table says idle.
 
 | Run | 1317 devices | 811 devices | Target |
 |---|---|---|---|
-| dc, tt | 10.7 s idle, 16.0 s shared | 6.9 s idle | 4 s |
-| dc, ss_hot | 14.2 s | 8.1 s | 4 s |
-| dc, ff_hot | 13.5 s | 8.6 s | 4 s |
-| dc, ss_cold | 18.9 s | 9.2 s | 4 s |
-| dc, ff_cold (carried sweep) | 73.9 s, 64.0 s idle | 30.8 s | 4 s |
+| dc, tt | 10.7 s idle, 16.0 s shared | 6.9 s idle, 3.2 s (three runs, shared, without the warm plain operating points) | 4 s |
+| dc, ss_hot | 14.2 s | 8.1 s, 2.9 s (the same) | 4 s |
+| dc, ff_hot | 13.5 s | 8.6 s, 3.1 s (the same) | 4 s |
+| dc, ss_cold | 18.9 s | 9.2 s, 4.1 s (the same) | 4 s |
+| dc, ff_cold (carried sweep) | 73.9 s, 64.0 s idle | 30.8 s, 16.7 s (the same) | 4 s |
 | tran, tt, one part at a 200 ps step | 490 s | 195 s | 90 s |
 | tran, tt, power-up at 1 ns and record at 40 ps | | 169 s | 90 s |
-| tran, ff_cold, the same | | 180 s | 90 s |
-| tran, tt, power-up at 1 ns and record at 20 ps (the bench as it stands) | | 236 s | 90 s |
-| twotone, tt, one part at a 200 ps step | 1064 s | 518 s | 360 s |
-| twotone, tt, record at 40 ps | | 542 s | 360 s |
-| twotone, tt, record at 20 ps (the bench as it stands) | | 734 s | 360 s |
+| tran, tt, power-up at 1 ns and record at 20 ps, ideal LO and CLK | | 132 s idle, 236 s shared | 90 s |
+| twotone, tt, record at 20 ps | | 734 s | 360 s |
 
-The sign-off's time is a critical path, not a sum. The spec check starts the dc and tran runs on all cores, and starts twotone only once every dc run is under way, so the twotone run ends the spec check alone. The fault check then runs the three faults side by side, and signoff gives each an equal share of its cores. The guard ring fault ends in seconds and the cascode-gate fault after its five tran runs, while the wider-MSB fault reruns the 200 sample runs of inl_yield on its share alone.
-
-A `.ci/run` on a clean clone of commit 2f0311f (record at 40 ps, `signoff run` on its default of 8 jobs) passed in 57 min 36 s on 8 cores that other runs shared for its first half: unit tests and builds took 2.5 minutes, the spec check 1500 s, of which the twotone run took the last 9 minutes alone, and the fault check 1804 s. In the wider-MSB fault the ff_cold samples took 55 to 60 s each, against 31 s unpatched, 19 minutes on the fault's two jobs. The Makefile therefore runs `signoff run -j` with twice as many jobs as the machine has cores (SIGNOFF_JOBS), so that the wider-MSB fault gets five jobs and the cores left idle by the other two faults are used.
-
-A `.ci/run` on a clean clone of commit b86df2c (record at 20 ps, 16 jobs) passed in 37 min 57 s on the same 8 cores with nothing else running. Unit tests and builds took 2.2 minutes (pytest 74 s on all cores), the spec check 1357 s and the fault check 788 s. In the spec check the dc and tran runs were all done after 10.8 minutes, and the twotone run then took 11.8 minutes alone, so twotone sets the length of the spec check. All three faults were caught.
+A `.ci/run` on a clean clone of commit b86df2c (record at 20 ps, 16 jobs) passed in 37 min 57 s on the same 8 cores with nothing else running: the spec check took 1357 s and the fault check 788 s.
 
 ### Where a dc run spends its time
 
