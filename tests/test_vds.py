@@ -302,29 +302,25 @@ def test_unsaved_net_voids_the_row(tmp_path):
     assert not re.search(r"^vds_max_v = [-+0-9.]", log, re.M)
 
 
-def test_worst_in_the_power_up_only(tmp_path):
-    # a 1.99 V peak at 181 ns, after the power-up's ramp and past the record's end
-    pulse = [("0", 0), ("180n", 0), ("181n", 1), ("182n", 0)]
-    result, figures, log = run_standin(tmp_path, split("xlop.c", "xlop.m", 1.99, pulse))
+# A 1.99 V peak in one part only: at 181 ns of the power-up, after its ramp and
+# past the record's end, or at 20 ns of the record, while VDD is still off in
+# the power-up
+@pytest.mark.parametrize("part, other, drain, source, device, pulse, time", [
+    ("power-up", "record", "xlop.c", "xlop.m", "xdut.xb3.xlop.xnb",
+     [("0", 0), ("180n", 0), ("181n", 1), ("182n", 0)], 181),
+    ("record", "power-up", "xlatch.xdp.c", "xlatch.xdp.m", "xdut.xb3.xlatch.xdp.xnb",
+     [("0", 0), ("19.5n", 0), ("20n", 1), ("20.5n", 0)], 20),
+])
+def test_worst_in_one_part_only(tmp_path, part, other, drain, source, device, pulse, time):
+    name = {"power-up": "power", "record": "record"}
+    result, figures, log = run_standin(tmp_path, split(drain, source, 1.99, pulse))
     assert result.returncode == 0, result.stderr
-    assert figures["vds_power_v"] == pytest.approx(1.99, abs=1e-4)
-    assert figures["vds_power_ns"] == pytest.approx(181, abs=0.01)
-    assert figures["vds_record_v"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["vds_%s_v" % name[part]] == pytest.approx(1.99, abs=1e-4)
+    assert figures["vds_%s_ns" % name[part]] == pytest.approx(time, abs=0.01)
+    assert figures["vds_%s_v" % name[other]] == pytest.approx(0.9, abs=1e-4)
     assert figures["vds_max_v"] == pytest.approx(1.99, abs=1e-4)
-    assert worst(log, "power-up") == (pytest.approx(1.99, abs=1e-4), "xdut.xb3.xlop.xnb", pytest.approx(181, abs=0.01))
-    assert worst(log, "record")[0] == pytest.approx(0.9, abs=1e-4)
-
-
-def test_worst_in_the_record_only(tmp_path):
-    # a 1.99 V peak at 20 ns of the record; at 20 ns of the power-up VDD is still off
-    pulse = [("0", 0), ("19.5n", 0), ("20n", 1), ("20.5n", 0)]
-    result, figures, log = run_standin(tmp_path, split("xlatch.xdp.c", "xlatch.xdp.m", 1.99, pulse))
-    assert result.returncode == 0, result.stderr
-    assert figures["vds_record_v"] == pytest.approx(1.99, abs=1e-4)
-    assert figures["vds_record_ns"] == pytest.approx(20, abs=0.01)
-    assert figures["vds_power_v"] == pytest.approx(0.9, abs=1e-4)
-    assert figures["vds_max_v"] == pytest.approx(1.99, abs=1e-4)
-    assert worst(log, "record") == (pytest.approx(1.99, abs=1e-4), "xdut.xb3.xlatch.xdp.xnb", pytest.approx(20, abs=0.01))
+    assert worst(log, part) == (pytest.approx(1.99, abs=1e-4), device, pytest.approx(time, abs=0.01))
+    assert worst(log, other)[0] == pytest.approx(0.9, abs=1e-4)
 
 
 def test_start_of_the_power_up(tmp_path):
