@@ -59,10 +59,12 @@ views: cases
 check-views: cases
 	$(PYTHON) scripts/layout_view.py --check $(VIEWS) $(GDS)
 
-# signoff splits its cores evenly between the faults, and two of the three
-# end long before the wider-MSB fault, which reruns every dc run. Twice as
-# many simulator processes as cores keep the machine busy in that tail.
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# signoff splits its jobs evenly between the faults, and two of the three
+# end long before the wider-MSB fault, which reruns every dc run. Three
+# simulator processes per core keep the machine busy in that tail and start
+# the twotone run, which signoff starts last, a little earlier. Each process
+# holds about 0.75 GB of kit models.
+SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 
 signoff: cases schematics
 	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/gazlay.toml || status=$$?; \
