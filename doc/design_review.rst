@@ -269,8 +269,9 @@ can answer are listed here so far.
        64.6 s at ff_cold, because the node below each cascode is held only
        by leakage while its stack is off, against a target of 4 s. The tran
        bench takes 234 to 261 s at tt and twotone 538 s of CPU, against 90 s
-       and 360 s. The ``.ci/run`` of commit c371f24 took 40.8 minutes on 8
-       cores, against 30 (doc/mixdac.md, Run times). Pending under
+       and 360 s. The ``.ci/run`` of commit d9374c2 took 31.9 minutes on 8
+       cores with three jobs per core, against 30 (doc/mixdac.md, Run
+       times). Pending under
        ``review:runtime_budget``.
    * - 13
      - VBS is lifted when VDD comes up
