@@ -168,6 +168,12 @@ setcirc 2
 
 * Bypass skips devices whose terminals did not move, which saves about a
 * third of the sweep away from ff_cold; the carried sweep runs without it.
+* At 27 C, the tt corner, a gmin of 1e-11 S instead of 1e-12 S takes the
+* walk through its states in less than half the Newton iterations; at the
+* other corners it saved nothing or cost more (doc/mixdac.md, Run times).
+if $temp = 27
+  option gmin=1e-11
+end
 if $cold
   dc temp 27 $temp $&tstep vsel 0 20 1
 else

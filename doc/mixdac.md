@@ -50,6 +50,16 @@ A run of the bench must be short, because the sign-off runs it 205 times for the
 - The kit is read with hs behaviour, which makes a `dc` sweep start every point from scratch, at about 230 Newton iterations each. The control block reads a throwaway circuit under plain behaviour and returns to the bench (`set ngbehavior=a`, `circbyline`, `setcirc 2`), after which each point continues from the last one.
 - The sign-off's spice options select KLU (`[spice]` in signoff/gazlay.toml). The control block turns on bypass (`option bypass=1`) for the sweep and off again after it, which saves about a third of a tt run. The carried sweep at ff_cold runs without it, because there it let gmin stepping end on states that were not solutions (INL of 40 to 450 LSB in 15 of 23 samples).
 - Nodesets on IREF, VBC, VC, OUTP and OUTN let the first point converge without gmin stepping.
+- At 27 C, the tt corner, the bench sets gmin to 1e-11 S instead of ngspice's 1e-12 S. The table gives the CPU time of `signoff sim ... --samples 6` (the nominal run and six samples) on commit 43a1b25 with and without it, four such commands side by side on the 8-core machine. Only tt gains, so the other corners keep the default. The nominal tt figures moved by at most 3e-6 LSB (INL) and 1.4e-6 LSB (carry error), and test_sweep_against_operating_points passes with it at every corner.
+
+| Corner | gmin 1e-12 S | gmin 1e-11 S |
+|---|---|---|
+| tt | 80.9 s | 33.6 s |
+| ss_cold | 46.8 s | 57.9 s |
+| ss_hot | 30.0 s | 29.1 s |
+| ff_hot | 25.3 s | 25.8 s |
+| ff_cold (nominal and two samples) | 115.9 s | 108.6 s |
+
 - Plain operating points run only where they are needed. At tt and the hot corners the bench runs the sweep alone. Below 0 C one operating point of code 0 reads the process monitor, and after the carried sweep a second one checks it (below). At tt the two had cost 0.39 s of a 2.49 s ngspice run. Instead, tests/test_dc.py (test_sweep_against_operating_points) solves all 21 states as plain operating points at each of the five corners on the block and compares them with the sweep. The sweep lies within 1.1e-4 LSB (tt), 7.6e-4 LSB (ss_cold), 9.2e-4 LSB (ss_hot), 1.5e-6 LSB (ff_cold) and 3.0e-3 LSB (ff_hot) of them, against the test's tolerance of 0.01 LSB.
 
 One corner needs more. At ff and -40 C Newton does not converge on the kit's nfet_01v8 near minimum length when it starts far from the solution. That happens from scratch, and for up to three points after a cell flips, because ngspice predicts each sweep point from the points before it. The walk flips a cell at every point, so a plain sweep falls back to gmin stepping at every point, at 500 to 630 Newton iterations each. A lone nfet_01v8 of W = 2 um and L = 0.15 um, with its gate at 1.8 V and nothing else on its drain, shows it in the kit's ff corner (tests/test_dc.py, test_kit_nfet_at_ff_cold). Its operating point at -40 C falls back to gmin stepping, and so do the first three points of a sweep of an unrelated source, while nothing falls back at 27 C or when it is carried down from 27 C. It appears at ff and sf from -20 C down, not at tt, ss or fs, and not with the drain held by a voltage source. No block node lacks a dc path: 1 GOhm from each of the 76 NAND stack nodes to VSS changed nothing, and the stall stayed with the LO NANDs replaced by ideal sources and went with the latches replaced. There the bench reaches each state at 27 C and carries it down to the corner's temperature in eight steps of a second sweep variable (`dc temp 27 $temp ... vsel 0 20 1`), which converges. The bench tells the corners apart by a process monitor, an nfet_01v8 of 10/0.15 um on 100 uA, which sits at 0.78 V at ff_cold, 0.87 V at ss_cold and 0.82 V at tt and -40 C. Below 0 C the bench solves code 0 as a plain operating point to read it, and below 0.8 V the carried sweep is used. The figure cold_sweep says which one ran. The carried sweep can end on a state that is not a solution, so after it the bench also solves code 255 as a plain operating point and prints op_check_lsb, the larger difference of codes 0 and 255 from the sweep. Above 0.01 LSB the run prints `invalid` for its figures. A middle state that is not a solution is not seen by this check, only by INL and DNL. Both sweeps give the same figures on the stand-in block of the bench's tests.
@@ -229,7 +239,7 @@ The table comes from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a c
 | fault msb_wider | dc | ff_cold | 40 | 40 | 67.3 (34.2 to 89.7) | 1345 |
 | fault msb_wider | dc | ff_hot | 40 | 40 | 3.6 (2.9 to 5.4) | 74 |
 
-The spec check took 1353 s and the fault check 957 s, and the whole `.ci/run` 2449 s (40.8 minutes), of which building, exporting and the unit tests took about 4 minutes. That is over the 30 minutes asked of it. The simulations come to about 9150 core-seconds, so a 2-core machine needs at least 4575 s (76 minutes) for them alone, over the 60 minutes that CI allows. The `.ci/run` of commit 6d09e58, with the same benches and design, took 1785 s (29.8 minutes: spec 1048 s, faults 568 s) on the same machine while six other simulations ran beside it for most of its length, so the machine's own speed moved by a third between two runs an hour apart, and neither figure is a firm measure. A third `.ci/run`, on a clean clone of commit 5ad44fd with nothing else running, took 2244 s (37.4 minutes: spec 1252 s, faults 756 s). The Makefile then went from two to three jobs per core (SIGNOFF_JOBS), so that the wider-MSB fault gets eight jobs of its own and the twotone run starts a little earlier. Each simulator process holds about 0.75 GB, and 24 of them used 17 GB of the machine's 23 GB. A `.ci/run` on a clean clone of that commit, d9374c2, with nothing else running took 1913 s (31.9 minutes: spec 1162 s, faults 560 s), still over the 30 minutes. All four runs caught all three faults.
+The spec check took 1353 s and the fault check 957 s, and the whole `.ci/run` 2449 s (40.8 minutes), of which building, exporting and the unit tests took about 4 minutes. That is over the 30 minutes asked of it. The simulations come to about 9150 core-seconds, so a 2-core machine needs at least 4575 s (76 minutes) for them alone, over the 60 minutes that CI allows. The `.ci/run` of commit 6d09e58, with the same benches and design, took 1785 s (29.8 minutes: spec 1048 s, faults 568 s) on the same machine while six other simulations ran beside it for most of its length, so the machine's own speed moved by a third between two runs an hour apart, and neither figure is a firm measure. A third `.ci/run`, on a clean clone of commit 5ad44fd with nothing else running, took 2244 s (37.4 minutes: spec 1252 s, faults 756 s). The Makefile then went from two to three jobs per core (SIGNOFF_JOBS), so that the wider-MSB fault gets eight jobs of its own and the twotone run starts a little earlier. Each simulator process holds about 0.75 GB, and 24 of them used 17 GB of the machine's 23 GB. A `.ci/run` on a clean clone of that commit, d9374c2, with nothing else running took 1913 s (31.9 minutes: spec 1162 s, faults 560 s), still over the 30 minutes. The CI run of commit 43a1b25 at the end of that session, which changed only documents and a pending reason after d9374c2, passed in 1762 s (29.4 minutes), and the gmin setting at tt (Making a run fast) came after it. All five runs caught all three faults.
 
 Three things make the runs longer than before. The drivers' cascodes (doc/design_review.rst, finding 23) leave a node between each cascode and its pull-down that only leakage holds while both are off, and Newton needs about four times the iterations per state of the dc walk: 2762 against 651 at tt, and 10.3 s against 4.4 s of CPU for a run through `signoff sim`. The tran bench now runs 798 devices of 1.8 V, the LO and CLK buffers, the first five samples of the power-up at a fine step, and saves every net of every 1.8 V device. The twotone bench runs alone at the end of the spec check for about 9 minutes, as above.
 
