@@ -166,20 +166,20 @@ only_toplevel=true
 value=".control
 tran 5p 45n 10n
 meas tran t_edge WHEN v(xc.dp)=0.9 TD=20n RISE=1
-meas tran sp_start_v FIND v(xc.sp) AT=t_edge
+meas tran sp_start_v FIND v(xc.xstack.sp) AT=t_edge
 let t_end = t_edge + 4.5n
 let t_mid = t_edge + 3.5n
-meas tran sp_final_v AVG v(xc.sp) from=t_mid to=t_end
+meas tran sp_final_v AVG v(xc.xstack.sp) from=t_mid to=t_end
 let sp_band = sp_final_v + 0.01 * (sp_start_v - sp_final_v)
-meas tran t_settle WHEN v(xc.sp)=sp_band TD=t_edge FALL=1
+meas tran t_settle WHEN v(xc.xstack.sp)=sp_band TD=t_edge FALL=1
 let sp_settle_ns = 1e9 * (t_settle - t_edge)
 echo \\"sp_settle_ns = $&sp_settle_ns\\"
 meas tran t_data1 WHEN v(xc.dp)=v(xc.dn) TD=20n CROSS=1
 meas tran data_cross_rise_v FIND v(xc.dp) AT=t_data1
 meas tran t_data2 WHEN v(xc.dp)=v(xc.dn) TD=20n CROSS=2
 meas tran data_cross_fall_v FIND v(xc.dp) AT=t_data2
-meas tran x_min_v MIN v(xc.x) from=20n to=45n
-meas tran x_avg_v AVG v(xc.x) from=20n to=45n
+meas tran x_min_v MIN v(xc.xstack.x) from=20n to=45n
+meas tran x_avg_v AVG v(xc.xstack.x) from=20n to=45n
 .endc"}
 N -240 -30 -240 10 {lab=nr}
 N -240 160 -220 160 {lab=vbs}

@@ -325,18 +325,18 @@ only_toplevel=true
 value=".control
 op
 let unit_vdsat_v = @m.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let casc_vdsat_v = @m.xc.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let casc_vdsat_v = @m.xc.xstack.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let x_need_v = unit_vdsat_v + casc_vdsat_v
 let lsb_unit_vdsat_v = @m.xmsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let lsb_casc_vdsat_v = @m.xl.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let lsb_casc_vdsat_v = @m.xl.xstack.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let lsb_x_need_v = lsb_unit_vdsat_v + lsb_casc_vdsat_v
 echo \\"vbs_v = $&v(vbs)\\"
-echo \\"x_op_v = $&v(xc.x)\\"
+echo \\"x_op_v = $&v(xc.xstack.x)\\"
 echo \\"cs_op_v = $&v(cs)\\"
 echo \\"unit_vdsat_v = $&unit_vdsat_v\\"
 echo \\"casc_vdsat_v = $&casc_vdsat_v\\"
 echo \\"x_need_v = $&x_need_v\\"
-echo \\"lsb_x_op_v = $&v(xl.x)\\"
+echo \\"lsb_x_op_v = $&v(xl.xstack.x)\\"
 echo \\"lsb_cs_op_v = $&v(csl)\\"
 echo \\"lsb_unit_vdsat_v = $&lsb_unit_vdsat_v\\"
 echo \\"lsb_casc_vdsat_v = $&lsb_casc_vdsat_v\\"
@@ -346,18 +346,18 @@ echo \\"lsb_x_need_v = $&lsb_x_need_v\\"
 alter @vlop[pulse] = [ 0 1.8 15p 50p 50p 1225.5p 2.551n ]
 alter @vlon[pulse] = [ 1.8 0 0 50p 50p 1225.5p 2.551n ]
 tran 2p 22n
-let vds = v(xc.x) - v(cs)
-meas tran x_min_loplate_v MIN v(xc.x) from=12n to=22n
+let vds = v(xc.xstack.x) - v(cs)
+meas tran x_min_loplate_v MIN v(xc.xstack.x) from=12n to=22n
 meas tran vds_min_loplate_v MIN vds from=12n to=22n
 let worst = (time ge 12n) * (time le 22n) * (vds le vds_min_loplate_v + 1e-6)
-let x_at_loplate_v = mean(v(xc.x) * worst) / mean(worst)
+let x_at_loplate_v = mean(v(xc.xstack.x) * worst) / mean(worst)
 let cs_at_loplate_v = mean(v(cs) * worst) / mean(worst)
 let casc_loplate_v = vds_min_loplate_v - op1.casc_vdsat_v
 echo \\"x_at_loplate_v = $&x_at_loplate_v\\"
 echo \\"cs_at_loplate_v = $&cs_at_loplate_v\\"
 echo \\"casc_loplate_v = $&casc_loplate_v\\"
-let vds = v(xl.x) - v(csl)
-meas tran lsb_x_min_loplate_v MIN v(xl.x) from=12n to=22n
+let vds = v(xl.xstack.x) - v(csl)
+meas tran lsb_x_min_loplate_v MIN v(xl.xstack.x) from=12n to=22n
 meas tran lsb_vds_min_loplate_v MIN vds from=12n to=22n
 let lsb_casc_loplate_v = lsb_vds_min_loplate_v - op1.lsb_casc_vdsat_v
 echo \\"lsb_casc_loplate_v = $&lsb_casc_loplate_v\\"
@@ -366,18 +366,18 @@ echo \\"lsb_casc_loplate_v = $&lsb_casc_loplate_v\\"
 alter @vlop[pulse] = [ 0 1.8 0 50p 50p 1225.5p 2.551n ]
 alter @vlon[pulse] = [ 1.8 0 15p 50p 50p 1225.5p 2.551n ]
 tran 2p 22n
-let vds = v(xc.x) - v(cs)
-meas tran x_min_lonlate_v MIN v(xc.x) from=12n to=22n
+let vds = v(xc.xstack.x) - v(cs)
+meas tran x_min_lonlate_v MIN v(xc.xstack.x) from=12n to=22n
 meas tran vds_min_lonlate_v MIN vds from=12n to=22n
 let worst = (time ge 12n) * (time le 22n) * (vds le vds_min_lonlate_v + 1e-6)
-let x_at_lonlate_v = mean(v(xc.x) * worst) / mean(worst)
+let x_at_lonlate_v = mean(v(xc.xstack.x) * worst) / mean(worst)
 let cs_at_lonlate_v = mean(v(cs) * worst) / mean(worst)
 let casc_lonlate_v = vds_min_lonlate_v - op1.casc_vdsat_v
 echo \\"x_at_lonlate_v = $&x_at_lonlate_v\\"
 echo \\"cs_at_lonlate_v = $&cs_at_lonlate_v\\"
 echo \\"casc_lonlate_v = $&casc_lonlate_v\\"
-let vds = v(xl.x) - v(csl)
-meas tran lsb_x_min_lonlate_v MIN v(xl.x) from=12n to=22n
+let vds = v(xl.xstack.x) - v(csl)
+meas tran lsb_x_min_lonlate_v MIN v(xl.xstack.x) from=12n to=22n
 meas tran lsb_vds_min_lonlate_v MIN vds from=12n to=22n
 let lsb_casc_lonlate_v = lsb_vds_min_lonlate_v - op1.lsb_casc_vdsat_v
 echo \\"lsb_casc_lonlate_v = $&lsb_casc_lonlate_v\\"
@@ -389,18 +389,18 @@ alter @vlon[pulse] = [ 0 0 0 50p 50p 1u 2u ]
 alter @vclk[pulse] = [ 0 1.8 20p 100p 100p 2451p 5.102n ]
 alter @vd[pulse] = [ 0 1.8 3.071n 100p 100p 5002p 10.204n ]
 tran 5p 32n
-let vds = v(xc.x) - v(cs)
-meas tran x_min_data_v MIN v(xc.x) from=10n to=32n
+let vds = v(xc.xstack.x) - v(cs)
+meas tran x_min_data_v MIN v(xc.xstack.x) from=10n to=32n
 meas tran vds_min_data_v MIN vds from=10n to=32n
 let worst = (time ge 10n) * (time le 32n) * (vds le vds_min_data_v + 1e-6)
-let x_at_data_v = mean(v(xc.x) * worst) / mean(worst)
+let x_at_data_v = mean(v(xc.xstack.x) * worst) / mean(worst)
 let cs_at_data_v = mean(v(cs) * worst) / mean(worst)
 let casc_data_v = vds_min_data_v - op1.casc_vdsat_v
 echo \\"x_at_data_v = $&x_at_data_v\\"
 echo \\"cs_at_data_v = $&cs_at_data_v\\"
 echo \\"casc_data_v = $&casc_data_v\\"
-let vds = v(xl.x) - v(csl)
-meas tran lsb_x_min_data_v MIN v(xl.x) from=10n to=32n
+let vds = v(xl.xstack.x) - v(csl)
+meas tran lsb_x_min_data_v MIN v(xl.xstack.x) from=10n to=32n
 meas tran lsb_vds_min_data_v MIN vds from=10n to=32n
 let lsb_casc_data_v = lsb_vds_min_data_v - op1.lsb_casc_vdsat_v
 echo \\"lsb_casc_data_v = $&lsb_casc_data_v\\"

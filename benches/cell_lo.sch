@@ -168,19 +168,19 @@ tran 2p 25n 10n
 let lo_diff = v(xc.lopi) - v(xc.loni)
 meas tran t_rise WHEN lo_diff=0 RISE=1 TD=15n
 meas tran lo_cross_rise_v FIND v(xc.lopi) AT=t_rise
-meas tran a_rise_v FIND v(xc.a) AT=t_rise
+meas tran a_rise_v FIND v(xc.xstack.a) AT=t_rise
 let lo_over_rise_v = lo_cross_rise_v - a_rise_v
 echo \\"lo_over_rise_v = $&lo_over_rise_v\\"
 meas tran t_fall WHEN lo_diff=0 FALL=1 TD=15n
 meas tran lo_cross_fall_v FIND v(xc.lopi) AT=t_fall
-meas tran a_fall_v FIND v(xc.a) AT=t_fall
+meas tran a_fall_v FIND v(xc.xstack.a) AT=t_fall
 let lo_over_fall_v = lo_cross_fall_v - a_fall_v
 echo \\"lo_over_fall_v = $&lo_over_fall_v\\"
-meas tran a_avg_v AVG v(xc.a) from=15n to=25n
-meas tran a_min_v MIN v(xc.a) from=15n to=25n
+meas tran a_avg_v AVG v(xc.xstack.a) from=15n to=25n
+meas tran a_min_v MIN v(xc.xstack.a) from=15n to=25n
 let a_dip_v = a_avg_v - a_min_v
 echo \\"a_dip_v = $&a_dip_v\\"
-meas tran x_min_v MIN v(xc.x) from=15n to=25n
+meas tran x_min_v MIN v(xc.xstack.x) from=15n to=25n
 meas tran lopi_rise_s TRIG v(xc.lopi) VAL=0.18 RISE=1 TD=15n TARG v(xc.lopi) VAL=1.62 RISE=1 TD=15n
 meas tran lopi_fall_s TRIG v(xc.lopi) VAL=1.62 FALL=1 TD=15n TARG v(xc.lopi) VAL=0.18 FALL=1 TD=15n
 let lopi_rise_ps = 1e12 * lopi_rise_s

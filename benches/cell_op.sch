@@ -162,19 +162,19 @@ only_toplevel=true
 value=".control
 op
 let unit_vdsat = @m.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let casc_vdsat = @m.xc.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let casc_vdsat = @m.xc.xstack.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let line_drop = 0
-let x_v = v(xc.x)
+let x_v = v(xc.xstack.x)
 let x_need = unit_vdsat + casc_vdsat + line_drop + 0.1
 let x_margin = x_v - x_need
 let msb_ua = 1e6 * @m.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 let msb_error_pct = 100 * (msb_ua - 250) / 250
 let unit_margin = v(cs) - unit_vdsat
-let casc_margin = v(xc.x) - v(cs) - casc_vdsat
+let casc_margin = v(xc.xstack.x) - v(cs) - casc_vdsat
 echo \\"x_v = $&x_v\\"
 echo \\"cs_v = $&v(cs)\\"
-echo \\"a_v = $&v(xc.a)\\"
-echo \\"sp_v = $&v(xc.sp)\\"
+echo \\"a_v = $&v(xc.xstack.a)\\"
+echo \\"sp_v = $&v(xc.xstack.sp)\\"
 echo \\"unit_vdsat = $&unit_vdsat\\"
 echo \\"casc_vdsat = $&casc_vdsat\\"
 echo \\"x_need = $&x_need\\"

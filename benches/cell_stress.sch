@@ -176,12 +176,12 @@ C {code_shown.sym} 500 520 0 0 {name=CONTROL
 only_toplevel=true
 value=".control
 tran 5p 1.26u 0 20p
-let vds_m2 = abs(v(xc.a) - v(xc.x))
-let vds_m3 = abs(v(xc.b) - v(xc.x))
-let vds_m4 = abs(v(xc.sp) - v(xc.a))
-let vds_m5 = abs(v(xc.sn) - v(xc.a))
-let vds_m6 = abs(v(xc.sn) - v(xc.b))
-let vds_m7 = abs(v(xc.sp) - v(xc.b))
+let vds_m2 = abs(v(xc.xstack.a) - v(xc.xstack.x))
+let vds_m3 = abs(v(xc.xstack.b) - v(xc.xstack.x))
+let vds_m4 = abs(v(xc.xstack.sp) - v(xc.xstack.a))
+let vds_m5 = abs(v(xc.xstack.sn) - v(xc.xstack.a))
+let vds_m6 = abs(v(xc.xstack.sn) - v(xc.xstack.b))
+let vds_m7 = abs(v(xc.xstack.sp) - v(xc.xstack.b))
 let vds_worst = vds_m2
 let vds_worst = (vds_m3 gt vds_worst) * vds_m3 + (vds_m3 le vds_worst) * vds_worst
 let vds_worst = (vds_m4 gt vds_worst) * vds_m4 + (vds_m4 le vds_worst) * vds_worst
@@ -201,7 +201,7 @@ meas tran vds_vddoff_v MAX vds_worst from=0.5u to=0.99u
 meas tran vds_run_v MAX vds_worst from=1.21u to=1.26u
 meas tran vc_noiref_v AVG v(vc) from=10n to=0.19u
 meas tran vc_vddoff_v AVG v(vc) from=0.5u to=0.99u
-meas tran sp_vddoff_v AVG v(xc.sp) from=0.5u to=0.99u
+meas tran sp_vddoff_v AVG v(xc.xstack.sp) from=0.5u to=0.99u
 .endc"}
 N -240 -30 -240 10 {lab=nr}
 N -240 160 -220 160 {lab=vbs}

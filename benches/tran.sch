@@ -671,16 +671,16 @@ set datanets = ( b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 )
 * Every 1.8 V device of a cell, by its drain and source nets: between two
 * cell nets, from a cell net to VDD, to ground, and to the cell's data input.
 * A net missing from the saved vectors makes the run invalid.
-set cellnets = ( x a b sp sn dp dn lopi loni xlatch.clkb xlatch.db xlatch.q xlatch.qb xlatch.k1 xlatch.k2 xlatch.xck.c xlatch.xdb.c xlatch.xdp.c xlatch.xdp.m xlatch.xdn.c xlatch.xdn.m xlop.c xlop.m xlon.c xlon.m )
-set pairdevices = ( xm2 xm3 xm4 xm5 xm6 xm7 xlatch.xnt2 xlatch.xpt2 xlatch.xnc1 xlatch.xnc2 xlatch.xck.xc xlatch.xdb.xc xlatch.xdp.xnc xlatch.xdp.xnb xlatch.xdn.xnc xlatch.xdn.xnb xlop.xnc xlop.xnb xlon.xnc xlon.xnb )
-set pairdrains = ( a b sp sn sn sp xlatch.qb xlatch.qb xlatch.qb xlatch.q xlatch.clkb xlatch.db dp xlatch.xdp.c dn xlatch.xdn.c lopi xlop.c loni xlon.c )
-set pairsources = ( x x a a b b xlatch.db xlatch.db xlatch.k1 xlatch.k2 xlatch.xck.c xlatch.xdb.c xlatch.xdp.c xlatch.xdp.m xlatch.xdn.c xlatch.xdn.m xlop.c xlop.m xlon.c xlon.m )
-set updevices = ( xlatch.xck.xp xlatch.xdb.xp xlatch.xpk1 xlatch.xpk2 xlatch.xdp.xpa xlatch.xdp.xpb xlatch.xdn.xpa xlatch.xdn.xpb xlop.xpa xlop.xpb xlon.xpa xlon.xpb )
-set upnodes = ( xlatch.clkb xlatch.db xlatch.qb xlatch.q dp dp dn dn lopi lopi loni loni )
-set downdevices = ( xlatch.xck.xn xlatch.xdb.xn xlatch.xnk1 xlatch.xnk2 xlatch.xdp.xna xlatch.xdn.xna xlop.xna xlon.xna )
-set downnodes = ( xlatch.xck.c xlatch.xdb.c xlatch.k1 xlatch.k2 xlatch.xdp.m xlatch.xdn.m xlop.m xlon.m )
-set datadevices = ( xlatch.xnt1 xlatch.xpt1 )
-set datanodes = ( xlatch.q xlatch.q )
+set cellnets = ( xstack.x xstack.a xstack.b xstack.sp xstack.sn dp dn lopi loni xdrivers.xlatch.clkb xdrivers.xlatch.db xdrivers.xlatch.q xdrivers.xlatch.qb xdrivers.xlatch.k1 xdrivers.xlatch.k2 xdrivers.xlatch.xck.c xdrivers.xlatch.xdb.c xdrivers.xlatch.xdp.c xdrivers.xlatch.xdp.m xdrivers.xlatch.xdn.c xdrivers.xlatch.xdn.m xdrivers.xlop.c xdrivers.xlop.m xdrivers.xlon.c xdrivers.xlon.m )
+set pairdevices = ( xstack.xm2 xstack.xm3 xstack.xm4 xstack.xm5 xstack.xm6 xstack.xm7 xdrivers.xlatch.xnt2 xdrivers.xlatch.xpt2 xdrivers.xlatch.xnc1 xdrivers.xlatch.xnc2 xdrivers.xlatch.xck.xc xdrivers.xlatch.xdb.xc xdrivers.xlatch.xdp.xnc xdrivers.xlatch.xdp.xnb xdrivers.xlatch.xdn.xnc xdrivers.xlatch.xdn.xnb xdrivers.xlop.xnc xdrivers.xlop.xnb xdrivers.xlon.xnc xdrivers.xlon.xnb )
+set pairdrains = ( xstack.a xstack.b xstack.sp xstack.sn xstack.sn xstack.sp xdrivers.xlatch.qb xdrivers.xlatch.qb xdrivers.xlatch.qb xdrivers.xlatch.q xdrivers.xlatch.clkb xdrivers.xlatch.db dp xdrivers.xlatch.xdp.c dn xdrivers.xlatch.xdn.c lopi xdrivers.xlop.c loni xdrivers.xlon.c )
+set pairsources = ( xstack.x xstack.x xstack.a xstack.a xstack.b xstack.b xdrivers.xlatch.db xdrivers.xlatch.db xdrivers.xlatch.k1 xdrivers.xlatch.k2 xdrivers.xlatch.xck.c xdrivers.xlatch.xdb.c xdrivers.xlatch.xdp.c xdrivers.xlatch.xdp.m xdrivers.xlatch.xdn.c xdrivers.xlatch.xdn.m xdrivers.xlop.c xdrivers.xlop.m xdrivers.xlon.c xdrivers.xlon.m )
+set updevices = ( xdrivers.xlatch.xck.xp xdrivers.xlatch.xdb.xp xdrivers.xlatch.xpk1 xdrivers.xlatch.xpk2 xdrivers.xlatch.xdp.xpa xdrivers.xlatch.xdp.xpb xdrivers.xlatch.xdn.xpa xdrivers.xlatch.xdn.xpb xdrivers.xlop.xpa xdrivers.xlop.xpb xdrivers.xlon.xpa xdrivers.xlon.xpb )
+set upnodes = ( xdrivers.xlatch.clkb xdrivers.xlatch.db xdrivers.xlatch.qb xdrivers.xlatch.q dp dp dn dn lopi lopi loni loni )
+set downdevices = ( xdrivers.xlatch.xck.xn xdrivers.xlatch.xdb.xn xdrivers.xlatch.xnk1 xdrivers.xlatch.xnk2 xdrivers.xlatch.xdp.xna xdrivers.xlatch.xdn.xna xdrivers.xlop.xna xdrivers.xlon.xna )
+set downnodes = ( xdrivers.xlatch.xck.c xdrivers.xlatch.xdb.c xdrivers.xlatch.k1 xdrivers.xlatch.k2 xdrivers.xlatch.xdp.m xdrivers.xlatch.xdn.m xdrivers.xlop.m xdrivers.xlon.m )
+set datadevices = ( xdrivers.xlatch.xnt1 xdrivers.xlatch.xpt1 )
+set datanodes = ( xdrivers.xlatch.q xdrivers.xlatch.q )
 
 * timing: sample n starts at (k0 + n) ts, the CLK buffer input rises ts/16 later
 let ts = 1 / 196e6

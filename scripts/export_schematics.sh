@@ -49,7 +49,7 @@ for sch in "${benches[@]}"; do
 
     # every project symbol placed on the bench needs its .subckt in the deck
     problems=()
-    symbols=$(sed -n 's/^C {\(cell\|bias\|latch\|inv\|nand\|unit\|mixdac\|walk\)\.sym}.*/\1/p' "$sch" | sort -u)
+    symbols=$(sed -n 's/^C {\(cell\|stack\|drivers\|bias\|latch\|inv\|nand\|unit\|mixdac\|walk\)\.sym}.*/\1/p' "$sch" | sort -u)
     case " $(echo $symbols) " in
         *" cell "* | *" unit "* | *" mixdac "*) ;;
         *) problems+=("places none of cell.sym, unit.sym and mixdac.sym") ;;
@@ -104,6 +104,36 @@ elif python3 scripts/flatten_netlist.py "$out/mixdac_hier.spice" mixdac > "$out/
     echo "exported mixdac"
 else
     failed=1
+fi
+
+# The layout cells' LVS netlists: the stack at each weight, the MSB drivers
+# and the bias branch, each flattened with its sizes evaluated
+if [ -s "$out/mixdac_hier.spice" ]; then
+    layouts=(
+        "cell_msb stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=16 wsw=16 wlo=16 wcas=20"
+        "cell_b8 stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=8 wsw=8 wlo=8 wcas=10"
+        "cell_b4 stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=4 wsw=4 wlo=4 wcas=5"
+        "cell_b2 stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=2 wsw=2 wlo=2 wcas=2.5"
+        "cell_b1 stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=1 wsw=1 wlo=1 wcas=1.25"
+        "drivers_msb drivers D CLK LOP LON DP DN LOPI LONI VDD VSS : wsw=16 wlo=16"
+        "bias bias IREF NR VBC VC VDDA VSS :"
+    )
+    for entry in "${layouts[@]}"; do
+        read -r name subckt rest <<<"${entry%%:*}"
+        parameters=${entry#*:}
+        {
+            cat "$out/mixdac_hier.spice"
+            printf '.subckt %s_lvs %s\nX1 %s %s%s\n.ends\n' "$name" "$rest" "$rest" "$subckt" "$parameters"
+        } > "$out/$name.hier"
+        if python3 scripts/flatten_netlist.py "$out/$name.hier" "${name}_lvs" > "$out/$name.spice.part"; then
+            sed -e "s/^\.subckt ${name}_lvs /.subckt $name /" -e "s/^\.ends ${name}_lvs\$/.ends $name/" \
+                -e 's/\bx1\.//g' "$out/$name.spice.part" > "$out/$name.spice"
+            rm -f "$out/$name.spice.part" "$out/$name.hier"
+            echo "exported $name"
+        else
+            failed=1
+        fi
+    done
 fi
 
 exit $failed

@@ -5,7 +5,7 @@
 
 Our own subcircuits are expanded and their parameter expressions evaluated, so
 ngspice parses the block as flat kit devices. Inner nets and devices keep their
-hierarchical names (xt7.dp, xt7.xmsc), so probes read the same as on the
+hierarchical names (xt7.dp, xt7.xstack.xmsc), so probes read the same as on the
 hierarchical netlist.
 """
 

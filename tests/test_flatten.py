@@ -82,7 +82,7 @@ def operating_point(tmp_path, name, cells):
         "Vdd vdd 0 1.8", "Vout outp 0 3.2", "Voutn outn 0 3.2", "Vd d 0 1.8", "Vclk clk 0 1.8",
         "Vlop lop 0 1.8", "Vlon lon 0 0", "Vcs cs 0 0.36", "Vbs vbs 0 1.07", "Vbc vbc 0 1.435", "Vc vc 0 2.64",
         "xc outp outn d clk lop lon cs vbs vbc vc vdd 0 cell",
-        cells, ".control", "op", "print v(xc.x) v(xc.a) v(xc.sp) v(xc.dp) i(vout) i(vcs)", ".endc", ".end", ""])
+        cells, ".control", "op", "print v(xc.xstack.x) v(xc.xstack.a) v(xc.xstack.sp) v(xc.dp) i(vout) i(vcs)", ".endc", ".end", ""])
     folder = tmp_path / name
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
@@ -98,7 +98,7 @@ def test_flat_cell_simulates_like_the_hierarchy(tmp_path):
     text = HIERARCHY.read_text()
     # the cell and what it calls, as xschem wrote them
     keep = []
-    for name in ("cell", "latch", "inv", "nand"):
+    for name in ("cell", "stack", "drivers", "latch", "inv", "nand"):
         match = re.search(r"^\.subckt %s .*?^\.ends" % name, text, re.S | re.M)
         if match:
             keep.append(match.group(0))

@@ -156,9 +156,9 @@ def test_lists_cover_every_device(netlists):
 
 def test_extra_device_in_a_cell_fails(netlists):
     bench, flat, hierarchy = netlists
-    extra = "xt7.xlatch.XNx xt7.xlatch.q CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1\n"
+    extra = "xt7.xdrivers.xlatch.XNx xt7.xdrivers.xlatch.q CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1\n"
     problems, _ = coverage(bench, flat.replace("\n.ends", "\n" + extra + ".ends", 1), hierarchy)
-    assert problems == ["xt7.xlatch.xnx (VSS xlatch.q) is in no list"]
+    assert problems == ["xt7.xdrivers.xlatch.xnx (VSS xdrivers.xlatch.q) is in no list"]
 
 
 def test_device_outside_a_cell_fails(netlists):
@@ -170,12 +170,12 @@ def test_device_outside_a_cell_fails(netlists):
 
 def test_missing_or_moved_device_fails(netlists):
     bench, flat, hierarchy = netlists
-    line = re.search(r"^xb2\.xlop\.XNB .*\n", flat, re.M).group(0)
+    line = re.search(r"^xb2\.xdrivers\.xlop\.XNB .*\n", flat, re.M).group(0)
     problems, _ = coverage(bench, flat.replace(line, ""), hierarchy)
-    assert problems == ["xb2.xlop.xnb is listed but not in the block"]
-    moved = line.replace(" xb2.xlop.m ", " VSS ")
+    assert problems == ["xb2.xdrivers.xlop.xnb is listed but not in the block"]
+    moved = line.replace(" xb2.xdrivers.xlop.m ", " VSS ")
     problems, _ = coverage(bench, flat.replace(line, moved), hierarchy)
-    assert problems == ["xb2.xlop.xnb is on ['VSS', 'xlop.c'], the bench reads ['xlop.c', 'xlop.m']"]
+    assert problems == ["xb2.xdrivers.xlop.xnb is on ['VSS', 'xdrivers.xlop.c'], the bench reads ['xdrivers.xlop.c', 'xdrivers.xlop.m']"]
 
 
 def test_swapped_data_nets_fail(netlists):
@@ -197,17 +197,17 @@ def test_missing_cell_fails(netlists):
 
 def test_unsaved_net_fails(netlists):
     bench, flat, hierarchy = netlists
-    text, count = re.subn(r"^(set cellnets = .*) xlop\.m ", r"\1 ", bench, flags=re.M)
+    text, count = re.subn(r"^(set cellnets = .*) xdrivers\.xlop\.m ", r"\1 ", bench, flags=re.M)
     assert count == 1
     problems, _ = coverage(text, flat, hierarchy)
-    assert problems == ["net xlop.m is measured but not saved"]
+    assert problems == ["net xdrivers.xlop.m is measured but not saved"]
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("set downnodes = ", "set lownodes = ", "0 lines set downnodes"),
-    (" xlon.m )\nset updevices", " xlon.m\nset updevices", "garbled list pairsources"),
-    ("set upnodes = ( xlatch.clkb ", "set upnodes = ( ", "upnodes has 11 words and updevices 12"),
-    ("set datanodes = ( xlatch.q xlatch.q )", "set datanodes = ( xlatch.q, xlatch.q )", "garbled list datanodes"),
+    (" xdrivers.xlon.m )\nset updevices", " xdrivers.xlon.m\nset updevices", "garbled list pairsources"),
+    ("set upnodes = ( xdrivers.xlatch.clkb ", "set upnodes = ( ", "upnodes has 11 words and updevices 12"),
+    ("set datanodes = ( xdrivers.xlatch.q xdrivers.xlatch.q )", "set datanodes = ( xdrivers.xlatch.q, xdrivers.xlatch.q )", "garbled list datanodes"),
 ], ids=["missing", "unclosed", "short", "comma"])
 def test_garbled_lists_fail(netlists, old, new, message):
     bench, flat, hierarchy = netlists
@@ -272,29 +272,29 @@ def worst(log, part):
 
 @pytest.mark.parametrize("volts", [1.99, 1.97])
 def test_driver_at_the_limit(tmp_path, volts):
-    result, figures, log = run_standin(tmp_path, split("xlop.c", "xlop.m", volts))
+    result, figures, log = run_standin(tmp_path, split("xdrivers.xlop.c", "xdrivers.xlop.m", volts))
     assert result.returncode == 0, result.stderr
     assert figures["vds_max_v"] == pytest.approx(volts, abs=1e-4)
     assert (figures["vds_max_v"] > 1.98) == (volts > 1.98)
     for part in ("power-up", "record"):
-        assert worst(log, part)[:2] == (pytest.approx(volts, abs=1e-4), "xdut.xb3.xlop.xnb")
+        assert worst(log, part)[:2] == (pytest.approx(volts, abs=1e-4), "xdut.xb3.xdrivers.xlop.xnb")
     assert figures["vds_devices"] == 19 * PER_CELL
 
 
 @pytest.mark.parametrize("nand, inverter", [(1.90, 1.95), (1.95, 1.90)])
 def test_larger_of_two_devices(tmp_path, nand, inverter):
-    # xlatch.xdb.xn reads xlatch.xdb.c against ground, so its bump is the excess over 0.9 V
-    edits = split("xlop.c", "xlop.m", nand) + [bump("xlatch.xdb.c", inverter - 0.9)]
+    # xdrivers.xlatch.xdb.xn reads xdrivers.xlatch.xdb.c against ground, so its bump is the excess over 0.9 V
+    edits = split("xdrivers.xlop.c", "xdrivers.xlop.m", nand) + [bump("xdrivers.xlatch.xdb.c", inverter - 0.9)]
     result, figures, log = run_standin(tmp_path, edits)
     assert result.returncode == 0, result.stderr
-    device = "xdut.xb3.xlop.xnb" if nand > inverter else "xdut.xb3.xlatch.xdb.xn"
+    device = "xdut.xb3.xdrivers.xlop.xnb" if nand > inverter else "xdut.xb3.xdrivers.xlatch.xdb.xn"
     assert figures["vds_max_v"] == pytest.approx(1.95, abs=1e-4)
     for part in ("power-up", "record"):
         assert worst(log, part)[:2] == (pytest.approx(1.95, abs=1e-4), device)
 
 
 def test_unsaved_net_voids_the_row(tmp_path):
-    # k2 renamed: xlatch.xnk2 and xlatch.xnc2 of 19 cells lose a vector in both parts
+    # k2 renamed: xdrivers.xlatch.xnk2 and xdrivers.xlatch.xnc2 of 19 cells lose a vector in both parts
     result, figures, log = run_standin(tmp_path, [("Xnk2 k2 ", "Xnk2 k2x ")])
     assert result.returncode != 0
     assert re.search(r"^vds: 76 devices have a net that was not saved$", log, re.M)
@@ -306,9 +306,9 @@ def test_unsaved_net_voids_the_row(tmp_path):
 # past the record's end, or at 20 ns of the record, while VDD is still off in
 # the power-up
 @pytest.mark.parametrize("part, other, drain, source, device, pulse, time", [
-    ("power-up", "record", "xlop.c", "xlop.m", "xdut.xb3.xlop.xnb",
+    ("power-up", "record", "xdrivers.xlop.c", "xdrivers.xlop.m", "xdut.xb3.xdrivers.xlop.xnb",
      [("0", 0), ("180n", 0), ("181n", 1), ("182n", 0)], 181),
-    ("record", "power-up", "xlatch.xdp.c", "xlatch.xdp.m", "xdut.xb3.xlatch.xdp.xnb",
+    ("record", "power-up", "xdrivers.xlatch.xdp.c", "xdrivers.xlatch.xdp.m", "xdut.xb3.xdrivers.xlatch.xdp.xnb",
      [("0", 0), ("19.5n", 0), ("20n", 1), ("20.5n", 0)], 20),
 ])
 def test_worst_in_one_part_only(tmp_path, part, other, drain, source, device, pulse, time):

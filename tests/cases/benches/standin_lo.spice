@@ -3,8 +3,8 @@
 .subckt cell OUTP OUTN D CLK LOP LON CS VBS VBC VC VDD VSS units=16 wsw=16 wlo=16 wcas=20
 Vlopi lopi VSS PWL(0 0 15.3n 0 15.5n 1.8 16.6n 1.8 16.8n 0)
 Vloni loni VSS PWL(0 1.8 15.4n 1.8 15.6n 0 16.7n 0 16.9n 1.8)
-Va a VSS PWL(0 0.9 19.5n 0.9 20n 0.6 20.5n 0.9)
-Vx x VSS 0.8
+Va xstack.a VSS PWL(0 0.9 19.5n 0.9 20n 0.6 20.5n 0.9)
+Vx xstack.x VSS 0.8
 Rp OUTP VSS 1meg
 Rn OUTN VSS 1meg
 .ends cell

@@ -142,7 +142,7 @@ The control block echoes the table to codes.txt and the CLK phase to timing.txt,
 | vbs_ripple_mv | peak-to-peak VBS over the record |
 | drift_ua | total output current over the first four samples of the record minus the last four |
 
-The control block lists every 1.8 V device of a cell by its drain and source nets (`pairdevices`, `updevices`, `downdevices`, `datadevices` with their nets), saves every net that the lists name, and takes the largest |Vds| per device and part. The log names the worst device and its time in each part, for example `vds in the record: 1.93106 V on xdut.xb0.xlatch.xnt2 at 18.476 ns`. A device whose net was not saved makes the bench print `vds_max_v = invalid`. tests/test_vds.py checks the lists against every nfet_01v8 and pfet_01v8 of the flat block netlist, so a device added to a cell without a line in the bench fails the tests, and runs the bench on stand-in cells with known voltages: a driver device just past and just under 1.98 V, the worst of two devices in both orders, a missing net, the worst in either part with its time, and start_mv against a node held at -0.25 V.
+The control block lists every 1.8 V device of a cell by its drain and source nets (`pairdevices`, `updevices`, `downdevices`, `datadevices` with their nets), saves every net that the lists name, and takes the largest |Vds| per device and part. The log names the worst device and its time in each part, for example `vds in the record: 1.93106 V on xdut.xb0.xlatch.xnt2 at 18.476 ns` (since the cell was split into stack and drivers, the same device is xdut.xb0.xdrivers.xlatch.xnt2). A device whose net was not saved makes the bench print `vds_max_v = invalid`. tests/test_vds.py checks the lists against every nfet_01v8 and pfet_01v8 of the flat block netlist, so a device added to a cell without a line in the bench fails the tests, and runs the bench on stand-in cells with known voltages: a driver device just past and just under 1.98 V, the worst of two devices in both orders, a missing net, the worst in either part with its time, and start_mv against a node held at -0.25 V.
 
 The spectrum script works on one coherent record with a rectangular window. The LO is bin 64 of the 32-sample record and the upper sideband bin 67. For the ideal record it holds 2c - 255 from each CLK rise to the next and multiplies it by a plus and minus one LO on the same grid, LOP rising at each sample start. Its tests (tests/test_spectrum.py) feed it synthetic records with spurs at known levels and check the ideal figures against a hand calculation from the plain DFT, the hold and the LO harmonics within 0.01 dB: 60.01 dB with the bench's timing, 58.51 dB with the data aligned to the LO edges. The plan's 54.3 dB and 60 dB belong to phase-0 tables with data aligned to the LO edges, whose means are off mid-scale. With the bench's timing those tables give 55.57 dB and 60.33 dB.
 

@@ -13,7 +13,9 @@ The data drivers and the LO buffers are cross-coupled NAND pairs. Each output fa
 | `inv` | A Y VDD VSS | wp (1), wn (0.5) | XP pfet_01v8, and XC and XN nfet_01v8 of width wn in series from Y, XC's gate on VDD, L=0.15 |
 | `nand` | A B Y VDD VSS | wp (1), wn (1) | XPA pfet_01v8 of width wp, XPB of 0.42 um, XNC, XNB and XNA nfet_01v8 of width wn in series from Y, XNC's gate on VDD, L=0.15 |
 | `latch` | D CLK DP DN VDD VSS | wdp (2), wdn (1) | clock inverter Xck (wp 0.84, wn 0.84) and data inverter Xdb (wp 1.26, wn 1.26), transmission gates XNt1, XPt1, XNt2, XPt2, weak pair XPk1, XNk1, XPk2, XNk2 (L=0.5) with the cascodes XNc1 and XNc2 (0.42 um, gate on VDD) above XNk1 and XNk2, output NANDs Xdp and Xdn, cross-coupled |
-| `cell` | OUTP OUTN D CLK LOP LON CS VBS VBC VC VDD VSS | units (16), wsw (16), wlo (16), wcas (20) | current cell, see below |
+| `cell` | OUTP OUTN D CLK LOP LON CS VBS VBC VC VDD VSS | units (16), wsw (16), wlo (16), wcas (20) | the stack Xstack and the drivers Xdrivers, see below |
+| `stack` | OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS | units (16), wsw (16), wlo (16), wcas (20) | XMSC, XM2 to XM9 and the bleeds XMBA, XMBB, XMBP, XMBN: the cell's part from CS to the outputs, drawn as the layout cells cell_msb and cell_b8 to cell_b1 |
+| `drivers` | D CLK LOP LON DP DN LOPI LONI VDD VSS | wsw (16), wlo (16) | the latch Xlatch and the LO buffers Xlop and Xlon, drawn as the layout cell drivers_msb |
 | `bias` | IREF NR VBC VC VDDA VSS | none | XMRC, XMN1, XMP0, XMP1, XMQ, XMP2, XMV1, XMV2, and the decoupling capacitors XMCS (on IREF, which is VBS), XMCB (VBC) and XMCC (VC), nfet_g5v0d10v5 gates of W=20 L=4 with mult 40, 20 and 20 |
 | `unit` | D G S | none | two nfet_g5v0d10v5 fingers XFA and XFB, W=8 L=4, in parallel, for `unit_mm` |
 | `src_dac` | G DA to DO, DR, DW to DZ, VSS | none | the source array, one nfet_g5v0d10v5 (W=8 L=4) per unit finger, written by scripts/block_schematics.tcl |
@@ -25,7 +27,7 @@ The tran and twotone testbenches (benches/tran.sch, benches/twotone.sch) drive t
 
 In the cell the NAND's output rises through A, so the pull-up on B is minimum width. It only holds the output while both inputs are high. Held that weakly, the output is pulled above VDD at an input edge through the pull-up's gate-drain capacitance, so the pull-down has a cascode XNC with its gate on VDD. XNB and XNA then never see more than VDD less a threshold. The inverters and the latch keepers have the same cascode, and the NAND nfets are 1.5 times as wide as they were with two in series, so that the three pull down about as hard.
 
-Kit devices are placed with `name=MSC` and `spiceprefix=X`, so they netlist as `XMSC`. The testbenches probe inside the cell by these names, for example `@m.xc.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]`, and by its internal nets x, a, b, sp, sn, dp, dn, lopi and loni. The latch keeps q, qb, clkb, db, k1 and k2, the NAND its stack nodes c and m, the inverter c, and the bias keeps pd and vm. Every device pin carries a net label on a short wire, so a net is renamed by editing its labels.
+Kit devices are placed with `name=MSC` and `spiceprefix=X`, so they netlist as `XMSC`. The cell is the stack (instance Xstack) and the drivers (instance Xdrivers), the two parts that are drawn as separate layout cells. The testbenches probe inside the cell by these names, for example `@m.xc.xstack.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]` or `v(xc.xdrivers.xlatch.q)`, by the stack's internal nets (`xc.xstack.x` and likewise a, b, sp and sn), and by the nets between the two parts, dp, dn, lopi and loni (`xc.dp`). The latch keeps q, qb, clkb, db, k1 and k2, the NAND its stack nodes c and m, the inverter c, and the bias keeps pd and vm. Every device pin carries a net label on a short wire, so a net is renamed by editing its labels.
 
 Each testbench draws the sources that the source array will provide. For a cell of `units` units it places one nfet_g5v0d10v5, W=8 L=4 with mult of twice `units`, gate on vbs, drain on the cell's CS net and source on ground. For the bias it places the reference MR, W=8 L=4 mult=16, gate on vbs, drain on the bias's NR net and source on ground. The testbenches name these `MS` (net cs), `MSL` for a second cell (net csl) and `MR` (net nr), and probe them at the top level, for example `@m.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]`.
 
