@@ -60,8 +60,8 @@ proc gazlay::cmos {name args} {
     set order [concat $shared $single VDD VSS]
 
     # straps sit side by side from the left end of the buses, so make the buses long enough
-    set strap 0.33
-    set strappitch [expr {$strap + 0.37}]
+    set strap $rule(strap)
+    set strappitch $rule(strap_pitch)
     set reach [expr {-$rule(bus_overhang) + 0.2 + [llength $shared] * $strappitch + 0.2}]
 
     set made {}
@@ -78,7 +78,7 @@ proc gazlay::cmos {name args} {
             lappend made ${name}_$side
         }
 
-        set gap 1.0
+        set gap $rule(ring_gap)
         set dy [Snap [expr {[lindex [dict get $shapes(${name}_n) outer] 3] + $gap - [lindex [dict get $shapes(${name}_p) outer] 1]}]]
         Drawing $name {
             Place ${name}_n 0 0

@@ -55,5 +55,6 @@ proc gazlay::mos {name args} {
     }
     lappend ports $bulk
     return [Primitive mos $name -info $info -w [dict get $options w] -l [dict get $options l] \
-        -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports]
+        -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports \
+        -reach [dict get $options reach]]
 }

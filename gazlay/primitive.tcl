@@ -9,7 +9,7 @@ proc gazlay::NetName {proc net} {
 
 # Options of a row call, checked; extra adds the call's own options with their defaults
 proc gazlay::RowOptions {proc name arguments {extra {}} {allowed {}}} {
-    set defaults [dict merge {device \0required w \0required l \0required fingers 1 pattern "" ring auto} $extra]
+    set defaults [dict merge {device \0required w \0required l \0required fingers 1 pattern "" ring auto reach 0} $extra]
     set options [Options $proc $defaults $arguments]
     CellName $proc $name
     set info [Device $proc [dict get $options device] $allowed]
@@ -18,6 +18,7 @@ proc gazlay::RowOptions {proc name arguments {extra {}} {allowed {}}} {
     dict set options l [Size $proc l [dict get $options l] [dict get $info lmin] [dict get $info lmax]]
     dict set options fingers [Fingers $proc [dict get $options fingers]]
     dict set options ring [RingType $proc [dict get $options ring] $info]
+    dict set options reach [Size $proc reach [dict get $options reach] 0 1000]
     return $options
 }
 
@@ -37,6 +38,7 @@ proc gazlay::Primitive {proc name args} {
         lappend slots [list $letter $drain $gate $source]
     }
 
+    set loop {}
     Drawing $name {
         set row [Row $info $w $l $slots $reach]
         set signals [lsearch -all -inline -not -exact $ports $bulk]
@@ -54,6 +56,7 @@ proc gazlay::Primitive {proc name args} {
         } else {
             set drawn [RingPaint $ring [dict get $info mv] $outer]
             set outer [dict get $drawn outer]
+            set loop [dict get $drawn loop]
             Port $bulk $next metal1 {*}[dict get $drawn port]
 
             set ringleft [lindex [dict get $drawn loop] 0]
@@ -69,7 +72,8 @@ proc gazlay::Primitive {proc name args} {
         }
     }
     set shapes($name) [dict create outer $outer buses [dict get $row buses] \
-        busleft [lindex [dict get $row bbox] 0] busright [lindex [dict get $row bbox] 2]]
+        busleft [lindex [dict get $row bbox] 0] busright [lindex [dict get $row bbox] 2] \
+        ring $ring loop $loop]
 
     set body {}
     foreach letter [lsort [dict keys $devices]] {
@@ -99,5 +103,5 @@ proc gazlay::FixedDraw {proc declaration name arguments} {
     Pattern $proc $pattern [string length $letters] $fingers
     return [Primitive $proc $name -info [dict get $options info] -w [dict get $options w] \
         -l [dict get $options l] -fingers $fingers -pattern $pattern -devices $devices \
-        -ring [dict get $options ring] -ports [dict get $declaration ports]]
+        -ring [dict get $options ring] -ports [dict get $declaration ports] -reach [dict get $options reach]]
 }

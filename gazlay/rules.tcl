@@ -28,10 +28,16 @@ namespace eval gazlay {
         via1                     0.26
         via2                     0.28
         via1_m1_end              0.03
+        via2_m2_end              0.045
         m2_bus                   0.30
         m2_spacing               0.20
         bus_overhang             0.20
         bus_clearance            0.35
+
+        strap                    0.33
+        strap_pitch              0.70
+        strap_margin             0.20
+        strap_end                0.05
 
         track_pitch              0.70
         array_unit_gap           0.605
@@ -45,6 +51,7 @@ namespace eval gazlay {
         nwell_enclosure          0.18
         nwell_width              0.84
         mv_nwell_enclosure       0.33
+        ring_gap                 1.0
     }
 
     # Per-device table: model, Magic layer types, minimum sizes, bulk and ring

@@ -28,7 +28,7 @@ if {[catch {
     set here [pwd]
     set build [file normalize $build]
     cd [file join $build mag]
-    writeall force [lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
+    writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
     gds write [file join $build gds $name.gds]
     cd $here
 } message]} {

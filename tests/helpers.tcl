@@ -31,3 +31,15 @@ proc netlist_lines {name} {
     return [lrange [split [string trim $text] \n] 1 end]
 }
 
+# Magic's own full DRC on a drawn cell: the number of errors
+proc drc_errors {name} {
+    load $name -silent
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}

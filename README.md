@@ -35,6 +35,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `gazlay::quad` | cross-coupled switch quad M4 to M7 | nfet_01v8 |
 | `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
 | `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
+| `gazlay::column` | ringed rows stacked bottom to top, the nets they share joined on metal3 straps | the rows' own |
 | `gazlay::csarray` | common-centroid current-source array from a 2-D map, with rings of dummy units, row taps, and one drain bus per source | nfet_g5v0d10v5 |
 | `gazlay::centroid` | the centroid offset and second moments of every source of a map, and the worst source | none, a report |
 | `gazlay::dacmap`, `gazlay::daccounts` | the DAC's 16 x 17 source map and its unit counts | none |
@@ -53,6 +54,10 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `-nets` | `mos`: letter to `{drain gate source}`; `cmos`: `p` and `n` to `{drain gate source}` | `D G S` for one device, `D<letter> G<letter> S` for several; `{p {OUT IN VDD} n {OUT IN VSS}}` |
 | `-wp`, `-wn` | `cmos` only: finger widths of the pfet and the nfet | required |
 | `-ring` | `auto`, `substrate`, `nwell` or `none` | `auto`, the kind the device's body needs |
+| `-reach` | row procs: the x in um, from the left edge of the diffusion, out to which every bus runs | 0, buses end 0.2 um past the row |
+| `-rows` | `column` only: `{CELL MAP CELL MAP ...}`, rows bottom first, each map renaming the row's ports as `{port net ...}` | required |
+| `-ports` | `column` only: the column's ports, labelled in this order | required |
+| `-gap` | `column` only: um between the outer edges of neighbouring rings, 1.0 at least | 1.0 |
 
 Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.
 
@@ -75,7 +80,15 @@ A pfet row always carries its own n-well, 0.18 um round its diffusion and at lea
 
 Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
 
-A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
+`gazlay::column` generalises the pair to any number of rows already drawn by the row procs in the same session. Each row's ports are renamed to the column's nets by its map, so a quad's P, N, A, B, LOP and LON can become sp, sn, a, b, lopi and loni:
+
+```tcl
+gazlay::column stack -rows {stack_sw {} stack_quad {P sp N sn A a B b LOP lopi LON loni}} -ports {sp sn DP DN lopi loni VSS}
+```
+
+A net of two or more rows, ring supplies included, gets one metal3 strap from its lowest row to its highest. The strap lands with via2 on each row's metal2 bus of that net, or through via1, a metal2 pad and via2 on the ring's metal1 where the net is the row's body. Straps sit side by side from the left end of the buses, and two straps whose rows do not overlap share a track. A row whose buses end short of its straps is refused with the `-reach` it needs. Ports are labelled on their strap, on the one row's bus label, or on the ring's port box, and a net that is not a port gets no label.
+
+A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts. A column also refuses a row that gazlay did not draw as a row or that has no ring, a row given twice, an odd `-rows` list, a map key that is not a port of its row, a map that puts two ports of one row on one net, a bad net name, and a port that no row has.
 
 ## Guard ring check
 

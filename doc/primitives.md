@@ -45,6 +45,10 @@ A row terminal on the body net, such as the grounded source of a tail device or 
 
 The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet row above it in an n-well ring, 1 um apart, so each device sits in the ring of its kind. Nets that both rows use are carried between their buses on metal3 straps, which also hold the labels. The default nets make an inverter, which is the size of the LO and data drivers.
 
+A column (`gazlay::column`) stacks any number of ringed rows, bottom first, with their rings lined up on the left and 1 um between the outer edges of neighbouring rings. That gap is what a thick-oxide substrate ring needs from the n-well of a thin-oxide pfet ring. Each row's map renames its ports to the column's nets. Every net that two or more rows use is carried on one vertical metal3 strap from its lowest row to its highest. The strap drops onto each row's metal2 bus with a via2, or, where the net is the row's own ring supply, onto the ring's metal1 through a via1, a metal2 pad and a via2. The ring's metal1 is 0.29 um wide and holds the 0.26 um via1 as it is, and the column widens it under the via only if a rule table gives a narrower ring. A supply strap lands on every ring side it crosses, so it lands once on the end rows and twice on the rows between. It simply passes over a row of the other kind, such as a VSS strap over an n-well row.
+
+Straps sit on tracks of 0.7 um from the left end of the buses, in the order in which the rows first use their nets, and a strap takes the leftmost track that is free over its rows, so straps whose rows do not overlap share a track. A row's buses must run 0.2 um past the right edge of the last strap that lands on it, and the column refuses a row that is too short and names the `-reach` it needs. The straps and pads stay on metal3 and metal2, so metal4 and metal5 are left for the level above.
+
 ## Guard ring check
 
 `checks/rings.py` reads the GDS that Magic writes and judges every tap loop in the top cell. The rule values it applies are the tap width of 0.29 um, contacts covered by li1 on all four sides, a join to VSS (p+) or VDD (n+ in n-well) through the metal stack, and every device diffusion inside a ring of its kind. Inside a closed ring a plain rectangle of tap counts as a tap strip, like the row taps of the source array, unless it carries a ring mark. A marked tap must be a closed loop wherever it lies, so the pieces of a generated ring that was cut (two opposite sides taken out, or the four corners cut) fail even inside another ring. A mark is not taken as a net name, so a ring still needs its supply through the metals. Where the pieces of a cut ring meet only at the corner points, KLayout merges them into one loop, and the width rule refuses it there. A layout drawn by hand carries no marks, and inside a closed ring its cut ring still reads as tap strips. tests/test_rings.py keeps both unmarked cases as expected failures, so the miss stays in view.
@@ -90,6 +94,13 @@ The cases below came from random legal calls whose gate length or array width is
 | quad_l655 | quad, W 5.58, L 0.655, 1 finger, BCDA | 75.3 |
 | src_l575 | array, W 2.01, L 0.575, 6 fingers, two sources on a 5 x 6 map | 1511.0 |
 | row_pfet_bare | pfet_01v8, W 2, L 0.15, 2 fingers, no ring, well tap strip | 11.8 |
+
+The two column cases passed drc in both decks and lvs in `signoff run signoff/gazlay.toml --only drc,lvs -j 3` (signoff 1.6c) on the commit that added `gazlay::column`, and the guard ring check passed on them. Pex was not run for them.
+
+| Case | Call | Area (um2) |
+|---|---|---|
+| col_stack | column of a nfet_g5v0d10v5 row (W 2, L 0.5, 2 fingers), a nfet_01v8 switch pair (W 1, ABBA) and a quad (W 1, ABCDDCBA), VSS strapped through all three rings | 145.4 |
+| col_nwell | column of a nfet_g5v0d10v5 row, a pfet_01v8 row and a nfet_01v8 row, with the VSS and x straps crossing the n-well row | 116.8 |
 
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
