@@ -1,4 +1,4 @@
-# gazlay: build every primitive case, test, sign off
+# gazlay: build every primitive case and cell layout, test, sign off
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -11,19 +11,32 @@ LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
+# Cell layouts of the DAC, each a gazlay script in layout/
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-all: cases schematics
+.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
+
+all: cases layouts schematics
 
 cases: $(GDS)
 
-$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/build_case.tcl
+layouts: $(LAYOUT_GDS)
+
+define build_cell
 	@mkdir -p $(BUILD)/log
 	@CASE=$< BUILD=$(BUILD) $(MAGIC) scripts/build_case.tcl </dev/null >$(BUILD)/log/$*.log 2>&1 \
 		|| { grep -h "build_case:" $(BUILD)/log/$*.log; exit 1; }
 	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/spice/$*.spice \
 		|| { echo "$*: no GDS or netlist written"; exit 1; }
 	@echo "built $*"
+endef
+
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/build_case.tcl
+	$(build_cell)
+
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: layout/%.tcl $(LIBRARY) scripts/build_case.tcl
+	$(build_cell)
 
 unit: tcltest pytest
 
@@ -41,8 +54,8 @@ pytest: cases schematics
 # checks the same kind of row inside a ring.
 RINGLESS := row_pfet_bare
 
-check-rings: cases
-	$(PYTHON) checks/rings.py $(filter-out $(RINGLESS:%=$(BUILD)/gds/%.gds),$(GDS))
+check-rings: cases layouts
+	$(PYTHON) checks/rings.py $(filter-out $(RINGLESS:%=$(BUILD)/gds/%.gds),$(GDS)) $(LAYOUT_GDS)
 
 # Text views of every case layout, committed and compared, so that a change to
 # the generators shows up as a diff; remade by hand after an intended change
@@ -66,7 +79,7 @@ check-views: cases
 # holds about 0.75 GB of kit models.
 SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 
-signoff: cases schematics
+signoff: cases layouts schematics
 	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

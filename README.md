@@ -2,14 +2,14 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. Its layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks of the five current cells are laid out as columns (doc/cell_layout.md). The rest of the block's layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
 The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, xschem, ngspice, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```sh
-make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
+make        # build every case in tests/cases and every cell layout in layout/ (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
@@ -143,6 +143,7 @@ benches/tran.sch powers the block up from zero in the order of the tile (VDDA, t
 |---|---|
 | gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, the row primitive engine, netlist writer, one file per primitive |
 | tests/cases/ | one generator call per file, built by `make` and signed off |
+| layout/ | the DAC's cell layouts, one gazlay script per cell, built by `make` and signed off |
 | tests/ | tcltest files, run in batch Magic, and pytest files, both run by `make unit` |
 | tests/views/ | committed text views of the case layouts, written by scripts/layout_view.py |
 | tests/faults/ | deliberate test-bug patches for the sign-off's faults check |

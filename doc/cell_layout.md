@@ -1,0 +1,47 @@
+# Current cell layouts
+
+The stack of each current cell (source cascode, data switches, bleeds, LO quad and output cascodes, ports OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS) is drawn as a `gazlay::column` of five rows, each in its own substrate guard ring. The rows run bottom to top in the order of the current path, so the source cascode sits nearest the source array with CS at the bottom edge and the output cascodes sit at the top:
+
+| Row | Devices | Nets it shares |
+|---|---|---|
+| 1, source cascode | MSC | x, VSS |
+| 2, data switches | M2, M3 | x, a, b, VSS |
+| 3, bleeds | MBA, MBB, MBP, MBN | a, b, sp, sn, VSS |
+| 4, LO quad | M4 to M7 | a, b, sp, sn, VSS |
+| 5, output cascodes | M8, M9 | sp, sn, VSS |
+
+The column joins x, a, b, sp, sn and VSS on metal3 straps at the left end of the rows. The x strap (rows 1 and 2) and the sp strap (rows 3 to 5) share the first track, so the six straps take five tracks. Every other net belongs to one row and is labelled at the left end of its bus, and x, a, b, sp and sn are not labelled. Metal4 and metal5 are left free for the block.
+
+Each layout is a script in layout/ (for example layout/cell_msb.tcl), and `make layouts` builds build/gds/CELL.gds and gazlay's netlist build/spice/CELL.spice through scripts/build_case.tcl.
+
+## Finger split
+
+Each entry is the number of fingers per device times the width of one finger in um. The product is the device's total width, and every finger is at least 0.42 um wide.
+
+| Row | L (um) | cell_msb | cell_b8 | cell_b4 | cell_b2 | cell_b1 | Pattern |
+|---|---|---|---|---|---|---|---|
+| source cascode | 0.5 | 16 x 2.5 | 8 x 2.5 | 4 x 2.5 | 2 x 2.5 | 1 x 2.5 | A repeated |
+| data switches | 0.15 | 8 x 2 | 4 x 2 | 2 x 2 | 2 x 1 | 2 x 0.5 | ABBA repeated |
+| bleeds | 4 | 1 x 8 | 1 x 8 | 1 x 8 | 1 x 8 | 1 x 8 | CABD |
+| LO quad | 0.15 | 8 x 2 | 4 x 2 | 2 x 2 | 2 x 1 | 2 x 0.5 | ABCDDCBA repeated |
+| output cascodes | 0.5 | 8 x 2.5 | 4 x 2.5 | 2 x 2.5 | 2 x 1.25 | 2 x 0.625 | ABBA repeated |
+
+Down to cell_b4 the finger width stays the same in every row and only the count scales with the weight, so the junction capacitance scales with it too. The switch pair, the quad and the cascode pair are common-centroid in every cell.
+
+The bleeds are drawn with one finger each, which is not common-centroid. Two fingers each at L = 4 um would make a row of 8 fingers about 38 um wide, nearly twice the widest other row, so the cell would double in width for the sake of one row. We accepted the mirror order CABD (MBP, MBA, MBB, MBN) instead, because to first order a mismatch between the bleeds of one pair does not reach the mixed output. The output takes plus or minus I minus the sum of the a and b bleeds, so only that sum sets the step of the cell. The difference between the sp and sn bleeds gives a fixed offset that the LO does not commute.
+
+The source cascode's drain and source are named the other way round in its script (drain CS, source x). This puts the CS bus lowest, at the bottom edge of the cell, where the array's wire can land on it without meeting the x strap. The device is symmetric, and the lvs match does not depend on the order.
+
+## Sizes and sign-off
+
+All five cells are 20.78 um wide, which is the width of the bleed row. The height follows the finger widths.
+
+| Cell | Width x height (um) | Area (um2) |
+|---|---|---|
+| cell_msb | 20.78 x 48.84 | 1014.9 |
+| cell_b8 | 20.78 x 48.84 | 1014.9 |
+| cell_b4 | 20.78 x 48.84 | 1014.9 |
+| cell_b2 | 20.78 x 45.59 | 947.4 |
+| cell_b1 | 20.78 x 43.965 | 913.6 |
+
+The cells are listed as `[[cell]]` entries in signoff/gazlay.toml with gazlay's own netlists as their schematics, until the stack schematic is exported. With `signoff run signoff/gazlay.toml --only drc,lvs -j 3` (signoff 1.6c) on the commit that added them, all five passed drc in the KLayout deck and Magic's full rules, and lvs with 13 devices, 11 ports and the port order. The areas above are the figures of that run. `python3 checks/rings.py` passed on each of them with five rings. We also compared cell_msb and cell_b1 with a hand-written netlist in the form that xschem writes (one device per schematic instance at its total width, MSC with drain x), and lvs passed. A run with `--only pex` passed on all five, with a wiring capacitance (Magic's extraction, no resistance) of 142.2 fF in cell_msb, 94.6 fF in cell_b8, 70.9 fF in cell_b4, 64.3 fF in cell_b2 and 61.1 fF in cell_b1. No bench was run on the layouts.
