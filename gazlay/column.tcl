@@ -51,10 +51,12 @@ proc gazlay::column {name args} {
 
     # rows of every column net, in order of first use
     set users [dict create]
-    foreach pairs $renamed index [lsearch -all $cells *] {
+    set index 0
+    foreach pairs $renamed {
         dict for {port net} $pairs {
             dict lappend users $net $index
         }
+        incr index
     }
     set ports [dict get $options ports]
     if {[catch {llength $ports} count] || $count == 0} {
@@ -69,7 +71,7 @@ proc gazlay::column {name args} {
             Fail column "port $port is on no row"
         }
     }
-    set shared [dict keys [dict filter $users script {net list} {expr {[llength $list] > 1}}]]
+    set shared [dict keys [dict filter $users script {net owners} {expr {[llength $owners] > 1}}]]
 
     # each row's outer bottom sits gap above the outer top of the row below
     set offsets {}
@@ -116,7 +118,7 @@ proc gazlay::column {name args} {
 
     # every row must be long enough for the straps that land on it
     set short {}
-    foreach cell $cells pairs $renamed index [lsearch -all $cells *] {
+    foreach cell $cells pairs $renamed {
         set needed 0.0
         dict for {port net} $pairs {
             if {$net in $shared} {
@@ -135,19 +137,19 @@ proc gazlay::column {name args} {
 
     # landing heights: a bus, or the sides of the ring that the strap crosses
     foreach net $shared {
-        set list [dict get $users $net]
+        set owners [dict get $users $net]
         set landings {}
-        foreach index $list {
+        foreach index $owners {
             set cell [lindex $cells $index]
             set dy [lindex $offsets $index]
             set port [lindex [dict keys [dict filter [lindex $renamed $index] value $net]] 0]
             if {$port eq [dict get $netlists($cell) body]} {
                 lassign [dict get $shapes($cell) loop] - y1 - y2
                 set half [expr {$rule(tap_width) / 2.0}]
-                if {$index != [lindex $list 0]} {
+                if {$index != [lindex $owners 0]} {
                     lappend landings [list ring [expr {$y1 + $half + $dy}]]
                 }
-                if {$index != [lindex $list end]} {
+                if {$index != [lindex $owners end]} {
                     lappend landings [list ring [expr {$y2 - $half + $dy}]]
                 }
             } else {
@@ -201,15 +203,14 @@ proc gazlay::column {name args} {
         }
     }
 
+    # a column is no row, so gazlay::ring refuses it by its ring kind
     set body {}
     set mv 0
-    set kinds {}
     foreach cell $cells pairs $renamed {
         lappend body "X$cell [join [dict values $pairs]] $cell"
         set mv [expr {$mv || [dict get $netlists($cell) mv]}]
-        lappend kinds [dict get $shapes($cell) ring]
     }
-    WriteNetlist $name $ports $body $mv [lsort -unique $kinds] {} $cells
+    WriteNetlist $name $ports $body $mv column {} $cells
     return $name
 }
 

@@ -168,3 +168,7 @@ test column-drc-gap {a wider gap draws clean too} -body {
     gazlay::column wide -rows {wide_low {} wide_high {}} -ports {D G S VDD VSS} -gap 2.5
     drc_errors wide
 } -result 0
+
+test column-no-ring-around {a column already has its rings and cannot be wrapped in another} -body {
+    refused ring_col {gazlay::ring ring_col -type substrate -around col_good} "*-type substrate does not fit col_good*"
+} -result refused
