@@ -2,14 +2,14 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. Its layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks of the five current cells are laid out as columns (doc/cell_layout.md). The rest of the block's layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
 The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, xschem, ngspice, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```sh
-make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
+make        # build every case in tests/cases and every cell layout in layout/ (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
@@ -35,6 +35,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `gazlay::quad` | cross-coupled switch quad M4 to M7 | nfet_01v8 |
 | `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
 | `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
+| `gazlay::column` | ringed rows stacked bottom to top, the nets they share joined on metal3 straps | the rows' own |
 | `gazlay::csarray` | common-centroid current-source array from a 2-D map, with rings of dummy units, row taps, and one drain bus per source | nfet_g5v0d10v5 |
 | `gazlay::centroid` | the centroid offset and second moments of every source of a map, and the worst source | none, a report |
 | `gazlay::dacmap`, `gazlay::daccounts` | the DAC's 16 x 17 source map and its unit counts | none |
@@ -53,6 +54,10 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `-nets` | `mos`: letter to `{drain gate source}`; `cmos`: `p` and `n` to `{drain gate source}` | `D G S` for one device, `D<letter> G<letter> S` for several; `{p {OUT IN VDD} n {OUT IN VSS}}` |
 | `-wp`, `-wn` | `cmos` only: finger widths of the pfet and the nfet | required |
 | `-ring` | `auto`, `substrate`, `nwell` or `none` | `auto`, the kind the device's body needs |
+| `-reach` | row procs: the x in um, from the left edge of the diffusion, out to which every bus runs | 0, buses end 0.2 um past the row |
+| `-rows` | `column` only: `{CELL MAP CELL MAP ...}`, rows bottom first, each map renaming the row's ports as `{port net ...}` | required |
+| `-ports` | `column` only: the column's ports, labelled in this order | required |
+| `-gap` | `column` only: um between the outer edges of neighbouring rings, 1.0 at least | 1.0 |
 
 Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.
 
@@ -75,7 +80,15 @@ A pfet row always carries its own n-well, 0.18 um round its diffusion and at lea
 
 Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
 
-A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
+`gazlay::column` generalises the pair to any number of rows already drawn by the row procs in the same session. Each row's ports are renamed to the column's nets by its map, so a quad's P, N, A, B, LOP and LON can become sp, sn, a, b, lopi and loni:
+
+```tcl
+gazlay::column stack -rows {stack_sw {} stack_quad {P sp N sn A a B b LOP lopi LON loni}} -ports {sp sn DP DN lopi loni VSS}
+```
+
+A net of two or more rows, ring supplies included, gets one metal3 strap from its lowest row to its highest. The strap lands with via2 on each row's metal2 bus of that net, or through via1, a metal2 pad and via2 on the ring's metal1 where the net is the row's body. Straps sit side by side from the left end of the buses, and two straps whose rows do not overlap share a track. A row whose buses end short of its straps is refused with the `-reach` it needs. Ports are labelled on their strap, on the one row's bus label, or on the ring's port box, and a net that is not a port gets no label.
+
+A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts. A column also refuses a row that gazlay did not draw as a row or that has no ring, a row given twice, an odd `-rows` list, a map key that is not a port of its row, a map that puts two ports of one row on one net, a bad net name, and a port that no row has.
 
 ## Guard ring check
 
@@ -130,6 +143,7 @@ benches/tran.sch powers the block up from zero in the order of the tile (VDDA, t
 |---|---|
 | gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, the row primitive engine, netlist writer, one file per primitive |
 | tests/cases/ | one generator call per file, built by `make` and signed off |
+| layout/ | the DAC's cell layouts, one gazlay script per cell, built by `make` and signed off |
 | tests/ | tcltest files, run in batch Magic, and pytest files, both run by `make unit` |
 | tests/views/ | committed text views of the case layouts, written by scripts/layout_view.py |
 | tests/faults/ | deliberate test-bug patches for the sign-off's faults check |
