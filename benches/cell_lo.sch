@@ -181,6 +181,12 @@ meas tran a_min_v MIN v(xc.xstack.a) from=15n to=25n
 let a_dip_v = a_avg_v - a_min_v
 echo \\"a_dip_v = $&a_dip_v\\"
 meas tran x_min_v MIN v(xc.xstack.x) from=15n to=25n
+* the quad's current reaches the outputs with the two output bleeds'
+let iquad = (2 * v(vdda) - v(outp) - v(outn)) / 50
+meas tran quad_avg_a AVG iquad from=15n to=25n
+meas tran quad_min_a MIN iquad from=15n to=25n
+let quad_share_min = quad_min_a / quad_avg_a
+echo \\"quad_share_min = $&quad_share_min\\"
 meas tran lopi_rise_s TRIG v(xc.lopi) VAL=0.18 RISE=1 TD=15n TARG v(xc.lopi) VAL=1.62 RISE=1 TD=15n
 meas tran lopi_fall_s TRIG v(xc.lopi) VAL=1.62 FALL=1 TD=15n TARG v(xc.lopi) VAL=0.18 FALL=1 TD=15n
 let lopi_rise_ps = 1e12 * lopi_rise_s

@@ -77,8 +77,8 @@ def test_bad_mismatch_word_fails(tmp_path):
 
 # The benches' own arithmetic, on stand-in cells with hand-calculated answers
 
-def standin(bench, replacement, tmp_path):
-    """The exported bench with its cell subcircuit replaced by a stand-in."""
+def standin(bench, replacement, tmp_path, edits=()):
+    """The exported bench with its cell subcircuit replaced by a stand-in, each edit made once."""
     deck = EXPORTED / (bench + ".spice")
     assert deck.exists(), "no exported %s; run make schematics first" % deck
     text = deck.read_text()
@@ -86,14 +86,17 @@ def standin(bench, replacement, tmp_path):
     assert start, "no .subckt cell in %s" % deck
     end = text.index("\n.ends", start.end())
     body = (CASES / replacement).read_text()
+    for old, new in edits:
+        assert body.count(old) == 1, old
+        body = body.replace(old, new)
     path = tmp_path / (bench + ".spice")
     path.write_text(text[:start.start()] + body.rstrip("\n").replace("\n.ends cell", "") + text[end:])
     return path
 
 
-def run_standin(bench, replacement, tmp_path, expected):
+def run_standin(bench, replacement, tmp_path, expected, edits=()):
     """Run a bench on a stand-in cell and compare figures: name -> (value, absolute tolerance)."""
-    status, stdout, stderr = run(standin(bench, replacement, tmp_path), "tt", tmp_path / "run")
+    status, stdout, stderr = run(standin(bench, replacement, tmp_path, edits), "tt", tmp_path / "run")
     assert status == 0, stderr
     values = figures(stdout)
     for name, (value, tolerance) in expected.items():
@@ -129,7 +132,19 @@ def test_lo_crossing_and_dip(tmp_path):
         "lo_cross_rise_v": (1.35, 2e-3), "a_rise_v": (0.9, 1e-3), "lo_over_rise_v": (0.45, 2e-3),
         "lo_cross_fall_v": (0.45, 2e-3), "a_fall_v": (0.9, 1e-3), "lo_over_fall_v": (-0.45, 2e-3),
         "a_min_v": (0.6, 1e-3), "a_avg_v": (0.885, 1e-3), "a_dip_v": (0.285, 1e-3),
+        "quad_share_min": (100 / 247.5, 1e-3),
     })
+
+
+@pytest.mark.parametrize("first, second", [(100, 150), (150, 100)])
+def test_lowest_quad_share_in_both_orders(tmp_path, first, second):
+    """Two dips of the output current, 0.2 ns wide, from 250 uA: the deeper one sets the share.
+
+    The dips take 0.5 * 0.2 ns * (150 + 100) uA = 25 fC from 10 ns of 250 uA, so the mean is
+    247.5 uA and the lowest share 100 / 247.5 in either order."""
+    old = "Ip OUTP VSS PWL(0 250u 16.9n 250u 17n 100u 17.1n 250u 21.9n 250u 22n 150u 22.1n 250u)"
+    new = old.replace("17n 100u", "17n %du" % first).replace("22n 150u", "22n %du" % second)
+    run_standin("cell_lo", "standin_lo.spice", tmp_path, {"quad_share_min": (100 / 247.5, 1e-3)}, [(old, new)])
 
 
 # Headroom and edges, on a stand-in with X at 0.8 V and CS at 0.35 V. Within 0.3 ns of each LOP
