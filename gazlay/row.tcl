@@ -144,10 +144,22 @@ proc gazlay::Row {info width length slots {reach 0}} {
     # buses: gate nets above, source/drain nets below
     set bus $rule(m2_bus)
     set buspitch [expr {$bus + $rule(m2_spacing)}]
-    set busleft [expr {-$rule(bus_overhang)}]
-    set busright [expr {max($rowright + $rule(bus_overhang), $reach)}]
     set via $rule(via1)
     set m1half [expr {$rule(m1_strip) / 2.0}]
+    set jumperpitch [expr {$rule(m1_strip) + $rule(m1_spacing)}]
+    set stripnets [Order [lmap s $strips {lindex $s 0}]]
+    set joined {}
+    foreach net [Order [lmap g $gates {lindex $g 0}]] {
+        if {$net in $stripnets} {
+            lappend joined $net
+        }
+    }
+    set busleft [expr {-$rule(bus_overhang)}]
+    set busright [expr {$rowright + $rule(bus_overhang)}]
+    if {[llength $joined]} {
+        set busright [expr {$busright + [llength $joined] * $jumperpitch - $rule(m1_spacing) + $rule(bus_overhang)}]
+    }
+    set busright [expr {max($busright, $reach)}]
     set buses {}
 
     set y [expr {$padtop + $rule(bus_clearance)}]
@@ -166,7 +178,10 @@ proc gazlay::Row {info width length slots {reach 0}} {
     }
 
     set y [expr {-$rule(poly_endcap) - $rule(bus_clearance)}]
-    foreach net [Order [lmap s $strips {lindex $s 0}]] {
+    foreach net $stripnets {
+        if {$net in $joined} {
+            set gatebus($net) $buscenter($net)
+        }
         set buscenter($net) [expr {$y - $bus / 2.0}]
         Paint metal2 $busleft [expr {$y - $bus}] $busright $y
         lappend buses [list $net $buscenter($net)]
@@ -178,6 +193,19 @@ proc gazlay::Row {info width length slots {reach 0}} {
         set stop [expr {$buscenter($net) - $via / 2.0 - $rule(via1_m1_end)}]
         Paint metal1 [expr {$xc - $m1half}] $stop [expr {$xc + $m1half}] [expr {$width - $rule(diff_contact_enclosure) + $rule(mcon_m1_end)}]
         PaintAt via1 $xc $buscenter($net) $via $via
+    }
+
+    # A net on both a gate and a strip has a bus on each side of the diffusion.
+    # The two are joined on metal1 past the right end of the row, where no other
+    # metal1 runs, so that metal3 stays free for straps between rows.
+    set x [expr {$rowright + $rule(bus_overhang) + $m1half}]
+    foreach net $joined {
+        set low [expr {$buscenter($net) - $via / 2.0 - $rule(via1_m1_end)}]
+        set high [expr {$gatebus($net) + $via / 2.0 + $rule(via1_m1_end)}]
+        Paint metal1 [expr {$x - $m1half}] $low [expr {$x + $m1half}] $high
+        PaintAt via1 $x $buscenter($net) $via $via
+        PaintAt via1 $x $gatebus($net) $via $via
+        set x [expr {$x + $jumperpitch}]
     }
 
     return [dict create bbox [list $busleft $bottom $busright $top] \

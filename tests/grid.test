@@ -13,19 +13,6 @@ test snap-up {rounding up leaves a value on the grid alone} -body {
     lmap value {9.47 9.4701 0.385} {format %.4f [gazlay::SnapUp $value]}
 } -result {9.4700 9.4750 0.3850}
 
-# Magic's own full DRC on a drawn cell: the number of errors
-proc drc_errors {name} {
-    load $name -silent
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set count [drc list count total]
-    drc off
-    return $count
-}
-
 set sweep {
     mos_odd_n      {gazlay::mos mos_odd_n -device nfet_01v8 -w 1.235 -l 0.155 -fingers 3}
     mos_odd_p      {gazlay::mos mos_odd_p -device pfet_01v8 -w 0.425 -l 0.235 -fingers 2 -pattern ABAB}

@@ -31,3 +31,45 @@ proc netlist_lines {name} {
     return [lrange [split [string trim $text] \n] 1 end]
 }
 
+# Magic's own full DRC on a drawn cell: the number of errors
+proc drc_errors {name} {
+    load $name -silent
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}
+
+# Extract a drawn cell in Magic; each device as {gate {drain and source, sorted} body}
+proc extracted_devices {name} {
+    set folder [file join [file dirname [gazlay::output]] ext]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        load $name -silent
+        extract no all
+        extract all
+        ext2spice lvs
+        ext2spice -o $name.spice
+    } message]
+    cd $here
+    if {$code} {
+        error "extracting $name: $message"
+    }
+    set channel [open [file join $folder $name.spice]]
+    set text [read $channel]
+    close $channel
+    set devices {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            lassign $line - drain gate source body
+            lappend devices [list $gate [lsort [list $drain $source]] $body]
+        }
+    }
+    return [lsort $devices]
+}
