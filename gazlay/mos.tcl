@@ -1,7 +1,7 @@
 # A row of fingers of any kit device, devices interleaved by the pattern
 
 proc gazlay::mos {name args} {
-    set options [RowOptions mos $name $args {nets ""}]
+    set options [RowOptions mos $name $args {nets "" order ""}]
     set info [dict get $options info]
     set fingers [dict get $options fingers]
     set ring [dict get $options ring]
@@ -54,6 +54,14 @@ proc gazlay::mos {name args} {
         dict set devices $letter [list M$letter $drain $gate $source]
     }
     lappend ports $bulk
+
+    # buses of the -order nets nearest the diffusion, so that a matched pair's buses can sit side by side
+    set order [dict get $options order]
+    foreach net $order {
+        if {$net ni $ports} {
+            Fail mos "-order names $net, which is no net of the row (nets: [join $ports {, }])"
+        }
+    }
     return [Primitive mos $name -info $info -w [dict get $options w] -l [dict get $options l] \
-        -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports]
+        -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports -order $order]
 }

@@ -28,7 +28,7 @@ proc gazlay::Primitive {proc name args} {
     variable rule
     variable shapes
     set options [Options $proc {info \0required w \0required l \0required fingers \0required \
-        pattern \0required devices \0required ring \0required ports \0required reach 0} $args]
+        pattern \0required devices \0required ring \0required ports \0required reach 0 order {}} $args]
     dict with options {}
     set bulk [dict get $info bulk]
     set slots {}
@@ -38,7 +38,7 @@ proc gazlay::Primitive {proc name args} {
     }
 
     Drawing $name {
-        set row [Row $info $w $l $slots $reach]
+        set row [Row $info $w $l $slots $reach $order]
         set signals [lsearch -all -inline -not -exact $ports $bulk]
         set next [LabelBuses $row $signals]
         set outer [dict get $row bbox]

@@ -79,9 +79,26 @@ proc gazlay::Order {names} {
     return $seen
 }
 
-# Draw the row with its lower-left diffusion corner at the origin.
+# Nets of names that appear in first, in that order, ahead of the others
+proc gazlay::Lead {first names} {
+    set lead {}
+    foreach name $first {
+        if {$name in $names && $name ni $lead} {
+            lappend lead $name
+        }
+    }
+    foreach name $names {
+        if {$name ni $lead} {
+            lappend lead $name
+        }
+    }
+    return $lead
+}
+
+# Draw the row with its lower-left diffusion corner at the origin. The buses
+# of the nets in first run nearest the diffusion, in that order.
 # Returns a dict: bbox, strips {net x}, gates {net x}, buses {net y}, islands, well.
-proc gazlay::Row {info width length slots {reach 0}} {
+proc gazlay::Row {info width length slots {reach 0} {first {}}} {
     variable rule
     set mv [dict get $info mv]
     set diff [dict get $info diff]
@@ -147,9 +164,10 @@ proc gazlay::Row {info width length slots {reach 0}} {
     set via $rule(via1)
     set m1half [expr {$rule(m1_strip) / 2.0}]
     set jumperpitch [expr {$rule(m1_strip) + $rule(m1_spacing)}]
-    set stripnets [Order [lmap s $strips {lindex $s 0}]]
+    set stripnets [Lead $first [Order [lmap s $strips {lindex $s 0}]]]
+    set gatenets [Lead $first [Order [lmap g $gates {lindex $g 0}]]]
     set joined {}
-    foreach net [Order [lmap g $gates {lindex $g 0}]] {
+    foreach net $gatenets {
         if {$net in $stripnets} {
             lappend joined $net
         }
@@ -163,7 +181,7 @@ proc gazlay::Row {info width length slots {reach 0}} {
     set buses {}
 
     set y [expr {$padtop + $rule(bus_clearance)}]
-    foreach net [Order [lmap g $gates {lindex $g 0}]] {
+    foreach net $gatenets {
         set buscenter($net) [expr {$y + $bus / 2.0}]
         Paint metal2 $busleft $y $busright [expr {$y + $bus}]
         lappend buses [list $net $buscenter($net)]

@@ -18,6 +18,8 @@ Every source/drain strip carries a column of diffusion contacts, local interconn
 
 A net can drive a gate in a row and sit on a strip of the same row, as in a latch or a cross-coupled pair. It then has a gate bus above the diffusion and a strip bus below it. The two are joined by a vertical metal1 jumper past the right end of the row, one jumper per such net at a 0.40 um pitch, and the buses are lengthened to reach them. We keep the jumper on metal1, where nothing else runs beyond the diffusion, so that metal3 stays free for straps between rows. The net's label sits on its strip bus.
 
+The buses stack outwards from the diffusion in the order in which their nets first appear, gate nets above and source/drain nets below. `gazlay::mos -order` names nets whose buses come first, nearest the diffusion, in the order given on each side. A bus couples mostly to the buses beside it, so for a matched pair such as the LO NAND outputs we order the buses so that each net of the pair has the other's counterpart as its neighbour.
+
 The rule values live in one table, gazlay/rules.tcl.
 
 Every edge is drawn on the 5 nm grid. Where a gate length is an odd number of grid steps, the poly contact cannot sit exactly on the finger's centre line, so it is placed half a step to the left, and the pad still encloses it by 0.05 um on both sides. The array's drain vias sit half a step low on an odd unit width in the same way. The drawing layer refuses any box with an edge off the grid, because Magic would otherwise move the edge quietly and drop the shrunk cut from the GDS.
