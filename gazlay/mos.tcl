@@ -63,5 +63,6 @@ proc gazlay::mos {name args} {
         }
     }
     return [Primitive mos $name -info $info -w [dict get $options w] -l [dict get $options l] \
-        -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports -order $order]
+        -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports \
+        -reach [dict get $options reach] -order $order]
 }
