@@ -4,7 +4,7 @@ proc gazlay::column {name args} {
     variable rule
     variable netlists
     variable shapes
-    set options [Options column [list rows \0required ports \0required gap $rule(ring_gap)] $args]
+    set options [Options column [list rows \0required ports \0required gap $rule(ring_gap) straps {}] $args]
     CellName column $name
     set gap [Size column gap [dict get $options gap] $rule(ring_gap) 1000]
 
@@ -70,6 +70,15 @@ proc gazlay::column {name args} {
         }
     }
     set shared [dict keys [dict filter $users script {net list} {expr {[llength $list] > 1}}]]
+
+    # straps named by -straps take their tracks first, so that a matched pair can be given mirrored neighbours
+    set straps [dict get $options straps]
+    foreach net $straps {
+        if {$net ni $shared} {
+            Fail column "-straps names $net, which is no net of two or more rows"
+        }
+    }
+    set shared [Lead $straps $shared]
 
     # each row's outer bottom sits gap above the outer top of the row below
     set offsets {}

@@ -168,3 +168,23 @@ test column-drc-gap {a wider gap draws clean too} -body {
     gazlay::column wide -rows {wide_low {} wide_high {}} -ports {D G S VDD VSS} -gap 2.5
     drc_errors wide
 } -result 0
+
+# Strap order
+
+gazlay::mos strap_low -device nfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {p q S1}}
+gazlay::mos strap_high -device nfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {p q S2}}
+
+test column-straps-default {without -straps the straps take tracks in the order of first use} -body {
+    gazlay::column straps_default -rows {strap_low {} strap_high {}} -ports {p q VSS}
+    lmap label [dict get $gazlay::netlists(straps_default) labels] {format "%s %.3f" [lindex $label 0] [lindex $label 2]}
+} -result {{p 0.000} {q 0.700} {VSS 1.400}}
+
+test column-straps {-straps puts the named straps on the first tracks, in the order given} -body {
+    gazlay::column straps_chosen -rows {strap_low {} strap_high {}} -ports {p q VSS} -straps {VSS q}
+    lmap label [dict get $gazlay::netlists(straps_chosen) labels] {format "%s %.3f" [lindex $label 0] [lindex $label 2]}
+} -result {{p 1.400} {q 0.700} {VSS 0.000}}
+
+test column-straps-single {-straps naming a net of one row only is refused} -body {
+    refused straps_single {gazlay::column straps_single -rows {strap_low {} strap_high {}} -ports {p} -straps {q S1}} \
+        "*-straps names S1, which is no net of two or more rows*"
+} -result refused

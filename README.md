@@ -58,6 +58,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `-reach` | row procs: the x in um, from the left edge of the diffusion, out to which every bus runs | 0, buses end 0.2 um past the row |
 | `-rows` | `column` only: `{CELL MAP CELL MAP ...}`, rows bottom first, each map renaming the row's ports as `{port net ...}` | required |
 | `-ports` | `column` only: the column's ports, labelled in this order | required |
+| `-straps` | `column` only: shared nets whose straps take the first tracks from the left, in this order | none, straps in the order the rows first use their nets |
 | `-gap` | `column` only: um between the outer edges of neighbouring rings, 1.0 at least | 1.0 |
 
 Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.

@@ -51,7 +51,7 @@ The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet r
 
 A column (`gazlay::column`) stacks any number of ringed rows, bottom first, with their rings lined up on the left and 1 um between the outer edges of neighbouring rings. That gap is what a thick-oxide substrate ring needs from the n-well of a thin-oxide pfet ring. Each row's map renames its ports to the column's nets. Every net that two or more rows use is carried on one vertical metal3 strap from its lowest row to its highest. The strap drops onto each row's metal2 bus with a via2, or, where the net is the row's own ring supply, onto the ring's metal1 through a via1, a metal2 pad and a via2. The ring's metal1 is 0.29 um wide and holds the 0.26 um via1 as it is, and the column widens it under the via only if a rule table gives a narrower ring. A supply strap lands on every ring side it crosses, so it lands once on the end rows and twice on the rows between. It simply passes over a row of the other kind, such as a VSS strap over an n-well row.
 
-Straps sit on tracks of 0.7 um from the left end of the buses, in the order in which the rows first use their nets, and a strap takes the leftmost track that is free over its rows, so straps whose rows do not overlap share a track. A row's buses must run 0.2 um past the right edge of the last strap that lands on it, and the column refuses a row that is too short and names the `-reach` it needs. The straps and pads stay on metal3 and metal2, so metal4 and metal5 are left for the level above.
+Straps sit on tracks of 0.7 um from the left end of the buses, in the order in which the rows first use their nets, and a strap takes the leftmost track that is free over its rows, so straps whose rows do not overlap share a track. `-straps` names nets whose straps are placed first, in the order given, which lets the straps of a matched pair have mirrored neighbours. A row's buses must run 0.2 um past the right edge of the last strap that lands on it, and the column refuses a row that is too short and names the `-reach` it needs. The straps and pads stay on metal3 and metal2, so metal4 and metal5 are left for the level above.
 
 ## Guard ring check
 
