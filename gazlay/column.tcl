@@ -80,14 +80,19 @@ proc gazlay::column {name args} {
     }
     set shared [Lead $straps $shared]
 
-    # each row's outer bottom sits gap above the outer top of the row below
+    # Each row's outer bottom sits gap above the outer top of the row below.
+    # Two n-well rings face each other with their wells, which need more.
     set offsets {}
     set top 0.0
+    set below ""
     foreach cell $cells {
         lassign [dict get $shapes($cell) outer] - bottom - high
-        set dy [expr {[llength $offsets] ? [Snap [expr {$top + $gap - $bottom}]] : 0.0}]
+        set kind [dict get $shapes($cell) ring]
+        set space [expr {$kind eq "nwell" && $below eq "nwell" ? max($gap, $rule(nwell_spacing)) : $gap}]
+        set dy [expr {[llength $offsets] ? [Snap [expr {$top + $space - $bottom}]] : 0.0}]
         lappend offsets $dy
         set top [expr {$high + $dy}]
+        set below $kind
     }
 
     # Straps take the leftmost track that is free over their rows, so that

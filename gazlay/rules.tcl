@@ -52,6 +52,7 @@ namespace eval gazlay {
         nwell_width              0.84
         mv_nwell_enclosure       0.33
         ring_gap                 1.0
+        nwell_spacing            1.27
     }
 
     # Per-device table: model, Magic layer types, minimum sizes, bulk and ring

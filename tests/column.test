@@ -188,3 +188,12 @@ test column-straps-single {-straps naming a net of one row only is refused} -bod
     refused straps_single {gazlay::column straps_single -rows {strap_low {} strap_high {}} -ports {p} -straps {q S1}} \
         "*-straps names S1, which is no net of two or more rows*"
 } -result refused
+
+# Two n-well rows
+
+test column-nwell-pair {two pfet rows on top of each other keep the n-well spacing} -body {
+    gazlay::mos well_low -device pfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {D G VDD}}
+    gazlay::mos well_high -device pfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {D G VDD}}
+    gazlay::column wells -rows {well_low {} well_high {}} -ports {D G VDD}
+    drc_errors wells
+} -result 0
