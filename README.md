@@ -9,7 +9,7 @@ The DAC's current cell and bias branch are drawn in xschem and sized at every co
 The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, xschem, ngspice, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```sh
-make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
+make        # build every case in tests/cases and every cell in layout/ (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md

@@ -106,6 +106,20 @@ The two column cases passed drc in both decks and lvs in `signoff run signoff/ga
 | col_stack | column of a nfet_g5v0d10v5 row (W 2, L 0.5, 2 fingers), a nfet_01v8 switch pair (W 1, ABBA) and a quad (W 1, ABCDDCBA), VSS strapped through all three rings | 145.4 |
 | col_nwell | column of a nfet_g5v0d10v5 row, a pfet_01v8 row and a nfet_01v8 row, with the VSS and x straps crossing the n-well row | 116.8 |
 
+The driver rows below are the rows of drivers_msb (next section), each drawn alone. They and drivers_msb passed drc in both decks, lvs and pex in `signoff run signoff/gazlay.toml --only drc,lvs,pex` (signoff 1.6c) on commit 6701073, and the guard ring check passed on all of them.
+
+| Case | Call | Area (um2) |
+|---|---|---|
+| drv_plat | pfet_01v8, W 0.42, L 0.15, 15 fingers: CLK and data inverter pfets, Pt1, Pt2, data NAND PB pair | 135.4 |
+| drv_nlat | nfet_01v8, W 0.42, L 0.15, 16 fingers: CLK and data inverter nfets, Nt1, Nt2, Nc1, Nc2 | 124.9 |
+| drv_pkeep | pfet_01v8, W 0.42, L 0.5, Pk1 and Pk2 | 31.8 |
+| drv_nkeep | nfet_01v8, W 0.42, L 0.5, Nk1 and Nk2 | 25.5 |
+| drv_pdata | pfet_01v8, W 2, L 0.15, 4 fingers, data NAND PA pair in ABBABAAB | 56.5 |
+| drv_ndata | nfet_01v8, W 0.75, L 0.15, 4 fingers, data NAND pull-down stacks | 151.5 |
+| drv_plo | pfet_01v8, W 3, L 0.15, 4 fingers, LO NAND PA pair in ABBABAAB | 63.4 |
+| drv_plob | pfet_01v8, W 0.42, L 0.15, LO NAND PB pair | 30.1 |
+| drv_nlo | nfet_01v8, W 1.5, L 0.15, 4 fingers, LO NAND pull-down stacks | 162.6 |
+
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
 The pictures below are made by `make pictures` (scripts/layout_png.py in KLayout) from the built GDS and committed.
@@ -133,3 +147,21 @@ The MSB output cascode pair, 20 um per device in ABBA. M8 and M9 share no source
 ![inv_ring](img/inv_ring.png)
 
 The inverter case. IN and OUT run between the rows on metal3, and the sources are dropped onto their rings.
+
+## Drivers of an MSB cell
+
+drivers_msb (layout/drivers_msb.tcl, built by `make layouts`) holds the data latch, the two data NANDs and the two LO NANDs of one MSB cell, at the sizes that xschem/cell.sch gives them with wsw = wlo = 16. Its ports are D, CLK, LOP, LON, DP, DN, LOPI, LONI, VDD and VSS. Nine rows are stacked by `gazlay::column`, bottom first: the LO NAND pull-downs, the LO PA pair and the LO PB pair, then the data NAND pull-downs, the data PA pair, the keeper pfets, the latch pfets, the latch nfets and the keeper nfets. Each row has one device type, W and L, so a wide device is split into fingers of the row's W and drawn as several letters on the same nets, which the netlist merges back. The latch rows use 0.42 um fingers, which makes the CLK inverter two fingers, the data inverter three and each transmission gate four. The inner nets of each gate have their own names (dp_c, dp_m, ck_c and so on).
+
+Pt1 and Pt2, and Nt1 and Nt2, share a centroid. Each NAND pair is drawn in ABBABAAB, where a unit is one PA finger or one three-finger pull-down stack (NC, NB, NA). That order is common-centroid, and it is also its own mirror image with the two gates swapped, so the lop half of each LO row is the mirror image of the lon half and each output gets the same strips, three of them.
+
+The metal is the part that is not mirrored, because every net has one bus across the whole row and one strap up the column. A bus couples mostly to its neighbours, so the rows' bus order (`-order`) and the column's strap order (`-straps`) give each net of a pair the other's counterpart as its neighbour, with VDD or VSS in the middle. The pex netlist of the run above gives these wiring capacitances, summed per net:
+
+| Nets | drivers_msb (fF) | the same cell without `-straps` (fF) |
+|---|---|---|
+| LOPI, LONI | 25.84, 26.17 | 25.05, 26.35 |
+| LOP, LON | 11.19, 11.16 | 11.64, 11.73 |
+| DP, DN | 30.75, 31.31 | 29.41, 31.53 |
+
+The second column comes from a scratch build of the same commit with `-straps` taken out, extracted the same way. The cell is 14.77 by 86.33 um (1274.7 um2); the column is as wide as its widest row, and the narrow rows leave space on the right.
+
+lvs checks the layout against the netlist that gazlay writes from the row calls. We also ran lvs against a flat netlist made from the latch and nand subcircuits of xschem/mixdac.sch, with wdp 8, wdn 3, wp 12 and wn 6, and it passed. That netlist was put together by hand for the check and is not in the build.
