@@ -4,7 +4,7 @@ proc gazlay::column {name args} {
     variable rule
     variable netlists
     variable shapes
-    set options [Options column [list rows \0required ports \0required gap $rule(ring_gap)] $args]
+    set options [Options column [list rows \0required ports \0required gap $rule(ring_gap) straps {}] $args]
     CellName column $name
     set gap [Size column gap [dict get $options gap] $rule(ring_gap) 1000]
 
@@ -73,14 +73,28 @@ proc gazlay::column {name args} {
     }
     set shared [dict keys [dict filter $users script {net owners} {expr {[llength $owners] > 1}}]]
 
-    # each row's outer bottom sits gap above the outer top of the row below
+    # straps named by -straps take their tracks first, so that a matched pair can be given mirrored neighbours
+    set straps [dict get $options straps]
+    foreach net $straps {
+        if {$net ni $shared} {
+            Fail column "-straps names $net, which is no net of two or more rows"
+        }
+    }
+    set shared [Lead $straps $shared]
+
+    # Each row's outer bottom sits gap above the outer top of the row below.
+    # Two n-well rings face each other with their wells, which need more.
     set offsets {}
     set top 0.0
+    set below ""
     foreach cell $cells {
         lassign [dict get $shapes($cell) outer] - bottom - high
-        set dy [expr {[llength $offsets] ? [Snap [expr {$top + $gap - $bottom}]] : 0.0}]
+        set kind [dict get $shapes($cell) ring]
+        set space [expr {$kind eq "nwell" && $below eq "nwell" ? max($gap, $rule(nwell_spacing)) : $gap}]
+        set dy [expr {[llength $offsets] ? [Snap [expr {$top + $space - $bottom}]] : 0.0}]
         lappend offsets $dy
         set top [expr {$high + $dy}]
+        set below $kind
     }
 
     # Straps take the leftmost track that is free over their rows, so that

@@ -172,3 +172,32 @@ test column-drc-gap {a wider gap draws clean too} -body {
 test column-no-ring-around {a column already has its rings and cannot be wrapped in another} -body {
     refused ring_col {gazlay::ring ring_col -type substrate -around col_good} "*-type substrate does not fit col_good*"
 } -result refused
+
+# Strap order
+
+gazlay::mos strap_low -device nfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {p q S1}}
+gazlay::mos strap_high -device nfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {p q S2}}
+
+test column-straps-default {without -straps the straps take tracks in the order of first use} -body {
+    gazlay::column straps_default -rows {strap_low {} strap_high {}} -ports {p q VSS}
+    lmap label [dict get $gazlay::netlists(straps_default) labels] {format "%s %.3f" [lindex $label 0] [lindex $label 2]}
+} -result {{p 0.000} {q 0.700} {VSS 1.400}}
+
+test column-straps {-straps puts the named straps on the first tracks, in the order given} -body {
+    gazlay::column straps_chosen -rows {strap_low {} strap_high {}} -ports {p q VSS} -straps {VSS q}
+    lmap label [dict get $gazlay::netlists(straps_chosen) labels] {format "%s %.3f" [lindex $label 0] [lindex $label 2]}
+} -result {{p 1.400} {q 0.700} {VSS 0.000}}
+
+test column-straps-single {-straps naming a net of one row only is refused} -body {
+    refused straps_single {gazlay::column straps_single -rows {strap_low {} strap_high {}} -ports {p} -straps {q S1}} \
+        "*-straps names S1, which is no net of two or more rows*"
+} -result refused
+
+# Two n-well rows
+
+test column-nwell-pair {two pfet rows on top of each other keep the n-well spacing} -body {
+    gazlay::mos well_low -device pfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {D G VDD}}
+    gazlay::mos well_high -device pfet_01v8 -w 1 -l 0.15 -reach 3 -nets {A {D G VDD}}
+    gazlay::column wells -rows {well_low {} well_high {}} -ports {D G VDD}
+    drc_errors wells
+} -result 0

@@ -43,3 +43,33 @@ proc drc_errors {name} {
     drc off
     return $count
 }
+
+# Extract a drawn cell in Magic; each device as {gate {drain and source, sorted} body}
+proc extracted_devices {name} {
+    set folder [file join [file dirname [gazlay::output]] ext]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        load $name -silent
+        extract no all
+        extract all
+        ext2spice lvs
+        ext2spice -o $name.spice
+    } message]
+    cd $here
+    if {$code} {
+        error "extracting $name: $message"
+    }
+    set channel [open [file join $folder $name.spice]]
+    set text [read $channel]
+    close $channel
+    set devices {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            lassign $line - drain gate source body
+            lappend devices [list $gate [lsort [list $drain $source]] $body]
+        }
+    }
+    return [lsort $devices]
+}

@@ -16,6 +16,10 @@ Every source/drain strip carries a column of diffusion contacts, local interconn
 | Bus | 0.30 um metal2 at 0.50 um pitch | |
 | Ring | 0.29 um tap, 0.60 um inside clearance | |
 
+A net can drive a gate in a row and sit on a strip of the same row, as in a latch or a cross-coupled pair. It then has a gate bus above the diffusion and a strip bus below it. The two are joined by a vertical metal1 jumper past the right end of the row, one jumper per such net at a 0.40 um pitch, and the buses are lengthened to reach them. We keep the jumper on metal1, where nothing else runs beyond the diffusion, so that metal3 stays free for straps between rows. The net's label sits on its strip bus.
+
+The buses stack outwards from the diffusion in the order in which their nets first appear, gate nets above and source/drain nets below. `gazlay::mos -order` names nets whose buses come first, nearest the diffusion, in the order given on each side. A bus couples mostly to the buses beside it, so for a matched pair such as the LO NAND outputs we order the buses so that each net of the pair has the other's counterpart as its neighbour.
+
 The rule values live in one table, gazlay/rules.tcl.
 
 Every edge is drawn on the 5 nm grid. Where a gate length is an odd number of grid steps, the poly contact cannot sit exactly on the finger's centre line, so it is placed half a step to the left, and the pad still encloses it by 0.05 um on both sides. The array's drain vias sit half a step low on an odd unit width in the same way. The drawing layer refuses any box with an edge off the grid, because Magic would otherwise move the edge quietly and drop the shrunk cut from the GDS.
@@ -47,7 +51,7 @@ The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet r
 
 A column (`gazlay::column`) stacks any number of ringed rows, bottom first, with their rings lined up on the left and 1 um between the outer edges of neighbouring rings. That gap is what a thick-oxide substrate ring needs from the n-well of a thin-oxide pfet ring. Each row's map renames its ports to the column's nets. Every net that two or more rows use is carried on one vertical metal3 strap from its lowest row to its highest. The strap drops onto each row's metal2 bus with a via2, or, where the net is the row's own ring supply, onto the ring's metal1 through a via1, a metal2 pad and a via2. The ring's metal1 is 0.29 um wide and holds the 0.26 um via1 as it is, and the column widens it under the via only if a rule table gives a narrower ring. A supply strap lands on every ring side it crosses, so it lands once on the end rows and twice on the rows between. It simply passes over a row of the other kind, such as a VSS strap over an n-well row.
 
-Straps sit on tracks of 0.7 um from the left end of the buses, in the order in which the rows first use their nets, and a strap takes the leftmost track that is free over its rows, so straps whose rows do not overlap share a track. A row's buses must run 0.2 um past the right edge of the last strap that lands on it, and the column refuses a row that is too short and names the `-reach` it needs. The straps and pads stay on metal3 and metal2, so metal4 and metal5 are left for the level above.
+Straps sit on tracks of 0.7 um from the left end of the buses, in the order in which the rows first use their nets, and a strap takes the leftmost track that is free over its rows, so straps whose rows do not overlap share a track. `-straps` names nets whose straps are placed first, in the order given, which lets the straps of a matched pair have mirrored neighbours. A row's buses must run 0.2 um past the right edge of the last strap that lands on it, and the column refuses a row that is too short and names the `-reach` it needs. The straps and pads stay on metal3 and metal2, so metal4 and metal5 are left for the level above.
 
 ## Guard ring check
 
@@ -102,6 +106,20 @@ The two column cases passed drc in both decks and lvs in `signoff run signoff/ga
 | col_stack | column of a nfet_g5v0d10v5 row (W 2, L 0.5, 2 fingers), a nfet_01v8 switch pair (W 1, ABBA) and a quad (W 1, ABCDDCBA), VSS strapped through all three rings | 145.4 |
 | col_nwell | column of a nfet_g5v0d10v5 row, a pfet_01v8 row and a nfet_01v8 row, with the VSS and x straps crossing the n-well row | 116.8 |
 
+The driver rows below are the rows of drivers_msb (next section), each drawn alone. They and drivers_msb passed drc in both decks, lvs and pex in `signoff run signoff/gazlay.toml --only drc,lvs,pex` (signoff 1.6c) on commit 6701073, and the guard ring check passed on all of them.
+
+| Case | Call | Area (um2) |
+|---|---|---|
+| drv_plat | pfet_01v8, W 0.42, L 0.15, 15 fingers: CLK and data inverter pfets, Pt1, Pt2, data NAND PB pair | 135.4 |
+| drv_nlat | nfet_01v8, W 0.42, L 0.15, 16 fingers: CLK and data inverter nfets, Nt1, Nt2, Nc1, Nc2 | 124.9 |
+| drv_pkeep | pfet_01v8, W 0.42, L 0.5, Pk1 and Pk2 | 31.8 |
+| drv_nkeep | nfet_01v8, W 0.42, L 0.5, Nk1 and Nk2 | 25.5 |
+| drv_pdata | pfet_01v8, W 2, L 0.15, 4 fingers, data NAND PA pair in ABBABAAB | 56.5 |
+| drv_ndata | nfet_01v8, W 0.75, L 0.15, 4 fingers, data NAND pull-down stacks | 151.5 |
+| drv_plo | pfet_01v8, W 3, L 0.15, 4 fingers, LO NAND PA pair in ABBABAAB | 63.4 |
+| drv_plob | pfet_01v8, W 0.42, L 0.15, LO NAND PB pair | 30.1 |
+| drv_nlo | nfet_01v8, W 1.5, L 0.15, 4 fingers, LO NAND pull-down stacks | 162.6 |
+
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
 The pictures below are made by `make pictures` (scripts/layout_png.py in KLayout) from the built GDS and committed.
@@ -129,3 +147,21 @@ The MSB output cascode pair, 20 um per device in ABBA. M8 and M9 share no source
 ![inv_ring](img/inv_ring.png)
 
 The inverter case. IN and OUT run between the rows on metal3, and the sources are dropped onto their rings.
+
+## Drivers of an MSB cell
+
+drivers_msb (layout/drivers_msb.tcl, built by `make layouts`) holds the data latch, the two data NANDs and the two LO NANDs of one MSB cell, at the sizes that xschem/cell.sch gives them with wsw = wlo = 16. Its ports are D, CLK, LOP, LON, DP, DN, LOPI, LONI, VDD and VSS. Nine rows are stacked by `gazlay::column`, bottom first: the LO NAND pull-downs, the LO PA pair and the LO PB pair, then the data NAND pull-downs, the data PA pair, the keeper pfets, the latch pfets, the latch nfets and the keeper nfets. Each row has one device type, W and L, so a wide device is split into fingers of the row's W and drawn as several letters on the same nets, which the netlist merges back. The latch rows use 0.42 um fingers, which makes the CLK inverter two fingers, the data inverter three and each transmission gate four. The inner nets of each gate have their own names (dp_c, dp_m, ck_c and so on).
+
+Pt1 and Pt2, and Nt1 and Nt2, share a centroid. Each NAND pair is drawn in ABBABAAB, where a unit is one PA finger or one three-finger pull-down stack (NC, NB, NA). That order is common-centroid, and it is also its own mirror image with the two gates swapped, so the lop half of each LO row is the mirror image of the lon half and each output gets the same strips, three of them.
+
+The metal is the part that is not mirrored, because every net has one bus across the whole row and one strap up the column. A bus couples mostly to its neighbours, so the rows' bus order (`-order`) and the column's strap order (`-straps`) give each net of a pair the other's counterpart as its neighbour, with VDD or VSS in the middle. The pex netlist of the run above gives these wiring capacitances, summed per net:
+
+| Nets | drivers_msb (fF) | the same cell without `-straps` (fF) |
+|---|---|---|
+| LOPI, LONI | 25.84, 26.17 | 25.05, 26.35 |
+| LOP, LON | 11.19, 11.16 | 11.64, 11.73 |
+| DP, DN | 30.75, 31.31 | 29.41, 31.53 |
+
+The second column comes from a scratch build of the same commit with `-straps` taken out, extracted the same way. The cell is 14.77 by 86.33 um (1274.7 um2); the column is as wide as its widest row, and the narrow rows leave space on the right.
+
+lvs checks the layout against the netlist that gazlay writes from the row calls. We also ran lvs against a flat netlist made from the latch and nand subcircuits of xschem/mixdac.sch, with wdp 8, wdn 3, wp 12 and wn 6, and it passed. That netlist was put together by hand for the check and is not in the build.
