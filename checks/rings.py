@@ -55,7 +55,9 @@ STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1",
 LABELS = {metal: LAYER[metal + " label"] for metal in ("li1", "met1", "met2", "met3")}
 
 TAP_WIDTH = 0.29
-SUPPLY = {"substrate": "VSS", "nwell": "VDD"}
+# An n-well ring is on the body net of its pfets, VDD for the 1.8 V devices and
+# VDDA for the 5 V ones
+SUPPLIES = {"substrate": ("VSS",), "nwell": ("VDD", "VDDA")}
 DIFF_KIND = {"n-type": "substrate", "p-type": "nwell"}
 
 
@@ -340,12 +342,30 @@ class Ring:
                 count = contacts.interacting(bare).count()
                 self.problems.append("li1: %d licon on the %s side not covered by li1" % (count, side))
 
+    # The supplies the ring may be on: the one its marks name, a tap strip's
+    # host's, or any of its kind; and what is wrong with the marks, if anything
+    def supplies(self):
+        allowed = SUPPLIES[self.kind]
+        named = sorted({mark.string for mark in self.marks})
+        if len(named) > 1:
+            return None, "marks: the sides name %s" % " and ".join(named)
+        if named and named[0] not in allowed:
+            return None, "marks: %s is no supply of a %s ring, which takes %s" % (named[0], self.kind, " or ".join(allowed))
+        if named:
+            return tuple(named), None
+        if self.host is not None and self.host.kind == self.kind:
+            need, _ = self.host.supplies()
+            return need or allowed, None
+        return allowed, None
+
     def check_supply(self):
-        need = SUPPLY[self.kind]
-        if not self.names:
+        need, problem = self.supplies()
+        if problem:
+            self.problems.append(problem)
+        elif not self.names:
             self.problems.append("supply: not joined to a labelled supply port")
-        elif self.names != {need}:
-            self.problems.append("supply: joined to %s, needs %s" % (" and ".join(sorted(self.names)), need))
+        elif len(self.names) > 1 or not self.names <= set(need):
+            self.problems.append("supply: joined to %s, needs %s" % (" and ".join(sorted(self.names)), " or ".join(need)))
 
     def line(self):
         words = ["ring %d" % self.number, self.kind or "unclassified"]

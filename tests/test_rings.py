@@ -93,13 +93,15 @@ def marks(outer, text):
     }
 
 
-def guard_ring(kind, device=DEVICE, width=0.29, supply=None, marked=True):
+def guard_ring(kind, device=DEVICE, width=0.29, supply=None, marked=True, mark=None):
     """A complete, correct ring around one device diffusion, as layer -> part -> shapes."""
     inner = grow(device, CLEARANCE)
     outer = grow(inner, width)
     ring_implant, device_implant = (PSDM, NSDM) if kind == "substrate" else (NSDM, PSDM)
+    if mark is None:
+        mark = "VSS" if kind == "substrate" else "VDD"
     if supply is None:
-        supply = "VSS" if kind == "substrate" else "VDD"
+        supply = mark
 
     shapes = {
         TAP: loop(inner, width),
@@ -112,7 +114,7 @@ def guard_ring(kind, device=DEVICE, width=0.29, supply=None, marked=True):
         device_implant: {"device": [db.DBox(*grow(device, IMPLANT_ENCLOSURE))]},
     }
     if marked:
-        shapes[MARK] = marks(outer, "VSS" if kind == "substrate" else "VDD")
+        shapes[MARK] = marks(outer, mark)
     if supply:
         x = (outer[0] + outer[2]) / 2
         y = outer[1] + width / 2
@@ -211,11 +213,11 @@ def test_width_under_limit_fails(tmp_path):
 
 # Tap strips inside a ring, as in the source array
 
-def tap_strip(x1, y1, x2, y2, label="VSS"):
+def tap_strip(x1, y1, x2, y2, label="VSS", implant=PSDM):
     """A p+ tap strip with contacts, li1, mcon and met1, labelled on met1."""
     strip = {
         TAP: {"strip": [db.DBox(x1, y1, x2, y2)]},
-        PSDM: {"strip": [db.DBox(x1 - IMPLANT_ENCLOSURE, y1 - IMPLANT_ENCLOSURE, x2 + IMPLANT_ENCLOSURE, y2 + IMPLANT_ENCLOSURE)]},
+        implant: {"strip": [db.DBox(x1 - IMPLANT_ENCLOSURE, y1 - IMPLANT_ENCLOSURE, x2 + IMPLANT_ENCLOSURE, y2 + IMPLANT_ENCLOSURE)]},
         LICON: {"strip": [db.DBox(x1 + 0.2, y1 + CUT_ENCLOSURE, x1 + 0.2 + CUT, y1 + CUT_ENCLOSURE + CUT)]},
         LI1: {"strip": [db.DBox(x1 + 0.1, y1, x2 - 0.1, y2)]},
         MCON: {"strip": [db.DBox(x1 + 0.2, y1 + CUT_ENCLOSURE, x1 + 0.2 + CUT, y1 + CUT_ENCLOSURE + CUT)]},
@@ -460,6 +462,57 @@ def test_nwell_ring_on_vss_fails(tmp_path):
     assert_fail(run(path), "ring 1 nwell VSS at", "FAIL supply: joined to VSS, needs VDD")
 
 
+# The 5 V pfets' n-well ring is on VDDA, which its marks name
+
+def test_nwell_ring_on_vdda_passes(tmp_path):
+    result = run(write_gds(tmp_path / "vdda.gds", guard_ring("nwell", mark="VDDA")))
+    assert_pass(result)
+    assert "cell: ring 1 nwell VDDA at (-0.89, -0.89)-(2.89, 1.89) um: pass" in result[1]
+
+
+@pytest.mark.parametrize("mark, supply", [("VDDA", "VDD"), ("VDD", "VDDA")])
+def test_nwell_ring_on_other_supply_than_marked_fails(tmp_path, mark, supply):
+    path = write_gds(tmp_path / "other.gds", guard_ring("nwell", mark=mark, supply=supply))
+    assert_fail(run(path), "ring 1 nwell %s at" % supply, "FAIL supply: joined to %s, needs %s" % (supply, mark))
+
+
+def test_substrate_ring_marked_vdda_fails(tmp_path):
+    path = write_gds(tmp_path / "marked.gds", guard_ring("substrate", mark="VDDA"))
+    assert_fail(run(path), "FAIL marks: VDDA is no supply of a substrate ring, which takes VSS")
+
+
+def test_nwell_ring_marked_vss_fails(tmp_path):
+    path = write_gds(tmp_path / "marked.gds", guard_ring("nwell", mark="VSS"))
+    assert_fail(run(path), "FAIL marks: VSS is no supply of a nwell ring, which takes VDD or VDDA")
+
+
+def test_marks_naming_two_supplies_fail(tmp_path):
+    ring = guard_ring("nwell", mark="VDDA")
+    ring[MARK]["top"] = marks(grow(grow(DEVICE, CLEARANCE), 0.29), "VDD")["top"]
+    assert_fail(run(write_gds(tmp_path / "two.gds", ring)), "FAIL marks: the sides name VDD and VDDA")
+
+
+# A tap strip inside a ring takes the supply its host's marks name
+@pytest.mark.parametrize("label, verdict", [("VDDA", "pass"), ("VDD", "fail")])
+def test_tap_strip_inside_vdda_ring(tmp_path, label, verdict):
+    strip = tap_strip(-0.3, -0.5, 2.3, -0.21, label=label, implant=NSDM)
+    result = run(write_gds(tmp_path / "strip.gds", guard_ring("nwell", mark="VDDA"), strip))
+    if verdict == "pass":
+        assert_pass(result)
+        assert "cell: tap 2 nwell VDDA inside ring 1 at (-0.3, -0.5)-(2.3, -0.21) um: pass" in result[1]
+    else:
+        assert_fail(result, "cell: tap 2 nwell VDD inside ring 1 at (-0.3, -0.5)-(2.3, -0.21) um: FAIL supply: joined to VDD, needs VDDA")
+
+
+@pytest.mark.parametrize("supply, verdict", [("VDDA", "pass"), ("VDD", "pass"), ("VSS", "fail")])
+def test_unmarked_nwell_ring_supply(tmp_path, supply, verdict):
+    result = run(write_gds(tmp_path / "plain.gds", guard_ring("nwell", marked=False, supply=supply)))
+    if verdict == "pass":
+        assert_pass(result)
+    else:
+        assert_fail(result, "FAIL supply: joined to VSS, needs VDD or VDDA")
+
+
 # Diffusion
 
 def test_diffusion_outside_ring_fails(tmp_path):
@@ -614,10 +667,11 @@ def built(name):
 
 
 def test_built_layouts_pass():
-    result = run(built("quad_msb"), built("row_pfet"))
-    assert_pass(result, files=2)
+    result = run(built("quad_msb"), built("row_pfet"), built("row_pfet5v_pair"))
+    assert_pass(result, files=3)
     assert any(line.startswith("quad_msb: ring 1 substrate VSS at") for line in result[1])
     assert any(line.startswith("row_pfet: ring 1 nwell VDD at") for line in result[1])
+    assert any(line.startswith("row_pfet5v_pair: ring 1 nwell VDDA at") for line in result[1])
 
 
 # A pfet row drawn without a ring ties its well with one tap strip, which is no guard ring
