@@ -404,7 +404,7 @@ proc gazlay::csarray {name args} {
         # substrate ring, then every source rail run out onto it
         set bbox [list [expr {$busleft}] [expr {$trackbottom - 0.2}] $busright \
             [expr {($rows - 1) * $pitchy + $railtop + $railheight}]]
-        set drawn [RingPaint substrate 1 $bbox]
+        set drawn [RingPaint substrate 1 $bbox VSS]
         Port VSS $index metal1 {*}[dict get $drawn port]
         lassign [dict get $drawn loop] ringleft - ringright -
         for {set r 0} {$r < $rows} {incr r} {

@@ -47,9 +47,10 @@ proc gazlay::mos {name args} {
                 lappend ports $net
             }
         }
+        # a MOS capacitor has drain and source on the body, and its gate is the plate
         lassign $terminals drain gate source
-        if {$drain eq $source} {
-            Fail mos "device $letter has drain and source both on $drain"
+        if {$drain eq $source && $drain ne $bulk} {
+            Fail mos "device $letter has drain and source both on $drain, which only the body net $bulk may have"
         }
         dict set devices $letter [list M$letter $drain $gate $source]
     }

@@ -52,7 +52,7 @@ proc gazlay::Primitive {proc name args} {
                 set outer [list [expr {min($x1, $left)}] $y1 [expr {max($x2, $right)}] [expr {max($y2, $top)}]]
             }
         } else {
-            set drawn [RingPaint $ring [dict get $info mv] $outer]
+            set drawn [RingPaint $ring [dict get $info mv] $outer $bulk]
             set outer [dict get $drawn outer]
             Port $bulk $next metal1 {*}[dict get $drawn port]
 

@@ -15,12 +15,15 @@ proc gazlay::Loop {layer inner width} {
     Paint $layer $x2 $y1 $X2 $y2
 }
 
-# Draw a ring of kind (substrate or nwell) around bbox; returns the outer box
-# of what was drawn and the port box of the ring's supply.
-proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
+# Draw a ring of kind (substrate or nwell) on net around bbox; returns the
+# outer box of what was drawn and the port box of the ring's supply.
+proc gazlay::RingPaint {kind mv bbox {net ""} {clearance ""}} {
     variable rule
     variable ringkind
     set info $ringkind($kind)
+    if {$net eq ""} {
+        set net [dict get $info net]
+    }
     set tap [dict get $info [expr {$mv ? "mvtap" : "tap"}]]
     set tapc [dict get $info [expr {$mv ? "mvtapc" : "tapc"}]]
     if {$clearance eq ""} {
@@ -55,7 +58,6 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
     # the loop is already on, so extraction and LVS see nothing new. A label on
     # the tap itself would not do, because Magic reads every tap label back from
     # GDS as p+ and so cuts it off an n+ ring.
-    set net [dict get $info net]
     set edge 0.03
     set middlex [Snap [expr {($X1 + $X2) / 2.0}]]
     set middley [Snap [expr {($Y1 + $Y2) / 2.0}]]
@@ -67,7 +69,7 @@ proc gazlay::RingPaint {kind mv bbox {clearance ""}} {
 
     set drawn $outer
     if {$kind eq "nwell"} {
-        set drawn [Grow $outer [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]]
+        set drawn [Grow $outer [expr {$mv ? $rule(mv_nwell_tap_enclosure) : $rule(nwell_enclosure)}]]
         Paint nwell {*}$drawn
     }
     set portbox [list [expr {$X1 + $end}] $Y1 [expr {$X1 + $end + 0.5}] [expr {$Y1 + $width}]]
@@ -98,7 +100,7 @@ proc gazlay::WellTap {info bbox well} {
     Paint mcon {*}$contact
     Paint metal1 $x1 $bottom $x2 $top
 
-    set grow [expr {$mv ? $rule(mv_nwell_enclosure) : $rule(nwell_enclosure)}]
+    set grow [expr {$mv ? $rule(mv_nwell_tap_enclosure) : $rule(nwell_enclosure)}]
     lassign $well left - right welltop
     set drawn [list [expr {min($left, $x1 - $grow)}] [expr {$bottom - $grow}] \
         [expr {max($right, $x2 + $grow)}] $welltop]
@@ -139,7 +141,7 @@ proc gazlay::ring {name args} {
         box values 0 0 0 0
         getcell $inner child 0um 0um parent 0um 0um
         set bbox [lmap v [box values] {expr {$v * [Unit]}}]
-        set ring [RingPaint $kind $mv $bbox]
+        set ring [RingPaint $kind $mv $bbox $net]
         set ports {}
         foreach label [dict get $netlists($inner) labels] {
             set port [lindex $label 0]

@@ -44,7 +44,17 @@ namespace eval gazlay {
         ring_m1                  0.29
         nwell_enclosure          0.18
         nwell_width              0.84
+    }
+
+    # Thick-oxide n-well: enclosure of mv p+ diffusion and of its mv n+ taps
+    # (diff/tap.17, diff/tap.19), spacing to any other n-well (nwell.8), and
+    # spacing to n+ diffusion and p+ taps outside it (diff/tap.18, diff/tap.20)
+    array set rule {
         mv_nwell_enclosure       0.33
+        mv_nwell_tap_enclosure   0.33
+        mv_nwell_spacing         2.0
+        mv_nwell_to_ndiff        0.43
+        mv_nwell_to_ptap         0.43
     }
 
     # Per-device table: model, Magic layer types, minimum sizes, bulk and ring
@@ -68,9 +78,16 @@ namespace eval gazlay {
             wmin 0.42 lmin 0.5 lmax 100 wmax 100
             well {} ring substrate bulk VSS mv 1
         }
+        pfet_g5v0d10v5 {
+            model sky130_fd_pr__pfet_g5v0d10v5
+            diff mvpdiff contact mvpdc
+            wmin 0.42 lmin 0.5 lmax 100 wmax 100
+            well nwell ring nwell bulk VDDA mv 1
+        }
     }
 
     # Ring kinds: tap layers for thin and thick oxide neighbours, and the supply
+    # of a ring drawn with no body net of its own
     variable ringkind
     array set ringkind {
         substrate {tap psd tapc psc mvtap mvpsd mvtapc mvpsc net VSS}

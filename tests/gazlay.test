@@ -14,7 +14,7 @@ test device-quad-pfet {the quad takes only thin-oxide nfets} -body {
 
 # Width and length at and just under each device's minimum
 
-foreach {device wmin lmin} {nfet_01v8 0.42 0.15 pfet_01v8 0.42 0.15 nfet_g5v0d10v5 0.42 0.5} {
+foreach {device wmin lmin} {nfet_01v8 0.42 0.15 pfet_01v8 0.42 0.15 nfet_g5v0d10v5 0.42 0.5 pfet_g5v0d10v5 0.42 0.5} {
     set wunder [format %.3f [expr {$wmin - 0.005}]]
     set lunder [format %.3f [expr {$lmin - 0.005}]]
 
@@ -128,6 +128,30 @@ test nets-body-tied {a source on the body net is tied to the ring, not made a se
     lrange [split [string trim $text] \n] 1 end
 } -result [list ".subckt body_tied D G VSS" "XMA D G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1" ".ends body_tied"]
 
+# MOS capacitors: drain and source on the body net, the gate as the plate
+
+test mos-cap-body {a 5 V nfet capacitor has drain, source and body on VSS} -body {
+    gazlay::mos unit_cap -device nfet_g5v0d10v5 -w 20 -l 4 -fingers 2 -nets {A {VSS IREF VSS}}
+    netlist_lines unit_cap
+} -result [list ".subckt unit_cap IREF VSS" \
+    "XMA VSS IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 m=2" ".ends unit_cap"]
+
+test mos-cap-other-net {a capacitor whose drain and source are on a net other than the body is refused} -body {
+    refused cap_other {gazlay::mos cap_other -device nfet_g5v0d10v5 -w 20 -l 4 -nets {A {X IREF X}}} \
+        "*device A has drain and source both on X, which only the body net VSS may have*"
+} -result refused
+
+test mos-cap-pfet-vss {a pfet capacitor on VSS is refused, its body is VDDA} -body {
+    refused cap_pvss {gazlay::mos cap_pvss -device pfet_g5v0d10v5 -w 4 -l 1 -nets {A {VSS G VSS}}} \
+        "*drain and source both on VSS, which only the body net VDDA may have*"
+} -result refused
+
+test mos-cap-pfet-vdda {a 5 V pfet capacitor sits on VDDA} -body {
+    gazlay::mos unit_pcap -device pfet_g5v0d10v5 -w 4 -l 1 -nets {A {VDDA G VDDA}}
+    netlist_lines unit_pcap
+} -result [list ".subckt unit_pcap G VDDA" \
+    "XMA VDDA G VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 m=1" ".ends unit_pcap"]
+
 test name-taken {a second call with the same name is refused and keeps the first cell} -body {
     gazlay::mos twice -device nfet_01v8 -w 1 -l 0.15
     set code [catch {gazlay::mos twice -device nfet_01v8 -w 2 -l 0.15} message]
@@ -165,6 +189,26 @@ test pfet-row-netlist {a pfet row has its body on VDD} -body {
     ".subckt unit_prow D G S VDD" \
     "XMA D G S VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 m=4" \
     ".ends unit_prow"]
+
+test pfet5v-row-netlist {a 5 V pfet row has its body on VDDA} -body {
+    gazlay::mos unit_p5row -device pfet_g5v0d10v5 -w 2 -l 1 -fingers 2 -pattern ABBA -nets {A {DA G VDDA} B {DB G VDDA}}
+    netlist_lines unit_p5row
+} -result [list \
+    ".subckt unit_p5row DA G DB VDDA" \
+    "XMA DA G VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 m=2" \
+    "XMB DB G VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 m=2" \
+    ".ends unit_p5row"]
+
+test ring-vdda {a standalone n-well ring around a 5 V pfet row is on VDDA} -body {
+    gazlay::mos bare_p5 -device pfet_g5v0d10v5 -w 1 -l 0.5 -ring none
+    gazlay::ring ringed_p5 -type nwell -around bare_p5
+    lindex [netlist_lines ringed_p5] end-2
+} -result {.subckt ringed_p5 D G S VDDA}
+
+test ring-vdda-on-vdd {an n-well ring on VDD would leave the 5 V pfets' VDDA body open} -body {
+    refused ring_p5vdd {gazlay::ring ring_p5vdd -type nwell -around bare_p5 -net VDD} \
+        "*-net VDD leaves the body port VDDA of bare_p5 unconnected*"
+} -result refused
 
 # Finger arrangement
 

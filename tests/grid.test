@@ -30,6 +30,8 @@ set sweep {
     mos_odd_n      {gazlay::mos mos_odd_n -device nfet_01v8 -w 1.235 -l 0.155 -fingers 3}
     mos_odd_p      {gazlay::mos mos_odd_p -device pfet_01v8 -w 0.425 -l 0.235 -fingers 2 -pattern ABAB}
     mos_odd_5v     {gazlay::mos mos_odd_5v -device nfet_g5v0d10v5 -w 2.005 -l 0.505 -fingers 2 -pattern ABBA}
+    mos_odd_p5v    {gazlay::mos mos_odd_p5v -device pfet_g5v0d10v5 -w 0.425 -l 1.005 -fingers 2 -pattern ABAB}
+    mos_odd_cap    {gazlay::mos mos_odd_cap -device nfet_g5v0d10v5 -w 3.335 -l 4.005 -fingers 3 -nets {A {VSS G VSS}}}
     quad_odd       {gazlay::quad quad_odd -w 0.425 -l 0.165 -fingers 2 -pattern ABCDDCBA}
     quad_odd_long  {gazlay::quad quad_odd_long -w 3.335 -l 1.155 -fingers 1}
     casc_odd       {gazlay::cascode casc_odd -w 1.255 -l 1.095 -fingers 2 -pattern ABBA}
@@ -39,8 +41,10 @@ set sweep {
 }
 gazlay::mos ring_odd_core -device nfet_01v8 -w 0.835 -l 0.305 -fingers 2 -ring none
 gazlay::mos ring_odd_p_core -device pfet_01v8 -w 0.425 -l 0.655 -fingers 1 -ring none
+gazlay::mos ring_odd_p5v_core -device pfet_g5v0d10v5 -w 1.235 -l 0.575 -fingers 2 -ring none
 lappend sweep ring_odd {gazlay::ring ring_odd -type substrate -around ring_odd_core} \
-    ring_odd_p {gazlay::ring ring_odd_p -type nwell -around ring_odd_p_core}
+    ring_odd_p {gazlay::ring ring_odd_p -type nwell -around ring_odd_p_core} \
+    ring_odd_p5v {gazlay::ring ring_odd_p5v -type nwell -around ring_odd_p5v_core}
 
 foreach {name call} $sweep {
     test grid-$name "odd sizes draw with every edge on the grid and no DRC error: $call" -body {

@@ -31,7 +31,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 
 | Proc | Cell | Devices |
 |---|---|---|
-| `gazlay::mos` | a row of fingers on one diffusion, devices interleaved by the pattern | nfet_01v8, pfet_01v8, nfet_g5v0d10v5 |
+| `gazlay::mos` | a row of fingers on one diffusion, devices interleaved by the pattern | nfet_01v8, pfet_01v8, nfet_g5v0d10v5, pfet_g5v0d10v5 |
 | `gazlay::quad` | cross-coupled switch quad M4 to M7 | nfet_01v8 |
 | `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
 | `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
@@ -71,17 +71,17 @@ The cascode pair has M8 (A) from SP to OUTP and M9 (B) from SN to OUTN, both gat
 
 Every shape is placed on the 5 nm grid. A gate contact is centred on its finger, or half a grid step left of centre where the length is an odd number of steps, and the array's drain vias sit the same way on odd widths. The drawing layer refuses any box with an edge off the grid, so an error in a generator stops the call instead of leaving Magic to move the edge and drop a contact from the GDS.
 
-A pfet row always carries its own n-well, 0.18 um round its diffusion and at least 0.84 um wide. Drawn with `-ring none`, the row still ties that well. An n-tap strip with contacts, local interconnect and metal1 runs 0.6 um under its lowest bus, where the bottom side of a ring would be, and the well is stretched down over it. The VDD port is labelled on the strip's metal1 and stays in the netlist as the body port, so the lone row is clean on Magic's full rules. The strip is not a guard ring, though, and the row is still meant to go inside an n-well ring (`gazlay::ring -type nwell`), where the strip becomes one more tap inside the ring. An nfet row drawn with `-ring none` gets no tap and needs a ring round it.
+A pfet row always carries its own n-well, 0.18 um round its diffusion (0.33 um for pfet_g5v0d10v5) and at least 0.84 um wide. Drawn with `-ring none`, the row still ties that well. An n-tap strip with contacts, local interconnect and metal1 runs 0.6 um under its lowest bus, where the bottom side of a ring would be, and the well is stretched down over it. The body port (VDD, or VDDA for the 5 V pfet) is labelled on the strip's metal1 and stays in the netlist as the body port, so the lone row is clean on Magic's full rules. The strip is not a guard ring, though, and the row is still meant to go inside an n-well ring (`gazlay::ring -type nwell`), where the strip becomes one more tap inside the ring. An nfet row drawn with `-ring none` gets no tap and needs a ring round it.
 
-Every bulk goes to the ring's supply: VSS for the substrate ring, VDD for the n-well ring. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
+Every bulk goes to the ring, which is on the row's body net: VSS for the substrate ring, VDD for the n-well ring of pfet_01v8 and VDDA for that of pfet_g5v0d10v5. The ring's port, its marks and the netlist all name that net. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. A device with both drain and source on the body net is a MOS capacitor, with its gate as the plate (`-nets {A {VSS IREF VSS}}` on nfet_g5v0d10v5), and is allowed. Drain and source on one net that is not the body are refused. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
 
 A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts.
 
 ## Guard ring check
 
-The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python) does, on the GDS that Magic writes. A ring passes when its tap is one closed loop at least 0.29 um wide with contacts covered by local interconnect on the band along each side of its hole, is joined through the metals to a port labelled VSS (p+ ring) or VDD (n+ ring in n-well), and surrounds device diffusion. The cell passes when every device diffusion lies inside a ring of its kind and every p+ device shares its n-well with its ring's tap. Inside a closed ring only a plain rectangle of tap counts as a tap strip, as in the source array, and any other open tap fails as a cut ring.
+The sign-off does not look at guard rings, so `checks/rings.py` (KLayout Python) does, on the GDS that Magic writes. A ring passes when its tap is one closed loop at least 0.29 um wide with contacts covered by local interconnect on the band along each side of its hole, is joined through the metals to a port labelled with its supply, and surrounds device diffusion. A p+ ring takes VSS, and an n+ ring in n-well takes VDD or VDDA, whichever its marks name. The cell passes when every device diffusion lies inside a ring of its kind and every p+ device shares its n-well with its ring's tap. Inside a closed ring only a plain rectangle of tap counts as a tap strip, as in the source array, and any other open tap fails as a cut ring.
 
-Every ring that gazlay draws is marked: its supply name is written as a label on the li1 of each side, in the middle of the side and over the tap. A tap that carries a mark is judged as a ring wherever it lies, so a ring cut into plain rectangles (two opposite sides taken out, or all four corners cut) fails even inside another ring. The mark names the net the ring is already on and adds no shape, and every case passes the sign-off's drc and lvs with it. The check does not take a mark as a net name, and the supply must still reach the ring through the metals. A layout drawn by hand carries no marks. Inside a closed ring the check then cannot tell the pieces of a cut ring from tap strips, and tests/test_rings.py keeps the two unmarked cut rings as expected failures for that reason.
+Every ring that gazlay draws is marked: its supply name is written as a label on the li1 of each side, in the middle of the side and over the tap. A tap that carries a mark is judged as a ring wherever it lies, so a ring cut into plain rectangles (two opposite sides taken out, or all four corners cut) fails even inside another ring. The mark names the net the ring is already on and adds no shape, and every case passes the sign-off's drc and lvs with it. The check does not take a mark as a net name, and the supply must still reach the ring through the metals. It does take the mark as the supply the ring must be on, so an n-well ring marked VDDA and joined to VDD fails, and so does a mark that is no supply of its kind of ring or sides that name two supplies. A tap strip inside a ring must be on its host's supply. A layout drawn by hand carries no marks. Inside a closed ring the check then cannot tell the pieces of a cut ring from tap strips, and tests/test_rings.py keeps the two unmarked cut rings as expected failures for that reason.
 
 The check prints one line per ring and ends with `rings: pass (N files)` or `rings: FAIL`, exiting non-zero on any failure. That includes a missing or unreadable file, a cell that is referenced but not defined in the file, tap or diffusion under both implants or neither, and a shape on a layer outside this list:
 

@@ -20,7 +20,7 @@ The rule values live in one table, gazlay/rules.tcl.
 
 Every edge is drawn on the 5 nm grid. Where a gate length is an odd number of grid steps, the poly contact cannot sit exactly on the finger's centre line, so it is placed half a step to the left, and the pad still encloses it by 0.05 um on both sides. The array's drain vias sit half a step low on an odd unit width in the same way. The drawing layer refuses any box with an edge off the grid, because Magic would otherwise move the edge quietly and drop the shrunk cut from the GDS.
 
-A pfet row paints its own n-well, 0.18 um round the diffusion and at least 0.84 um wide, whether or not a ring goes round it. Without a ring the row ties that well itself. We draw an n-tap strip under the row, 0.6 um below its lowest bus, where the bottom side of a ring would run, with a contact strip, local interconnect, mcon and metal1 like one side of a ring. The well is stretched down over it with the usual 0.18 um enclosure, and the VDD port is labelled on the strip's metal1. The strip sits on the side away from the gates, so it crosses none of the gate wiring, and the source/drain metal1 ends on the buses above it.
+A pfet row paints its own n-well, 0.18 um round the diffusion and at least 0.84 um wide, whether or not a ring goes round it. The 5 V pfet (pfet_g5v0d10v5) needs 0.33 um (diff/tap.17), and so do its thick-oxide taps (diff/tap.19). Without a ring the row ties that well itself. We draw an n-tap strip under the row, 0.6 um below its lowest bus, where the bottom side of a ring would run, with a contact strip, local interconnect, mcon and metal1 like one side of a ring. The well is stretched down over it with the usual 0.18 um enclosure, and the body port (VDD, or VDDA for the 5 V pfet) is labelled on the strip's metal1. The strip sits on the side away from the gates, so it crosses none of the gate wiring, and the source/drain metal1 ends on the buses above it.
 
 The engine lives in gazlay/primitive.tcl. A primitive with fixed devices is a short declaration of its device type, its port order and one line per device. The quad reads
 
@@ -37,7 +37,7 @@ and `gazlay::Fixed` makes the proc `gazlay::quad`, which checks its options, dra
 
 ## Guard rings
 
-The ring is a closed tap loop (p+ for the substrate, n+ inside an n-well for pfets) with a contact strip, local interconnect and mcon on each of its four sides and a metal1 loop on top. The contact strips stop 0.2 um short of the corners so that they keep clear of each other. The ring's supply port is labelled on the metal1 loop. Thick-oxide devices get the thick-oxide tap types.
+The ring is a closed tap loop (p+ for the substrate, n+ inside an n-well for pfets) with a contact strip, local interconnect and mcon on each of its four sides and a metal1 loop on top. The contact strips stop 0.2 um short of the corners so that they keep clear of each other. The ring's supply port is labelled on the metal1 loop. A ring is on the body net of the row it holds, so the n-well ring of a 5 V pfet row is on VDDA and that of a 1.8 V pfet row on VDD. Thick-oxide devices get the thick-oxide tap types, and a thick-oxide n-well must keep 2 um from any other n-well (nwell.8) and 0.43 um from n+ diffusion and p+ taps outside it (diff/tap.18, diff/tap.20). The rule table holds those spacings for the code that places such a ring beside another.
 
 Every ring carries its supply name as a label on the li1 of each side, in the middle of the side and 0.03 um in from its outer edge, over the tap and clear of the contacts. The label is the mark by which the guard ring check knows the loop as a ring. It names the net the ring is already on, so extraction sees nothing new. We put it on li1 and not on the tap because Magic reads every tap label back from GDS as a p+ label, which cuts it off an n+ ring, and the sign-off's lvs then reports the VDD port as open.
 
@@ -47,7 +47,7 @@ The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet r
 
 ## Guard ring check
 
-`checks/rings.py` reads the GDS that Magic writes and judges every tap loop in the top cell. The rule values it applies are the tap width of 0.29 um, contacts covered by li1 on all four sides, a join to VSS (p+) or VDD (n+ in n-well) through the metal stack, and every device diffusion inside a ring of its kind. Inside a closed ring a plain rectangle of tap counts as a tap strip, like the row taps of the source array, unless it carries a ring mark. A marked tap must be a closed loop wherever it lies, so the pieces of a generated ring that was cut (two opposite sides taken out, or the four corners cut) fail even inside another ring. A mark is not taken as a net name, so a ring still needs its supply through the metals. Where the pieces of a cut ring meet only at the corner points, KLayout merges them into one loop, and the width rule refuses it there. A layout drawn by hand carries no marks, and inside a closed ring its cut ring still reads as tap strips. tests/test_rings.py keeps both unmarked cases as expected failures, so the miss stays in view.
+`checks/rings.py` reads the GDS that Magic writes and judges every tap loop in the top cell. The rule values it applies are the tap width of 0.29 um, contacts covered by li1 on all four sides, a join through the metal stack to VSS (p+) or to the supply the ring's marks name (n+ in n-well, VDD or VDDA), and every device diffusion inside a ring of its kind. Inside a closed ring a plain rectangle of tap counts as a tap strip, like the row taps of the source array, unless it carries a ring mark. A marked tap must be a closed loop wherever it lies, so the pieces of a generated ring that was cut (two opposite sides taken out, or the four corners cut) fail even inside another ring. A mark is not taken as a net name, so a ring still needs its supply through the metals, but it does say which supply that must be. Where the pieces of a cut ring meet only at the corner points, KLayout merges them into one loop, and the width rule refuses it there. A layout drawn by hand carries no marks, and inside a closed ring its cut ring still reads as tap strips. tests/test_rings.py keeps both unmarked cases as expected failures, so the miss stays in view.
 
 Its tests in tests/test_rings.py draw rings with klayout.db and change one thing at a time. Two more cut a ring that the generators drew, in batch Magic, into two and into four pieces inside a ring from `gazlay::ring`. The fault patch tests/faults/ring_segment.patch cuts the left side of quad_min's tap after the cell is drawn, and the check then reports `open: tap is not a closed loop`.
 
@@ -90,6 +90,14 @@ The cases below came from random legal calls whose gate length or array width is
 | quad_l655 | quad, W 5.58, L 0.655, 1 finger, BCDA | 75.3 |
 | src_l575 | array, W 2.01, L 0.575, 6 fingers, two sources on a 5 x 6 map | 1511.0 |
 | row_pfet_bare | pfet_01v8, W 2, L 0.15, 2 fingers, no ring, well tap strip | 11.8 |
+
+The 5 V pfet and the MOS capacitor came with the bias branch. On the commit that added them, `signoff run signoff/gazlay.toml --only drc,lvs` (signoff 1.6c, 2026-12-20) passed all three in drc and lvs and gave the areas below, and `make check-rings` passed them. Pex was not run.
+
+| Case | Call | Area (um2) |
+|---|---|---|
+| row_pfet5v_pair | pfet_g5v0d10v5 pair, W 2, L 1, ABBA, sources on VDDA, n-well ring on VDDA | 61.5 |
+| row_nfet5v_cap | nfet_g5v0d10v5 capacitor, W 20, L 4, 3 fingers, drain and source on VSS | 384.9 |
+| ring_pfet5v_min | pfet_g5v0d10v5, W 0.42, L 0.5, drawn bare and wrapped by gazlay::ring | 30.1 |
 
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
