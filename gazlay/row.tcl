@@ -150,9 +150,23 @@ proc gazlay::Row {info width length slots {reach 0}} {
     set m1half [expr {$rule(m1_strip) / 2.0}]
     set buses {}
 
+    # a net on both a gate and a strip (a diode) gets a metal1 riser right of
+    # the row, one per net, from its strip bus up to its gate bus
+    set stripnets [Order [lmap s $strips {lindex $s 0}]]
+    set diodes [lmap net [Order [lmap g $gates {lindex $g 0}]] {
+        expr {$net in $stripnets ? $net : [continue]}
+    }]
+    set riserpitch [expr {$rule(m1_strip) + $rule(m1_spacing)}]
+    set riserfirst [expr {[lindex $strips end 1] + $riserpitch}]
+    if {[llength $diodes]} {
+        set last [expr {$riserfirst + ([llength $diodes] - 1) * $riserpitch}]
+        set busright [expr {max($busright, $last + $via / 2.0 + $rule(bus_overhang))}]
+    }
+
     set y [expr {$padtop + $rule(bus_clearance)}]
     foreach net [Order [lmap g $gates {lindex $g 0}]] {
         set buscenter($net) [expr {$y + $bus / 2.0}]
+        set gatebus($net) $buscenter($net)
         Paint metal2 $busleft $y $busright [expr {$y + $bus}]
         lappend buses [list $net $buscenter($net)]
         set y [expr {$y + $buspitch}]
@@ -178,6 +192,15 @@ proc gazlay::Row {info width length slots {reach 0}} {
         set stop [expr {$buscenter($net) - $via / 2.0 - $rule(via1_m1_end)}]
         Paint metal1 [expr {$xc - $m1half}] $stop [expr {$xc + $m1half}] [expr {$width - $rule(diff_contact_enclosure) + $rule(mcon_m1_end)}]
         PaintAt via1 $xc $buscenter($net) $via $via
+    }
+
+    set x $riserfirst
+    foreach net $diodes {
+        Paint metal1 [expr {$x - $m1half}] [expr {$buscenter($net) - $via / 2.0 - $rule(via1_m1_end)}] \
+            [expr {$x + $m1half}] [expr {$gatebus($net) + $via / 2.0 + $rule(via1_m1_end)}]
+        PaintAt via1 $x $buscenter($net) $via $via
+        PaintAt via1 $x $gatebus($net) $via $via
+        set x [expr {$x + $riserpitch}]
     }
 
     return [dict create bbox [list $busleft $bottom $busright $top] \

@@ -19,6 +19,7 @@ set sweep {
     mos_odd_5v     {gazlay::mos mos_odd_5v -device nfet_g5v0d10v5 -w 2.005 -l 0.505 -fingers 2 -pattern ABBA}
     mos_odd_p5v    {gazlay::mos mos_odd_p5v -device pfet_g5v0d10v5 -w 0.425 -l 1.005 -fingers 2 -pattern ABAB}
     mos_odd_cap    {gazlay::mos mos_odd_cap -device nfet_g5v0d10v5 -w 3.335 -l 4.005 -fingers 3 -nets {A {VSS G VSS}}}
+    mos_odd_diode  {gazlay::mos mos_odd_diode -device nfet_01v8 -w 0.425 -l 0.155 -fingers 3 -pattern ABABAB -nets {A {X X Y} B {Y Y S}}}
     quad_odd       {gazlay::quad quad_odd -w 0.425 -l 0.165 -fingers 2 -pattern ABCDDCBA}
     quad_odd_long  {gazlay::quad quad_odd_long -w 3.335 -l 1.155 -fingers 1}
     casc_odd       {gazlay::cascode casc_odd -w 1.255 -l 1.095 -fingers 2 -pattern ABBA}

@@ -78,7 +78,7 @@ Every shape is placed on the 5 nm grid. A gate contact is centred on its finger,
 
 A pfet row always carries its own n-well, 0.18 um round its diffusion (0.33 um for pfet_g5v0d10v5) and at least 0.84 um wide. Drawn with `-ring none`, the row still ties that well. An n-tap strip with contacts, local interconnect and metal1 runs 0.6 um under its lowest bus, where the bottom side of a ring would be, and the well is stretched down over it. The body port (VDD, or VDDA for the 5 V pfet) is labelled on the strip's metal1 and stays in the netlist as the body port, so the lone row is clean on Magic's full rules. The strip is not a guard ring, though, and the row is still meant to go inside an n-well ring (`gazlay::ring -type nwell`), where the strip becomes one more tap inside the ring. An nfet row drawn with `-ring none` gets no tap and needs a ring round it.
 
-Every bulk goes to the ring, which is on the row's body net: VSS for the substrate ring, VDD for the n-well ring of pfet_01v8 and VDDA for that of pfet_g5v0d10v5. The ring's port, its marks and the netlist all name that net. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. A device with both drain and source on the body net is a MOS capacitor, with its gate as the plate (`-nets {A {VSS IREF VSS}}` on nfet_g5v0d10v5), and is allowed. Drain and source on one net that is not the body are refused. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
+Every bulk goes to the ring, which is on the row's body net: VSS for the substrate ring, VDD for the n-well ring of pfet_01v8 and VDDA for that of pfet_g5v0d10v5. The ring's port, its marks and the netlist all name that net. Ports are labelled on metal2 buses (drain and source nets below the row, gate nets above it) and on the metal1 ring. A terminal on the body net (a source on VSS, for example) has its bus carried out to the ring and dropped onto it with a via, and is not a separate port. A device with both drain and source on the body net is a MOS capacitor, with its gate as the plate (`-nets {A {VSS IREF VSS}}` on nfet_g5v0d10v5), and is allowed. Drain and source on one net that is not the body are refused. A net that is both a gate and a source or drain in the row (a diode, such as a mirror's reference device) gets a metal1 riser just right of the row, from its source/drain bus up to its gate bus, and the buses of such a row run past the risers. In `cmos` the nets that both rows use are joined by metal3 straps, where they are labelled.
 
 `gazlay::column` generalises the pair to any number of rows already drawn by the row procs in the same session. Each row's ports are renamed to the column's nets by its map, so a quad's P, N, A, B, LOP and LON can become sp, sn, a, b, lopi and loni:
 

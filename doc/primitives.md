@@ -43,6 +43,8 @@ Every ring carries its supply name as a label on the li1 of each side, in the mi
 
 A row terminal on the body net, such as the grounded source of a tail device or the VDD source of a driver pfet, has its bus run out over the ring and dropped onto the metal1 loop with a via. It is then one net with the ring and is not labelled again.
 
+A diode-connected device puts one net on a gate bus above the row and on a source/drain bus below it. The row joins the two with a metal1 riser 0.14 um right of the last strip's metal1, with a via1 at each bus, and a second diode net gets a second riser 0.4 um further right. The buses of such a row end 0.2 um past the last riser. Before the risers, `gazlay::mos` accepted a diode and drew the two buses apart, and only lvs would have caught it.
+
 The CMOS pair (`gazlay::cmos`) puts an nfet row in a substrate ring and a pfet row above it in an n-well ring, 1 um apart, so each device sits in the ring of its kind. Nets that both rows use are carried between their buses on metal3 straps, which also hold the labels. The default nets make an inverter, which is the size of the LO and data drivers.
 
 A column (`gazlay::column`) stacks any number of ringed rows, bottom first, with their rings lined up on the left and 1 um between the outer edges of neighbouring rings. That gap is what a thick-oxide substrate ring needs from the n-well of a thin-oxide pfet ring. Each row's map renames its ports to the column's nets. Every net that two or more rows use is carried on one vertical metal3 strap from its lowest row to its highest. The strap drops onto each row's metal2 bus with a via2, or, where the net is the row's own ring supply, onto the ring's metal1 through a via1, a metal2 pad and a via2. The ring's metal1 is 0.29 um wide and holds the 0.26 um via1 as it is, and the column widens it under the via only if a rule table gives a narrower ring. A supply strap lands on every ring side it crosses, so it lands once on the end rows and twice on the rows between. It simply passes over a row of the other kind, such as a VSS strap over an n-well row.
@@ -109,6 +111,8 @@ The 5 V pfet and the MOS capacitor came with the bias branch. On the commit that
 | row_pfet5v_pair | pfet_g5v0d10v5 pair, W 2, L 1, ABBA, sources on VDDA, n-well ring on VDDA | 61.5 |
 | row_nfet5v_cap | nfet_g5v0d10v5 capacitor, W 20, L 4, 3 fingers, drain and source on VSS | 384.9 |
 | ring_pfet5v_min | pfet_g5v0d10v5, W 0.42, L 0.5, drawn bare and wrapped by gazlay::ring | 30.1 |
+
+Two more cases check the diode risers: row_nfet5v_diode (MV1 and MV2 of the bias branch, W 2, L 1, ABBA, two risers) and row_pfet5v_mirror (the bias branch's pfet mirror, W 2, L 1, ABCCBA, one riser). Both passed drc and lvs in `signoff run signoff/gazlay.toml --only drc,lvs -j 3` (signoff 1.6c, 2026-12-20) on the commit that added the risers, with areas of 69.2 and 98.6 um2, and passed the guard ring check.
 
 The ring and the bus clearances set most of the area of the small cells. quad_min holds 0.25 um2 of gate (four 0.42 x 0.15 um devices) in 31.2 um2.
 
