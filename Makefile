@@ -10,14 +10,27 @@ BUILD := build
 LIBRARY := $(wildcard gazlay/*.tcl)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 GDS := $(CASES:%=$(BUILD)/gds/%.gds)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
+.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
 
-all: cases schematics
+all: cases layouts schematics
 
 cases: $(GDS)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/build_case.tcl
+	@mkdir -p $(BUILD)/log
+	@CASE=$< BUILD=$(BUILD) $(MAGIC) scripts/build_case.tcl </dev/null >$(BUILD)/log/$*.log 2>&1 \
+		|| { grep -h "build_case:" $(BUILD)/log/$*.log; exit 1; }
+	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/spice/$*.spice \
+		|| { echo "$*: no GDS or netlist written"; exit 1; }
+	@echo "built $*"
+
+# Block layouts, built from layout/NAME.tcl in the same way as the cases
+layouts: $(LAYOUT_GDS)
+
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: layout/%.tcl $(LIBRARY) scripts/build_case.tcl
 	@mkdir -p $(BUILD)/log
 	@CASE=$< BUILD=$(BUILD) $(MAGIC) scripts/build_case.tcl </dev/null >$(BUILD)/log/$*.log 2>&1 \
 		|| { grep -h "build_case:" $(BUILD)/log/$*.log; exit 1; }
@@ -41,8 +54,8 @@ pytest: cases schematics
 # checks the same kind of row inside a ring.
 RINGLESS := row_pfet_bare
 
-check-rings: cases
-	$(PYTHON) checks/rings.py $(filter-out $(RINGLESS:%=$(BUILD)/gds/%.gds),$(GDS))
+check-rings: cases layouts
+	$(PYTHON) checks/rings.py $(filter-out $(RINGLESS:%=$(BUILD)/gds/%.gds),$(GDS)) $(LAYOUT_GDS)
 
 # Text views of every case layout, committed and compared, so that a change to
 # the generators shows up as a diff; remade by hand after an intended change
@@ -66,7 +79,7 @@ check-views: cases
 # holds about 0.75 GB of kit models.
 SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 
-signoff: cases schematics
+signoff: cases layouts schematics
 	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -9,7 +9,7 @@ The DAC's current cell and bias branch are drawn in xschem and sized at every co
 The project needs these tools on the PATH, as on the team's `chip` machines: Magic 8.3 with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), netgen, xschem, ngspice, KLayout with its Python module, GNU make, and `signoff`, the sign-off command. `signoff` is a tool the project needs and does not carry: it runs the kit's DRC in KLayout and Magic, LVS, extraction and the specification's testbenches. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```sh
-make        # build every case in tests/cases (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
+make        # build every case in tests/cases and every layout in layout/ (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
 make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
@@ -103,7 +103,7 @@ The check prints one line per ring and ends with `rings: pass (N files)` or `rin
 | nwell 64/20, diff 65/20, tap 65/44, licon 66/44, li1 67/20, mcon 67/44, met1 68/20, via 68/44, met2 69/20, via2 69/44, met3 70/20, nsdm 93/44, psdm 94/20, labels 67/5, 68/5, 69/5, 70/5 | judged |
 | poly 66/20, hvi 75/20, npc 95/20, hvntm 125/20, nwell label 64/5, pins 64/16, 68/16, 69/16, 70/16 | known, not judged |
 
-`make check-rings` runs it on every case but row_pfet_bare. That row is drawn with `-ring none` on purpose, and its only tap is the strip that ties its well, so the check refuses it for having no guard ring. That is the right verdict for a row that is meant to go inside a ring. The check's tests show the refusal and its reasons, and ring_pfet_l235 checks the same kind of row inside its ring. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
+`make check-rings` runs it on every case but row_pfet_bare, and on the layouts in layout/. That row is drawn with `-ring none` on purpose, and its only tap is the strip that ties its well, so the check refuses it for having no guard ring. That is the right verdict for a row that is meant to go inside a ring. The check's tests show the refusal and its reasons, and ring_pfet_l235 checks the same kind of row inside its ring. `tests/faults/ring_segment.patch` cuts one side of a case's ring, and the sign-off's faults check shows that `make check-rings` fails on that copy.
 
 ## Layout views
 
@@ -142,6 +142,7 @@ benches/tran.sch powers the block up from zero in the order of the tile (VDDA, t
 | Path | Contents |
 |---|---|
 | gazlay/ | the Tcl package: rule table, argument checks, row and ring drawing, the row primitive engine, netlist writer, one file per primitive |
+| layout/ | the block's own layouts drawn with the generators (the bias branch), built by `make` and signed off |
 | tests/cases/ | one generator call per file, built by `make` and signed off |
 | tests/ | tcltest files, run in batch Magic, and pytest files, both run by `make unit` |
 | tests/views/ | committed text views of the case layouts, written by scripts/layout_view.py |
