@@ -89,9 +89,9 @@ clean:
 	rm -rf $(BUILD)
 
 # Pictures for doc/, committed; remade by hand after a layout change
-PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac
+PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac cell_msb cell_b8 cell_b4 cell_b2 cell_b1 drivers_msb bias
 
-pictures: $(PICTURES:%=$(BUILD)/gds/%.gds)
+pictures: cases layouts
 	@mkdir -p doc/img
 	@for cell in $(PICTURES); do \
 		klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; \
