@@ -21,4 +21,4 @@ The cell is 88.875 um wide and 139.025 um high (12356 um2). The four capacitor r
 
 ## Verification
 
-On the commit that added the layout, `signoff run signoff/gazlay.toml --only drc,lvs -j 3` (signoff 1.6c, 2026-12-20) passed bias in drc (the kit's KLayout deck and Magic's full rules) and in lvs against gazlay's own netlist, build/spice/bias.spice. `python3 checks/rings.py build/gds/bias.gds` passed all nine rings. A trial lvs run with the bias subcircuit of the exported schematic netlist (build/xschem/mixdac_hier.spice) as the schematic also matched, and with MCS's mult changed from 40 to 30 in that copy it failed on the width of XMCS (600 against 800 um), so the sizes are compared. Pex was not run.
+`signoff run signoff/gazlay.toml --only drc,lvs -j 8` (signoff 1.6c) on commit 3b49d2f (2026-12-20) passed bias in drc (the kit's KLayout deck and Magic's full rules) and in lvs against the bias schematic, the flat netlist build/xschem/bias.spice that scripts/export_schematics.sh writes. On the commit that added the layout, lvs also passed against gazlay's own netlist, build/spice/bias.spice. `python3 checks/rings.py build/gds/bias.gds` passed all nine rings. A trial lvs run with the bias subcircuit of the exported schematic netlist (build/xschem/mixdac_hier.spice) as the schematic also matched, and with MCS's mult changed from 40 to 30 in that copy it failed on the width of XMCS (600 against 800 um), so the sizes are compared. Pex was not run.

@@ -44,4 +44,24 @@ All five cells are 20.78 um wide, which is the width of the bleed row. The heigh
 | cell_b2 | 20.78 x 45.59 | 947.4 |
 | cell_b1 | 20.78 x 43.965 | 913.6 |
 
-The cells are listed as `[[cell]]` entries in signoff/gazlay.toml with gazlay's own netlists as their schematics, until the stack schematic is exported. With `signoff run signoff/gazlay.toml --only drc,lvs -j 3` (signoff 1.6c) on the commit that added them, all five passed drc in the KLayout deck and Magic's full rules, and lvs with 13 devices, 11 ports and the port order. The areas above are the figures of that run. `python3 checks/rings.py` passed on each of them with five rings. We also compared cell_msb and cell_b1 with a hand-written netlist in the form that xschem writes (one device per schematic instance at its total width, MSC with drain x), and lvs passed. A run with `--only pex` passed on all five, with a wiring capacitance (Magic's extraction, no resistance) of 142.2 fF in cell_msb, 94.6 fF in cell_b8, 70.9 fF in cell_b4, 64.3 fF in cell_b2 and 61.1 fF in cell_b1. No bench was run on the layouts.
+The cells are `[[cell]]` entries in signoff/gazlay.toml. Each is compared with the stack schematic at its weight, the netlist that scripts/export_schematics.sh writes as build/xschem/CELL.spice, and tests/test_cells.py checks that those netlists hold the same devices as the cells of the flat block. In `signoff run signoff/gazlay.toml --only drc,lvs -j 8` (signoff 1.6c) on commit 3b49d2f (2026-12-20), all five passed drc in the KLayout deck and Magic's full rules and lvs with 13 devices, 11 ports and the port order, and `make check-rings` passed each with five rings. An earlier run with `--only pex`, on the commit that added the cells, gave a wiring capacitance (Magic's extraction, no resistance) of 142.2 fF in cell_msb, 94.6 fF in cell_b8, 70.9 fF in cell_b4, 64.3 fF in cell_b2 and 61.1 fF in cell_b1. doc/cell_study.md (On the drawn cell) runs the cell study's operating-point and LO benches on cell_msb as extracted.
+
+## Every layout cell
+
+The drivers (doc/primitives.md, Drivers of an MSB cell) and the bias branch (doc/bias_layout.md) are drawn the same way, as columns of ringed rows. Only the MSB cell's drivers are drawn so far. The sizes are from the same run.
+
+| Cell | Contents | Width x height (um) | Area (um2) |
+|---|---|---|---|
+| cell_msb | stack of an MSB cell (16 units) | 20.78 x 48.84 | 1014.9 |
+| cell_b8 | stack of the 8-unit cell | 20.78 x 48.84 | 1014.9 |
+| cell_b4 | stack of the 4-unit cell | 20.78 x 48.84 | 1014.9 |
+| cell_b2 | stack of the 2-unit cell | 20.78 x 45.59 | 947.4 |
+| cell_b1 | stack of the 1-unit cell | 20.78 x 43.965 | 913.6 |
+| drivers_msb | latch, data NANDs and LO NANDs of an MSB cell | 14.77 x 86.33 | 1274.7 |
+| bias | bias branch with its decoupling | 88.875 x 139.025 | 12356 |
+
+| cell_msb | cell_b1 | drivers_msb | bias |
+|---|---|---|---|
+| ![cell_msb](img/cell_msb.png) | ![cell_b1](img/cell_b1.png) | ![drivers_msb](img/drivers_msb.png) | ![bias](img/bias.png) |
+
+The pictures of cell_b8, cell_b4 and cell_b2 are in doc/img too. `make pictures` writes them all from the built GDS.

@@ -193,6 +193,47 @@ Bench cell_power runs the bias branch, an MSB cell and a one-unit cell together,
 
 The binary cells of 8, 4 and 2 units were not simulated, so their VDD power and LO input load are bounded by the MSB cell's. The added LO load counts the 15 MSB cells and the 8, 4 and 2 unit cells at the MSB cell's increase, and the one-unit cell is inside the measured pair. The estimate is now 0.37 mW over the 25 mW limit (it was 24.28 mW before the cascodes), and 3.67 mW over the plan's total, mostly because the latches, data drivers and LO buffers may draw up to 3.97 mW at 1.8 V against the plan's 0.5 mW. It is a bound, not a measurement. It takes the 8, 4 and 2 unit cells at the MSB cell's VDD power and the LO distribution at the plan's 4 pF. The power row itself is measured by the tran testbench, which this study does not run.
 
+## On the drawn cell
+
+The stack of the MSB cell is drawn as cell_msb (doc/cell_layout.md). scripts/extracted_study.sh runs cell_op and cell_lo at tt and ss_hot three times: on the schematic, on signoff's extraction of cell_msb with capacitance only (`signoff extract signoff/gazlay.toml cell_msb`), and on its extraction with wire resistance (`signoff extract signoff/cell_rc.toml cell_msb`). scripts/extracted_deck.sh puts the extracted netlist in place of the stack subcircuit, so the drivers, the bias branch and the source units stay as in the schematic. The extracted source cascode is sixteen fingers of 2.5 um, and the headroom margin reads the Vdsat of the first of them, which carries a sixteenth of the current at the same bias. The figures below are from `scripts/extracted_study.sh build/extracted_study` on commit eefa635 (2026-12-20).
+
+| Bench | Corner | Figure | Schematic | Extracted, C | Extracted, RC |
+|---|---|---|---|---|---|
+| cell_op | tt | X (V) | 0.8138 | 0.7919 | 0.7824 |
+| cell_op | tt | headroom margin (V) | 0.3246 | 0.2975 | 0.2874 |
+| cell_op | tt | cascode margin (V) | 0.3018 | 0.2800 | 0.2720 |
+| cell_op | tt | MSB current (uA) | 249.36 | 249.05 | 248.92 |
+| cell_lo | tt | lowest X (V) | 0.7918 | 0.7603 | 0.7493 |
+| cell_lo | tt | node A dip (V) | 0.0472 | 0.0647 | 0.0651 |
+| cell_lo | tt | lowest output current share | 0.464 | 0.684 | 0.688 |
+| cell_lo | tt | LO crossing over node A, rise and fall (V) | 0.632, 0.632 | 0.602, 0.600 | 0.599, 0.601 |
+| cell_op | ss_hot | X (V) | 0.7998 | 0.7702 | 0.7603 |
+| cell_op | ss_hot | headroom margin (V) | 0.1888 | 0.1508 | 0.1402 |
+| cell_op | ss_hot | cascode margin (V) | 0.1573 | 0.1329 | 0.1248 |
+| cell_op | ss_hot | MSB current (uA) | 249.38 | 248.73 | 248.60 |
+| cell_lo | ss_hot | lowest X (V) | 0.7824 | 0.7429 | 0.7323 |
+| cell_lo | ss_hot | node A dip (V) | 0.0402 | 0.0589 | 0.0589 |
+| cell_lo | ss_hot | lowest output current share | 0.485 | 0.658 | 0.663 |
+| cell_lo | ss_hot | LO crossing over node A, rise and fall (V) | 0.666, 0.666 | 0.655, 0.655 | 0.654, 0.656 |
+
+The drawn cell loses 22 to 30 mV of X already at the operating point with capacitance only, and 10 mV more with wire resistance. A capacitance-only netlist has the dc circuit of the schematic, so the first part comes from the devices as drawn: the extraction gives every finger its own width (2 um for the switches and the quad, 2.5 um for the cascodes) and its drawn junctions, where the schematic has one device of the total width. We did not separate the two causes. The headroom margin at ss_hot falls from 0.189 V to 0.140 V, which must still cover the source-line drop of the array. The cascode margin stays above 0.12 V. Over the LO edges the lowest X falls by 42 to 50 mV, node A dips 18 mV deeper, and the LO gates cross 10 to 33 mV less far above node A.
+
+The lowest output current share is the lowest sum of the two output currents over the LO edges, divided by its mean. It is taken at the outputs, so it counts the output bleeds and is smoothed by the capacitance on sp, sn and the output cascodes. The drawn cell adds capacitance there, which is why the share rises from 0.46 to 0.68. It is not the current through the quad itself, which only the schematic's device currents give, and the extracted devices carry no schematic names.
+
+The run with wire resistance took 797 s for cell_lo at tt, against 28 s with capacitance only and 21 s on the schematic, on 12,819 resistors, of which 12,300 are on VSS. Every layout cell was counted the same way by `scripts/cell_rc_report.sh build/cell_rc` on commit 3b49d2f (2026-12-20). Its times are the whole ngspice run of one operating point of the cell alone with its ports on fixed levels, so about 4 s of each is the kit's model set-up.
+
+| Cell | Resistors | On VSS | Operating point, C (s) | Operating point, RC (s) |
+|---|---|---|---|---|
+| cell_msb | 12819 | 12300 | 4.6 | 6.3 |
+| cell_b8 | 3483 | 3247 | 4.8 | 4.7 |
+| cell_b4 | 1527 | 1416 | 4.2 | 4.6 |
+| cell_b2 | 1620 | 1521 | 4.3 | 4.2 |
+| cell_b1 | 145 | 52 | 4.1 | 4.7 |
+| drivers_msb | 3530 | 2011 | 4.1 | 4.8 |
+| bias | 23886 | 23395 | 4.2 | 6.5 |
+
+VSS carries nearly all of them. In cell_msb 7,729 of its VSS resistors are above 1 Mohm, which no wire of the cell has. We take them to be what the elimination of inner nodes leaves between distant pieces of the VSS mesh, as gazlay architecture (CI and budgets) describes for src_dac, but did not trace them. cell_msb, cell_b8 and cell_b4 have the same outline and still differ four to eight times in count, so the count grows with the fingers inside the rings and not with the rings alone. We did not find which shapes make the mesh. Our own RC netlist with its reduction, and a simpler VSS in the cells, are the work of the next issue.
+
 ## Targets missed
 
 Two results miss, both since the cascodes:
@@ -207,7 +248,7 @@ Latch timing below gives the cause of the first. It is a miss of the bench's own
 - the headroom margin of 0.189 V at ss_hot must cover the source-line drop of the array,
 - the one-unit cell keeps only 0.043 V of cascode margin over edges at ss_hot, and the 8, 4 and 2 unit cells were not run over edges,
 - the power estimate has no margin left, with the LO distribution not yet designed,
-- the extracted layout will add wiring capacitance on the switch gates and on X, which the schematic figures above do not include.
+- the extracted layout adds wiring capacitance on the switch gates and on X and lowers X by 31 to 40 mV (On the drawn cell).
 
 ## Own measurements and their tests
 

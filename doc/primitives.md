@@ -176,4 +176,4 @@ The metal is the part that is not mirrored, because every net has one bus across
 
 The second column comes from a scratch build of the same commit with `-straps` taken out, extracted the same way. The cell is 14.77 by 86.33 um (1274.7 um2); the column is as wide as its widest row, and the narrow rows leave space on the right.
 
-lvs checks the layout against the netlist that gazlay writes from the row calls. We also ran lvs against a flat netlist made from the latch and nand subcircuits of xschem/mixdac.sch, with wdp 8, wdn 3, wp 12 and wn 6, and it passed. That netlist was put together by hand for the check and is not in the build.
+lvs checks the layout against the drivers schematic (xschem/drivers.sch) at the MSB sizes, the flat netlist build/xschem/drivers_msb.spice that scripts/export_schematics.sh writes, and it passed in `signoff run signoff/gazlay.toml --only drc,lvs -j 8` on commit 3b49d2f (2026-12-20). The drivers of the binary cells, with their narrower NANDs, are not drawn yet.
