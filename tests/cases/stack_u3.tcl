@@ -1,0 +1,1 @@
+gazlay::stack stack_u3 -units 3

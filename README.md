@@ -36,6 +36,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
 | `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
 | `gazlay::column` | ringed rows stacked bottom to top, the nets they share joined on metal3 straps | the rows' own |
+| `gazlay::stack` | the stack of a DAC current cell (source cascode, data switches, bleeds, LO quad, output cascodes) as a column of five ringed rows, sized by its weight | nfet_01v8 and nfet_g5v0d10v5 |
 | `gazlay::csarray` | common-centroid current-source array from a 2-D map, with rings of dummy units, row taps, and one drain bus per source | nfet_g5v0d10v5 |
 | `gazlay::centroid` | the centroid offset and second moments of every source of a map, and the worst source | none, a report |
 | `gazlay::dacmap`, `gazlay::daccounts` | the DAC's 16 x 17 source map and its unit counts | none |
@@ -58,6 +59,8 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `-rows` | `column` only: `{CELL MAP CELL MAP ...}`, rows bottom first, each map renaming the row's ports as `{port net ...}` | required |
 | `-ports` | `column` only: the column's ports, labelled in this order | required |
 | `-gap` | `column` only: um between the outer edges of neighbouring rings, 1.0 at least | 1.0 |
+| `-units` | `stack` only: the cell's weight in source units, 1 to 64; the source cascode is that many fingers of 2.5 um | required |
+| `-wsw`, `-wlo`, `-wcas` | `stack` only: total widths in um of each data switch, each quad switch and each output cascode | `-units`, `-units`, 1.25 times `-units` |
 
 Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.
 

@@ -12,7 +12,7 @@ The stack of each current cell (source cascode, data switches, bleeds, LO quad a
 
 The column joins x, a, b, sp, sn and VSS on metal3 straps at the left end of the rows. The x strap (rows 1 and 2) and the sp strap (rows 3 to 5) share the first track, so the six straps take five tracks. Every other net belongs to one row and is labelled at the left end of its bus, and x, a, b, sp and sn are not labelled. Metal4 and metal5 are left free for the block.
 
-Each layout is a script in layout/ (for example layout/cell_msb.tcl), and `make layouts` builds build/gds/CELL.gds and gazlay's netlist build/spice/CELL.spice through scripts/build_case.tcl.
+The stack is drawn by one generator, `gazlay::stack NAME -units U`, whose widths default to the schematic's (wsw and wlo of U um, wcas of 1.25 U um). Each layout is a script in layout/ holding one such call (layout/cell_msb.tcl is `gazlay::stack cell_msb -units 16`), and `make layouts` builds build/gds/CELL.gds and gazlay's netlist build/spice/CELL.spice through scripts/build_case.tcl. A matched pair takes the fewest fingers, an even number per device, that keeps each finger at most 2 um wide (2.5 um for the cascodes), at least 0.42 um and on the 5 nm grid, and a width with no such split is refused. Every row's buses reach 3.33 um from its left end, the room of the five strap tracks, so that the narrow rows of the small cells still take their straps. tests/stack.test checks the refusals and a three-unit stack worked by hand, and the case stack_u3 is signed off with the other cases.
 
 ## Finger split
 
