@@ -49,15 +49,10 @@ proc gazlay::column {name args} {
         lappend renamed $pairs
     }
 
-    # rows of every column net, in order of first use
-    set users [dict create]
-    set index 0
-    foreach pairs $renamed {
-        dict for {port net} $pairs {
-            dict lappend users $net $index
-        }
-        incr index
-    }
+    # strap tracks, and the column's ports
+    set straps [dict get $options straps]
+    set plan [Straps $renamed $straps]
+    set users [dict get $plan users]
     set ports [dict get $options ports]
     if {[catch {llength $ports} count] || $count == 0} {
         Fail column "-ports must name at least one net"
@@ -71,16 +66,12 @@ proc gazlay::column {name args} {
             Fail column "port $port is on no row"
         }
     }
-    set shared [dict keys [dict filter $users script {net owners} {expr {[llength $owners] > 1}}]]
-
-    # straps named by -straps take their tracks first, so that a matched pair can be given mirrored neighbours
-    set straps [dict get $options straps]
+    set shared [dict get $plan shared]
     foreach net $straps {
         if {$net ni $shared} {
             Fail column "-straps names $net, which is no net of two or more rows"
         }
     }
-    set shared [Lead $straps $shared]
 
     # Each row's outer bottom sits gap above the outer top of the row below.
     # Two n-well rings face each other with their wells, which need more.
@@ -97,48 +88,11 @@ proc gazlay::column {name args} {
         set below $kind
     }
 
-    # Straps take the leftmost track that is free over their rows, so that
-    # straps whose rows do not overlap share one.
-    set tracks {}
-    set track [dict create]
-    foreach net $shared {
-        set lo [lindex [dict get $users $net] 0]
-        set hi [lindex [dict get $users $net] end]
-        set chosen 0
-        foreach spans $tracks {
-            set free 1
-            foreach span $spans {
-                lassign $span from to
-                if {$from <= $hi && $lo <= $to} {
-                    set free 0
-                }
-            }
-            if {$free} {
-                break
-            }
-            incr chosen
-        }
-        if {$chosen == [llength $tracks]} {
-            lappend tracks {}
-        }
-        lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $lo $hi]]]
-        dict set track $net $chosen
-    }
-    set strap $rule(strap)
-    set first [expr {-$rule(bus_overhang) + $rule(strap_margin) + $strap / 2.0}]
-    foreach net $shared {
-        dict set strapx $net [expr {$first + [dict get $track $net] * $rule(strap_pitch)}]
-    }
-
     # every row must be long enough for the straps that land on it
+    set strap $rule(strap)
+    set strapx [dict get $plan strapx]
     set short {}
-    foreach cell $cells pairs $renamed {
-        set needed 0.0
-        dict for {port net} $pairs {
-            if {$net in $shared} {
-                set needed [expr {max($needed, [dict get $strapx $net] + $strap / 2.0 + $rule(strap_margin))}]
-            }
-        }
+    foreach cell $cells needed [dict get $plan reach] {
         set busright [dict get $shapes($cell) busright]
         if {$needed > $busright + 1e-9} {
             lappend short [format "row %s is too short for the straps that land on it: its buses end at %.3f um and need -reach %.3f" \
@@ -226,6 +180,74 @@ proc gazlay::column {name args} {
     }
     WriteNetlist $name $ports $body $mv column {} $cells
     return $name
+}
+
+# Strap tracks of a column from the port maps of its rows, bottom row first.
+# Returns the rows of every net, the strapped nets in track order, the x of
+# every strap and the x out to which each row's buses must reach.
+proc gazlay::Straps {renamed first} {
+    variable rule
+
+    # rows of every column net, in order of first use
+    set users [dict create]
+    set index 0
+    foreach pairs $renamed {
+        dict for {port net} $pairs {
+            dict lappend users $net $index
+        }
+        incr index
+    }
+
+    # nets named in first take their tracks first, so that a matched pair can be given mirrored neighbours
+    set shared [dict keys [dict filter $users script {net owners} {expr {[llength $owners] > 1}}]]
+    set shared [Lead $first $shared]
+
+    # Straps take the leftmost track that is free over their rows, so that
+    # straps whose rows do not overlap share one.
+    set tracks {}
+    set track [dict create]
+    foreach net $shared {
+        set lo [lindex [dict get $users $net] 0]
+        set hi [lindex [dict get $users $net] end]
+        set chosen 0
+        foreach spans $tracks {
+            set free 1
+            foreach span $spans {
+                lassign $span from to
+                if {$from <= $hi && $lo <= $to} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr chosen
+        }
+        if {$chosen == [llength $tracks]} {
+            lappend tracks {}
+        }
+        lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $lo $hi]]]
+        dict set track $net $chosen
+    }
+    set strap $rule(strap)
+    set left [expr {-$rule(bus_overhang) + $rule(strap_margin) + $strap / 2.0}]
+    set strapx [dict create]
+    foreach net $shared {
+        dict set strapx $net [expr {$left + [dict get $track $net] * $rule(strap_pitch)}]
+    }
+
+    # a row's buses run strap_margin past the last strap that lands on it
+    set reach {}
+    foreach pairs $renamed {
+        set needed 0.0
+        dict for {port net} $pairs {
+            if {$net in $shared} {
+                set needed [expr {max($needed, [dict get $strapx $net] + $strap / 2.0 + $rule(strap_margin))}]
+            }
+        }
+        lappend reach $needed
+    }
+    return [dict create users $users shared $shared strapx $strapx reach $reach]
 }
 
 # Via1, a metal2 pad and the via2 of a strap, on a ring's metal1 at (x, y)

@@ -32,7 +32,6 @@ proc gazlay::mos {name args} {
         Fail mos "-nets must give {drain gate source} for exactly the letters [join $letters {}]"
     }
     set devices {}
-    set ports {}
     foreach letter $letters {
         set terminals [dict get $nets $letter]
         if {[llength $terminals] != 3} {
@@ -43,9 +42,6 @@ proc gazlay::mos {name args} {
             if {$net eq $bulk && $ring eq "none"} {
                 Fail mos "net $bulk is the body net, which only the ring can reach; -ring none leaves it open"
             }
-            if {$net ni $ports && $net ne $bulk} {
-                lappend ports $net
-            }
         }
         # a MOS capacitor has drain and source on the body, and its gate is the plate
         lassign $terminals drain gate source
@@ -54,7 +50,7 @@ proc gazlay::mos {name args} {
         }
         dict set devices $letter [list M$letter $drain $gate $source]
     }
-    lappend ports $bulk
+    set ports [RowPorts $nets $bulk]
 
     # buses of the -order nets nearest the diffusion, so that a matched pair's buses can sit side by side
     set order [dict get $options order]
@@ -66,4 +62,18 @@ proc gazlay::mos {name args} {
     return [Primitive mos $name -info $info -w [dict get $options w] -l [dict get $options l] \
         -fingers $fingers -pattern $pattern -devices $devices -ring $ring -ports $ports \
         -reach [dict get $options reach] -order $order]
+}
+
+# Ports of a row of devices {letter {drain gate source} ...}: its nets in order of first use, then the body
+proc gazlay::RowPorts {nets bulk} {
+    set ports {}
+    foreach letter [lsort [dict keys $nets]] {
+        foreach net [dict get $nets $letter] {
+            if {$net ni $ports && $net ne $bulk} {
+                lappend ports $net
+            }
+        }
+    }
+    lappend ports $bulk
+    return $ports
 }
