@@ -7,7 +7,7 @@ namespace eval gazlay {
     variable outdir .
     variable netlists
     array set netlists {}
-    namespace export mos quad cascode cmos column csarray centroid dacmap daccounts ring output
+    namespace export mos quad cascode cmos column drivers csarray centroid dacmap daccounts ring output
 }
 
 source [file join $gazlay::home rules.tcl]
@@ -22,6 +22,7 @@ source [file join $gazlay::home quad.tcl]
 source [file join $gazlay::home cascode.tcl]
 source [file join $gazlay::home cmos.tcl]
 source [file join $gazlay::home column.tcl]
+source [file join $gazlay::home drivers.tcl]
 source [file join $gazlay::home csarray.tcl]
 
 # Folder that receives the SPICE subcircuits
