@@ -106,7 +106,7 @@ else
     failed=1
 fi
 
-# The layout cells' LVS netlists: the stack at each weight, the MSB drivers
+# The layout cells' LVS netlists: the stack and the drivers at each weight
 # and the bias branch, each flattened with its sizes evaluated
 if [ -s "$out/mixdac_hier.spice" ]; then
     layouts=(
@@ -116,6 +116,10 @@ if [ -s "$out/mixdac_hier.spice" ]; then
         "cell_b2 stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=2 wsw=2 wlo=2 wcas=2.5"
         "cell_b1 stack OUTP OUTN CS VBS VBC VC DP DN LOPI LONI VSS : units=1 wsw=1 wlo=1 wcas=1.25"
         "drivers_msb drivers D CLK LOP LON DP DN LOPI LONI VDD VSS : wsw=16 wlo=16"
+        "drivers_b8 drivers D CLK LOP LON DP DN LOPI LONI VDD VSS : wsw=8 wlo=8"
+        "drivers_b4 drivers D CLK LOP LON DP DN LOPI LONI VDD VSS : wsw=4 wlo=4"
+        "drivers_b2 drivers D CLK LOP LON DP DN LOPI LONI VDD VSS : wsw=2 wlo=2"
+        "drivers_b1 drivers D CLK LOP LON DP DN LOPI LONI VDD VSS : wsw=1 wlo=1"
         "bias bias IREF NR VBC VC VDDA VSS :"
     )
     for entry in "${layouts[@]}"; do

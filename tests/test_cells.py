@@ -13,7 +13,8 @@ EXPORTED = ROOT / "build" / "xschem"
 PARTS = [
     ("cell_msb", "xt7.xstack."), ("cell_b8", "xb3.xstack."), ("cell_b4", "xb2.xstack."),
     ("cell_b2", "xb1.xstack."), ("cell_b1", "xb0.xstack."), ("drivers_msb", "xt7.xdrivers."),
-    ("bias", "xbias."),
+    ("drivers_b8", "xb3.xdrivers."), ("drivers_b4", "xb2.xdrivers."), ("drivers_b2", "xb1.xdrivers."),
+    ("drivers_b1", "xb0.xdrivers."), ("bias", "xbias."),
 ]
 
 
