@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks of the five current cells, the MSB cell's drivers and the bias branch are laid out as columns and signed off against their schematics, each on its own (doc/cell_layout.md). The block's assembled layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the drivers of a current cell at any weight, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks and the drivers of the five current cells and the bias branch are laid out as columns and signed off against their schematics, each on its own (doc/cell_layout.md). The block's assembled layout and its hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -36,6 +36,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `gazlay::cascode` | matched output cascode pair M8 and M9 on a common gate VC | nfet_g5v0d10v5 |
 | `gazlay::cmos` | a pfet row in its n-well ring above an nfet row in its substrate ring, an inverter unless `-nets` says otherwise | pfet_01v8 and nfet_01v8 |
 | `gazlay::column` | ringed rows stacked bottom to top, the nets they share joined on metal3 straps | the rows' own |
+| `gazlay::drivers` | data latch, data NANDs and LO NANDs of one current cell as a column of nine rows, the NANDs sized from `-wsw` and `-wlo` | pfet_01v8 and nfet_01v8 |
 | `gazlay::csarray` | common-centroid current-source array from a 2-D map, with rings of dummy units, row taps, and one drain bus per source | nfet_g5v0d10v5 |
 | `gazlay::centroid` | the centroid offset and second moments of every source of a map, and the worst source | none, a report |
 | `gazlay::dacmap`, `gazlay::daccounts` | the DAC's 16 x 17 source map and its unit counts | none |
@@ -58,6 +59,7 @@ gazlay::quad quad_msb -device nfet_01v8 -w 8 -l 0.15 -fingers 2 -pattern ABCDDCB
 | `-rows` | `column` only: `{CELL MAP CELL MAP ...}`, rows bottom first, each map renaming the row's ports as `{port net ...}` | required |
 | `-ports` | `column` only: the column's ports, labelled in this order | required |
 | `-gap` | `column` only: um between the outer edges of neighbouring rings, 1.0 at least | 1.0 |
+| `-wsw`, `-wlo` | `drivers` only: the cell's data switch and LO quad widths in um, which size the NANDs | required |
 
 Note that `-w` is the width of one finger, so a device has a total width of `w` times `fingers`, and the netlist writes it as `W=w m=fingers`. A pattern holds one letter per device (A to D for M4 to M7 in the quad) and exactly devices times fingers letters, each letter equally often. Neighbouring fingers share a source/drain strip wherever they have a net in common; otherwise the diffusion is broken.
 
@@ -88,7 +90,7 @@ gazlay::column stack -rows {stack_sw {} stack_quad {P sp N sn A a B b LOP lopi L
 
 A net of two or more rows, ring supplies included, gets one metal3 strap from its lowest row to its highest. The strap lands with via2 on each row's metal2 bus of that net, or through via1, a metal2 pad and via2 on the ring's metal1 where the net is the row's body. Straps sit side by side from the left end of the buses, and two straps whose rows do not overlap share a track. A row whose buses end short of its straps is refused with the `-reach` it needs. Ports are labelled on their strap, on the one row's bus label, or on the ring's port box, and a net that is not a port gets no label.
 
-A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts. A column also refuses a row that gazlay did not draw as a row or that has no ring, a row given twice, an odd `-rows` list, a map key that is not a port of its row, a map that puts two ports of one row on one net, a bad net name, and a port that no row has.
+A bad call stops with a message that starts with the proc's name and leaves neither a cell nor a netlist behind. That covers an unknown device (for example `nokit`), a width or length under the device's minimum or off the 5 nm grid, zero fingers, and a pattern with the wrong letters, the wrong number of slots or unbalanced counts. The drivers refuse a NAND width that splits into no four, two or one fingers of at least 0.42 um on the grid. A column also refuses a row that gazlay did not draw as a row or that has no ring, a row given twice, an odd `-rows` list, a map key that is not a port of its row, a map that puts two ports of one row on one net, a bad net name, and a port that no row has.
 
 ## Guard ring check
 

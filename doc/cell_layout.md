@@ -48,7 +48,7 @@ The cells are `[[cell]]` entries in signoff/gazlay.toml. Each is compared with t
 
 ## Every layout cell
 
-The drivers (doc/primitives.md, Drivers of an MSB cell) and the bias branch (doc/bias_layout.md) are drawn the same way, as columns of ringed rows. Only the MSB cell's drivers are drawn so far. The sizes are from the same run.
+The drivers (Primitives, Drivers of a current cell) and the bias branch (doc/bias_layout.md) are drawn the same way, as columns of ringed rows. The sizes are from the same run. The drivers of the binary cells came later, and that section gives their sizes.
 
 | Cell | Contents | Width x height (um) | Area (um2) |
 |---|---|---|---|

@@ -108,19 +108,11 @@ The two column cases passed drc in both decks and lvs in `signoff run signoff/ga
 | col_stack | column of a nfet_g5v0d10v5 row (W 2, L 0.5, 2 fingers), a nfet_01v8 switch pair (W 1, ABBA) and a quad (W 1, ABCDDCBA), VSS strapped through all three rings | 145.4 |
 | col_nwell | column of a nfet_g5v0d10v5 row, a pfet_01v8 row and a nfet_01v8 row, with the VSS and x straps crossing the n-well row | 116.8 |
 
-The driver rows below are the rows of drivers_msb (next section), each drawn alone. They and drivers_msb passed drc in both decks, lvs and pex in `signoff run signoff/gazlay.toml --only drc,lvs,pex` (signoff 1.6c) on commit 6701073, and the guard ring check passed on all of them.
+The drivers generator (Drivers of a current cell, below) has one case, drv_w3, the drivers at wsw = wlo = 3. That weight is in no cell of the DAC, and we keep it because every NAND row takes a fallback there, the LO rows for the grid and the data rows for the 0.42 um minimum. In `signoff run signoff/gazlay.toml --only drc,lvs -j 2` (signoff 1.6c, 2026-12-20) on commit 50a8c62 it passed drc in both decks and lvs against gazlay's own netlist, and `make check-rings` passed its nine rings. Pex was not run.
 
 | Case | Call | Area (um2) |
 |---|---|---|
-| drv_plat | pfet_01v8, W 0.42, L 0.15, 15 fingers: CLK and data inverter pfets, Pt1, Pt2, data NAND PB pair | 135.4 |
-| drv_nlat | nfet_01v8, W 0.42, L 0.15, 16 fingers: CLK and data inverter nfets, Nt1, Nt2, Nc1, Nc2 | 124.9 |
-| drv_pkeep | pfet_01v8, W 0.42, L 0.5, Pk1 and Pk2 | 31.8 |
-| drv_nkeep | nfet_01v8, W 0.42, L 0.5, Nk1 and Nk2 | 25.5 |
-| drv_pdata | pfet_01v8, W 2, L 0.15, 4 fingers, data NAND PA pair in ABBABAAB | 56.5 |
-| drv_ndata | nfet_01v8, W 0.75, L 0.15, 4 fingers, data NAND pull-down stacks | 151.5 |
-| drv_plo | pfet_01v8, W 3, L 0.15, 4 fingers, LO NAND PA pair in ABBABAAB | 63.4 |
-| drv_plob | pfet_01v8, W 0.42, L 0.15, LO NAND PB pair | 30.1 |
-| drv_nlo | nfet_01v8, W 1.5, L 0.15, 4 fingers, LO NAND pull-down stacks | 162.6 |
+| drv_w3 | drivers, wsw 3, wlo 3: LO PA 2 x 1.125 um, LO pull-downs 1 x 1.125 um, data PA 2 x 0.75 um, data pull-downs 1 x 0.63 um | 1058.7 |
 
 The 5 V pfet and the MOS capacitor came with the bias branch. On the commit that added them, `signoff run signoff/gazlay.toml --only drc,lvs` (signoff 1.6c, 2026-12-20) passed all three in drc and lvs and gave the areas below, and `make check-rings` passed them. Pex was not run.
 
@@ -160,13 +152,36 @@ The MSB output cascode pair, 20 um per device in ABBA. M8 and M9 share no source
 
 The inverter case. IN and OUT run between the rows on metal3, and the sources are dropped onto their rings.
 
-## Drivers of an MSB cell
+## Drivers of a current cell
 
-drivers_msb (layout/drivers_msb.tcl, built by `make layouts`) holds the data latch, the two data NANDs and the two LO NANDs of one MSB cell, at the sizes that xschem/cell.sch gives them with wsw = wlo = 16. Its ports are D, CLK, LOP, LON, DP, DN, LOPI, LONI, VDD and VSS. Nine rows are stacked by `gazlay::column`, bottom first: the LO NAND pull-downs, the LO PA pair and the LO PB pair, then the data NAND pull-downs, the data PA pair, the keeper pfets, the latch pfets, the latch nfets and the keeper nfets. Each row has one device type, W and L, so a wide device is split into fingers of the row's W and drawn as several letters on the same nets, which the netlist merges back. The latch rows use 0.42 um fingers, which makes the CLK inverter two fingers, the data inverter three and each transmission gate four. The inner nets of each gate have their own names (dp_c, dp_m, ck_c and so on).
+`gazlay::drivers NAME -wsw W -wlo W` draws the data latch, the two data NANDs and the two LO NANDs of one current cell at the sizes that the drivers schematic (xschem/drivers.sch) gives them. wsw and wlo are the widths in um of the cell's data switch and of its LO quad, 16 and 16 in an MSB cell and the weight in a binary cell. Both are required, must lie between 0.42 and 1000 um and must be on the 5 nm grid. The cell's ports are:
 
-Pt1 and Pt2, and Nt1 and Nt2, share a centroid. Each NAND pair is drawn in ABBABAAB, where a unit is one PA finger or one three-finger pull-down stack (NC, NB, NA). That order is common-centroid, and it is also its own mirror image with the two gates swapped, so the lop half of each LO row is the mirror image of the lon half and each output gets the same strips, three of them.
+| Port | Direction | Use |
+|---|---|---|
+| D, CLK | input | data and sample clock of the latch |
+| LOP, LON | input | LO pair |
+| DP, DN | output | data switch gates |
+| LOPI, LONI | output | LO quad gates |
+| VDD, VSS | supply | 1.8 V supply and ground |
 
-The metal is the part that is not mirrored, because every net has one bus across the whole row and one strap up the column. A bus couples mostly to its neighbours, so the rows' bus order (`-order`) and the column's strap order (`-straps`) give each net of a pair the other's counterpart as its neighbour, with VDD or VSS in the middle. The pex netlist of the run above gives these wiring capacitances, summed per net:
+Nine rows are stacked by `gazlay::column`, bottom first: the LO NAND pull-downs, the LO PA pair and the LO PB pair, then the data NAND pull-downs, the data PA pair, the keeper pfets, the latch pfets, the latch nfets and the keeper nfets. Each row has one device type, W and L, so a wide device is split into fingers of the row's W and drawn as several letters on the same nets, which the netlist merges back. The inner nets of each gate have their own names (dp_c, dp_m, ck_c and so on), and the cells of the rows are named after the call, as in drivers_b4_nlo.
+
+The latch and keeper rows are the same at every weight. They use 0.42 um fingers, which makes the CLK inverter two fingers, the data inverter three and each transmission gate four. The keepers and their cascodes are single 0.42 um devices, the keepers at L = 0.5 um. Pt1 and Pt2, and Nt1 and Nt2, share a centroid.
+
+The four NAND rows follow the weight. Every NAND device of a pair has the same width, from the schematic's formulas:
+
+| Devices | Width |
+|---|---|
+| data NAND PA | max(wsw/2, 1) |
+| data NAND NA, NB, NC | max(3 wsw/16, 0.63) |
+| LO NAND PA | max(3 wlo/4, 0.42) |
+| LO NAND NA, NB, NC | max(3 wlo/8, 0.63) |
+
+Each row is drawn with four fingers per device where the finger width is at least 0.42 um and on the 5 nm grid, and with two or one otherwise. The PA pairs are then drawn in ABBABAAB, ABBA or AB. In the pull-down rows a unit of that order is one three-finger stack (NC, NB, NA), turned every other time so that neighbouring stacks share their VSS or output strip (ABCFED for AB, where ABC is one NAND and DEF the other). A width that fits none of the three, such as the 3.001875 um pull-downs of wsw = 16.01, or a finger over the kit's 100 um, is refused with the width, and nothing is drawn. The PB pairs stay at 0.42 um.
+
+ABBABAAB is common-centroid, and it is also its own mirror image with the two gates swapped, so the lop half of each LO row is the mirror image of the lon half and each output gets the same strips, three of them. AB is a mirror image in the same way, with one strip per output, but it has no common centroid. ABBA is common-centroid but is not its own mirror image with the gates swapped. The outer NAND takes both end strips of the island and the inner one a single shared strip in the middle, so at two fingers per device DP and LOPI have two drain strips and DN and LONI one. AABB would keep the halves mirror images with one strip each, at the cost of the common centroid. The binary cells use ABBA in the rows marked 2 in the table below.
+
+The metal is the part that is not mirrored, because every net has one bus across the whole row and one strap up the column. A bus couples mostly to its neighbours, so the rows' bus order (`-order`) and the column's strap order (`-straps`) give each net of a pair the other's counterpart as its neighbour, with VDD or VSS in the middle. The pex netlist of drivers_msb on commit 6701073, where the cell was drawn by nine `gazlay::mos` calls, gives these wiring capacitances, summed per net:
 
 | Nets | drivers_msb (fF) | the same cell without `-straps` (fF) |
 |---|---|---|
@@ -174,6 +189,18 @@ The metal is the part that is not mirrored, because every net has one bus across
 | LOP, LON | 11.19, 11.16 | 11.64, 11.73 |
 | DP, DN | 30.75, 31.31 | 29.41, 31.53 |
 
-The second column comes from a scratch build of the same commit with `-straps` taken out, extracted the same way. The cell is 14.77 by 86.33 um (1274.7 um2); the column is as wide as its widest row, and the narrow rows leave space on the right.
+The second column comes from a scratch build of that commit with `-straps` taken out, extracted the same way. The generator draws exactly the same drivers_msb. On commit 50a8c62 the old and new GDS gave the same text view from scripts/layout_view.py and KLayout's layout compare found them identical, and the netlists were the same line for line.
 
-lvs checks the layout against the drivers schematic (xschem/drivers.sch) at the MSB sizes, the flat netlist build/xschem/drivers_msb.spice that scripts/export_schematics.sh writes, and it passed in `signoff run signoff/gazlay.toml --only drc,lvs -j 8` on commit 3b49d2f (2026-12-20). The drivers of the binary cells, with their narrower NANDs, are not drawn yet.
+A column refuses a row whose buses end short of its straps. The generator works out the strap tracks with the column's own placement (`gazlay::Straps`) before it draws a row, and draws each row with the `-reach` that its straps need. In drivers_msb that is 3.33 um for the LO PB pair and 4.03 um for the two keeper rows, and the other rows are long enough by themselves.
+
+The five cells of the DAC are each one call in layout/, built by `make layouts`. lvs checks each against the drivers schematic at its weight, the flat netlist build/xschem/drivers_CELL.spice that scripts/export_schematics.sh writes, and tests/test_cells.py checks that those netlists hold the same devices as the drivers of the cells of the flat block. In `signoff run signoff/gazlay.toml --only drc,lvs -j 2` (signoff 1.6c, 2026-12-20) on commit 50a8c62, all five passed drc in both decks and lvs with 36 devices, 10 ports and the port order, and `make check-rings` passed each with nine rings. Pex was not run. The sizes are from that run and the GDS of that commit. The fingers are finger width x fingers per device.
+
+| Cell | wsw, wlo | LO PA | LO pull-downs | data PA | data pull-downs | Width x height (um) | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| drivers_msb | 16 | 3 x 4 | 1.5 x 4 | 2 x 4 | 0.75 x 4 | 14.765 x 86.33 | 1274.7 |
+| drivers_b8 | 8 | 1.5 x 4 | 0.75 x 4 | 1 x 4 | 0.75 x 2 | 14.765 x 83.08 | 1226.7 |
+| drivers_b4 | 4 | 0.75 x 4 | 0.75 x 2 | 0.5 x 4 | 0.75 x 1 | 12.8 x 81.83 | 1047.4 |
+| drivers_b2 | 2 | 0.75 x 2 | 0.75 x 1 | 0.5 x 2 | 0.63 x 1 | 12.8 x 81.71 | 1045.9 |
+| drivers_b1 | 1 | 0.75 x 1 | 0.63 x 1 | 0.5 x 2 | 0.63 x 1 | 12.8 x 81.59 | 1044.4 |
+
+The column is as wide as its widest row. From drivers_b4 down, that is the latch pfet row, so the binary drivers differ mostly in height, and the narrow rows leave space on the right.
