@@ -245,10 +245,12 @@ Three things make the runs longer than before. The drivers' cascodes (doc/design
 
 | Run | Best single figure with the cascoded drivers | Target |
 |---|---|---|
-| dc, tt | 10.5 s (`signoff sim`, one run beside CI's twotone run) | 4 s |
-| dc, ff_cold | 64.6 s (`signoff sim`, the same) | 4 s |
+| dc, tt | 4.1 s (`signoff sim`, gmin 1e-11 S, commit 708e7d1, machine nearly idle); 10.5 s before it, beside CI's twotone run | 4 s |
+| dc, ff_cold | 41.2 s (`signoff sim`, commit 43a1b25, machine nearly idle); 64.6 s beside CI's twotone run | 4 s |
 | tran, tt | 234 s without pacing, 261 s with it (scripts/run_bench.sh, shared machine) | 90 s |
 | twotone, tt | 538 s CPU (`signoff sim`, shared machine, commit b043e17) | 360 s |
+
+Three more attempts on the critical path were measured on 2026-12-20 with `signoff sim` on scratch copies of the decks of commit c798aa1, two runs side by side while other work used up to six cores. The twotone run with a largest step of 40 ps instead of 20 ps took 480 s against 592 s, but moved im3_dbc from -68.73 dBc to -67.06 dBc, so the step stays at 20 ps. Without its 475 saved cell nets and the switch-voltage loop, which the im3 row does not need, the twotone run took 785 s against 779 s with them (run through scripts/run_bench.sh), so saving and measuring cost nothing worth removing. At ff_cold the carried sweep in four temperature steps with gmin of 1e-10 S or 1e-9 S took 182.7 s and 186.3 s of CPU for the nominal run and two samples, against 158.9 s for the bench as it is (eight steps, default gmin), and six steps with 1e-11 S failed in ngspice's own range check of the stepped temperature.
 
 Two settings were tried against the slower dc walk on scratch copies of the tt run deck. `rshunt` of 1e12 ohm on every node made it slower (5091 iterations) and 1e10 ohm moved the carry figure by 5e-5 LSB. `gmin` of 1e-10 S cut the tt run to 1028 iterations but made the ff_cold run slower (104.8 s against 64.6 s). Neither is used.
 
