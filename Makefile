@@ -15,7 +15,7 @@ GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
+.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256 array-op
 
 all: cases layouts schematics
 
@@ -132,3 +132,22 @@ records256: schematics
 	scripts/records256.sh run $(BUILD)/records256
 	scripts/records256.sh report $(BUILD)/records256 > $(BUILD)/records256.md
 	mv $(BUILD)/records256.md doc/records256.md
+
+# Source array at full scale on signoff's extraction with wire resistance:
+# every unit source's voltage, by Magic's device map of the same layout.
+# build/extracted/ is shared with every other signoff extract, so the netlist
+# is copied out at once.
+ARRAY := $(BUILD)/array
+
+$(ARRAY)/%.devices: $(BUILD)/gds/%.gds scripts/array_devices.tcl
+	@mkdir -p $(@D) $(BUILD)/log
+	@GDS=$< CELL=$* MAP=$@ $(MAGIC) scripts/array_devices.tcl </dev/null >$(BUILD)/log/$*.devices.log 2>&1 \
+		|| { grep -h "array_devices:" $(BUILD)/log/$*.devices.log; exit 1; }
+
+$(ARRAY)/src_dac.rc.spice: $(BUILD)/gds/src_dac.gds $(BUILD)/spice/src_dac.spice signoff/cell_rc.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/cell_rc.toml src_dac
+	cp $(BUILD)/extracted/src_dac.spice $@
+
+array-op: $(ARRAY)/src_dac.rc.spice $(ARRAY)/src_dac.devices
+	scripts/array_op.sh $(ARRAY)/src_dac.rc.spice $(ARRAY)/op $(ARRAY)/src_dac.devices
