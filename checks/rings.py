@@ -32,6 +32,10 @@ LAYERS = [
     ("met3", (70, 20), True),
     ("met3 label", (70, 5), True),
     ("met3 pin", (70, 16), False),
+    ("via3", (70, 44), True),
+    ("met4", (71, 20), True),
+    ("met4 label", (71, 5), True),
+    ("met4 pin", (71, 16), False),
     ("hvi", (75, 20), False),
     ("nsdm", (93, 44), True),
     ("psdm", (94, 20), True),
@@ -50,9 +54,10 @@ LICON = LAYER["licon"]
 LI1 = LAYER["li1"]
 LI1_LABEL = LAYER["li1 label"]
 
-# Conductor stack from the tap up to met3, bottom first
-STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")]
-LABELS = {metal: LAYER[metal + " label"] for metal in ("li1", "met1", "met2", "met3")}
+# Conductor stack from the tap up to met4, bottom first
+STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3",
+                                          "via3", "met4")]
+LABELS = {metal: LAYER[metal + " label"] for metal in ("li1", "met1", "met2", "met3", "met4")}
 
 TAP_WIDTH = 0.29
 # An n-well ring is on the body net of its pfets, VDD for the 1.8 V devices and
