@@ -301,7 +301,14 @@ proc gazlay::csarray {name args} {
     set strip [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
     set unitwidth [expr {($fingers + 1) * $strip + $fingers * $length}]
     set trackpitch $rule(track_pitch)
-    set pitchx [SnapUp [expr {max($unitwidth + $rule(array_unit_gap), $most * $trackpitch + 0.4)}]]
+    set strap 0.33
+
+    # VSS via stacks sit on each source rail between one column's drain tracks
+    # and the next column's, so the column pitch leaves room for one via3
+    set pad $rule(array_pad_over)
+    set stackleft [expr {0.2 + ($most - 1) * $trackpitch + $strap + $rule(m3_spacing) + $pad}]
+    set stackroom [expr {$stackleft + $rule(array_stack) + $pad + $rule(m3_spacing) - 0.2}]
+    set pitchx [SnapUp [expr {max($unitwidth + $rule(array_unit_gap), $most * $trackpitch + 0.4, $stackroom)}]]
     set railtop [expr {$width + $rule(poly_contact_to_diff) - $rule(mcon_m1_end)}]
     set railheight [expr {$rule(contact) + 2 * $rule(mcon_m1_end)}]
     set taptop [expr {-$rule(array_tap_gap)}]
@@ -312,7 +319,6 @@ proc gazlay::csarray {name args} {
     set sources [dict keys $counts]
 
     # x of each source's metal3 track in each column
-    set strap 0.33
     for {set c 0} {$c < $columns} {incr c} {
         set k 0
         foreach letter [lindex $tracks $c] {
@@ -357,15 +363,38 @@ proc gazlay::csarray {name args} {
             Paint metal1 $strapx [expr {$y0 + $railtop}] $arrayright [expr {$y0 + $railtop + $railheight}]
             set sourcerail($r) [list [expr {$y0 + $sourcebottom}] [expr {$y0 + $sourcetop}]]
 
-            # substrate tap under the source rail keeps every unit within the latch-up distance
+            # Substrate tap under the source rail keeps every unit within the
+            # latch-up distance. It carries no current, so it is contacted once
+            # per column: every contact and every piece of local interconnect
+            # on VSS becomes resistors in an extraction with wire resistance.
             set tapleft -0.4
             set tapright [expr {$arrayright + 0.4}]
             Paint mvpsd $tapleft [expr {$y0 + $tapbottom}] $tapright [expr {$y0 + $taptop}]
-            set contact [list [expr {$tapleft + 0.2}] [expr {$y0 + $tapbottom + $enclosure}] \
-                [expr {$tapright - 0.2}] [expr {$y0 + $tapbottom + $enclosure + $cut}]]
-            Paint mvpsc {*}$contact
-            Paint mcon {*}$contact
-            Paint locali [expr {$tapleft + 0.12}] [lindex $contact 1] [expr {$tapright - 0.12}] [lindex $contact 3]
+            set contacty [expr {$y0 + $tapbottom + $enclosure}]
+            for {set c 0} {$c < $columns} {incr c} {
+                set middle [expr {$c * $pitchx + [Half $unitwidth]}]
+                set contactleft [Snap [expr {$middle - $rule(array_tap_contact) / 2.0}]]
+                set contactright [expr {$contactleft + $rule(array_tap_contact)}]
+                Paint mvpsc $contactleft $contacty $contactright [expr {$contacty + $cut}]
+                Paint mcon $contactleft $contacty $contactright [expr {$contacty + $cut}]
+                Paint locali [expr {$contactleft - $rule(li_contact_end)}] $contacty \
+                    [expr {$contactright + $rule(li_contact_end)}] [expr {$contacty + $cut}]
+            }
+
+            # VSS stack from the rail up to the metal4 grid, between drain
+            # tracks: two cuts of each via, since every cut is a node of the
+            # extraction and the stacks all carry the same current
+            set stacky [expr {$y0 + ($sourcebottom + $sourcetop) / 2.0}]
+            for {set c 0} {$c < $columns} {incr c} {
+                set left [expr {$c * $pitchx + $stackleft}]
+                set right [expr {$left + $rule(array_stack)}]
+                Paint via1 $left [expr {$stacky - $via / 2.0}] $right [expr {$stacky + $via / 2.0}]
+                Paint metal2 [expr {$left - $rule(via2_m2_end)}] [expr {$stacky - 0.2}] \
+                    [expr {$right + $rule(via2_m2_end)}] [expr {$stacky + 0.2}]
+                Paint via2 $left [expr {$stacky - $via2 / 2.0}] $right [expr {$stacky + $via2 / 2.0}]
+                Paint metal3 [expr {$left - $pad}] [expr {$stacky - 0.3}] [expr {$right + $pad}] [expr {$stacky + 0.3}]
+                Paint via3 $left [expr {$stacky - $rule(via3) / 2.0}] $right [expr {$stacky + $rule(via3) / 2.0}]
+            }
         }
 
         # gate strap on metal3 at the left, joined to every gate rail
@@ -384,7 +413,8 @@ proc gazlay::csarray {name args} {
         set bustop [expr {$sourcebottom - 0.5}]
         set index 2
         set busleft [expr {$strapx - 0.3}]
-        set busright [expr {$arrayright + 0.2}]
+        set gridright [expr {($columns - 1) * $pitchx + $stackleft + $rule(array_stack) + $pad}]
+        set busright [expr {max($arrayright, $gridright) + 0.2}]
         foreach letter $sources {
             set y [expr {$bustop - ($index - 2) * $trackpitch - $busheight / 2.0}]
             set busy($letter) $y
@@ -401,11 +431,21 @@ proc gazlay::csarray {name args} {
             PaintAt via2 $x $busy($letter) $via2 $via2
         }
 
+        # VSS grid: one metal4 sheet over every row, on every stack, named at
+        # the middle of its top edge. Extraction puts a net's node where its
+        # first label in the GDS lies, and Magic writes plain labels before
+        # ports, so this is a plain label drawn before the ring's li1 marks.
+        # As a port it would come after them, and VSS would be joined at a
+        # point on the ring's li1, some ohms from the grid.
+        set top [expr {($rows - 1) * $pitchy + $railtop + $railheight}]
+        Paint metal4 $busleft [expr {$sourcebottom - 0.2}] $busright $top
+        set middle [Snap [expr {($busleft + $busright) / 2.0}]]
+        Box $middle [expr {$top - 0.25}] $middle [expr {$top - 0.25}]
+        label VSS c metal4
+
         # substrate ring, then every source rail run out onto it
-        set bbox [list [expr {$busleft}] [expr {$trackbottom - 0.2}] $busright \
-            [expr {($rows - 1) * $pitchy + $railtop + $railheight}]]
-        set drawn [RingPaint substrate 1 $bbox VSS]
-        Port VSS $index metal1 {*}[dict get $drawn port]
+        set bbox [list [expr {$busleft}] [expr {$trackbottom - 0.2}] $busright $top]
+        set drawn [RingPaint substrate 1 $bbox VSS "" $rule(array_ring_contacts)]
         lassign [dict get $drawn loop] ringleft - ringright -
         for {set r 0} {$r < $rows} {incr r} {
             Paint metal1 [expr {$ringleft + 0.1}] [lindex $sourcerail($r) 0] [expr {$ringright - 0.1}] [lindex $sourcerail($r) 1]

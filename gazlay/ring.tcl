@@ -16,8 +16,10 @@ proc gazlay::Loop {layer inner width} {
 }
 
 # Draw a ring of kind (substrate or nwell) on net around bbox; returns the
-# outer box of what was drawn and the port box of the ring's supply.
-proc gazlay::RingPaint {kind mv bbox {net ""} {clearance ""}} {
+# outer box of what was drawn and the port box of the ring's supply. With a
+# group pitch the contacts of each side are short groups at that pitch
+# instead of one row along the whole side.
+proc gazlay::RingPaint {kind mv bbox {net ""} {clearance ""} {grouppitch ""}} {
     variable rule
     variable ringkind
     set info $ringkind($kind)
@@ -48,8 +50,10 @@ proc gazlay::RingPaint {kind mv bbox {net ""} {clearance ""}} {
     set left [list [expr {$X1 + $enclosure}] [expr {$Y1 + $side}] [expr {$X1 + $enclosure + $cut}] [expr {$Y2 - $side}]]
     set right [list [expr {$X2 - $enclosure - $cut}] [expr {$Y1 + $side}] [expr {$X2 - $enclosure}] [expr {$Y2 - $side}]]
     foreach piece [list $bottom $top $left $right] {
-        Paint $tapc {*}$piece
-        Paint mcon {*}$piece
+        foreach group [ContactGroups $piece $grouppitch] {
+            Paint $tapc {*}$group
+            Paint mcon {*}$group
+        }
     }
     Loop metal1 [Grow $outer [expr {-$width}]] $width
 
@@ -74,6 +78,28 @@ proc gazlay::RingPaint {kind mv bbox {net ""} {clearance ""}} {
     }
     set portbox [list [expr {$X1 + $end}] $Y1 [expr {$X1 + $end + 0.5}] [expr {$Y1 + $width}]]
     return [dict create outer $drawn loop $outer port $portbox]
+}
+
+# A contact row split into groups of array_tap_contact at the given pitch
+# along its long side, centred on the row; the whole row without a pitch
+proc gazlay::ContactGroups {piece pitch} {
+    variable rule
+    if {$pitch eq ""} {
+        return [list $piece]
+    }
+    lassign $piece x1 y1 x2 y2
+    set across [expr {$x2 - $x1 < $y2 - $y1}]
+    lassign [expr {$across ? [list $y1 $y2] : [list $x1 $x2]}] start end
+    set length $rule(array_tap_contact)
+    set count [expr {int(($end - $start - $length) / $pitch + 1e-9) + 1}]
+    set first [Snap [expr {($start + $end - ($count - 1) * $pitch - $length) / 2.0}]]
+    set groups {}
+    for {set k 0} {$k < $count} {incr k} {
+        set low [expr {$first + $k * $pitch}]
+        set high [expr {$low + $length}]
+        lappend groups [expr {$across ? [list $x1 $low $x2 $high] : [list $low $y1 $high $y2]}]
+    }
+    return $groups
 }
 
 # Tie the well of a row drawn without a ring: an n-tap strip under bbox, where

@@ -27,10 +27,12 @@ namespace eval gazlay {
 
         via1                     0.26
         via2                     0.28
+        via3                     0.32
         via1_m1_end              0.03
         via2_m2_end              0.045
         m2_bus                   0.30
         m2_spacing               0.20
+        m3_spacing               0.30
         bus_overhang             0.20
         bus_clearance            0.35
 
@@ -44,6 +46,10 @@ namespace eval gazlay {
         array_row_gap            0.30
         array_tap_gap            0.45
         array_rail_over          0.03
+        array_pad_over           0.06
+        array_tap_contact        0.85
+        array_ring_contacts      3.4
+        array_stack              0.72
 
         tap_width                0.29
         ring_clearance           0.60

@@ -207,3 +207,55 @@ def test_failed_simulation_fails(tmp_path):
     code, stdout, stderr = bench(netlist, tmp_path / "run", MAP)
     assert code == 1 and "ngspice" in stderr, stderr
     assert stdout == "" and not (tmp_path / "run" / "array.txt").exists()
+
+
+# The VSS grid as drawn, on the built cases
+
+GDS = ROOT / "build" / "gds"
+TEXT, LAYER, STRING = 0x0C, 0x0D, 0x19
+
+
+def first_text_layers(path):
+    """Layer of each net name's first text in the stream, in stream order."""
+    from gds_records import records
+
+    assert path.exists(), "no %s; run make cases first" % path
+    first, layer, in_text = {}, None, False
+    for record in records(path.read_bytes()):
+        kind = record[2] if len(record) > 2 else None
+        if kind == TEXT:
+            in_text = True
+        elif in_text and kind == LAYER:
+            layer = int.from_bytes(record[4:6], "big")
+        elif in_text and kind == STRING:
+            first.setdefault(record[4:].rstrip(b"\0").decode(), layer)
+            in_text = False
+    return first
+
+
+@pytest.mark.parametrize("cell", ["src_4x4", "src_dac"])
+def test_vss_is_named_first_on_the_grid(cell):
+    # extraction puts the VSS node at the first VSS text, which must be the metal4 one
+    assert first_text_layers(GDS / (cell + ".gds"))["VSS"] == 71
+
+
+@pytest.mark.parametrize("cell, rows, columns", [("src_4x4", 6, 6), ("src_dac", 18, 19)])
+def test_one_stack_per_column_on_every_rail(cell, rows, columns):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(GDS / (cell + ".gds")))
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, 44 if layer != 71 else 20))).merged()
+
+    sheet = region(71)
+    assert sheet.count() == 1
+    via3 = region(70)
+    assert via3.count() == 2 * rows * columns
+    assert via3.not_(sheet).is_empty()
+    # under every pair of via3 cuts: two via2 and two via1 cuts
+    for layer in (69, 68):
+        below = region(layer).interacting(via3.sized(int(0.5 / layout.dbu)))
+        assert below.count() == 2 * rows * columns, layer
