@@ -15,7 +15,7 @@ GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256 array-op
+.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256 array-op check-rc
 
 all: cases layouts schematics
 
@@ -46,7 +46,7 @@ tcltest:
 	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
-pytest: cases schematics
+pytest: cases schematics $(BUILD)/array/src_dac.rc.spice $(BUILD)/array/src_dac.devices
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n auto tests
 
 # row_pfet_bare is drawn with -ring none on purpose. Its tap strip ties the well
@@ -151,3 +151,8 @@ $(ARRAY)/src_dac.rc.spice: $(BUILD)/gds/src_dac.gds $(BUILD)/spice/src_dac.spice
 
 array-op: $(ARRAY)/src_dac.rc.spice $(ARRAY)/src_dac.devices
 	scripts/array_op.sh $(ARRAY)/src_dac.rc.spice $(ARRAY)/op $(ARRAY)/src_dac.devices
+
+# Our own RC netlist of src_dac against signoff's full one: every cell current
+# within 0.1 % and every unit source voltage within 0.3 mV
+check-rc: $(BUILD)/rc/src_dac.spice $(ARRAY)/src_dac.rc.spice $(ARRAY)/src_dac.devices
+	scripts/array_check.sh $(BUILD)/rc/src_dac.spice $(ARRAY)/src_dac.rc.spice $(ARRAY)/check-rc $(ARRAY)/src_dac.devices
