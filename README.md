@@ -14,6 +14,8 @@ make test   # unit tests, the ring check, the layout views, one cell operating p
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
 make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about half an hour on two cores
+make array-op   # the source array at full scale on signoff's RC extraction of src_dac: cell currents and every unit source voltage
+make check-rc   # our own RC netlist of src_dac (make rc) against signoff's full one, cell currents within 0.1 % and sources within 0.3 mV
 ```
 
 CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout`, `pytest` and `pytest-xdist`, which spreads the Python tests over the cores) and calls `make test`.
@@ -152,7 +154,7 @@ benches/tran.sch powers the block up from zero in the order of the tile (VDDA, t
 | tests/views/ | committed text views of the case layouts, written by scripts/layout_view.py |
 | tests/faults/ | deliberate test-bug patches for the sign-off's faults check |
 | checks/ | the guard ring check |
-| scripts/ | the batch Magic driver that builds one case, the layout view writer, the block schematic generator, the schematic export and netlist flattener, the bench runner and the study report |
+| scripts/ | the batch Magic driver that builds one case, the layout view writer, the block schematic generator, the schematic export and netlist flattener, the bench runner and the study report, the array's device map, operating point and own-netlist check |
 | xschem/ | schematics and symbols of the block, the source array, the cell, latch, inverter, NAND, bias branch and mismatch unit, and the walk block of the dc testbench |
 | benches/ | xschem testbenches of the cell study and the block's dc testbench |
 | signoff/ | gazlay.toml, the locked limits copy and pending |
