@@ -3,7 +3,7 @@
 #   scripts/array_op.sh NETLIST FOLDER [DEVICES]   flatten, run at tt, report
 #   scripts/array_op.sh report FOLDER              report again from FOLDER's figures
 # Writes FOLDER/array.txt and prints it. Exit 1 when nothing could be measured,
-# 2 when the unit source voltages spread by more than SPREAD_LIMIT_MV.
+# 2 when the unit source voltages spread by more than 1 mV.
 set -u
 
 fail() {
@@ -14,7 +14,7 @@ fail() {
 root=$(cd "$(dirname "$0")/.." && pwd)
 gate_v=1.063
 drain_v=0.36
-limit_mv=${SPREAD_LIMIT_MV:-1}
+limit_mv=1
 ports="G DA DB DC DD DE DF DG DH DI DJ DK DL DM DN DO DR DW DX DY DZ VSS"
 drains="DA DB DC DD DE DF DG DH DI DJ DK DL DM DN DO DR DW DX DY DZ"
 
