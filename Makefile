@@ -15,7 +15,7 @@ GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
+.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256 rc
 
 all: cases layouts schematics
 
@@ -132,3 +132,33 @@ records256: schematics
 	scripts/records256.sh run $(BUILD)/records256
 	scripts/records256.sh report $(BUILD)/records256 > $(BUILD)/records256.md
 	mv $(BUILD)/records256.md doc/records256.md
+
+# Our own RC netlists of the layout cells and the source array: Magic's
+# extraction with resistance on every net (scripts/rc_extract.tcl), reduced by
+# scripts/rc_reduce.py. A new resistor of an eliminated node is left out when a
+# detour of at most RC_STEPS resistors and under RC_RATIO of its resistance
+# already joins its ends.
+RC_CELLS := $(LAYOUTS) src_dac
+RC_RATIO := 0.01
+RC_STEPS := 4
+
+rc: $(RC_CELLS:%=$(BUILD)/rc/%.spice)
+
+define rc_cell
+	@mkdir -p $(BUILD)/rc/$*
+	@CELL=$* GDS=$< FOLDER=$(BUILD)/rc/$* $(MAGIC) scripts/rc_extract.tcl </dev/null >$(BUILD)/rc/$*/extract.log 2>&1 \
+		|| { grep -h "rc_extract:" $(BUILD)/rc/$*/extract.log; exit 1; }
+	@$(PYTHON) scripts/rc_reduce.py --rc $(BUILD)/rc/$*/$*.rc.spice --c $(BUILD)/rc/$*/$*.c.spice \
+		--lvs $(LVS_NETLIST) --cell $* --ratio $(RC_RATIO) --steps $(RC_STEPS) >$@.part 2>$(BUILD)/rc/$*/reduce.log \
+		|| { cat $(BUILD)/rc/$*/reduce.log; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+	@echo "wrote $@"
+endef
+
+$(LAYOUTS:%=$(BUILD)/rc/%.spice): LVS_NETLIST = $(BUILD)/xschem/$*.spice
+$(LAYOUTS:%=$(BUILD)/rc/%.spice): $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds $(BUILD)/xschem/.exported scripts/rc_extract.tcl scripts/rc_reduce.py
+	$(rc_cell)
+
+$(BUILD)/rc/src_dac.spice: LVS_NETLIST = $(BUILD)/spice/src_dac.spice
+$(BUILD)/rc/src_dac.spice: $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice scripts/rc_extract.tcl scripts/rc_reduce.py
+	$(rc_cell)
