@@ -65,24 +65,25 @@ def subcircuit(path, name=None):
     body = []
     found = 0
     inside = False
+    wanted = False
     for number, card in cards(path):
         words = card.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             if inside:
                 raise NetlistError("%s:%d: .subckt inside .subckt" % (path, number))
-            inside = True
             if len(words) < 2:
                 raise NetlistError("%s:%d: .subckt without a name" % (path, number))
-            if name is None or words[1] == name:
+            inside = True
+            wanted = name is None or words[1] == name
+            if wanted:
                 found += 1
                 ports = [word for word in words[2:] if "=" not in word]
-                body = []
             continue
         if keyword.startswith(".ends"):
             if not inside:
                 raise NetlistError("%s:%d: .ends outside a .subckt" % (path, number))
-            inside = False
+            inside = wanted = False
             continue
         if keyword in (".end", ".option", ".options", ".param", ".global"):
             continue
@@ -90,7 +91,7 @@ def subcircuit(path, name=None):
             raise NetlistError("%s:%d: unexpected %s" % (path, number, words[0]))
         if not inside:
             raise NetlistError("%s:%d: element outside a .subckt" % (path, number))
-        if ports is not None and found and (name is None or body is not None):
+        if wanted:
             body.append((number, words))
     if inside:
         raise NetlistError("%s: .subckt not closed" % path)
