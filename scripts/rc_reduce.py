@@ -450,11 +450,11 @@ def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0):
 def write(cell, ports, lvs_body, network, devices, coupling, substrate, net_of):
     renamed = names(lvs_body, set(net_of(node) for node in network.edges))
 
+    # pieces are written NET__tK, as in signoff's netlists
     def name(node):
         net = net_of(node)
-        if net in renamed:
-            return renamed[net] + node[len(net):]
-        return node
+        base = renamed.get(net, net)
+        return base if node == net else base + "__" + node[len(net) + 1:]
 
     lines = ["* %s with wire resistance, extracted by scripts/rc_extract.tcl and reduced by scripts/rc_reduce.py" % cell,
              ".subckt %s %s" % (cell, " ".join(ports))]

@@ -99,16 +99,16 @@ def test_exact_steps_by_hand(tmp_path):
 
     # ports in the LVS netlist's order; x takes the name of the LVS netlist
     assert header == ["cell", "VSS", "A", "Y"]
-    assert devices == [["x.t0", "A.t0", "VSS.t0", "VSS.t1"], ["Y.t0", "A.t1", "x.t1", "VSS.t1"]]
+    assert devices == [["x__t0", "A__t0", "VSS__t0", "VSS__t1"], ["Y__t0", "A__t1", "x__t1", "VSS__t1"]]
 
     # series 10 + 20; parallel 5 || 20 = 4; the dangling Y.n1 and Y.n2 gone;
     # the star 10, 20, 40 (sum of conductances 0.175 S) becomes
     # 0.175 / (0.1 * 0.05) = 35, 0.175 / (0.1 * 0.025) = 70 and
     # 0.175 / (0.05 * 0.025) = 140 ohm
-    assert resistors.keys() == {("A", "A.t0"), ("A.t0", "A.t1"), ("Y", "Y.t0"), ("VSS", "VSS.t0"), ("VSS", "VSS.t1"),
-                                ("VSS.t0", "VSS.t1"), ("x", "x.t0"), ("x", "x.t1")}
-    expected = {("A", "A.t0"): 30, ("A.t0", "A.t1"): 1, ("Y", "Y.t0"): 4, ("VSS", "VSS.t0"): 35,
-                ("VSS", "VSS.t1"): 70, ("VSS.t0", "VSS.t1"): 140, ("x", "x.t0"): 2, ("x", "x.t1"): 2}
+    assert resistors.keys() == {("A", "A__t0"), ("A__t0", "A__t1"), ("Y", "Y__t0"), ("VSS", "VSS__t0"), ("VSS", "VSS__t1"),
+                                ("VSS__t0", "VSS__t1"), ("x", "x__t0"), ("x", "x__t1")}
+    expected = {("A", "A__t0"): 30, ("A__t0", "A__t1"): 1, ("Y", "Y__t0"): 4, ("VSS", "VSS__t0"): 35,
+                ("VSS", "VSS__t1"): 70, ("VSS__t0", "VSS__t1"): 140, ("x", "x__t0"): 2, ("x", "x__t1"): 2}
     for key, ohms in expected.items():
         assert resistors[key] == pytest.approx(ohms, rel=1e-5), key
     counts = dict((line[len("rc_reduce: "):36].strip(), int(line.split()[-4]))
@@ -126,8 +126,8 @@ def test_capacitance_of_the_c_pass_with_coupling_once(tmp_path):
     # goes to A and A.t0 in the conductance ratio 0.1 : 0.05, so A gets 0.8 fF
     # and A.t0 0.4 + 0.8 = 1.2 fF. Y's 1 fF is spread 0.5 : 0.6 : 0.4 and the
     # dangling pieces fall back on Y.t0. The coupling stays 0.5 fF, once.
-    expected = {("A", "VSS"): 0.8, ("A.t0", "VSS"): 1.2, ("VSS", "Y.t0"): 1.0,
-                ("VSS", "x.t0"): 0.25, ("VSS", "x.t1"): 0.25, ("A", "Y"): 0.5}
+    expected = {("A", "VSS"): 0.8, ("A__t0", "VSS"): 1.2, ("VSS", "Y__t0"): 1.0,
+                ("VSS", "x__t0"): 0.25, ("VSS", "x__t1"): 0.25, ("A", "Y"): 0.5}
     assert capacitors.keys() == expected.keys()
     for key, femtofarads in expected.items():
         assert capacitors[key] == pytest.approx(femtofarads, rel=1e-5), key
@@ -140,15 +140,15 @@ def test_device_terminal_is_kept(tmp_path):
     # pair of 10 + 20 ohm
     status, stdout, stderr = run(tmp_path)
     assert status == 0, stderr
-    assert ("VSS", "VSS.t1") in parse(stdout)[2]
+    assert ("VSS", "VSS__t1") in parse(stdout)[2]
 
     rc = RC_PASS.replace("X1 Y.t0 A.t1 sub_0.x.t1 VSS.t1", "X1 Y.t0 A.t1 sub_0.x.t1 VSS.t0")
     rc = rc.replace("X0 sub_0.x.t0 A.t0 VSS.t0 VSS.t1", "X0 sub_0.x.t0 A.t0 VSS.t0 VSS.t0")
     status, stdout, stderr = run(tmp_path, rc=rc)
     assert status == 0, stderr
     resistors = parse(stdout)[2]
-    assert not any("VSS.t1" in key for key in resistors)
-    assert resistors[("VSS", "VSS.t0")] == pytest.approx(30, rel=1e-5)
+    assert not any("VSS__t1" in key for key in resistors)
+    assert resistors[("VSS", "VSS__t0")] == pytest.approx(30, rel=1e-5)
 
 
 # VSS.n0 has four spokes of 100 ohm to device terminals that a hub joins by
@@ -199,8 +199,8 @@ def test_detour_leaves_a_resistor_out(tmp_path, ratio, steps, left_out):
                                  extra=("--ratio", ratio, "--steps", steps))
     assert status == 0, stderr
     resistors = parse(stdout)[2]
-    spokes = [key for key in resistors if "VSS.n0" in key]
-    assert resistors[("VSS.t0", "VSS.t4")] == pytest.approx(1, rel=1e-6)
+    spokes = [key for key in resistors if "VSS__n0" in key]
+    assert resistors[("VSS__t0", "VSS__t4")] == pytest.approx(1, rel=1e-6)
     if left_out:
         assert not spokes
         assert len(resistors) == 6
@@ -217,7 +217,7 @@ def test_detour_never_runs_through_the_eliminated_node(tmp_path):
     rc = rc.replace("R0 VSS VSS.t4 1", "R0 VSS VSS.t4 1\nR5 VSS.t4 VSS.t0 1")
     status, stdout, stderr = run(tmp_path, rc=rc, c=DETOUR_C, lvs=DETOUR_LVS, extra=("--ratio", "0.6", "--steps", "4"))
     assert status == 0, stderr
-    assert len([key for key in parse(stdout)[2] if "VSS.n0" in key]) == 4
+    assert len([key for key in parse(stdout)[2] if "VSS__n0" in key]) == 4
 
 
 def test_missing_files_fail(tmp_path):
