@@ -432,16 +432,20 @@ proc gazlay::csarray {name args} {
         }
 
         # VSS grid: one metal4 sheet over every row, on every stack, named at
-        # the middle of its top edge. Extraction puts a net's node where its
-        # first label in the GDS lies, and Magic writes plain labels before
-        # ports, so this is a plain label drawn before the ring's li1 marks.
-        # As a port it would come after them, and VSS would be joined at a
-        # point on the ring's li1, some ohms from the grid.
+        # the middle of its top edge. Extraction with wire resistance joins a
+        # port at its net's first label in the GDS, and Magic writes plain
+        # labels before ports, so the name is first drawn as a plain label,
+        # ahead of the ring's li1 marks. As a port alone it would come after
+        # them, and VSS would be joined at a point on the ring's li1, some
+        # ohms from the grid. The port label beside it makes VSS a port, and
+        # it needs an area, since only a pin shape is read back as a port.
         set top [expr {($rows - 1) * $pitchy + $railtop + $railheight}]
         Paint metal4 $busleft [expr {$sourcebottom - 0.2}] $busright $top
         set middle [Snap [expr {($busleft + $busright) / 2.0}]]
-        Box $middle [expr {$top - 0.25}] $middle [expr {$top - 0.25}]
+        set labely [expr {$top - 0.25}]
+        Box $middle $labely $middle $labely
         label VSS c metal4
+        Port VSS $index metal4 [expr {$middle + 1}] [expr {$top - 0.5}] [expr {$middle + 1.5}] $top
 
         # substrate ring, then every source rail run out onto it
         set bbox [list [expr {$busleft}] [expr {$trackbottom - 0.2}] $busright $top]
