@@ -83,7 +83,7 @@ signoff: cases layouts schematics
 	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: cases unit check-rings check-views study-smoke signoff
+test: cases unit check-rings check-views study-smoke check-rc signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,7 @@ The project needs these tools on the PATH, as on the team's `chip` machines: Mag
 
 ```sh
 make        # build every case in tests/cases and every cell layout in layout/ (build/gds, build/mag, build/spice) and export the schematics (build/xschem)
-make test   # unit tests, the ring check, the layout views, one cell operating point, then signoff run signoff/gazlay.toml, then print signoff/pending
+make test   # unit tests, the ring check, the layout views, one cell operating point, the own-netlist check of the source array, then signoff run signoff/gazlay.toml, then print signoff/pending
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
 make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about half an hour on two cores

@@ -32,9 +32,9 @@ The unit sources reach VSS through a metal4 grid that covers the whole array. On
 
 Every contact and every piece of local interconnect on VSS becomes resistors in an extraction with wire resistance, so the diffusion and li1 of VSS are kept sparse. The tap strip under each rail carries no current and is contacted by one group of 0.85 um (two cuts) per column, and the guard ring by a group every 3.4 um on each side. The source strips of the units keep their full rows of contacts, since they carry the unit current. A stack has two cuts of each via, because every cut is a node of the extraction. Its resistance, about 6 ohm, moves every source by nearly the same amount, since every stack carries nearly the same current.
 
-The VSS name sits on the metal4 sheet at the middle of its top edge. An extraction with wire resistance joins the port to its net at one point, the net's first label in the GDS: signoff renames the labels in the order of the file and the net takes the first name, and Magic's own extraction of our GDS puts the VSS node at the same label. Magic writes plain labels before port labels, so the grid's name is a plain label drawn before the ring's li1 marks. Drawn as a port it would come after the marks, and VSS would be joined at a point on the ring's li1, several ohms from the grid. That is what happened before the grid: the ring marks added on 2026-12-20 (commit e5f59c3) moved signoff's VSS node from the ring's metal1 corner to the bottom li1 mark, which put every source about 35 mV above VSS. A test reads the built GDS of src_4x4 and src_dac and requires the first VSS text to be on metal4.
+The VSS name sits on the metal4 sheet at the middle of its top edge. An extraction with wire resistance joins the port to its net at one point, the net's first label in the GDS: signoff renames the labels in the order of the file and the net takes the first name, and Magic's own extraction of our GDS puts the VSS node at the same label. Magic writes plain labels before port labels, so the grid's name is a plain label drawn before the ring's li1 marks. Drawn as a port it would come after the marks, and VSS would be joined at a point on the ring's li1, several ohms from the grid. A port label with a 0.5 um pin box sits 1 um to its right, because Magic reads a label back from GDS as a port only where it has a pin shape, and our own extraction takes its ports from Magic. That is what happened before the grid: the ring marks added on 2026-12-20 (commit e5f59c3) moved signoff's VSS node from the ring's metal1 corner to the bottom li1 mark, which put every source about 35 mV above VSS. A test reads the built GDS of src_4x4 and src_dac and requires the first VSS text to be on metal4.
 
-`signoff run signoff/gazlay.toml --only drc,lvs -j 3` at commit a85ed47 passed drc (51 items) and lvs (62 items), including all six array cases, and `make check-rings` and `make tcltest` (173 tests) passed on the same build. Two small cases grew where the stacks needed room between the tracks (src_2x2 from 11.62 to 13.26 um across its ring, src_4x4 from 23.73 to 26.60 um), and src_dac and the other cases kept their outlines.
+`signoff run signoff/gazlay.toml --only drc,lvs -j 3` at commit 6e39583 passed drc (51 items) and lvs (62 items), including all six array cases, and `make check-rings` and `make tcltest` (173 tests) passed on the same build. Two small cases grew where the stacks needed room between the tracks (src_2x2 from 11.62 to 13.26 um across its ring, src_4x4 from 23.73 to 26.60 um), and src_dac and the other cases kept their outlines.
 
 ## Map
 
@@ -77,9 +77,11 @@ The bench's tests (tests/test_array.py) run it on a hand-made src_dac (tests/cas
 
 ## Own netlist check
 
-`scripts/array_check.sh OWN REFERENCE FOLDER` runs the bench on an own src_dac netlist and on signoff's RC netlist, both with the same device map, and pairs every unit finger by its place. Every drain current (the 19 cells and DR) must agree within 0.1 % of the reference and every unit source voltage within 0.3 mV. It prints the worst current and the worst source with the device, and exits with 1 when either misses, or when a report cannot be read, a device has no partner at its place, or the partners drain into different ports. `make check-rc` runs it on build/rc/src_dac.spice (written by `make rc`) against signoff's RC extraction.
+`scripts/array_check.sh OWN REFERENCE FOLDER` runs the bench on an own src_dac netlist and on signoff's RC netlist, both with the same device map, and pairs every unit finger by its place. Every drain current (the 19 cells and DR) must agree within 0.1 % of the reference and every unit source voltage within 0.3 mV. It prints the worst current and the worst source with the device, and exits with 1 when either misses, or when a report cannot be read, a device has no partner at its place, or the partners drain into different ports. `make check-rc` runs it on build/rc/src_dac.spice (written by `make rc`) against signoff's RC extraction, and `make test` runs `make check-rc`.
 
-Until our own netlist exists, the check was run on two netlists made from signoff's at commit a85ed47. With the 18 resistors under 1 ohm shorted, the worst current was DY at +0.063 % and the worst source X569 at (95.04, 9.6) at -0.111 mV, and the check passed. With 690 ohm in series with the source of X1 (a DA finger at (47.665, 105.6)), X1 sat 4.963 mV higher and DA 0.148 % lower, and the check failed on both. Its tests (tests/test_array_check.py) hold these two runs, reports written by hand just past and just under each limit, the worst in both orders, devices paired by place under other names, a device missing from either side, and missing and garbled reports and netlists.
+`make check-rc` at commit 6e39583 on 2026-12-20, with our own netlist from `make rc` (10,025 resistors and 1,977 capacitors against signoff's 26,846 and 912), passed. The worst current was DN at -0.0004 % and the worst source X170 at (9.765, 9.6) at +0.00002 mV. Our netlist was read in 7.1 s and solved in 0.16 s, signoff's in 7.7 s and 0.25 s, the two runs side by side. Both extractions join VSS at the grid's plain label, at (89.06, 171.48).
+
+Before our own netlist existed, the check was run on two netlists made from signoff's at commit a85ed47. With the 18 resistors under 1 ohm shorted, the worst current was DY at +0.063 % and the worst source X569 at (95.04, 9.6) at -0.111 mV, and the check passed. With 690 ohm in series with the source of X1 (a DA finger at (47.665, 105.6)), X1 sat 4.963 mV higher and DA 0.148 % lower, and the check failed on both. Its tests (tests/test_array_check.py) hold these two runs, reports written by hand just past and just under each limit, the worst in both orders, devices paired by place under other names, a device missing from either side, and missing and garbled reports and netlists.
 
 ## Results
 
