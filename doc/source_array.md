@@ -32,7 +32,7 @@ The unit sources reach VSS through a metal4 grid that covers the whole array. On
 
 Every contact and every piece of local interconnect on VSS becomes resistors in an extraction with wire resistance, so the diffusion and li1 of VSS are kept sparse. The tap strip under each rail carries no current and is contacted by one group of 0.85 um (two cuts) per column, and the guard ring by a group every 3.4 um on each side. The source strips of the units keep their full rows of contacts, since they carry the unit current. A stack has two cuts of each via, because every cut is a node of the extraction. Its resistance, about 6 ohm, moves every source by nearly the same amount, since every stack carries nearly the same current.
 
-The VSS name sits on the metal4 sheet at the middle of its top edge. An extraction with wire resistance joins the port to its net at one point, the net's first label in the GDS: signoff renames the labels in the order of the file and the net takes the first name, and Magic's own extraction of our GDS puts the VSS node at the same label. Magic writes plain labels before port labels, so the grid's name is a plain label drawn before the ring's li1 marks. Drawn as a port it would come after the marks, and VSS would be joined at a point on the ring's li1, several ohms from the grid. A port label with a 0.5 um pin box sits 1 um to its right, because Magic reads a label back from GDS as a port only where it has a pin shape, and our own extraction takes its ports from Magic. That is what happened before the grid: the ring marks added on 2026-12-20 (commit e5f59c3) moved signoff's VSS node from the ring's metal1 corner to the bottom li1 mark, which put every source about 35 mV above VSS. A test reads the built GDS of src_4x4 and src_dac and requires the first VSS text to be on metal4.
+The VSS name sits on the metal4 sheet at the middle of its top edge. An extraction with wire resistance joins the port to its net at one point, the net's first label in the GDS: signoff renames the labels in the order of the file and the net takes the first name, and Magic's own extraction of our GDS puts the VSS node at the same label. Magic writes plain labels before port labels, so the grid's name is a plain label drawn before the ring's li1 marks. Drawn as a port it would come after the marks, and VSS would be joined at a point on the ring's li1, several ohms from the grid. That is what happened before the grid: the ring marks added on 2026-12-20 (commits e001046 and e5f59c3) moved signoff's VSS node from the ring's metal1 corner to the bottom li1 mark, which put every source about 35 mV above VSS. A port label with a 0.5 um pin box sits 1 um to the right of the plain label, because Magic reads a label back from GDS as a port only where it has a pin shape, and our own extraction takes its ports from Magic. A test reads the built GDS of src_4x4 and src_dac and requires the first VSS text to be on metal4.
 
 `signoff run signoff/gazlay.toml --only drc,lvs -j 3` at commit 6e39583 passed drc (51 items) and lvs (62 items), including all six array cases, and `make check-rings` and `make tcltest` (173 tests) passed on the same build. Two small cases grew where the stacks needed room between the tracks (src_2x2 from 11.62 to 13.26 um across its ring, src_4x4 from 23.73 to 26.60 um), and src_dac and the other cases kept their outlines.
 
@@ -52,7 +52,7 @@ The centroid report gives, for each source, its centroid offset from the array c
 
 The bench flattens the netlist itself, every line of it (resistors, capacitors and four-terminal nfet_g5v0d10v5 devices, nothing else), and finds each node's port through the resistors, so it reads signoff's netlist and a reduced one alike. A device's source is whichever terminal lies on VSS, its drain port the other.
 
-Each unit finger is keyed by its place, the lower left corner of its gate in um, so that two netlists of the same layout can be compared device by device. signoff's netlist keeps no coordinates. It keeps Magic's device names (X0 to X683, numbered by ext2spice, which orders devices by their place and so names them the same in every Magic extraction of the same layout) and node names of the form NET__labelNxtK, where K is the number of Magic's resistance tap at the terminal. `scripts/array_devices.tcl` (`make build/array/src_dac.devices`) extracts the layout in Magic with resistance on the gate net only, so that every device gets a gate tap of its own, and reads each tap's place from the .res.ext file. The bench takes a device's place from that map by name, and refuses a device whose drain and VSS terminals, or gate tap where the node name shows one, disagree with the map.
+Each unit finger is keyed by its place, the lower left corner of its gate in um, so that two netlists of the same layout can be compared device by device. signoff's netlist keeps no coordinates. It keeps Magic's device names (X0 to X683, numbered by ext2spice in an order set by the devices' places, so that signoff's extraction, ours and the map's name every device alike) and node names of the form NET__labelNxtK, where K is the number of Magic's resistance tap at the terminal. `scripts/array_devices.tcl` (`make build/array/src_dac.devices`) extracts the layout in Magic with resistance on the gate net only, so that every device gets a gate tap of its own, and reads each tap's place from the .res.ext file. The bench takes a device's place from that map by name, and refuses a device whose drain and VSS terminals, or gate tap where the node name shows one, disagree with the map.
 
 The figures below are from the bench at commit 86ebc15 on the layout of commit 8edfcc6 (before), and from `make array-op` at commit bb7f576 (after), on 2026-12-20. The times are from a second run of each, one after the other at a85ed47, with KLU on one thread. Reading the netlist includes the kit models, which take 5.4 s alone (the bench's hand-made netlist of 21 devices).
 
@@ -71,7 +71,7 @@ The figures below are from the bench at commit 86ebc15 on the layout of commit 8
 
 One finger alone at the same bias with its source on ground carries 7.5825 uA (tests/cases/array/finger.spice), so an ideal MSB cell carries 242.64 uA. With the grid the MSB cells are 0.36 % under that, and they differ from each other by 0.026 uA, 0.002 LSB. Before the grid the whole array sat 35 mV above its VSS node, which took 23 % of every cell's current.
 
-The design review quotes 16.5 to 23.8 mV and 213.5 uA per MSB cell. Those figures belong to the layout before the ring marks: the same bench on signoff's RC netlist of commit 5fd5c42 (146,163 resistors, VSS taken at the ring's metal1 corner) gives sources 16.447 to 23.084 mV, a spread of 6.637 mV and MSB cells of 207.40 to 207.67 uA. On the layout of 8edfcc6 the spread looked small only because the VSS node sat on the ring's bottom mark, at the middle of the array's lower edge. The grid keeps the spread small wherever the node is. An earlier build of the grid, with VSS still taken at the bottom li1 mark, gave a spread of 0.035 mV (stacks of more cuts, 75,766 resistors).
+The design review quotes 16.5 to 23.8 mV and 213.5 uA per MSB cell. Those figures come close to the layout before the ring marks: the same bench on signoff's RC netlist of commit 5fd5c42 (146,163 resistors, VSS taken at the ring's metal1 corner) gives sources 16.447 to 23.084 mV, a spread of 6.637 mV and MSB cells of 207.40 to 207.67 uA. On the layout of 8edfcc6 the spread looked small only because the VSS node sat on the ring's bottom mark, at the middle of the array's lower edge. With the grid the spread stayed small at both node places we tried: an earlier build, with VSS still taken at the bottom li1 mark, gave 0.035 mV (stacks of more cuts, 75,766 resistors).
 
 The bench's tests (tests/test_array.py) run it on a hand-made src_dac (tests/cases/array/small.spice, with its map) in which DA and DB have 40 and 90 ohm from source to VSS and DC and DD share 20 ohm, DC through 30 ohm more. Each source voltage is checked against the current times the resistance, the currents of the fingers whose sources sit on VSS against the finger deck above, and the two-finger DZ against twice that. Report-only tests put the spread just past and just under 1 mV and the worst pair in both orders, and every kind of unreadable netlist, map and figure must fail. A failed ngspice run is tested with a finger length that has no model. A run that does not converge cannot be built from the elements the bench accepts, since every gate sits on G, so that case rests on run_bench.sh, which voids any run whose log reports an error.
 
