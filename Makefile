@@ -149,7 +149,8 @@ define rc_cell
 	@CELL=$* GDS=$< FOLDER=$(BUILD)/rc/$* $(MAGIC) scripts/rc_extract.tcl </dev/null >$(BUILD)/rc/$*/extract.log 2>&1 \
 		|| { grep -h "rc_extract:" $(BUILD)/rc/$*/extract.log; exit 1; }
 	@$(PYTHON) scripts/rc_reduce.py --rc $(BUILD)/rc/$*/$*.rc.spice --c $(BUILD)/rc/$*/$*.c.spice \
-		--lvs $(LVS_NETLIST) --cell $* --ratio $(RC_RATIO) --steps $(RC_STEPS) >$@.part 2>$(BUILD)/rc/$*/reduce.log \
+		--names $(BUILD)/rc/$*/$*.names --lvs $(LVS_NETLIST) --cell $* --ratio $(RC_RATIO) --steps $(RC_STEPS) \
+		>$@.part 2>$(BUILD)/rc/$*/reduce.log \
 		|| { cat $(BUILD)/rc/$*/reduce.log; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 	@echo "wrote $@"

@@ -1,8 +1,8 @@
 # Extract one cell from its GDS twice in batch Magic, with capacitance only and
 # with wire resistance on every net:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/rc_extract.tcl
-# with CELL, GDS and FOLDER in the environment. Writes FOLDER/CELL.c.spice and
-# FOLDER/CELL.rc.spice for scripts/rc_reduce.py.
+# with CELL, GDS and FOLDER in the environment. Writes FOLDER/CELL.c.spice,
+# FOLDER/CELL.rc.spice and FOLDER/CELL.names for scripts/rc_reduce.py.
 
 proc die {message} {
     puts stderr "rc_extract: $message"
@@ -34,6 +34,38 @@ proc select_label {text} {
     if {[llength $found] != 1 || [lindex $found 0 0] ne $text || [lindex $found 0 2] ne ""} {
         die "label $text cannot be told apart from $found"
     }
+}
+
+# Default name of every net that a subcell's label names, from an .ext file
+proc write_names {ext path} {
+    set input [open $ext]
+    set output [open $path w]
+    set names {}
+    while {[gets $input line] >= 0} {
+        switch -- [lindex $line 0] {
+            node {
+                set name [lindex $line 1]
+                set place {}
+                foreach coordinate [lrange $line 4 5] {
+                    lappend place [expr {$coordinate < 0 ? "n[expr {-$coordinate}]" : $coordinate}]
+                }
+                dict set names $name [list "a_[join $place _]" $name]
+            }
+            equiv {
+                lassign [lrange $line 1 2] name other
+                if {[dict exists $names $name]} {
+                    dict lappend names $name $other
+                }
+            }
+        }
+    }
+    dict for {name words} $names {
+        if {[string first . $name] >= 0} {
+            puts $output $words
+        }
+    }
+    close $input
+    close $output
 }
 
 if {[catch {
@@ -88,10 +120,35 @@ if {[catch {
         puts "rc_extract: $text tied at the first of its $count labels"
     }
 
-    # Flattened labels keep their instance path (cell_msb_sc_0.x), so a
-    # subcell's label never joins two pieces that the wiring leaves apart.
+    # A second label on a net ties the net at both places in the resistive
+    # extraction, so the extraction keeps the top cell's labels only, as
+    # signoff's does. The subcells' labels, flattened with their instance path
+    # (cell_msb_sc_0.x), go to CELL.names beside the name Magic gives the net
+    # without them (a_X_Y, from the place of the net's first tile).
+    flatten ${cell}_names
+    load ${cell}_names -silent
+    select top cell
+    extract all
+    write_names ${cell}_names.ext $cell.names
+
+    foreach sub [cellname list allcells] {
+        if {$sub in [list $cell ${cell}_names (UNNAMED)]} {
+            continue
+        }
+        load $sub -silent
+        select top cell
+        lassign [box values] left bottom right top
+        box values [expr {$left - 10}] [expr {$bottom - 10}] [expr {$right + 10}] [expr {$top + 10}]
+        erase labels
+    }
+    load $cell -silent
     flatten ${cell}_flat
     load ${cell}_flat -silent
+    foreach label [top_labels] {
+        if {[string first . [lindex $label 0]] >= 0} {
+            die "subcell label [lindex $label 0] is left in the flattened cell"
+        }
+    }
     select top cell
 
     # capacitance only

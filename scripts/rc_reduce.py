@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 """Reduce Magic's RC extraction of a cell to our own RC netlist.
 
-    rc_reduce.py --rc CELL.rc.spice --c CELL.c.spice --lvs LVS.spice --cell CELL [--ratio R --steps N] > CELL.spice
+    rc_reduce.py --rc CELL.rc.spice --c CELL.c.spice --lvs LVS.spice --cell CELL [--names CELL.names]
+                 [--ratio R --steps N] > CELL.spice
 
 The resistor network of every net is reduced by exact steps (parallel and
 series merging, dangling pieces, elimination of inner nodes that adds no
 resistor). Then inner nodes are eliminated while leaving out each new resistor
 whose ends are already joined by a detour of at most N resistors and under R
-times its resistance, and the exact steps run again. Device terminals, ports and the node that carries a
-net's own name are never eliminated. The capacitors are those of the
-capacitance-only pass: each net's capacitance to the substrate is spread over
-its nodes in the shares of the RC extraction, and coupling capacitors stay
-where Magic puts them. The counts after each step go to stderr.
+times its resistance, and the exact steps run again. Device terminals, ports
+and the node that carries a net's own name are never eliminated. The
+capacitors are those of the capacitance-only pass: each net's capacitance to
+the substrate is spread over its nodes in the shares of the RC extraction, and
+coupling capacitors stay where Magic puts them. Inner nets take the names of
+the LVS netlist that their subcell labels carry. The counts after each step go
+to stderr.
 """
 
 import argparse
@@ -286,19 +289,38 @@ def substrate_of(rc_path, capacitors, net_of):
     return ends.pop()
 
 
-def names(lvs_body, nets):
-    """A flattened subcell label reads PATH.NAME; such a net takes the bare name
-    when the LVS netlist has a net of that name and no other net claims it."""
+def read_names(path):
+    """Magic's name of each net (a_X_Y) and the subcell labels on it (PATH.NAME)."""
+    aliases = {}
+    if path is None:
+        return aliases
+    for number, card in cards(path):
+        words = card.split()
+        if len(words) < 2:
+            raise NetlistError("%s:%d: a net without a label" % (path, number))
+        aliases[words[0]] = words[1:]
+    return aliases
+
+
+def names(lvs_body, nets, aliases):
+    """A net whose subcell labels end in one name of an inner net of the LVS
+    netlist takes that name, unless another net claims it too."""
     wanted = set()
     for _, words in lvs_body:
         if words[0][0] in "Xx":
             wanted.update(words[1:5])
     claims = {}
     for net in nets:
-        leaf = net.rsplit(".", 1)[-1]
-        if "." in net and leaf in wanted and leaf not in nets:
-            claims.setdefault(leaf, []).append(net)
+        leaves = set(label.rsplit(".", 1)[-1] for label in aliases.get(net, []) if "." in label)
+        leaves &= wanted - nets
+        if len(leaves) == 1:
+            claims.setdefault(leaves.pop(), []).append(net)
     return {group[0]: leaf for leaf, group in claims.items() if len(group) == 1}
+
+
+def unnamed(words):
+    """Magic writes a net without a label as a_X_Y# in one pass and a_X_Y in the other."""
+    return [words[0]] + [word.replace("#", "") for word in words[1:]]
 
 
 def read_c(c_path):
@@ -307,6 +329,7 @@ def read_c(c_path):
     nets = set(ports)
     pairs = {}
     for number, words in body:
+        words = unnamed(words)
         kind = words[0][0].upper()
         where = "%s:%d" % (c_path, number)
         if kind == "X":
@@ -342,6 +365,7 @@ def read_rc(rc_path, nets):
     capacitors = []
     resistors = 0
     for number, words in body:
+        words = unnamed(words)
         kind = words[0][0].upper()
         where = "%s:%d" % (rc_path, number)
         if kind == "X":
@@ -378,8 +402,9 @@ def read_rc(rc_path, nets):
     return ports, network, devices, capacitors, resistors, net_of
 
 
-def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0):
+def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0, names_path=None):
     lvs_ports, lvs_body = subcircuit(lvs_path, cell)
+    aliases = read_names(names_path)
     c_ports, nets, pairs = read_c(c_path)
     rc_ports, network, devices, capacitors, resistors, net_of = read_rc(rc_path, nets)
     if sorted(rc_ports) != sorted(c_ports):
@@ -393,26 +418,40 @@ def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0):
     counts = [("extracted", resistors, network.nodes()),
               ("parallel merging", network.resistors(), network.nodes())]
 
-    # every net keeps the node of its own name, and so does the substrate
+    # Every net keeps one node that carries its name and its coupling
+    # capacitors: the node of its own name where Magic writes one (ports and
+    # labelled nets), else the piece with the largest share of capacitance.
     substrate = substrate_of(rc_path, capacitors, net_of)
-    present = set(net_of(node) for node in network.edges) | set(rc_ports) | {substrate}
-    for net in present:
-        network.node(net)
-        network.kept.add(net)
-
-    # Magic gives each piece its share of the net's whole capacitance, coupling
-    # included, and writes the coupling capacitors too. Here the shares only
-    # spread the capacitance to the substrate of the capacitance-only pass.
     weights = {}
     for a, b, farads in capacitors:
         for node, other in ((a, b), (b, a)):
             if other == substrate and net_of(node) != net_of(substrate):
                 shares = weights.setdefault(net_of(node), {})
                 shares[node] = shares.get(node, 0.0) + farads
+    members = {}
+    for node in network.edges:
+        members.setdefault(net_of(node), []).append(node)
+    anchors = {}
+    for net, nodes in members.items():
+        if net in network.edges:
+            anchors[net] = net
+        elif net in rc_ports:
+            raise NetlistError("%s: port %s has no node of its own" % (rc_path, net))
+        else:
+            shares = weights.get(net, {})
+            anchors[net] = max(sorted(nodes), key=lambda node: shares.get(node, 0.0))
+    if substrate not in network.edges:
+        raise NetlistError("%s: the substrate %s is on no resistor or device" % (rc_path, substrate))
+    network.kept.update(anchors.values())
+
+    # Magic gives each piece its share of the net's whole capacitance, coupling
+    # included, and writes the coupling capacitors only between labelled nets.
+    # Here the shares only spread the capacitance to the substrate of the
+    # capacitance-only pass.
     coupling = []
     for (a, b), farads in sorted(pairs.items()):
         for net in (a, b):
-            if net not in present:
+            if net not in anchors:
                 raise NetlistError("%s: net %s is missing from the resistive extraction" % (c_path, net))
         if net_of(substrate) in (a, b):
             net = b if a == net_of(substrate) else a
@@ -422,9 +461,9 @@ def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0):
                 for node, share in shares.items():
                     network.ground[node] += farads * share / total
             else:
-                network.ground[net] += farads
+                network.ground[anchors[net]] += farads
         else:
-            coupling.append((a, b, farads))
+            coupling.append((anchors[a], anchors[b], farads))
     components = pieces(network)
 
     # exact steps
@@ -444,17 +483,16 @@ def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0):
 
     if pieces(network) != components:
         raise NetlistError("the reduction changed the connectivity of a net")
-    return write(cell, lvs_ports, lvs_body, network, devices, coupling, substrate, net_of), counts
+    renamed = names(lvs_body, set(anchors), aliases)
+    return write(cell, lvs_ports, renamed, anchors, network, devices, coupling, substrate, net_of), counts
 
 
-def write(cell, ports, lvs_body, network, devices, coupling, substrate, net_of):
-    renamed = names(lvs_body, set(net_of(node) for node in network.edges))
-
+def write(cell, ports, renamed, anchors, network, devices, coupling, substrate, net_of):
     # pieces are written NET__tK, as in signoff's netlists
     def name(node):
         net = net_of(node)
         base = renamed.get(net, net)
-        return base if node == net else base + "__" + node[len(net) + 1:]
+        return base if node == anchors[net] else base + "__" + node[len(net) + 1:]
 
     lines = ["* %s with wire resistance, extracted by scripts/rc_extract.tcl and reduced by scripts/rc_reduce.py" % cell,
              ".subckt %s %s" % (cell, " ".join(ports))]
@@ -486,13 +524,14 @@ def main():
     parser.add_argument("--c", required=True, help="Magic's capacitance-only netlist")
     parser.add_argument("--lvs", required=True, help="the LVS netlist, for port names and order")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--names", help="subcell labels of each net, from scripts/rc_extract.tcl")
     parser.add_argument("--ratio", type=float, default=0.0,
                         help="leave out a new resistor whose ends a detour of under this share of its resistance joins")
     parser.add_argument("--steps", type=int, default=4, help="resistors in such a detour at most")
     arguments = parser.parse_args()
     try:
         text, counts = reduce_cell(arguments.rc, arguments.c, arguments.lvs, arguments.cell,
-                                   arguments.ratio, arguments.steps)
+                                   arguments.ratio, arguments.steps, arguments.names)
     except NetlistError as error:
         print("rc_reduce: %s" % error, file=sys.stderr)
         return 1

@@ -17,18 +17,23 @@ XM2 Y A x VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 .ends cell
 """
 
-# Capacitance only: 2 fF from A, 1 fF from Y and 0.5 fF from x to the
-# substrate (VSS), and 0.5 fF between A and Y
+# Capacitance only: 2 fF from A, 1 fF from Y and 0.5 fF from the unlabelled
+# net a_0_0 to the substrate (VSS), 0.5 fF between A and Y and 0.1 fF between
+# A and a_0_0
 C_PASS = """* c pass
 .subckt cell_flat A Y VSS
-X0 sub_0.x A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 Y A sub_0.x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X0 a_0_0# A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 Y A a_0_0# VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 C0 A VSS 2f
 C1 Y VSS 1f
 C2 A Y 0.5f
-C3 sub_0.x VSS 0.5f
+C3 a_0_0# VSS 0.5f
+C4 a_0_0# A 0.1f
 .ends
 """
+
+# subcell labels on a_0_0
+NAMES = "a_0_0 sub_0.x sub_1.x\n"
 
 # With resistance. A: 10 and 20 ohm in series to the gates. Y: 5 and 20 ohm
 # in parallel, then a dangling piece of 7 and 3 ohm. VSS: a star of 10, 20
@@ -37,8 +42,8 @@ C3 sub_0.x VSS 0.5f
 RC_PASS = """* rc pass
 .subckt cell_flat A Y
 + VSS
-X0 sub_0.x.t0 A.t0 VSS.t0 VSS.t1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 Y.t0 A.t1 sub_0.x.t1 VSS.t1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X0 a_0_0.t0 A.t0 VSS.t0 VSS.t1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 Y.t0 A.t1 a_0_0.t1 VSS.t1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 R0 A A.n0 10
 R1 A.n0 A.t0 20
 R2 A.t0 A.t1 1
@@ -49,26 +54,25 @@ R6 Y.n1 Y.n2 3
 R7 VSS VSS.n0 10
 R8 VSS.n0 VSS.t0 20
 R9 VSS.n0 VSS.t1 40
-R10 sub_0.x sub_0.x.t0 2
-R11 sub_0.x sub_0.x.t1 2
+R10 a_0_0.t0 a_0_0.t1 4
 C0 A.n0 VSS 1.5f
 C1 A.t0 VSS 1f
 C2 Y.t0 VSS 0.5f
 C3 Y.n1 VSS 0.6f
 C4 Y.n2 VSS 0.4f
-C5 sub_0.x.t0 VSS 0.25f
-C6 sub_0.x.t1 VSS 0.25f
+C5 a_0_0.t0 VSS 0.25f
+C6 a_0_0.t1 VSS 0.25f
 C7 A Y 0.5f
 .ends
 """
 
 
-def run(tmp_path, rc=RC_PASS, c=C_PASS, lvs=LVS, extra=()):
-    for name, text in (("rc.spice", rc), ("c.spice", c), ("lvs.spice", lvs)):
+def run(tmp_path, rc=RC_PASS, c=C_PASS, lvs=LVS, names=NAMES, extra=()):
+    for name, text in (("rc.spice", rc), ("c.spice", c), ("lvs.spice", lvs), ("cell.names", names)):
         if text is not None:
             (tmp_path / name).write_text(text)
     command = [sys.executable, str(SCRIPT), "--rc", str(tmp_path / "rc.spice"), "--c", str(tmp_path / "c.spice"),
-               "--lvs", str(tmp_path / "lvs.spice"), "--cell", "cell", *extra]
+               "--lvs", str(tmp_path / "lvs.spice"), "--cell", "cell", "--names", str(tmp_path / "cell.names"), *extra]
     result = subprocess.run(command, capture_output=True, text=True, timeout=60)
     return result.returncode, result.stdout, result.stderr
 
@@ -97,24 +101,24 @@ def test_exact_steps_by_hand(tmp_path):
     assert status == 0, stderr
     header, devices, resistors, capacitors = parse(stdout)
 
-    # ports in the LVS netlist's order; x takes the name of the LVS netlist
+    # ports in the LVS netlist's order; a_0_0 takes the name x of the LVS
+    # netlist, and its first piece of the largest capacitance carries it
     assert header == ["cell", "VSS", "A", "Y"]
-    assert devices == [["x__t0", "A__t0", "VSS__t0", "VSS__t1"], ["Y__t0", "A__t1", "x__t1", "VSS__t1"]]
+    assert devices == [["x", "A__t0", "VSS__t0", "VSS__t1"], ["Y__t0", "A__t1", "x__t1", "VSS__t1"]]
 
     # series 10 + 20; parallel 5 || 20 = 4; the dangling Y.n1 and Y.n2 gone;
     # the star 10, 20, 40 (sum of conductances 0.175 S) becomes
     # 0.175 / (0.1 * 0.05) = 35, 0.175 / (0.1 * 0.025) = 70 and
     # 0.175 / (0.05 * 0.025) = 140 ohm
-    assert resistors.keys() == {("A", "A__t0"), ("A__t0", "A__t1"), ("Y", "Y__t0"), ("VSS", "VSS__t0"), ("VSS", "VSS__t1"),
-                                ("VSS__t0", "VSS__t1"), ("x", "x__t0"), ("x", "x__t1")}
     expected = {("A", "A__t0"): 30, ("A__t0", "A__t1"): 1, ("Y", "Y__t0"): 4, ("VSS", "VSS__t0"): 35,
-                ("VSS", "VSS__t1"): 70, ("VSS__t0", "VSS__t1"): 140, ("x", "x__t0"): 2, ("x", "x__t1"): 2}
+                ("VSS", "VSS__t1"): 70, ("VSS__t0", "VSS__t1"): 140, ("x", "x__t1"): 4}
+    assert resistors.keys() == expected.keys()
     for key, ohms in expected.items():
         assert resistors[key] == pytest.approx(ohms, rel=1e-5), key
     counts = dict((line[len("rc_reduce: "):36].strip(), int(line.split()[-4]))
                   for line in stderr.splitlines() if line.startswith("rc_reduce: "))
-    assert counts == {"extracted": 12, "parallel merging": 11, "dangling pieces": 9, "series merging": 8,
-                      "elimination without fill": 8}
+    assert counts == {"extracted": 11, "parallel merging": 10, "dangling pieces": 8, "series merging": 7,
+                      "elimination without fill": 7}
 
 
 def test_capacitance_of_the_c_pass_with_coupling_once(tmp_path):
@@ -125,13 +129,14 @@ def test_capacitance_of_the_c_pass_with_coupling_once(tmp_path):
     # A's 2 fF is spread 1.5 : 1 over A.n0 and A.t0 (1.2 and 0.8 fF); A.n0 then
     # goes to A and A.t0 in the conductance ratio 0.1 : 0.05, so A gets 0.8 fF
     # and A.t0 0.4 + 0.8 = 1.2 fF. Y's 1 fF is spread 0.5 : 0.6 : 0.4 and the
-    # dangling pieces fall back on Y.t0. The coupling stays 0.5 fF, once.
+    # dangling pieces fall back on Y.t0. The couplings stay 0.5 and 0.1 fF,
+    # once, the second on the piece that carries x's name.
     expected = {("A", "VSS"): 0.8, ("A__t0", "VSS"): 1.2, ("VSS", "Y__t0"): 1.0,
-                ("VSS", "x__t0"): 0.25, ("VSS", "x__t1"): 0.25, ("A", "Y"): 0.5}
+                ("VSS", "x"): 0.25, ("VSS", "x__t1"): 0.25, ("A", "Y"): 0.5, ("A", "x"): 0.1}
     assert capacitors.keys() == expected.keys()
     for key, femtofarads in expected.items():
         assert capacitors[key] == pytest.approx(femtofarads, rel=1e-5), key
-    assert sum(capacitors.values()) == pytest.approx(4.0, rel=1e-6)
+    assert sum(capacitors.values()) == pytest.approx(4.1, rel=1e-6)
 
 
 def test_device_terminal_is_kept(tmp_path):
@@ -142,8 +147,8 @@ def test_device_terminal_is_kept(tmp_path):
     assert status == 0, stderr
     assert ("VSS", "VSS__t1") in parse(stdout)[2]
 
-    rc = RC_PASS.replace("X1 Y.t0 A.t1 sub_0.x.t1 VSS.t1", "X1 Y.t0 A.t1 sub_0.x.t1 VSS.t0")
-    rc = rc.replace("X0 sub_0.x.t0 A.t0 VSS.t0 VSS.t1", "X0 sub_0.x.t0 A.t0 VSS.t0 VSS.t0")
+    rc = RC_PASS.replace("X1 Y.t0 A.t1 a_0_0.t1 VSS.t1", "X1 Y.t0 A.t1 a_0_0.t1 VSS.t0")
+    rc = rc.replace("X0 a_0_0.t0 A.t0 VSS.t0 VSS.t1", "X0 a_0_0.t0 A.t0 VSS.t0 VSS.t0")
     status, stdout, stderr = run(tmp_path, rc=rc)
     assert status == 0, stderr
     resistors = parse(stdout)[2]
@@ -220,11 +225,25 @@ def test_detour_never_runs_through_the_eliminated_node(tmp_path):
     assert len([key for key in parse(stdout)[2] if "VSS__n0" in key]) == 4
 
 
+@pytest.mark.parametrize("names, expected", [
+    ("a_0_0 sub_0.x sub_1.x\n", "x"),
+    ("a_0_0 sub_0.x sub_1.y\n", "a_0_0"),
+    ("a_0_0 sub_0.X\n", "a_0_0"),
+    ("", "a_0_0"),
+])
+def test_inner_net_takes_one_name_of_the_lvs_netlist(tmp_path, names, expected):
+    # y is a net of the LVS netlist too, so two names leave a_0_0 as it is
+    lvs = LVS.replace("XM2 Y A x VSS", "XM2 Y A x VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15\nXM3 y A x")
+    status, stdout, stderr = run(tmp_path, names=names, lvs=lvs)
+    assert status == 0, stderr
+    assert parse(stdout)[1][0][0] == expected
+
+
 def test_missing_files_fail(tmp_path):
     for missing in ("rc", "c", "lvs"):
         texts = {"rc": RC_PASS, "c": C_PASS, "lvs": LVS}
         texts[missing] = None
-        for name in ("rc.spice", "c.spice", "lvs.spice"):
+        for name in ("rc.spice", "c.spice", "lvs.spice", "cell.names"):
             (tmp_path / name).unlink(missing_ok=True)
         status, stdout, stderr = run(tmp_path, **texts)
         assert status == 1 and "cannot read" in stderr and stdout == "", missing
@@ -244,9 +263,10 @@ def test_missing_files_fail(tmp_path):
     ("lvs", ".subckt cell VSS A Y", ".subckt cell VSS A Y Z", "no port Z in the extraction"),
     ("lvs", ".subckt cell VSS A Y", ".subckt cell VSS A", "ports Y that the LVS netlist has not"),
     ("lvs", ".subckt cell VSS A Y", ".subckt other VSS A Y", "holds 0 of .subckt cell"),
+    ("names", "a_0_0 sub_0.x sub_1.x", "a_0_0", "a net without a label"),
 ])
 def test_garbled_netlists_fail(tmp_path, which, old, new, message):
-    texts = {"rc": RC_PASS, "c": C_PASS, "lvs": LVS}
+    texts = {"rc": RC_PASS, "c": C_PASS, "lvs": LVS, "names": NAMES}
     assert old in texts[which]
     texts[which] = texts[which].replace(old, new)
     status, stdout, stderr = run(tmp_path, **texts)
