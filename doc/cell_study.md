@@ -232,7 +232,7 @@ The run with wire resistance took 797 s for cell_lo at tt, against 28 s with cap
 | drivers_msb | 3530 | 2011 | 4.1 | 4.8 |
 | bias | 23886 | 23395 | 4.2 | 6.5 |
 
-VSS carries nearly all of them. In cell_msb 7,729 of its VSS resistors are above 1 Mohm, which no wire of the cell has. We take them to be what the elimination of inner nodes leaves between distant pieces of the VSS mesh, as gazlay architecture (CI and budgets) describes for src_dac, but did not trace them. cell_msb, cell_b8 and cell_b4 have the same outline and still differ four to eight times in count, so the count grows with the fingers inside the rings and not with the rings alone. We did not find which shapes make the mesh. Our own RC netlist with its reduction, and a simpler VSS in the cells, are the work of the next issue.
+VSS carries nearly all of them. In cell_msb 7,729 of its VSS resistors are above 1 Mohm, which no wire of the cell has. We take them to be what the elimination of inner nodes leaves between distant pieces of the VSS mesh, as gazlay architecture (CI and budgets) describes for src_dac, but did not trace them. cell_msb, cell_b8 and cell_b4 have the same outline and still differ four to eight times in count, so the count grows with the fingers inside the rings and not with the rings alone. We did not find which shapes make the mesh. A simpler VSS in the cells is still to come. Our own RC netlists of these cells, their reduction and the same operating point on our cell_msb are described in Own RC netlists.
 
 ## Targets missed
 
