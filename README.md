@@ -14,7 +14,7 @@ make test   # unit tests, the ring check, the layout views, one cell operating p
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
 make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about half an hour on two cores
-make rc     # our own RC netlists of the layout cells and src_dac (build/rc), extracted by Magic and reduced (doc/rc_netlist.md)
+make rc     # our own RC netlists of the layout cells and src_dac (build/rc), extracted by Magic and reduced (see Own RC netlists)
 ```
 
 CI runs `.ci/run`, which checks the tools, installs what is missing (a Python venv in `.venv` with `klayout`, `pytest` and `pytest-xdist`, which spreads the Python tests over the cores) and calls `make test`.
