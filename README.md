@@ -14,6 +14,7 @@ make test   # unit tests, the ring check, the layout views, one cell operating p
 make views  # rewrite the committed layout views in tests/views after an intended layout change
 make study  # the cell study: ten testbenches at five corners, then doc/cell_study_results.md
 make records256  # the tran bench with 256-sample records at tt (one tone, then two), figures to doc/records256.md; about half an hour on two cores
+make rc     # our own RC netlists of the layout cells and src_dac (build/rc), extracted by Magic and reduced (see Own RC netlists)
 make array-op   # the source array at full scale on signoff's RC extraction of src_dac: cell currents and every unit source voltage
 make check-rc   # our own RC netlist of src_dac (make rc) against signoff's full one, cell currents within 0.1 % and sources within 0.3 mV
 ```
