@@ -79,7 +79,7 @@ The bench's tests (tests/test_array.py) run it on a hand-made src_dac (tests/cas
 
 `scripts/array_check.sh OWN REFERENCE FOLDER` runs the bench on an own src_dac netlist and on signoff's RC netlist, both with the same device map, and pairs every unit finger by its place. Every drain current (the 19 cells and DR) must agree within 0.1 % of the reference and every unit source voltage within 0.3 mV. It prints the worst current and the worst source with the device, and exits with 1 when either misses, or when a report cannot be read, a device has no partner at its place, or the partners drain into different ports. `make check-rc` runs it on build/rc/src_dac.spice (written by `make rc`) against signoff's RC extraction, and `make test` runs `make check-rc`.
 
-`make check-rc` at commit 6e39583 on 2026-12-20, with our own netlist from `make rc` (10,025 resistors and 1,977 capacitors against signoff's 26,846 and 912), passed. The worst current was DN at -0.0004 % and the worst source X170 at (9.765, 9.6) at +0.00002 mV. Our netlist was read in 7.1 s and solved in 0.16 s, signoff's in 7.7 s and 0.25 s, the two runs side by side. Both extractions join VSS at the grid's plain label, at (89.06, 171.48).
+`make check-rc` at commit 6e39583 on 2026-12-20, with our own netlist from `make rc` (10,025 resistors and 1,977 capacitors against signoff's 26,846 and 912), passed. The worst current was DN at -0.0004 % and the worst source X170 at (9.765, 9.6) at +0.00002 mV. Our netlist was read in 7.1 s and solved in 0.16 s, signoff's in 7.7 s and 0.25 s, the two runs side by side. Both extractions join VSS at the grid's plain label, at (89.06, 171.48). The same run at commit 92452c6, after the later commits of our own extraction were merged, gave the same figures.
 
 Before our own netlist existed, the check was run on two netlists made from signoff's at commit a85ed47. With the 18 resistors under 1 ohm shorted, the worst current was DY at +0.063 % and the worst source X569 at (95.04, 9.6) at -0.111 mV, and the check passed. With 690 ohm in series with the source of X1 (a DA finger at (47.665, 105.6)), X1 sat 4.963 mV higher and DA 0.148 % lower, and the check failed on both. Its tests (tests/test_array_check.py) hold these two runs, reports written by hand just past and just under each limit, the worst in both orders, devices paired by place under other names, a device missing from either side, and missing and garbled reports and netlists.
 
