@@ -15,7 +15,7 @@ GDS := $(CASES:%=$(BUILD)/gds/%.gds)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256
+.PHONY: all cases layouts unit tcltest pytest check-rings views check-views signoff test clean pictures schematics study study-smoke records256 rc array-op check-rc
 
 all: cases layouts schematics
 
@@ -46,7 +46,7 @@ tcltest:
 	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
-pytest: cases schematics
+pytest: cases schematics $(BUILD)/array/src_dac.rc.spice $(BUILD)/array/src_dac.devices
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n auto tests
 
 # row_pfet_bare is drawn with -ring none on purpose. Its tap strip ties the well
@@ -83,7 +83,7 @@ signoff: cases layouts schematics
 	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/gazlay.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: cases unit check-rings check-views study-smoke signoff
+test: cases unit check-rings check-views study-smoke check-rc signoff
 
 clean:
 	rm -rf $(BUILD)
@@ -132,3 +132,58 @@ records256: schematics
 	scripts/records256.sh run $(BUILD)/records256
 	scripts/records256.sh report $(BUILD)/records256 > $(BUILD)/records256.md
 	mv $(BUILD)/records256.md doc/records256.md
+
+# Our own RC netlists of the layout cells and the source array: Magic's
+# extraction with resistance on every net (scripts/rc_extract.tcl), reduced by
+# scripts/rc_reduce.py. A new resistor of an eliminated node is left out when a
+# detour of at most RC_STEPS resistors and under RC_RATIO of its resistance
+# already joins its ends.
+RC_CELLS := $(LAYOUTS) src_dac
+RC_RATIO := 0.01
+RC_STEPS := 4
+
+rc: $(RC_CELLS:%=$(BUILD)/rc/%.spice)
+
+define rc_cell
+	@mkdir -p $(BUILD)/rc/$*
+	@CELL=$* GDS=$< FOLDER=$(BUILD)/rc/$* $(MAGIC) scripts/rc_extract.tcl </dev/null >$(BUILD)/rc/$*/extract.log 2>&1 \
+		|| { grep -h "rc_extract:" $(BUILD)/rc/$*/extract.log; exit 1; }
+	@$(PYTHON) scripts/rc_reduce.py --rc $(BUILD)/rc/$*/$*.rc.spice --c $(BUILD)/rc/$*/$*.c.spice \
+		--names $(BUILD)/rc/$*/$*.names --lvs $(LVS_NETLIST) --cell $* --ratio $(RC_RATIO) --steps $(RC_STEPS) \
+		>$@.part 2>$(BUILD)/rc/$*/reduce.log \
+		|| { cat $(BUILD)/rc/$*/reduce.log; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+	@echo "wrote $@"
+endef
+
+$(LAYOUTS:%=$(BUILD)/rc/%.spice): LVS_NETLIST = $(BUILD)/xschem/$*.spice
+$(LAYOUTS:%=$(BUILD)/rc/%.spice): $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds $(BUILD)/xschem/.exported scripts/rc_extract.tcl scripts/rc_reduce.py
+	$(rc_cell)
+
+$(BUILD)/rc/src_dac.spice: LVS_NETLIST = $(BUILD)/spice/src_dac.spice
+$(BUILD)/rc/src_dac.spice: $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice scripts/rc_extract.tcl scripts/rc_reduce.py
+	$(rc_cell)
+
+# Source array at full scale on signoff's extraction with wire resistance:
+# every unit source's voltage, by Magic's device map of the same layout.
+# build/extracted/ is shared with every other signoff extract, so the netlist
+# is copied out at once.
+ARRAY := $(BUILD)/array
+
+$(ARRAY)/%.devices: $(BUILD)/gds/%.gds scripts/array_devices.tcl
+	@mkdir -p $(@D) $(BUILD)/log
+	@GDS=$< CELL=$* MAP=$@ $(MAGIC) scripts/array_devices.tcl </dev/null >$(BUILD)/log/$*.devices.log 2>&1 \
+		|| { grep -h "array_devices:" $(BUILD)/log/$*.devices.log; exit 1; }
+
+$(ARRAY)/src_dac.rc.spice: $(BUILD)/gds/src_dac.gds $(BUILD)/spice/src_dac.spice signoff/cell_rc.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/cell_rc.toml src_dac
+	cp $(BUILD)/extracted/src_dac.spice $@
+
+array-op: $(ARRAY)/src_dac.rc.spice $(ARRAY)/src_dac.devices
+	scripts/array_op.sh $(ARRAY)/src_dac.rc.spice $(ARRAY)/op $(ARRAY)/src_dac.devices
+
+# Our own RC netlist of src_dac against signoff's full one: every cell current
+# within 0.1 % and every unit source voltage within 0.3 mV
+check-rc: $(BUILD)/rc/src_dac.spice $(ARRAY)/src_dac.rc.spice $(ARRAY)/src_dac.devices
+	scripts/array_check.sh $(BUILD)/rc/src_dac.spice $(ARRAY)/src_dac.rc.spice $(ARRAY)/check-rc $(ARRAY)/src_dac.devices
