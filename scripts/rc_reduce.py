@@ -159,9 +159,9 @@ class Network:
         return [other for other, _ in items]
 
 
-def exact(network, largest_fill):
-    """Eliminate inner nodes, fewest added resistors first, while an elimination
-    adds at most largest_fill - degree resistors (0 keeps the count from rising)."""
+def exact(network):
+    """Eliminate inner nodes, fewest added resistors first, wherever the
+    resistors added between the neighbours are no more than those removed."""
     queue = []
 
     def push(node):
@@ -169,7 +169,7 @@ def exact(network, largest_fill):
             return
         degree = len(network.edges[node])
         gain = network.fill(node) - degree
-        if gain <= largest_fill:
+        if gain <= 0:
             heapq.heappush(queue, (gain, degree, node))
 
     for node in list(network.edges):
@@ -471,14 +471,14 @@ def reduce_cell(rc_path, c_path, lvs_path, cell, ratio=0.0, steps=0, names_path=
     counts.append(("dangling pieces", network.resistors(), network.nodes()))
     by_degree(network, 2)
     counts.append(("series merging", network.resistors(), network.nodes()))
-    exact(network, 0)
+    exact(network)
     counts.append(("elimination without fill", network.resistors(), network.nodes()))
 
     # approximate step, then the exact steps again
     if ratio > 0 and steps > 0:
         sparsify(network, ratio, steps)
         counts.append(("detours under %g" % ratio, network.resistors(), network.nodes()))
-        exact(network, 0)
+        exact(network)
         counts.append(("exact steps again", network.resistors(), network.nodes()))
 
     if pieces(network) != components:
