@@ -160,8 +160,7 @@ if {[catch {
     ext2spice cthresh 0
     ext2spice -o $cell.c.spice
 
-    # every net resistive, and the network left as Magic finds it; the
-    # reduction is ours
+    # with resistance on every net, unsimplified
     extresist simplify off
     extresist threshold 0
     extresist tolerance 1e-6

@@ -142,7 +142,7 @@ class Network:
         return missing
 
     def eliminate(self, node):
-        """Star-mesh elimination, exact at dc; the node's capacitance goes to its
+        """Star-mesh elimination, exact at dc. The node's capacitance goes to its
         neighbours in proportion to their conductances."""
         neighbours = self.edges.pop(node)
         capacitance = self.ground.pop(node)

@@ -8,7 +8,7 @@ and of Magic's two passes, and the parse and operating-point times of the
 schematic, signoff's netlist and ours, each with its ports on fixed levels
 under the sign-off's model cards at tt. For src_dac it also compares the
 drain currents and unit source voltages of the two RC netlists. Prints
-markdown tables; the runs stay in FOLDER.
+markdown tables and keeps the runs in FOLDER.
 """
 
 import re
