@@ -49,11 +49,12 @@ def labels(path):
 
 def test_port_tied_at_its_first_label(tmp_path):
     path = gds("src_2x2")
+    # the grid's label on metal4 first, then the pin box beside it and the ring's four marks
     vss = [label for label in labels(path) if label[0] == "VSS"]
-    assert len(vss) == 5
+    assert len(vss) == 6 and vss[0][1] == 71
     status, log = extract(tmp_path, "src_2x2", path)
     assert status == 0, log[-2000:]
-    assert "VSS tied at the first of its 5 labels" in log
+    assert "VSS tied at the first of its 6 labels" in log
 
     # Magic's .ext is in units of 5 nm here, the GDS in 1 nm
     ports = [line.split() for line in (tmp_path / "src_2x2" / "src_2x2_flat.ext").read_text().splitlines()
