@@ -189,8 +189,11 @@ The dc and tran rows are therefore signed off on the RC netlist. If CI cannot
 hold that, the affected rows stay pending until RC runs at all corners and the
 mismatch samples meet the same limits.
 
-Status: not built yet, pending under ``review:rc_extraction``. It will be
-covered by the dc and tran rows run on the RC-extracted block at every corner.
+Status: partly built, pending under ``review:rc_extraction``. Our own RC
+netlist exists for the array and every layout cell, and ``make check-rc``
+holds it to signoff's full RC netlist on the array (Findings on the RC
+netlist). It will be covered by the dc and tran rows run on the RC-extracted
+block at every corner once the block is laid out.
 
 4. Latch timing
 ~~~~~~~~~~~~~~~
@@ -303,6 +306,82 @@ can answer are listed here so far.
        ``.ci/run`` of commit 6d09e58 it gave 2.35 to 2.73 V, all in the
        power-up while VDD is off, against 1.868 to 1.931 V without the
        fault, so switch_vds caught it at every corner.
+
+Findings on the RC netlist
+--------------------------
+
+The numbers come from "Design review after the cell study", findings 17 and
+19 to 21. Finding 18, the faults planted in the layout of the block, waits
+for the block's layout. The figures are from ``make check-rc`` and
+``python3 scripts/rc_report.py build/rc_report`` on commit d4e30c0
+(2026-12-20), listed in doc/source_array.md and doc/rc_netlist.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 17
+     - signoff's RC netlist is too large, and the array's VSS is too
+       resistive
+     - signoff's RC netlist of src_dac had 152,297 resistors and took 15 s
+       to parse. The unit sources sat 35.4 to 35.9 mV above the VSS port,
+       and an MSB source carried 186.2 uA at a gate of 1.063 V. The common
+       offset came from where the port landed once the ring marks went in;
+       on the layout before them the sources sat 16.5 to 23.1 mV up, a
+       spread of 6.6 mV.
+     - High
+     - A metal4 VSS grid over the array with a via stack on every source
+       rail in every column, and the tap strips and the array's ring
+       contacted in groups (gazlay::csarray). VSS is named on the grid.
+     - ``make check-rc`` and ``make array-op``: on signoff's full RC netlist
+       the unit sources sit 0.171 to 0.295 mV above VSS, a spread of 0.124
+       mV against 1 mV, and the netlist has 26,846 resistors. tests/
+       test_array.py checks the bench on hand-worked netlists.
+   * - 19
+     - A netlist pruned of resistors over 1 kOhm still passes signoff's
+       conditions but moves the 8-unit cell by 0.11 LSB
+     - Dropping resistors by value is not held to any figure of the
+       circuit.
+     - High
+     - Our own netlist (``make rc``) keeps resistance on every net. It is
+       reduced by exact steps and by one approximate step, which drops a
+       resistor only where a detour of at most four resistors and under a
+       hundredth of its resistance joins its ends.
+     - ``make check-rc`` compares it with signoff's full RC netlist of
+       src_dac: the 20 drain currents within 0.0004 % against 0.1 %, and
+       the 526 unit source voltages within 0.0001 mV against 0.3 mV.
+       tests/test_rc_reduce.py and tests/test_array_check.py check the
+       reduction and the comparison.
+   * - 20
+     - Capacitance is held to half of Magic's, and a netlist written with
+       extresist counts coupling twice
+     - Magic's extresist netlist holds 216.6 fF on cell_msb against 142.2
+       fF in the capacitance-only pass, and 13,695 fF against 6,965 fF on
+       src_dac.
+     - High
+     - Our netlist takes every capacitor from the capacitance-only pass,
+       coupling once, and spreads an eliminated node's capacitance over its
+       neighbours.
+     - scripts/rc_report.py: our netlist's total equals the
+       capacitance-only pass on all twelve cells. tests/test_rc_reduce.py
+       checks the totals on hand-made netlists.
+   * - 21
+     - A hand-made list of nets that keep their resistance would have left
+       out VBS, CLK, VBC, VC and the driver rails
+     - A list chosen by hand misses nets whose drops matter.
+     - Medium
+     - No list of nets: every net of every cell keeps its resistance, and
+       the reduction treats all nets alike.
+     - scripts/rc_report.py compares every port current of our netlist with
+       signoff's on each of the twelve cells: within 0.087 uA of 186 uA
+       (bias, VDDA) and 0.034 uA of 238 uA (cell_msb, OUTP). The LO and CLK
+       arrival at each cell waits for the block.
 
 Findings of the review of the block's benches
 ---------------------------------------------

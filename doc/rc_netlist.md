@@ -33,6 +33,8 @@ The reduction works on each net's resistor network and never eliminates a device
 
 Steps 1 to 4 are exact at dc. An eliminated node's capacitance goes to its neighbours in proportion to their conductances, which keeps every net's capacitance. A resistor left out in step 5 would have carried at most about 1 % of the current of the detour beside it. The count after each step is in build/rc/CELL/reduce.log.
 
+The src_dac row is from the array with its VSS grid (build/rc/src_dac/reduce.log on commit d4e30c0); before the grid Magic wrote 84,428 resistors, step 4 left 78,753 and the final count was 67,248.
+
 | Cell | Extracted | After steps 1 to 3 | After step 4 | Final |
 |---|---|---|---|---|
 | cell_msb | 5522 | 5522 | 4098 | 3031 |
@@ -46,13 +48,13 @@ Steps 1 to 4 are exact at dc. An eliminated node's capacitance goes to its neigh
 | drivers_b2 | 5453 | 5453 | 3565 | 945 |
 | drivers_b1 | 5427 | 5427 | 3557 | 918 |
 | bias | 24284 | 24284 | 18706 | 14352 |
-| src_dac | 84428 | 84428 | 78753 | 67248 |
+| src_dac | 14124 | 14124 | 12282 | 10025 |
 
 Parallel, series and dangling steps remove nothing from Magic's networks, as expected of a mesh whose inner nodes have three or four neighbours.
 
 ### Choice of the approximate setting
 
-The setting was chosen on src_dac against the check that branch array-vss writes: the cell currents within 0.1 % and every unit source voltage within 0.3 mV of signoff's full RC netlist at tt. We compared one operating point of both netlists with G held at 1.063 V and every drain at 0.36 V. The trials below were run by hand on 2026-12-20 with variants of the reducer that are not committed, on the same raw network of src_dac.
+The setting was chosen on src_dac, before the array's VSS grid, against the check of `make check-rc`: the cell currents within 0.1 % and every unit source voltage within 0.3 mV of signoff's full RC netlist at tt. We compared one operating point of both netlists with G held at 1.063 V and every drain at 0.36 V. The trials below were run by hand on 2026-12-20 with variants of the reducer that are not committed, on the same raw network of src_dac as it was before the grid.
 
 | Approximate step | Resistors | Largest drain current difference | Largest unit source voltage difference |
 |---|---|---|---|
@@ -67,22 +69,22 @@ Merging across small resistors fails because the current of the array runs in th
 
 ## Results
 
-`python3 scripts/rc_report.py build/rc_report` on commit 0cd4b33 (2026-12-20) extracted every cell with `signoff extract signoff/cell_rc.toml`, counted both netlists and ran one operating point of each cell on the schematic, on signoff's netlist and on ours. The ports sit on the levels of scripts/cell_rc_report.sh, and src_dac holds G at 1.063 V and the drains at 0.36 V. The runs use the sign-off's model cards at tt, KLU and one thread, three runs at a time. Parse is ngspice's elapsed time up to the analysis and includes the model cards, and the operating point is the time of `op` alone. Times under a second moved by up to half between two runs of the report.
+`python3 scripts/rc_report.py build/rc_report` on commit d4e30c0 (2026-12-20), with the array's VSS grid, extracted every cell with `signoff extract signoff/cell_rc.toml`, counted both netlists and ran one operating point of each cell on the schematic, on signoff's netlist and on ours. The ports sit on the levels of scripts/cell_rc_report.sh, and src_dac holds G at 1.063 V and the drains at 0.36 V. The runs use the sign-off's model cards at tt, KLU and one thread, three runs at a time. Parse is ngspice's elapsed time up to the analysis and includes the model cards, and the operating point is the time of `op` alone. Times under a second moved by up to half between two runs of the report. Before the grid, on commit 0cd4b33, src_dac had 152,297 resistors in signoff's netlist and 67,248 in ours, which took 15.14 s and 6.49 s to parse and 2.06 s and 1.64 s per operating point.
 
 | Cell | Resistors, signoff | Resistors, own | Capacitors, signoff | Capacitors, own | Parse (s): schematic, signoff, own | Operating point (s): schematic, signoff, own |
 |---|---|---|---|---|---|---|
-| cell_msb | 12819 | 3031 | 268 | 417 | 0.39, 1.61, 0.90 | 0.001, 0.134, 0.125 |
-| cell_b8 | 3483 | 1693 | 253 | 237 | 0.26, 0.60, 0.33 | 0.001, 0.017, 0.022 |
-| cell_b4 | 1641 | 983 | 228 | 145 | 0.31, 0.40, 0.33 | 0.001, 0.008, 0.009 |
-| cell_b2 | 987 | 982 | 225 | 137 | 0.22, 0.35, 0.36 | 0.001, 0.009, 0.010 |
-| cell_b1 | 211 | 113 | 206 | 131 | 0.22, 0.26, 0.32 | 0.001, 0.003, 0.002 |
-| drivers_msb | 3530 | 1892 | 550 | 567 | 0.34, 0.62, 0.46 | 0.003, 0.048, 0.033 |
-| drivers_b8 | 3224 | 1652 | 538 | 521 | 0.24, 0.58, 0.67 | 0.002, 0.161, 0.026 |
-| drivers_b4 | 2486 | 1175 | 502 | 447 | 0.24, 0.49, 0.41 | 0.003, 0.083, 0.016 |
-| drivers_b2 | 1658 | 945 | 466 | 374 | 0.32, 0.62, 0.33 | 0.007, 0.018, 0.049 |
-| drivers_b1 | 1431 | 918 | 462 | 366 | 0.29, 0.38, 0.38 | 0.003, 0.017, 0.046 |
-| bias | 23886 | 14352 | 87 | 243 | 0.34, 2.06, 1.25 | 0.001, 0.100, 0.096 |
-| src_dac | 152297 | 67248 | 912 | 1977 | 0.22, 15.14, 6.49 | 0.002, 2.063, 1.635 |
+| cell_msb | 12819 | 3031 | 268 | 417 | 0.18, 1.43, 0.46 | 0.001, 0.100, 0.057 |
+| cell_b8 | 3483 | 1693 | 253 | 237 | 0.19, 0.47, 0.32 | 0.001, 0.016, 0.017 |
+| cell_b4 | 1641 | 983 | 228 | 145 | 0.29, 0.41, 0.26 | 0.001, 0.009, 0.009 |
+| cell_b2 | 987 | 982 | 225 | 137 | 0.19, 0.29, 0.25 | 0.001, 0.009, 0.011 |
+| cell_b1 | 211 | 113 | 206 | 131 | 0.19, 0.23, 0.21 | 0.001, 0.002, 0.002 |
+| drivers_msb | 3530 | 1892 | 550 | 567 | 0.34, 0.65, 0.46 | 0.004, 0.035, 0.031 |
+| drivers_b8 | 3224 | 1652 | 538 | 521 | 0.24, 0.67, 0.47 | 0.003, 0.120, 0.023 |
+| drivers_b4 | 2486 | 1175 | 502 | 447 | 0.24, 0.50, 0.56 | 0.003, 0.085, 0.023 |
+| drivers_b2 | 1658 | 945 | 466 | 374 | 0.24, 0.40, 0.33 | 0.003, 0.017, 0.034 |
+| drivers_b1 | 1431 | 918 | 462 | 366 | 0.35, 0.39, 0.33 | 0.004, 0.016, 0.043 |
+| bias | 23886 | 14352 | 87 | 243 | 0.28, 1.92, 1.18 | 0.001, 0.100, 0.095 |
+| src_dac | 26846 | 10025 | 912 | 1977 | 0.19, 2.93, 1.94 | 0.001, 0.207, 0.145 |
 
 Our netlists carry more capacitors than signoff's because the capacitance to the substrate is spread over the pieces of each net. The same run gave these capacitance totals and the largest difference of a port current between the two RC netlists.
 
@@ -99,9 +101,9 @@ Our netlists carry more capacitors than signoff's because the capacitance to the
 | drivers_b2 | 207.3 | 350.5 | 207.3 | 207.3 | under 0.001 uA |
 | drivers_b1 | 205.9 | 346.6 | 205.9 | 205.9 | under 0.001 uA |
 | bias | 479.9 | 507.9 | 479.9 | 479.9 | 0.087 uA of 186 uA (VDDA) |
-| src_dac | 5360.2 | 12095.6 | 5360.2 | 5360.2 | 0.064 uA of 3060 uA (VSS) |
+| src_dac | 6964.9 | 13694.8 | 6964.9 | 6964.9 | 0.013 uA of 3970 uA (VSS) |
 
-On src_dac the 20 drain currents of our netlist are within 0.0030 % of signoff's (the largest at DX) and the 526 unit source voltages, which lie between 35.426 and 35.869 mV, within 0.0023 mV. This is the comparison that the check of branch array-vss makes, run here by scripts/rc_report.py and not by that check.
+On src_dac with the grid the 20 drain currents of our netlist are within 0.0004 % of signoff's (the largest at DO) and the 526 unit source voltages, which lie between 0.171 and 0.295 mV, agree to under 0.0001 mV (the same run). Before the grid (commit 0cd4b33) the currents agreed within 0.0030 % and the source voltages, then 35.426 to 35.869 mV, within 0.0023 mV. `make check-rc` (scripts/array_check.sh, doc/source_array.md) makes the same comparison device by device and fails CI when it misses. On commit d4e30c0 it passed with DN at -0.0004 % and X170 at +0.00002 mV.
 
 ### The cell study on our cell_msb
 
@@ -118,11 +120,11 @@ The two RC netlists give the same current within 1 nA. X differs by 0.65 mV beca
 
 ## Limits
 
-- src_dac keeps 67,248 resistors and takes 6.5 s to parse against 15.1 s for signoff's netlist, so the dc run of 4 s cannot hold with it. Nearly all are on VSS. In an operating point of the exactly reduced netlist, dumped by hand, 1,000 of its 76,355 VSS resistors carried 96 % of the power dissipated in VSS. A reduction that merges nodes of nearly equal voltage in a dc solution of each net reached 5,835 resistors in a hand trial but missed the check (0.18 % and 0.41 mV), and it would need an assumed current at every terminal. We did not pursue it.
-- The setting was chosen on the present VSS of the array. Branch array-vss changes that net, and its check must be rerun on the new netlist before the setting is trusted there.
+- Before the array's grid, src_dac kept 67,248 resistors and took 6.5 s to parse against 15.1 s for signoff's netlist. With the grid it keeps 10,025 and takes 1.9 s with the model cards, so the parse no longer rules out the dc run of 4 s on its own, though the block's netlist will hold all cells together. Nearly all are on VSS. In an operating point of the exactly reduced netlist, dumped by hand, 1,000 of its 76,355 VSS resistors carried 96 % of the power dissipated in VSS. A reduction that merges nodes of nearly equal voltage in a dc solution of each net reached 5,835 resistors in a hand trial but missed the check (0.18 % and 0.41 mV), and it would need an assumed current at every terminal. We did not pursue it.
+- The setting was chosen on the array's VSS before the grid. On the grid the check holds with a wider margin (above).
 - Only dc was compared. The LO and CLK arrival at each cell (within 2 ps in the plan) was not run on our netlists, and neither were other corners.
 - The times come from three runs in parallel on a shared machine.
 
 ## Signing off on these netlists
 
-No `[[cell]]` uses `extracted = "path"` yet. A scratch configuration in build/ (not committed) that pointed `extracted` at build/rc/{cell}.spice for all twelve cells passed `signoff run --only pex` on 2026-12-20, 12 of 12, so signoff accepts them as matching their schematics and holding Magic's capacitance. To switch, the sign-off targets of the Makefile must build `rc` first, the check of branch array-vss must pass on the landed array, and the block itself needs a layout and its own entry.
+No `[[cell]]` uses `extracted = "path"` yet. A scratch configuration in build/ (not committed) that pointed `extracted` at build/rc/{cell}.spice for all twelve cells passed `signoff run --only pex` on 2026-12-20, 12 of 12, so signoff accepts them as matching their schematics and holding Magic's capacitance. To switch, the sign-off targets of the Makefile must build `rc` first, `make check-rc` passes on the array (it does on commit d4e30c0), and the block itself needs a layout and its own entry.
