@@ -220,19 +220,9 @@ The drawn cell loses 22 to 30 mV of X already at the operating point with capaci
 
 The lowest output current share is the lowest sum of the two output currents over the LO edges, divided by its mean. It is taken at the outputs, so it counts the output bleeds and is smoothed by the capacitance on sp, sn and the output cascodes. The drawn cell adds capacitance there, which is why the share rises from 0.46 to 0.68. It is not the current through the quad itself, which only the schematic's device currents give, and the extracted devices carry no schematic names.
 
-The run with wire resistance took 797 s for cell_lo at tt, against 28 s with capacitance only and 21 s on the schematic, on 12,819 resistors, of which 12,300 are on VSS. Every layout cell was counted the same way by `scripts/cell_rc_report.sh build/cell_rc` on commit 3b49d2f (2026-12-20). Its times are the whole ngspice run of one operating point of the cell alone with its ports on fixed levels, so about 4 s of each is the kit's model set-up.
+The run with wire resistance took 797 s for cell_lo at tt, against 28 s with capacitance only and 21 s on the schematic, on 12,819 resistors, of which 12,300 are on VSS. Own RC netlists (Results) gives the same counts for every layout cell, with the parse and operating-point times on signoff's netlist and on ours, from one later run.
 
-| Cell | Resistors | On VSS | Operating point, C (s) | Operating point, RC (s) |
-|---|---|---|---|---|
-| cell_msb | 12819 | 12300 | 4.6 | 6.3 |
-| cell_b8 | 3483 | 3247 | 4.8 | 4.7 |
-| cell_b4 | 1527 | 1416 | 4.2 | 4.6 |
-| cell_b2 | 1620 | 1521 | 4.3 | 4.2 |
-| cell_b1 | 145 | 52 | 4.1 | 4.7 |
-| drivers_msb | 3530 | 2011 | 4.1 | 4.8 |
-| bias | 23886 | 23395 | 4.2 | 6.5 |
-
-VSS carries nearly all of them. In cell_msb 7,729 of its VSS resistors are above 1 Mohm, which no wire of the cell has. We take them to be what the elimination of inner nodes leaves between distant pieces of the VSS mesh, as gazlay architecture (CI and budgets) describes for src_dac, but did not trace them. cell_msb, cell_b8 and cell_b4 have the same outline and still differ four to eight times in count, so the count grows with the fingers inside the rings and not with the rings alone. We did not find which shapes make the mesh. A simpler VSS in the cells is still to come. Our own RC netlists of these cells, their reduction and the same operating point on our cell_msb are described in Own RC netlists.
+VSS carries nearly all of them in every cell. In cell_msb 7,729 of its VSS resistors are above 1 Mohm, which no wire of the cell has. We take them to be what the elimination of inner nodes leaves between distant pieces of the VSS mesh, as gazlay architecture (CI and budgets) describes for src_dac, but did not trace them. cell_msb, cell_b8 and cell_b4 have the same outline and still differ four to eight times in count, so the count grows with the fingers inside the rings and not with the rings alone. We did not find which shapes make the mesh. A simpler VSS in the cells is still to come. Our own RC netlists of these cells, their reduction and the same operating point on our cell_msb are described in Own RC netlists.
 
 ## Targets missed
 

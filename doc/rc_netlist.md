@@ -69,7 +69,7 @@ Merging across small resistors fails because the current of the array runs in th
 
 ## Results
 
-`python3 scripts/rc_report.py build/rc_report` on commit d4e30c0 (2026-12-20), with the array's VSS grid, extracted every cell with `signoff extract signoff/cell_rc.toml`, counted both netlists and ran one operating point of each cell on the schematic, on signoff's netlist and on ours. The ports sit on the levels of scripts/cell_rc_report.sh, and src_dac holds G at 1.063 V and the drains at 0.36 V. The runs use the sign-off's model cards at tt, KLU and one thread, three runs at a time. Parse is ngspice's elapsed time up to the analysis and includes the model cards, and the operating point is the time of `op` alone. Times under a second moved by up to half between two runs of the report. Before the grid, on commit 0cd4b33, src_dac had 152,297 resistors in signoff's netlist and 67,248 in ours, which took 15.14 s and 6.49 s to parse and 2.06 s and 1.64 s per operating point.
+`python3 scripts/rc_report.py build/rc_report` on commit d4e30c0 (2026-12-20), with the array's VSS grid, extracted every cell with `signoff extract signoff/cell_rc.toml`, counted both netlists and ran one operating point of each cell on the schematic, on signoff's netlist and on ours. The ports sit on the levels of a held state (code high, LOP high, CLK high) that scripts/rc_report.py lists, and src_dac holds G at 1.063 V and the drains at 0.36 V. The runs use the sign-off's model cards at tt, KLU and one thread, three runs at a time. Parse is ngspice's elapsed time up to the analysis and includes the model cards, and the operating point is the time of `op` alone. Times under a second moved by up to half between two runs of the report. Before the grid, on commit 0cd4b33, src_dac had 152,297 resistors in signoff's netlist and 67,248 in ours, which took 15.14 s and 6.49 s to parse and 2.06 s and 1.64 s per operating point.
 
 | Cell | Resistors, signoff | Resistors, own | Capacitors, signoff | Capacitors, own | Parse (s): schematic, signoff, own | Operating point (s): schematic, signoff, own |
 |---|---|---|---|---|---|---|
