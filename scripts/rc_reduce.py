@@ -21,6 +21,10 @@ import argparse
 import heapq
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flatten_netlist  # noqa: E402
 
 
 class NetlistError(Exception):
@@ -48,18 +52,10 @@ def cards(path):
         text = open(path).read()
     except OSError as error:
         raise NetlistError("cannot read %s: %s" % (path, error.strerror))
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise NetlistError("%s:%d continues nothing" % (path, number))
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
-        else:
-            joined.append((number, stripped))
-    return joined
+    try:
+        return flatten_netlist.cards(text)
+    except flatten_netlist.NetlistError as error:
+        raise NetlistError("%s: %s" % (path, error))
 
 
 def subcircuit(path, name=None):
