@@ -4,6 +4,7 @@ proc gazlay::column {name args} {
     variable rule
     variable netlists
     variable shapes
+    variable columns
     set options [Options column [list rows \0required ports \0required gap $rule(ring_gap) straps {}] $args]
     CellName column $name
     set gap [Size column gap [dict get $options gap] $rule(ring_gap) 1000]
@@ -128,6 +129,7 @@ proc gazlay::column {name args} {
         dict set landed $net $landings
     }
 
+    set strapbox {}
     Drawing $name {
         foreach cell $cells dy $offsets {
             Place $cell 0 $dy
@@ -170,6 +172,13 @@ proc gazlay::column {name args} {
             incr index
         }
     }
+
+    # rows and straps, for the level above to find the buses and straps of its nets
+    set placed {}
+    foreach cell $cells dy $offsets pairs $renamed {
+        lappend placed [list $cell $dy $pairs]
+    }
+    set columns($name) [dict create rows $placed straps $strapbox]
 
     # a column is no row, so gazlay::ring refuses it by its ring kind
     set body {}

@@ -246,6 +246,7 @@ proc gazlay::UnitPaint {info width length fingers isdummy} {
 proc gazlay::csarray {name args} {
     variable rule
     variable dummy
+    variable arrays
     set options [Options csarray {device nfet_g5v0d10v5 w \0required l \0required fingers 1 \
         pattern \0required dummies 1 counts ""} $args]
     CellName csarray $name
@@ -455,6 +456,21 @@ proc gazlay::csarray {name args} {
             Paint metal1 [expr {$ringleft + 0.1}] [lindex $sourcerail($r) 0] [expr {$ringright - 0.1}] [lindex $sourcerail($r) 1]
         }
     }
+
+    # drain tracks, buses, gate strap and VSS sheet, for the level above
+    set found {}
+    foreach place [lsort -dictionary [array names trackx]] {
+        lassign [split $place ,] column letter
+        dict lappend found $letter [list $column $trackx($place)]
+    }
+    set buses {}
+    foreach letter $sources {
+        dict set buses D$letter [list $busleft $busright $busy($letter)]
+    }
+    set arrays($name) [dict create tracks $found tracktop $tracktop buses $buses \
+        centre [expr {(($columns - 1) * $pitchx + $unitwidth) / 2.0}] \
+        gate [list [expr {$strapx - $strap / 2.0}] [expr {$lowest - 0.25}] [expr {$strapx + $strap / 2.0}] [expr {$highest + 0.25}]] \
+        sheet [list $busleft [expr {$sourcebottom - 0.2}] $busright $top]]
 
     set ports [concat G [lmap letter $sources {string cat D $letter}] VSS]
     set body {}
