@@ -25,6 +25,7 @@ source [file join $gazlay::home column.tcl]
 source [file join $gazlay::home stack.tcl]
 source [file join $gazlay::home drivers.tcl]
 source [file join $gazlay::home csarray.tcl]
+source [file join $gazlay::home route.tcl]
 
 # Folder that receives the SPICE subcircuits
 proc gazlay::output {{dir ""}} {
