@@ -36,6 +36,10 @@ LAYERS = [
     ("met4", (71, 20), True),
     ("met4 label", (71, 5), True),
     ("met4 pin", (71, 16), False),
+    ("via4", (71, 44), True),
+    ("met5", (72, 20), True),
+    ("met5 label", (72, 5), True),
+    ("met5 pin", (72, 16), False),
     ("hvi", (75, 20), False),
     ("nsdm", (93, 44), True),
     ("psdm", (94, 20), True),
@@ -54,10 +58,10 @@ LICON = LAYER["licon"]
 LI1 = LAYER["li1"]
 LI1_LABEL = LAYER["li1 label"]
 
-# Conductor stack from the tap up to met4, bottom first
+# Conductor stack from the tap up to met5, bottom first
 STACK = [(name, LAYER[name]) for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3",
-                                          "via3", "met4")]
-LABELS = {metal: LAYER[metal + " label"] for metal in ("li1", "met1", "met2", "met3", "met4")}
+                                          "via3", "met4", "via4", "met5")]
+LABELS = {metal: LAYER[metal + " label"] for metal in ("li1", "met1", "met2", "met3", "met4", "met5")}
 
 TAP_WIDTH = 0.29
 # An n-well ring is on the body net of its pfets, VDD for the 1.8 V devices and

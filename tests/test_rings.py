@@ -28,6 +28,13 @@ MET1_LABEL = (68, 5)
 VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+MET5_LABEL = (72, 5)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -455,6 +462,33 @@ def test_label_on_met2_through_via_passes(tmp_path):
     ring[MET2] = {"supply": [db.DBox(-0.1, -2.0, 0.25, -0.6)]}
     ring[MET2_LABEL] = {"supply": [db.DText("VSS", 0.075, -1.5)]}
     assert_pass(run(write_gds(tmp_path / "met2.gds", ring)))
+
+
+# A block brings its supplies out on metal5, so a label there names the ring's net
+
+def met5_supply(via4=True):
+    ring = guard_ring("substrate")
+    del ring[MET1_LABEL]
+    ring[VIA] = {"supply": [db.DBox(0.0, -0.82, 0.15, -0.67)]}
+    ring[MET2] = {"supply": [db.DBox(-0.1, -0.9, 0.25, -0.6)]}
+    ring[VIA2] = {"supply": [db.DBox(0.0, -0.8, 0.2, -0.7)]}
+    ring[MET3] = {"supply": [db.DBox(-0.1, -2.0, 0.3, -0.6)]}
+    ring[VIA3] = {"supply": [db.DBox(0.0, -1.9, 0.2, -1.7)]}
+    ring[MET4] = {"supply": [db.DBox(-1.0, -3.5, 1.0, -1.5)]}
+    if via4:
+        ring[VIA4] = {"supply": [db.DBox(-0.4, -3.2, 0.4, -2.4)]}
+    ring[MET5] = {"supply": [db.DBox(-1.0, -6.0, 1.0, -2.0)]}
+    ring[MET5_LABEL] = {"supply": [db.DText("VSS", 0.0, -5.0)]}
+    return ring
+
+
+def test_label_on_met5_through_via4_passes(tmp_path):
+    assert_pass(run(write_gds(tmp_path / "met5.gds", met5_supply())))
+
+
+def test_label_on_met5_without_via4_fails(tmp_path):
+    assert_fail(run(write_gds(tmp_path / "met5.gds", met5_supply(via4=False))),
+                "cell: ring 1 substrate at", "FAIL supply: not joined to a labelled supply port")
 
 
 def test_nwell_ring_on_vss_fails(tmp_path):
