@@ -38,6 +38,9 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: layout/%.tcl $(LIBRARY) scripts/build_case.tcl
 	$(build_cell)
 
+# The block draws its parts from their own scripts
+$(BUILD)/gds/mixdac.gds $(BUILD)/spice/mixdac.spice: $(filter-out layout/mixdac.tcl,$(wildcard layout/*.tcl)) tests/cases/src_dac.tcl
+
 unit: tcltest pytest
 
 tcltest:
@@ -89,7 +92,7 @@ clean:
 	rm -rf $(BUILD)
 
 # Pictures for doc/, committed; remade by hand after a layout change
-PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac cell_msb cell_b8 cell_b4 cell_b2 cell_b1 drivers_msb bias
+PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac cell_msb cell_b8 cell_b4 cell_b2 cell_b1 drivers_msb bias mixdac
 
 pictures: cases layouts
 	@mkdir -p doc/img
