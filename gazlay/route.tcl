@@ -201,3 +201,31 @@ proc gazlay::Bounds {cell} {
     set unit [Unit]
     return [lmap value $values {expr {$value * $unit}}]
 }
+
+# A vertical wire from (x, y1) up to height y2 that is longer by extra. It
+# turns once to the side (+1 right, -1 left): up to the top of a U, down to
+# low, and up again at x + 2 side pitch, where it ends. Turned towards where the
+# wire goes next, the two steps across cost nothing, since they come off the
+# run that follows. Returns the x of the end and the wire's length.
+proc gazlay::Meander {layer width x y1 y2 extra side {pitch 0.7} {low ""}} {
+    Metal meander $layer
+    if {$side ni {1 -1}} {
+        Fail meander "side must be 1 or -1, got '$side'"
+    }
+    if {$low eq ""} {
+        set low [expr {$y1 + $pitch}]
+    }
+    set rise [SnapUp [expr {$extra / 2.0}]]
+    if {$rise < $pitch - 1e-9} {
+        Fail meander "an extra [Trim $extra] um is under two pitches of [Trim $pitch] um, too little for a turn"
+    }
+    if {$low < $y1 + $width - 1e-9 || $y2 < $low - 1e-9} {
+        Fail meander "the bottom of the turn at [Trim $low] um must lie between [Trim $y1] and [Trim $y2] um, clear of the start"
+    }
+    set high [expr {$low + $rise}]
+    set step [expr {$side * $pitch}]
+    set end [expr {$x + 2 * $step}]
+    Path $layer $width [list $x $y1 $x $high [expr {$x + $step}] $high [expr {$x + $step}] $low $end $low $end $y2]
+    set length [expr {($high - $y1) + 2 * $pitch + $rise + abs($y2 - $low)}]
+    return [list $end $length]
+}

@@ -143,6 +143,67 @@ proc mixdac::exits {tracks targets} {
     return [lindex $best 1]
 }
 
+# Each drain's exit, CS wire, lane and CS bus height, and the turn {side low
+# extra} that brings a short MSB track up to the longest one. A turn goes
+# towards the drain's stack where no other drain wire comes within 0.7 um of
+# it, else away from it, where it must also make up the two steps across.
+proc mixdac::drains {places exits trackup} {
+    variable slot
+    variable stacky
+    variable lanebase
+    variable lanepitch
+    set plan {}
+    set wires {}
+    set lane 0
+    dict for {cell place} $places {
+        lassign $place x - letter stack
+        set exitx [dict get $exits $letter]
+        set wirex [expr {$x + $slot(CS)}]
+        set laney [expr {$lanebase + $lane * $lanepitch}]
+        set busy [expr {$stacky + [lindex [gazlay::Bus $stack CS] 2]}]
+        dict set plan $cell [list $exitx $wirex $laney $busy {}]
+        lappend wires [list $cell $exitx $trackup $laney] [list $cell $wirex $laney $busy]
+        incr lane
+    }
+
+    set lengths {}
+    dict for {cell drain} $plan {
+        lassign $drain exitx wirex laney busy
+        if {![string match T* $cell]} {
+            continue
+        }
+        dict set lengths $cell [expr {($busy - $trackup) + abs($wirex - $exitx)}]
+    }
+    set longest [tcl::mathfunc::max {*}[dict values $lengths]]
+    set low [expr {$trackup + 0.47}]
+    dict for {cell length} $lengths {
+        lassign [dict get $plan $cell] exitx wirex laney busy
+        set extra [expr {$longest - $length}]
+        set toward [expr {$wirex > $exitx ? 1 : -1}]
+        foreach side [list $toward [expr {-$toward}]] cost {0 2.8} {
+            set need [expr {$extra - $cost}]
+            if {$need < 1.4} {
+                continue
+            }
+            set x1 [expr {min($exitx, $exitx + 1.4 * $side)}]
+            set x2 [expr {max($exitx, $exitx + 1.4 * $side)}]
+            set high [expr {max($laney, $low + $need / 2.0)}]
+            set clear 1
+            foreach wire $wires {
+                lassign $wire owner wx wy1 wy2
+                if {$owner ne $cell && $wx > $x1 - 0.7 && $wx < $x2 + 0.7 && $wy1 < $high + 0.5 && $wy2 > $trackup} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                dict set plan $cell [list $exitx $wirex $laney $busy [list $side $low $need]]
+                break
+            }
+        }
+    }
+    return $plan
+}
+
 proc mixdac::build {} {
     variable order
     variable pitch
@@ -188,6 +249,7 @@ proc mixdac::build {} {
         lappend targets [lindex $place 2] [expr {[lindex $place 0] + $slot(CS)}]
     }
     set exits [exits [dict get $record tracks] $targets]
+    set drains [drains $places $exits [dict get $record tracktop]]
 
     set body {}
     gazlay::Drawing mixdac {
@@ -210,7 +272,6 @@ proc mixdac::build {} {
             gazlay::Wire metal4 $width $first [expr {$drivery + $y}] [expr {$right - 5.0}] [expr {$drivery + $y}]
         }
 
-        set lane 0
         set lengths {}
         dict for {cell place} $places {
             lassign $place x data letter stack drivers instance
@@ -232,20 +293,24 @@ proc mixdac::build {} {
             }
 
             # drain: up its track out of the array, along its lane, up to CS
-            set exitx [dict get $exits $letter]
-            set wirex [expr {$x + $slot(CS)}]
-            set laney [expr {$lanebase + $lane * $lanepitch}]
+            lassign [dict get $drains $cell] exitx wirex laney busy turn
             set trackup [dict get $record tracktop]
-            set bus [bus $stack $x $stacky CS]
-            gazlay::Wire metal3 0.33 $exitx [expr {$trackup - 0.5}] $exitx $laney
-            gazlay::Vias $exitx $laney metal3 metal4
-            gazlay::Wire metal4 0.4 $exitx $laney $wirex $laney
+            if {[llength $turn]} {
+                lassign $turn side low extra
+                lassign [gazlay::Meander metal3 0.33 $exitx [expr {$trackup - 0.5}] $laney $extra $side 0.7 $low] endx riser
+                set riser [expr {$riser - 0.5}]
+            } else {
+                gazlay::Wire metal3 0.33 $exitx [expr {$trackup - 0.5}] $exitx $laney
+                set endx $exitx
+                set riser [expr {$laney - $trackup}]
+            }
+            gazlay::Vias $endx $laney metal3 metal4
+            gazlay::Wire metal4 0.4 $endx $laney $wirex $laney
             gazlay::Vias $wirex $laney metal3 metal4
-            gazlay::Wire metal3 0.33 $wirex $laney $wirex [lindex $bus 2]
-            gazlay::BusTap $bus $wirex metal3
-            set length [expr {($laney - $trackup) + abs($wirex - $exitx) + ([lindex $bus 2] - $laney)}]
+            gazlay::Wire metal3 0.33 $wirex $laney $wirex $busy
+            gazlay::BusTap [bus $stack $x $stacky CS] $wirex metal3
+            set length [expr {$riser + abs($wirex - $endx) + ($busy - $laney)}]
             lappend lengths [list $cell D$letter [format %.2f $exitx] [format %.2f $length]]
-            incr lane
 
             # drivers: rails, links down to the stack, data input up to the top edge
             foreach {net rail} $driverrails {
@@ -288,7 +353,7 @@ proc mixdac::build {} {
             lappend body "X${instance}s OUTP OUTN D$letter IREF VBC VC $instance.dp $instance.dn $instance.lopi $instance.loni VSS $stack"
             lappend body "X${instance}d $data CLK LOP LON $instance.dp $instance.dn $instance.lopi $instance.loni VDD VSS $drivers"
         }
-        variable drains $lengths
+        variable tracks $lengths
 
         foreach net {VBC VC} {
             gazlay::Name $net metal4 [expr {$left + 3.0}] [expr {$stacky + [lindex [dict get $stackrails $net] 0]}]
@@ -399,6 +464,6 @@ proc mixdac::build {} {
 }
 
 mixdac::build
-foreach drain $mixdac::drains {
+foreach drain $mixdac::tracks {
     puts "mixdac: drain [join $drain]"
 }

@@ -130,3 +130,31 @@ test name-label {a plain label on a wire adds metal under itself only} -body {
     }
     list [bounds_of rt_name] [drc_errors rt_name]
 } -result {{-0.150 0.850 2.150 1.150} 0}
+
+# Turns that lengthen a wire
+
+test meander-shape {a wire from 0 to 4 um with 3 um more turns right between 1 and 2.5 um} -body {
+    gazlay::Drawing rt_meander {
+        set made [gazlay::Meander metal3 0.33 0 0 4 3 1 0.7 1]
+    }
+    list $made [bounds_of rt_meander] [drc_errors rt_meander]
+} -result {{1.4 8.4} {-0.165 -0.165 1.565 4.165} 0}
+
+test meander-left {turned left it ends two pitches left of its start} -body {
+    gazlay::Drawing rt_meander_left {
+        set made [gazlay::Meander metal3 0.33 0 0 4 3 -1]
+    }
+    list [lindex $made 0] [bounds_of rt_meander_left] [drc_errors rt_meander_left]
+} -result {-1.4 {-1.565 -0.165 0.165 4.165} 0}
+
+test meander-too-little {an extra under two pitches is refused} -body {
+    set code [catch {gazlay::Drawing rt_meander_short {gazlay::Meander metal3 0.33 0 0 4 1.3 1}} message]
+    list $code [string match "*extra 1.3 um is under two pitches of 0.7 um*" $message] [gazlay::CellExists rt_meander_short]
+} -result {1 1 0}
+
+test meander-low {a turn whose bottom is not between the ends is refused} -body {
+    lmap low {0.1 5} {
+        catch {gazlay::Drawing rt_meander_low {gazlay::Meander metal3 0.33 0 0 4 3 1 0.7 $low}} message
+        string match "*the bottom of the turn at * must lie between 0 and 4 um*" $message
+    }
+} -result {1 1}
