@@ -49,7 +49,7 @@ tcltest:
 	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
-pytest: cases schematics $(BUILD)/array/src_dac.rc.spice $(BUILD)/array/src_dac.devices
+pytest: cases schematics $(BUILD)/gds/mixdac.gds $(BUILD)/array/src_dac.rc.spice $(BUILD)/array/src_dac.devices
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n auto tests
 
 # row_pfet_bare is drawn with -ring none on purpose. Its tap strip ties the well

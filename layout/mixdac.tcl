@@ -359,16 +359,42 @@ proc mixdac::build {} {
             gazlay::Name $net metal4 [expr {$left + 3.0}] [expr {$stacky + [lindex [dict get $stackrails $net] 0]}]
         }
 
-        # LO pair and CLK from the top edge to their rails in the middle cell
+        # LO pair and CLK from the top edge to their rails in the middle cell.
+        # LOP's rail is the higher, so its wire steps across high in the cell
+        # by the rails' spacing, and both reach every cell over one length.
         set middle [lindex [dict get $places [lindex $order 9]] 0]
+        set middledrivers [lindex [dict get $places [lindex $order 9]] 4]
+        set lony [expr {$drivery + [lindex [dict get $driverrails LON] 0]}]
+        set lopy [expr {$drivery + [lindex [dict get $driverrails LOP] 0]}]
+        set shift [expr {[gazlay::StrapAt $middledrivers LOP [expr {$lopy - $drivery}]] - [gazlay::StrapAt $middledrivers LON [expr {$lony - $drivery}]]}]
+        if {abs($slot(LON) + $shift - $slot(LOP)) > 1e-6} {
+            error "mixdac: the LOP wire must sit [format %.3f $shift] um right of the LON wire"
+        }
+        set lo {}
         foreach net {LON CLK LOP} {
             set wirex [expr {$middle + $slot($net)}]
             set y [expr {$drivery + [lindex [dict get $driverrails $net] 0]}]
             gazlay::Vias $wirex $y metal3 metal4
-            gazlay::Wire metal3 0.33 $wirex $y $wirex [expr {$top - 0.165}]
+            set portx $wirex
+            if {$net eq "LOP"} {
+                set portx [expr {$wirex + $lopy - $lony}]
+                set jogy [expr {$drivery + 70.0}]
+                gazlay::Path metal3 0.33 [list $wirex $y $wirex $jogy $portx $jogy $portx [expr {$top - 0.165}]]
+            } else {
+                gazlay::Wire metal3 0.33 $wirex $y $wirex [expr {$top - 0.165}]
+            }
             gazlay::Port $net [expr {[lsearch -exact $ports $net] + 1}] metal3 \
-                [expr {$wirex - 0.165}] [expr {$top - 0.5}] [expr {$wirex + 0.165}] $top
+                [expr {$portx - 0.165}] [expr {$top - 0.5}] [expr {$portx + 0.165}] $top
+
+            # length from the pin to each cell's tap on the rail
+            set root [expr {$top - $y + abs($portx - $wirex)}]
+            dict for {cell place} $places {
+                lassign $place x - - - drivers
+                set tap [expr {$x + [gazlay::StrapAt $drivers $net [expr {$y - $drivery}]]}]
+                dict lappend lo $cell [format %.2f [expr {$root + abs($tap - $wirex)}]]
+            }
         }
+        variable tree $lo
 
         # Outputs: each rail is tapped over the middle cell's own tap, so mirrored
         # cells reach it over the same length, and leaves on metal5
@@ -466,4 +492,7 @@ proc mixdac::build {} {
 mixdac::build
 foreach drain $mixdac::tracks {
     puts "mixdac: drain [join $drain]"
+}
+dict for {cell lengths} $mixdac::tree {
+    puts "mixdac: LON CLK LOP $cell [join $lengths]"
 }
