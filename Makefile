@@ -140,8 +140,9 @@ records256: schematics
 # extraction with resistance on every net (scripts/rc_extract.tcl), reduced by
 # scripts/rc_reduce.py. A new resistor of an eliminated node is left out when a
 # detour of at most RC_STEPS resistors and under RC_RATIO of its resistance
-# already joins its ends.
-RC_CELLS := $(LAYOUTS) src_dac
+# already joins its ends. The block is left out: rc_extract.tcl takes a label
+# with a dot for a subcell's, and the block's probe labels (xt7.dp) have dots.
+RC_CELLS := $(filter-out mixdac,$(LAYOUTS)) src_dac
 RC_RATIO := 0.01
 RC_STEPS := 4
 
