@@ -411,27 +411,34 @@ proc mixdac::build {} {
                 [expr {$wirex - 0.8}] [expr {$top - 1.6}] [expr {$wirex + 0.8}] $top
         }
 
-        # supplies: VSS from the array's sheet up through both VSS rails, VDD from its rail
+        # Supplies. VSS runs from the bottom edge, where its pin is, over the
+        # array's sheet with a via every 10 um, and up through both VSS rails to
+        # the top edge. The array draws nearly all of the block's current, and
+        # an extraction with wire resistance ties the port at its first label,
+        # so the pin sits at the array, not 250 um away at the top. VDD runs
+        # from its rail to the top edge.
         set sheet [dict get $record sheet]
         foreach {net offset} $straps {
             foreach wirex [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
                 if {$net eq "VSS"} {
-                    set bottom [expr {[lindex $sheet 3] - 20.0}]
-                    gazlay::Vias $wirex $bottom metal4 metal5
+                    set bottom [expr {$ay1 + 1.0}]
+                    for {set y [expr {[lindex $sheet 1] + 6.0}]} {$y < [lindex $sheet 3] - 1.0} {set y [expr {$y + 10.0}]} {
+                        gazlay::Vias $wirex $y metal4 metal5
+                    }
                     gazlay::Vias $wirex [expr {$stacky + [lindex [dict get $stackrails VSS] 0]}] metal4 metal5
                 } else {
                     set bottom [expr {$drivery + [lindex [dict get $driverrails VDD] 0]}]
                 }
                 gazlay::Vias $wirex [expr {$drivery + [lindex [dict get $driverrails $net] 0]}] metal4 metal5
                 gazlay::Wire metal5 2.0 $wirex $bottom $wirex [expr {$top - 1.0}]
-                if {$wirex < $centre} {
-                    gazlay::Port $net [expr {[lsearch -exact $ports $net] + 1}] metal5 \
-                        [expr {$wirex - 1.0}] [expr {$top - 2.0}] [expr {$wirex + 1.0}] $top
-                } else {
-                    gazlay::Name $net metal5 $wirex [expr {$top - 1.0}] 2.0 2.0
-                }
             }
         }
+        set wirex [expr {$centre - [dict get $straps VSS]}]
+        gazlay::Port VSS [expr {[lsearch -exact $ports VSS] + 1}] metal5 \
+            [expr {$wirex - 1.0}] $ay1 [expr {$wirex + 1.0}] [expr {$ay1 + 2.0}]
+        set wirex [expr {$centre - [dict get $straps VDD]}]
+        gazlay::Port VDD [expr {[lsearch -exact $ports VDD] + 1}] metal5 \
+            [expr {$wirex - 1.0}] [expr {$top - 2.0}] [expr {$wirex + 1.0}] $top
 
         # bias: its nets out to the left edge and up to their rails
         foreach net {IREF VBC VC} {
