@@ -42,7 +42,7 @@ From left to right the places hold B[0], B[3], T[11], T[14], T[8], T[5], T[10], 
 
 ## Wiring
 
-The parts use metal1 to metal3, and the block adds its own wires on metal3 to metal5. The metal3 straps of a stack lie within 3.13 um of its left edge and those of a driver cell within 6.63 um, so each cell's own metal3 wires run on fixed tracks right of them, from 4.2 to 14.2 um, and come down or up to the buses where they land. A bus of a small cell that ends short of its track is run on to it in metal2.
+The parts use metal1 to metal3, and the block adds its own wires on metal3 to metal5. The metal3 straps of a stack lie within 3.13 um of its left edge and those of a driver cell within 6.63 um, so each cell's own metal3 wires run on fixed tracks right of them, from 4.2 to 14.2 um, and come down or up to the buses where they land. A bus of a small cell that ends short of its track is run on to it in metal2. The wires, via stacks, bus taps and turns are drawn by the helpers in gazlay/route.tcl, which find a part's buses and straps from what the column and array generators record, and tests/route.test holds their tests.
 
 | Layer | Use |
 |---|---|
