@@ -14,9 +14,10 @@ namespace eval mixdac {
     variable lanebase 174.0
     variable lanepitch 0.8
 
-    # x of the cell's own wires from its origin: stack taps, then the links from the drivers
-    # The LO pair and CLK come down in the middle cell, each 7.035 um right of
-    # its strap there, so LOP and LON reach every cell over the same length.
+    # x of each cell's own wires from its origin: stack taps, the LO pair and
+    # CLK (in the middle cell only), then the links from the drivers. LON and
+    # LOP come down 7.035 um right of their straps, so they reach every cell
+    # over the same length.
     variable slot
     array set slot {
         CS 4.2 VBC 4.9 VBS 5.6 VC 6.3 OUTN 7.0 OUTP 7.7
@@ -36,7 +37,7 @@ namespace eval mixdac {
     variable biaslinks {IREF 30.0 VBC 60.0 VC 110.0 VSS 80.0}
     variable risers {IREF 0.7 VBC 1.4 VC 2.1}
 
-    # Metal5 straps from the centre: VSS and VDD in pairs, the outputs in the middle
+    # Metal5 VSS and VDD straps, each a pair this far either side of the array's middle
     variable straps {VSS 40.0 VDD 20.0}
 
     # Probed nets inside a cell: the schematic's name and the layout's
