@@ -38,6 +38,9 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: tests/cases/%.tcl $(LIBRARY) scripts/
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: layout/%.tcl $(LIBRARY) scripts/build_case.tcl
 	$(build_cell)
 
+# The block draws its parts from their own scripts
+$(BUILD)/gds/mixdac.gds $(BUILD)/spice/mixdac.spice: $(filter-out layout/mixdac.tcl,$(wildcard layout/*.tcl)) tests/cases/src_dac.tcl
+
 unit: tcltest pytest
 
 tcltest:
@@ -46,7 +49,7 @@ tcltest:
 	@sed -n '/^Loading "tests\/all.tcl"/,$$p' $(BUILD)/unit/tcltest.log | tail -n +2
 	@grep -q "^unit: [1-9][0-9]* passed, 0 failed$$" $(BUILD)/unit/tcltest.log
 
-pytest: cases schematics $(BUILD)/array/src_dac.rc.spice $(BUILD)/array/src_dac.devices
+pytest: cases schematics $(BUILD)/gds/mixdac.gds $(BUILD)/array/src_dac.rc.spice $(BUILD)/array/src_dac.devices
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n auto tests
 
 # row_pfet_bare is drawn with -ring none on purpose. Its tap strip ties the well
@@ -89,7 +92,7 @@ clean:
 	rm -rf $(BUILD)
 
 # Pictures for doc/, committed; remade by hand after a layout change
-PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac cell_msb cell_b8 cell_b4 cell_b2 cell_b1 drivers_msb bias
+PICTURES := quad_msb quad_f3 row_pfet_pair ring_quad casc_msb inv_ring src_4x4 src_dac cell_msb cell_b8 cell_b4 cell_b2 cell_b1 drivers_msb bias mixdac
 
 pictures: cases layouts
 	@mkdir -p doc/img
@@ -137,8 +140,9 @@ records256: schematics
 # extraction with resistance on every net (scripts/rc_extract.tcl), reduced by
 # scripts/rc_reduce.py. A new resistor of an eliminated node is left out when a
 # detour of at most RC_STEPS resistors and under RC_RATIO of its resistance
-# already joins its ends.
-RC_CELLS := $(LAYOUTS) src_dac
+# already joins its ends. The block is left out: rc_extract.tcl takes a label
+# with a dot for a subcell's, and the block's probe labels (xt7.dp) have dots.
+RC_CELLS := $(filter-out mixdac,$(LAYOUTS)) src_dac
 RC_RATIO := 0.01
 RC_STEPS := 4
 
