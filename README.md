@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the drivers of a current cell at any weight, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks and the drivers of the five current cells and the bias branch are laid out as columns and signed off against their schematics, each on its own (doc/cell_layout.md). layout/mixdac.tcl assembles the block from those parts and passes drc and lvs against the block schematic (Block layout), but the specification's rows still run on the schematic, the hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the stack and the drivers of a current cell at any weight, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks and the drivers of the five current cells and the bias branch are laid out as columns and signed off against their schematics, each on its own (doc/cell_layout.md). layout/mixdac.tcl assembles the block from those parts and passes drc and lvs against the block schematic (Block layout), but the specification's rows still run on the schematic, the hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
