@@ -174,8 +174,10 @@ to be checked on the block schematic before layout starts.
 Status: measured on the block schematic and not met, pending under
 ``review:runtime_budget`` (finding 12 below). CI holds the whole sign-off,
 with the twotone bench and all three faults, within the hour: a ``.ci/run``
-of commit b86df2c took 37 min 57 s on 8 cores (doc/mixdac.md, Run times).
-Timed runs on the first extracted block are still to come.
+of commit b86df2c took 37 min 57 s on 8 cores, and one of commit db143bf
+29.8 minutes with nothing else running (doc/mixdac.md, Run times). The per-run
+targets and the 2-core budget are still not met. Timed runs on the first
+extracted block are still to come.
 
 3. RC extraction
 ~~~~~~~~~~~~~~~~
