@@ -357,7 +357,7 @@ for the block's layout. The figures are from ``make check-rc`` and
        hundredth of its resistance joins its ends.
      - ``make check-rc`` compares it with signoff's full RC netlist of
        src_dac: the 20 drain currents within 0.0004 % against 0.1 %, and
-       the 526 unit source voltages within 0.0001 mV against 0.3 mV.
+       the 526 unit source voltages within 0.00002 mV against 0.3 mV.
        tests/test_rc_reduce.py and tests/test_array_check.py check the
        reduction and the comparison.
    * - 20

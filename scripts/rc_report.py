@@ -6,9 +6,9 @@
 For every cell: resistors, capacitors and total capacitance of both netlists
 and of Magic's two passes, and the parse and operating-point times of the
 schematic, signoff's netlist and ours, each with its ports on fixed levels
-under the sign-off's model cards at tt. For src_dac it also compares the
-drain currents and unit source voltages of the two RC netlists. Prints
-markdown tables and keeps the runs in FOLDER.
+under the sign-off's model cards at tt. The device-by-device comparison of
+src_dac is make check-rc's (scripts/array_check.sh). Prints markdown tables
+and keeps the runs in FOLDER.
 """
 
 import re
@@ -84,26 +84,7 @@ def counts(path, cell):
     return resistors, len(capacitors), sum(capacitors) * 1e15
 
 
-def net(node):
-    return node.split("__")[0]
-
-
-def units(path, cell):
-    """Device name and the node of its VSS side, for every device between VSS and a drain net."""
-    _, body = subckt(path, cell)
-    found = {}
-    for words in body:
-        if words[0][0] not in "Xx":
-            continue
-        drain, gate, source = words[1:4]
-        if net(drain) == "VSS" and net(source) != "VSS":
-            drain, source = source, drain
-        if net(source) == "VSS" and net(drain) != "VSS":
-            found[words[0]] = (net(drain), net(gate), source)
-    return found
-
-
-def deck(cell, view, netlist, ports, probes):
+def deck(cell, view, netlist, ports):
     lines = ["* %s, %s netlist, one operating point" % (cell, view), header("tt"), ".temp 27", ".option klu",
              ".include %s" % netlist, "Xdut %s %s" % (" ".join(ports), cell)]
     for port in ports:
@@ -113,7 +94,6 @@ def deck(cell, view, netlist, ports, probes):
             lines.append("V%s %s 0 %g" % (port, port, level(cell, port)))
     lines += [".control", "rusage all", "op", "rusage all"]
     lines += ["print i(V%s)" % port for port in ports if port != "IREF"]
-    lines += ["print v(xdut.%s)" % node for node in probes]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -138,36 +118,6 @@ def run(folder, text):
     values = {name.lower(): float(number) for name, number in re.findall(r"^(\S+) = (\S+)$", log, re.M)
               if name.startswith(("i(", "v("))}
     return {"parse": elapsed[0], "op": elapsed[1] - elapsed[0], "iterations": int(iterations[1]), "values": values}
-
-
-def worst_current(first, second, names):
-    """Largest relative difference of the named currents, as (name, share)."""
-    worst = None
-    for name in names:
-        if name not in first or name not in second:
-            raise ReportError("no %s in both runs" % name)
-        if first[name] == 0:
-            raise ReportError("%s is zero in the first run" % name)
-        share = second[name] / first[name] - 1
-        if worst is None or abs(share) > abs(worst[1]):
-            worst = (name, share)
-    if worst is None:
-        raise ReportError("no current to compare")
-    return worst
-
-
-def worst_voltage(first, second, pairs):
-    """Largest difference between first[a] and second[b] over the pairs, as (a, volts)."""
-    worst = None
-    for a, b in pairs:
-        if a not in first or b not in second:
-            raise ReportError("no %s or %s in the runs" % (a, b))
-        difference = second[b] - first[a]
-        if worst is None or abs(difference) > abs(worst[1]):
-            worst = (a, difference)
-    if worst is None:
-        raise ReportError("no voltage to compare")
-    return worst
 
 
 def lvs_netlist(cell):
@@ -197,25 +147,13 @@ def main():
                               "own": ROOT / "build" / "rc" / ("%s.spice" % cell)}
 
         jobs = {}
-        pairs = {}
         with ThreadPoolExecutor(JOBS) as pool:
             for cell in cells:
                 ports = subckt(netlists[cell]["own"], cell)[0]
-                probes = {view: [] for view in VIEWS}
-                if cell == "src_dac":
-                    own = units(netlists[cell]["own"], cell)
-                    theirs = units(netlists[cell]["signoff"], cell)
-                    if set(own) != set(theirs) or any(own[name][:2] != theirs[name][:2] for name in own):
-                        raise ReportError("the unit devices of the two src_dac netlists differ")
-                    names = sorted(own)
-                    probes["own"] = [own[name][2] for name in names]
-                    probes["signoff"] = [theirs[name][2] for name in names]
-                    pairs[cell] = [("v(xdut.%s)" % theirs[name][2].lower(), "v(xdut.%s)" % own[name][2].lower())
-                                   for name in names]
                 for view in VIEWS:
                     if subckt(netlists[cell][view], cell)[0] != ports:
                         raise ReportError("%s of %s has other ports" % (view, cell))
-                    text = deck(cell, view, netlists[cell][view], ports, probes[view])
+                    text = deck(cell, view, netlists[cell][view], ports)
                     jobs[cell, view] = pool.submit(run, folder / cell / view, text)
             runs = {key: job.result() for key, job in jobs.items()}
     except ReportError as error:
@@ -248,17 +186,6 @@ def main():
             counts(netlists[cell]["own"], cell)[2], 1e6 * (second[name] - first[name]), name[2:-1][1:].upper(),
             1e6 * first[name]))
 
-    if "src_dac" in cells:
-        first, second = runs["src_dac", "signoff"]["values"], runs["src_dac", "own"]["values"]
-        drains = [name for name in first if re.match(r"^i\(vd[a-z]\)$", name)]
-        name, share = worst_current(first, second, drains)
-        node, difference = worst_voltage(first, second, pairs["src_dac"])
-        sources = [first[a] for a, _ in pairs["src_dac"]]
-        print()
-        print("src_dac, own against signoff: %d drain currents, largest difference %+.4f %% (%s), "
-              "%d unit source voltages from %.3f to %.3f mV, largest difference %+.4f mV (%s)" % (
-                  len(drains), 100 * share, name[3:-1].upper(), len(sources), 1e3 * min(sources), 1e3 * max(sources),
-                  1e3 * difference, node[7:-1]))
     return 0
 
 

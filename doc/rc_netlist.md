@@ -103,7 +103,7 @@ Our netlists carry more capacitors than signoff's because the capacitance to the
 | bias | 479.9 | 507.9 | 479.9 | 479.9 | 0.087 uA of 186 uA (VDDA) |
 | src_dac | 6964.9 | 13694.8 | 6964.9 | 6964.9 | 0.013 uA of 3970 uA (VSS) |
 
-On src_dac with the grid the 20 drain currents of our netlist are within 0.0004 % of signoff's (the largest at DO) and the 526 unit source voltages, which lie between 0.171 and 0.295 mV, agree to under 0.0001 mV (the same run). Before the grid (commit 0cd4b33) the currents agreed within 0.0030 % and the source voltages, then 35.426 to 35.869 mV, within 0.0023 mV. `make check-rc` (scripts/array_check.sh, doc/source_array.md) makes the same comparison device by device and fails CI when it misses. On commit d4e30c0 it passed with DN at -0.0004 % and X170 at +0.00002 mV.
+On src_dac, `make check-rc` (scripts/array_check.sh, doc/source_array.md) compares our netlist with signoff's device by device and fails CI when it misses. On commit d4e30c0, with the array's grid, it passed with the worst current DN at -0.0004 % and the worst unit source X170 at +0.00002 mV, with the sources between 0.171 and 0.295 mV. Before the grid (commit 0cd4b33) the same comparison, then made inside scripts/rc_report.py, gave 0.0030 % and 0.0023 mV with the sources at 35.426 to 35.869 mV.
 
 ### The cell study on our cell_msb
 
