@@ -175,7 +175,8 @@ Status: measured on the block schematic and not met, pending under
 ``review:runtime_budget`` (finding 12 below). CI holds the whole sign-off,
 with the twotone bench and all three faults, within the hour: a ``.ci/run``
 of commit b86df2c took 37 min 57 s on 8 cores, and one of commit db143bf
-29.8 minutes with nothing else running (doc/mixdac.md, Run times). The per-run
+29.8 minutes with nothing else running, and one of 92a7a8a 39.8 minutes, also
+alone (doc/mixdac.md, Run times), so 30 minutes is not reliably met. The per-run
 targets and the 2-core budget are still not met. Timed runs on the first
 extracted block are still to come.
 

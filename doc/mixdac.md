@@ -239,7 +239,7 @@ The table comes from the `signoff run signoff/gazlay.toml` of a `.ci/run` on a c
 | fault msb_wider | dc | ff_cold | 40 | 40 | 67.3 (34.2 to 89.7) | 1345 |
 | fault msb_wider | dc | ff_hot | 40 | 40 | 3.6 (2.9 to 5.4) | 74 |
 
-The spec check took 1353 s and the fault check 957 s, and the whole `.ci/run` 2449 s (40.8 minutes), of which building, exporting and the unit tests took about 4 minutes. That is over the 30 minutes asked of it. The simulations come to about 9150 core-seconds, so a 2-core machine needs at least 4575 s (76 minutes) for them alone, over the 60 minutes that CI allows. The `.ci/run` of commit 6d09e58, with the same benches and design, took 1785 s (29.8 minutes: spec 1048 s, faults 568 s) on the same machine while six other simulations ran beside it for most of its length, so the machine's own speed moved by a third between two runs an hour apart, and neither figure is a firm measure. A third `.ci/run`, on a clean clone of commit 5ad44fd with nothing else running, took 2244 s (37.4 minutes: spec 1252 s, faults 756 s). The Makefile then went from two to three jobs per core (SIGNOFF_JOBS), so that the wider-MSB fault gets eight jobs of its own and the twotone run starts a little earlier. Each simulator process holds about 0.75 GB, and 24 of them used 17 GB of the machine's 23 GB. A `.ci/run` on a clean clone of that commit, d9374c2, with nothing else running took 1913 s (31.9 minutes: spec 1162 s, faults 560 s), still over the 30 minutes. The CI run of commit 43a1b25 at the end of that session, which changed only documents and a pending reason after d9374c2, passed in 1762 s (29.4 minutes), and the gmin setting at tt (Making a run fast) came after it. The `.ci/run` of commit a39edbe, on a clean clone with that setting and with the layout cells of doc/cell_layout.md added to the sign-off's drc, lvs and pex, took 1947 s (32.5 minutes: spec 1177 s, faults 608 s) while one other worker built layouts and ran drc and lvs with two jobs beside it. The `.ci/run` of commit 37d6421, with the array's VSS grid, the own RC netlists and `make check-rc`, took 1941 s (32.4 minutes: spec 1107 s, faults 573 s) while one other worker drew layouts beside it, and its build and unit tests took about 260 s, of which pytest took 174 s. The `.ci/run` of commit db143bf, with the block layout added to the build and nothing else running on the machine, took 1789 s (29.8 minutes: spec 1020 s, faults 506 s), inside the 30 minutes, though by 11 s only. The gmin setting did not shorten the spec check, whose end is set by the twotone run. All six runs caught all three faults.
+The spec check took 1353 s and the fault check 957 s, and the whole `.ci/run` 2449 s (40.8 minutes), of which building, exporting and the unit tests took about 4 minutes. That is over the 30 minutes asked of it. The simulations come to about 9150 core-seconds, so a 2-core machine needs at least 4575 s (76 minutes) for them alone, over the 60 minutes that CI allows. The `.ci/run` of commit 6d09e58, with the same benches and design, took 1785 s (29.8 minutes: spec 1048 s, faults 568 s) on the same machine while six other simulations ran beside it for most of its length, so the machine's own speed moved by a third between two runs an hour apart, and neither figure is a firm measure. A third `.ci/run`, on a clean clone of commit 5ad44fd with nothing else running, took 2244 s (37.4 minutes: spec 1252 s, faults 756 s). The Makefile then went from two to three jobs per core (SIGNOFF_JOBS), so that the wider-MSB fault gets eight jobs of its own and the twotone run starts a little earlier. Each simulator process holds about 0.75 GB, and 24 of them used 17 GB of the machine's 23 GB. A `.ci/run` on a clean clone of that commit, d9374c2, with nothing else running took 1913 s (31.9 minutes: spec 1162 s, faults 560 s), still over the 30 minutes. The CI run of commit 43a1b25 at the end of that session, which changed only documents and a pending reason after d9374c2, passed in 1762 s (29.4 minutes), and the gmin setting at tt (Making a run fast) came after it. The `.ci/run` of commit a39edbe, on a clean clone with that setting and with the layout cells of doc/cell_layout.md added to the sign-off's drc, lvs and pex, took 1947 s (32.5 minutes: spec 1177 s, faults 608 s) while one other worker built layouts and ran drc and lvs with two jobs beside it. The `.ci/run` of commit 37d6421, with the array's VSS grid, the own RC netlists and `make check-rc`, took 1941 s (32.4 minutes: spec 1107 s, faults 573 s) while one other worker drew layouts beside it, and its build and unit tests took about 260 s, of which pytest took 174 s. The `.ci/run` of commit db143bf, with the block layout added to the build and nothing else running on the machine, took 1789 s (29.8 minutes: spec 1020 s, faults 506 s), inside the 30 minutes, though by 11 s only. The next `.ci/run`, on a clean clone of 92a7a8a, which changed only a report script, its test and documents, took 2388 s (39.8 minutes: spec 1323 s, faults 822 s) with no other work on the machine, so the machine's own speed still moves the time by a third and the 30 minutes are not reliably met. The gmin setting did not shorten the spec check, whose end is set by the twotone run. All six runs caught all three faults.
 
 Three things make the runs longer than before. The drivers' cascodes (doc/design_review.rst, finding 23) leave a node between each cascode and its pull-down that only leakage holds while both are off, and Newton needs about four times the iterations per state of the dc walk: 2762 against 651 at tt, and 10.3 s against 4.4 s of CPU for a run through `signoff sim`. The tran bench now runs 798 devices of 1.8 V, the LO and CLK buffers, the first five samples of the power-up at a fine step, and saves every net of every 1.8 V device. The twotone bench runs alone at the end of the spec check for about 9 minutes, as above.
 
