@@ -210,21 +210,22 @@ The block datasheet must state that data is stable throughout CLK high, with
 setup and hold times. The latch is designed for zero or negative hold at the
 falling edge, and tran is run with data changing at those limits.
 
-Status: held. Bench cell_timing (``make study``) finds setup and hold for
-the cells of 1, 2, 4, 8 and 16 units at the five corners. Setup is at most
-74 ps (ss_hot, one- and two-unit cells) and hold at most -13 ps (ff_hot,
-four-unit cell), and a run with
-the data edges exactly at those limits takes the right code in every cell size
-and corner. The README's port table states setup 100 ps and hold 0 ps, with
-data launched on the falling edge. The block's tran testbench launches data
-150 ps after the falling edge. ``scripts/latch_limits.sh`` runs the block's
-record with every data input valid only from 100 ps before the rising edge
-to the falling edge and complemented outside, and all 608 bits of the record
-were held right at ss_hot, ff_hot, ss_cold and ff_cold (doc/mixdac.md, Latch
-timing at the limits). The check sees a hold violation (all bits wrong with
-the window 100 ps short at ff_hot) but cannot see a setup violation, since
-the open latch takes late data before it closes, so setup rests on the cell
-bench.
+Status: held on the schematic, failing on the laid-out drivers. Bench
+cell_timing (``make study`` at commit 1c15c97) finds setup and hold for the
+cells of 1, 2, 4, 8 and 16 units at the five corners on the schematic. Setup
+is at most 78 ps (ss_cold, 16-unit cell) and hold at most -12 ps (ff_hot,
+four-unit cell) (Cell study, Latch timing). The README's port table states
+setup 100 ps and hold 0 ps, with data launched on the falling edge. The
+laid-out drivers_msb, extracted and loaded by the extracted cell_msb, needs
+more than 100 ps of setup and fails it. The block's tran testbench launches
+data 150 ps after the falling edge. ``scripts/latch_limits.sh`` runs the
+block's record with every data input valid only from 100 ps before the
+rising edge to the falling edge and complemented outside, and all 608 bits
+of the record were held right at ss_hot, ff_hot, ss_cold and ff_cold (The
+mixing DAC on the schematic, Latch timing at the limits). The check sees a
+hold violation (all bits wrong with the window 100 ps short at ff_hot) but
+cannot see a setup violation, since the open latch takes late data before it
+closes, so setup rests on the cell bench.
 
 Findings of the review after the cell study
 -------------------------------------------

@@ -2,7 +2,7 @@
 
 gazlay is a library of Magic Tcl layout generators for analog primitives on SKY130, and the 8-bit current-steering mixing DAC that will be built from it for an RF transmitter tile. Each generator draws its cell from Magic's own layer types, labels the ports on metal, puts the devices inside a guard ring of the right kind and writes the SPICE subcircuit that the layout must match. No kit device cell or macro is copied.
 
-The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the stack and the drivers of a current cell at any weight, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks and the drivers of the five current cells and the bias branch are laid out as columns and signed off against their schematics, each on its own (doc/cell_layout.md). layout/mixdac.tcl assembles the block from those parts and passes drc and lvs against the block schematic (Block layout), but the specification's rows still run on the schematic, the hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
+The DAC's current cell and bias branch are drawn in xschem and sized at every corner of the specification, and doc/cell_study.md gives the results. The whole converter is drawn as a schematic too (xschem/mixdac.sch), and its dc rows are signed off on that schematic at every corner and mismatch sample, as doc/mixdac.md describes. So far the library has finger rows, the cross-coupled switch quad, the output cascode pair, a CMOS pair in two rings, columns of ringed rows joined on metal3, the stack and the drivers of a current cell at any weight, the common-centroid current-source array with its dummy ring, guard rings and a guard ring check. The block's transient testbenches run on the schematic too. The stacks and the drivers of the five current cells and the bias branch are laid out as columns and signed off against their schematics, each on its own (doc/cell_layout.md). layout/mixdac.tcl assembles the block from those parts and passes drc and lvs against the block schematic (Block layout), but its extracted netlist fails the SFDR and LO feedthrough rows at every corner. The specification's rows still run on the schematic, the hand-over views are still to come, and every part not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -131,14 +131,14 @@ xschem/mixdac.sch holds the nineteen cells, the bias branch and the source array
 | OUTP, OUTN | output | 3.3 V | differential current outputs, 50 ohm to VDDA each |
 | B[3:0] | input | 1.8 V | binary LSB data |
 | T[14:0] | input | 1.8 V | thermometer MSB data, T[k] high for an MSB code above k |
-| CLK | input | 1.8 V | sample clock. The data latch is transparent while CLK is high, so every data input must be stable from 100 ps before the rising edge until the falling edge (setup 100 ps, hold 0 ps). Launch data on the falling edge. |
+| CLK | input | 1.8 V | sample clock. The data latch is transparent while CLK is high, so every data input must be stable from 100 ps before the rising edge until the falling edge (setup 100 ps, hold 0 ps). Launch data on the falling edge. Setup 100 ps holds on the schematic; the laid-out driver cells need more and fail it (drivers_msb, extracted and loaded by the extracted cell_msb). |
 | LOP, LON | input | 1.8 V | complementary LO at twice the sample rate |
 | IREF | input | 3.3 V | 125 uA reference current into the block |
 | VDDA | supply | 3.3 V | output and bias supply |
 | VDD | supply | 1.8 V | driver supply |
 | VSS | ground | | common ground and substrate |
 
-The setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 78 ps at ss_cold for the 16-unit cell, hold -12 ps at ff_hot for the four-unit cell), from `make study` at commit 1c15c97 on 2026-12-20 (Cell study, Latch timing). A run of the whole block with every data input valid only from 100 ps before the rising edge to the falling edge, and complemented outside, held all 608 bits of the record at ss_hot, ff_hot, ss_cold and ff_cold, with every data-switch gate at least 0.886 V from mid-rail (`scripts/latch_limits.sh` at commit dddb411 on 2026-12-20, as described in The mixing DAC on the schematic, Latch timing at the limits). In cell_timing the outputs change 141 to 264 ps after the rising edge of CLK, depending on corner and cell size.
+On the schematic, the setup and hold times carry margin over the worst values of bench cell_timing at the five corners (setup 78 ps at ss_cold for the 16-unit cell, hold -12 ps at ff_hot for the four-unit cell), from `make study` at commit 1c15c97 on 2026-12-20 (Cell study, Latch timing). A run of the whole block with every data input valid only from 100 ps before the rising edge to the falling edge, and complemented outside, held all 608 bits of the record at ss_hot, ff_hot, ss_cold and ff_cold, with every data-switch gate at least 0.886 V from mid-rail (`scripts/latch_limits.sh` at commit dddb411 on 2026-12-20, as described in The mixing DAC on the schematic, Latch timing at the limits). In cell_timing the outputs change 141 to 264 ps after the rising edge of CLK, depending on corner and cell size.
 
 ## The transient testbenches
 

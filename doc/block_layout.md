@@ -123,7 +123,7 @@ The top cell also names every net that the dc, tran and twotone testbenches prob
 
 `signoff run build/block.toml --only drc,lvs` (signoff 1.6c, 2026-12-21) on the layout of commit b375fc3 passed drc (the kit's KLayout deck and Magic's full rules, 34 s) and lvs against build/xschem/mixdac.spice (963 devices and 28 ports match, with signoff's comparison of device sizes within 1 %, 20 s). build/block.toml is a scratch configuration, not committed, that includes signoff/gazlay.limits.toml and lists only the cell mixdac with that layout and schematic. The same lvs run against gazlay's own netlist of the block, build/spice/mixdac.spice, passed too. A layer-by-layer XOR in KLayout of each part inside build/gds/mixdac.gds against the part's own GDS found no difference. `python3 checks/rings.py build/gds/mixdac.gds` passed 276 rings and the array's 18 inner taps, after the check learned via4 and metal5. Magic's extraction of the flat block warns 238 times, 158 for the array's dummy fingers and 80 for the bias's capacitor fingers, as the parts do alone.
 
-Pex was not run in the sign-off, and no testbench has been run on the extracted block. `signoff extract build/block.toml mixdac` (18 s) writes a capacitance-only netlist of 3950 transistor fingers and 4915 capacitors.
+Pex was not run in the sign-off. The block's extracted netlist, with devices and coupling capacitance and no wire resistance, fails the SFDR and LO feedthrough rows of the specification at every corner. `signoff extract build/block.toml mixdac` (18 s) writes a capacitance-only netlist of 3950 transistor fingers and 4915 capacitors.
 
 ## Moving the specification rows onto the layout
 
